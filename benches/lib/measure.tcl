@@ -1,0 +1,266 @@
+# Measurements on sampled waveforms and edge lists
+
+namespace eval measure {}
+
+# INPUT CHECKS
+
+proc measure::check_numbers {what values} {
+    foreach value $values {
+        if {![string is double -strict $value]
+            || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+            error "measure: $what holds '$value', which is not a finite number"
+        }
+    }
+}
+
+proc measure::check_increasing {what values} {
+    set previous {}
+    foreach value $values {
+        if {$previous ne {} && $value <= $previous} {
+            error "measure: $what is not increasing ($previous then $value)"
+        }
+        set previous $value
+    }
+}
+
+proc measure::check_samples {times values} {
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times but [llength $values] values"
+    }
+    if {[llength $times] < 2} {
+        error "measure: a waveform needs at least two samples, got [llength $times]"
+    }
+    check_numbers times $times
+    check_numbers values $values
+    check_increasing times $times
+}
+
+proc measure::check_edges {what edges} {
+    if {[llength $edges] == 0} {
+        error "measure: $what holds no edge"
+    }
+    check_numbers $what $edges
+    check_increasing $what $edges
+}
+
+proc measure::check_integer {what value {least 0}} {
+    if {![string is entier -strict $value] || $value < $least} {
+        error "measure: $what must be an integer of at least $least, got '$value'"
+    }
+}
+
+# EDGES
+
+# A sample exactly at the level counts as above it, so rises and falls always
+# alternate even when a waveform touches the level.
+proc measure::crossings {times values level edge} {
+    check_samples $times $values
+    check_numbers level [list $level]
+    if {$edge ni {rise fall}} {
+        error "measure: edge must be rise or fall, got '$edge'"
+    }
+    set result {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {$edge eq "rise"} {
+            set hit [expr {$v0 < $level && $v1 >= $level}]
+        } else {
+            set hit [expr {$v0 >= $level && $v1 < $level}]
+        }
+        if {$hit} {
+            lappend result [expr {$t0 + ($level - $v0) / double($v1 - $v0) * ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $result
+}
+
+proc measure::frequency {times values level {cycles 0}} {
+    check_integer cycles $cycles
+    set rises [crossings $times $values $level rise]
+    set needed [expr {max($cycles + 1, 2)}]
+    if {[llength $rises] < $needed} {
+        error "measure: frequency needs $needed rising crossings of $level, found [llength $rises]"
+    }
+    if {$cycles == 0} {
+        set cycles [expr {[llength $rises] - 1}]
+    }
+    set first [lindex $rises end-$cycles]
+    return [expr {$cycles / ([lindex $rises end] - $first)}]
+}
+
+proc measure::last_cycles {edges count} {
+    check_integer count $count 1
+    if {[llength $edges] < $count} {
+        error "measure: asked for the last $count edges of [llength $edges]"
+    }
+    return [lrange $edges end-[expr {$count - 1}] end]
+}
+
+# PHASE
+
+# Each reference edge takes the nearest divider edge, which must lie within
+# half the reference period on its own side. A missing divider cycle then
+# shows as an error rather than as a phase wrapped by one period.
+proc measure::phase_errors {reference divider} {
+    check_edges "reference edges" $reference
+    check_edges "divider edges" $divider
+    if {[llength $reference] < 2} {
+        error "measure: phase errors need at least two reference edges to know the period"
+    }
+    set last [expr {[llength $divider] - 1}]
+    set last_reference [expr {[llength $reference] - 1}]
+    set j 0
+    set result {}
+    for {set i 0} {$i <= $last_reference} {incr i} {
+        set edge [lindex $reference $i]
+        while {$j < $last && [lindex $divider [expr {$j + 1}]] <= $edge} {
+            incr j
+        }
+        set best $j
+        if {$j < $last && abs([lindex $divider [expr {$j + 1}]] - $edge) < abs([lindex $divider $j] - $edge)} {
+            set best [expr {$j + 1}]
+        }
+        set offset [expr {[lindex $divider $best] - $edge}]
+        if {($offset >= 0 && $i < $last_reference) || $i == 0} {
+            set period [expr {[lindex $reference [expr {$i + 1}]] - $edge}]
+        } else {
+            set period [expr {$edge - [lindex $reference [expr {$i - 1}]]}]
+        }
+        if {abs($offset) >= $period / 2.0} {
+            error "measure: no divider edge within half a period of the reference edge at $edge (nearest at [lindex $divider $best])"
+        }
+        lappend result $offset
+    }
+    return $result
+}
+
+proc measure::worst_abs {values} {
+    if {[llength $values] == 0} {
+        error "measure: worst_abs of an empty list"
+    }
+    check_numbers values $values
+    set worst 0.0
+    foreach value $values {
+        set worst [expr {max($worst, abs(double($value)))}]
+    }
+    return $worst
+}
+
+proc measure::settled {errors threshold} {
+    if {[llength $errors] == 0} {
+        error "measure: settled of an empty list"
+    }
+    check_numbers errors $errors
+    check_numbers threshold [list $threshold]
+    set index [llength $errors]
+    for {set i [expr {[llength $errors] - 1}]} {$i >= 0} {incr i -1} {
+        if {abs([lindex $errors $i]) >= $threshold} {
+            break
+        }
+        set index $i
+    }
+    if {$index == [llength $errors]} {
+        return -1
+    }
+    return $index
+}
+
+# POWER AND DUTY
+
+proc measure::interpolate {times values t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / double($t1 - $t0)}]
+}
+
+# ngspice gives a voltage source's current as negative while the source
+# delivers power, so the sign is turned to make supply power positive.
+proc measure::mean_power {times current voltage from to} {
+    check_samples $times $current
+    check_numbers window [list $from $to]
+    if {[llength $voltage] == 1} {
+        check_numbers voltage $voltage
+        set voltage [lrepeat [llength $times] $voltage]
+    } elseif {[llength $voltage] != [llength $times]} {
+        error "measure: [llength $times] times but [llength $voltage] voltages"
+    } else {
+        check_numbers voltage $voltage
+    }
+    if {!($from < $to)} {
+        error "measure: power window from $from to $to is empty"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "measure: power window $from to $to is outside the data ([lindex $times 0] to [lindex $times end])"
+    }
+
+    set power {}
+    foreach i $current v $voltage {
+        lappend power [expr {-$v * $i}]
+    }
+    set t0 $from
+    set p0 [interpolate $times $power $from]
+    set energy 0.0
+    foreach t $times p $power {
+        if {$t <= $from} {
+            continue
+        }
+        if {$t >= $to} {
+            break
+        }
+        set energy [expr {$energy + 0.5 * ($p0 + $p) * ($t - $t0)}]
+        set t0 $t
+        set p0 $p
+    }
+    set p [interpolate $times $power $to]
+    set energy [expr {$energy + 0.5 * ($p0 + $p) * ($to - $t0)}]
+    return [expr {$energy / ($to - $from)}]
+}
+
+# Whole periods from the first to the last rising crossing inside the window
+proc measure::duty {times values level from to} {
+    check_numbers window [list $from $to]
+    set rises {}
+    foreach t [crossings $times $values $level rise] {
+        if {$t >= $from && $t <= $to} {
+            lappend rises $t
+        }
+    }
+    set falls {}
+    foreach t [crossings $times $values $level fall] {
+        if {$t >= $from && $t <= $to} {
+            lappend falls $t
+        }
+    }
+    if {[llength $rises] < 2} {
+        error "measure: duty needs a whole period between $from and $to, found [llength $rises] rising crossings"
+    }
+
+    set high 0.0
+    set k 0
+    foreach start [lrange $rises 0 end-1] stop [lrange $rises 1 end] {
+        while {$k < [llength $falls] && [lindex $falls $k] <= $start} {
+            incr k
+        }
+        set fall [lindex $falls $k]
+        if {$fall eq {} || $fall >= $stop} {
+            error "measure: no falling crossing between the rises at $start and $stop"
+        }
+        set high [expr {$high + $fall - $start}]
+    }
+    return [expr {$high / ([lindex $rises end] - [lindex $rises 0])}]
+}

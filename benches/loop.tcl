@@ -1,0 +1,362 @@
+source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib measure.tcl]
+
+bench::setup
+set vdd [bench::vdd]
+set fref 50e6
+set divide 20
+set ftarget [expr {$divide * $fref}]
+set tref [expr {1.0 / $fref}]
+
+# Loop timing: settle in lock, then a reference phase step
+set tstep 0.4e-6
+set tstop 2.0e-6
+set step_delay 2e-9
+set max_step 20e-12
+
+# Start-up amplitude code for the band search; the trim below finds the lowest
+# code that the detector accepts.
+set start_amp 12
+set amp_settle 150e-9
+
+# DRIVERS AND SUPPLIES
+
+# Every static code and clock reaches the IP through a kit inverter fed from
+# its own supply, so that the IP's supply current is the IP's alone.
+proc code_driver {name node bit} {
+    global vdd
+    set level [expr {$bit ? 0.0 : $vdd}]
+    return "v${name} ${name}_in 0 $level\nx${name} ${name}_in 0 0 vdrv vdrv $node sky130_fd_sc_hd__inv_1"
+}
+
+proc param_driver {name node} {
+    return "v${name} ${name}_in 0 {${name}_level}\nx${name} ${name}_in 0 0 vdrv vdrv $node sky130_fd_sc_hd__inv_1"
+}
+
+proc clock_driver {name node source} {
+    return [join [list \
+        "v${name} ${name}_src 0 $source" \
+        "x${name}_a ${name}_src 0 0 vdrv vdrv ${name}_mid sky130_fd_sc_hd__inv_1" \
+        "x${name}_b ${name}_mid 0 0 vdrv vdrv $node sky130_fd_sc_hd__inv_4"] \n]
+}
+
+proc code_bits {code} {
+    return [list [expr {($code >> 3) & 1}] [expr {($code >> 2) & 1}] [expr {($code >> 1) & 1}] [expr {$code & 1}]]
+}
+
+# Code inputs are inverted once by their driver, so a driver input at 0 V
+# gives a 1 at the IP.
+proc code_levels {prefix code} {
+    global vdd
+    set lines {}
+    foreach bit [code_bits $code] index {3 2 1 0} {
+        lappend lines "alterparam ${prefix}${index}_level = [expr {$bit ? 0.0 : $vdd}]"
+    }
+    return [join $lines \n]
+}
+
+proc deck_head {title} {
+    global vdd
+    return [join [list \
+        $title \
+        [bench::includes blocks/vco.spice blocks/pll.spice] \
+        [bench::kit_cells {inv_1 inv_4}] \
+        ".options method=trap" \
+        "vsupply vdd 0 $vdd" \
+        "vdriver vdrv 0 $vdd"] \n]
+}
+
+proc params_lines {names} {
+    set lines {}
+    foreach name $names {
+        lappend lines ".param ${name}_level=0"
+    }
+    return [join $lines \n]
+}
+
+# OPEN-LOOP OSCILLATOR
+# The oscillator with its real loads (detector, buffer, first divider and an
+# idle pump on vctrl), vctrl held through a kit resistor in place of the filter.
+
+proc open_loop_deck {} {
+    global vdd tref
+    set names {b3 b2 b1 b0 a3 a2 a1 a0}
+    set lines [list [deck_head "arbgyr loop bench: open-loop oscillator"] [params_lines $names]]
+    lappend lines ".param vc=0.9"
+    foreach name {b3 b2 b1 b0} index {3 2 1 0} {
+        lappend lines [param_driver $name band$index]
+    }
+    foreach name {a3 a2 a1 a0} index {3 2 1 0} {
+        lappend lines [param_driver $name amp$index]
+    }
+    lappend lines [code_driver en en 1]
+    lappend lines [code_driver up up 0] [code_driver upb upb 1] [code_driver dn dn 0] [code_driver dnb dnb 1]
+    lappend lines [code_driver icp1 icp1 0] [code_driver icp0 icp0 1]
+    set half [expr {$tref / 2}]
+    lappend lines [clock_driver det det_clk "pulse(0 $vdd 5n 100p 100p [expr {$half - 100e-12}] $tref)"]
+    lappend lines "xbias vdd 0 en ibias iref vmid bias"
+    lappend lines "xcp vdd 0 up upb dn dnb ibias icp1 icp0 vctrl cp"
+    lappend lines "vvc vc_source 0 {vc}"
+    lappend lines "xrvc vc_source vctrl 0 sky130_fd_pr__res_high_po_0p35 l=3.5"
+    lappend lines "xvco vdd 0 iref vctrl band3 band2 band1 band0 amp3 amp2 amp1 amp0 outp outn vco"
+    lappend lines "xpeak vdd 0 outp outn det_clk amp_ok peakdet"
+    lappend lines "xbuf vdd 0 outp outn clk_out clk_div outbuf"
+    lappend lines "xdiv1 vdd 0 clk_div div_2 div2_tspc"
+    lappend lines "* sampler input, outside the IP"
+    lappend lines "csampler clk_out 0 100f"
+    lappend lines ".ic v(outp)=[expr {$vdd / 2 + 0.1}] v(outn)=[expr {$vdd / 2 - 0.1}]"
+    return [join $lines \n]
+}
+
+# One ngspice session runs every point of a sweep, with alterparam and reset
+# between them. Each point writes its own waveform file.
+proc run_sweep {name points duration} {
+    global max_step
+    set control [list ".control" "save v(outp) v(outn) v(amp_ok)"]
+    set index 0
+    foreach point $points {
+        lappend control $point "reset" "tran 10p $duration 0 $max_step" \
+            "let vd = v(outp) - v(outn)" \
+            "wrdata ${name}_$index.txt vd v(amp_ok)" "destroy all"
+        incr index
+    }
+    lappend control ".endc" ".end"
+    bench::ngspice $name "[open_loop_deck]\n[join $control \n]"
+    set results {}
+    for {set i 0} {$i < $index} {incr i} {
+        lappend results [bench::read_wrdata [file join $bench::dir ${name}_$i.txt] {vd amp_ok}]
+    }
+    return $results
+}
+
+# Frequency, differential peak and detector output over the last part of a run.
+# A run that does not oscillate gives a frequency of zero.
+proc oscillation {wave window} {
+    global vdd
+    set time [dict get $wave time]
+    set vd [dict get $wave vd]
+    set stop [lindex $time end]
+    set start [expr {$stop - $window}]
+    set edges {}
+    foreach t [measure::crossings $time $vd 0.0 rise] {
+        if {$t >= $start} {
+            lappend edges $t
+        }
+    }
+    set peak 0.0
+    foreach t $time v $vd {
+        if {$t >= $start && abs($v) > $peak} {
+            set peak [expr {abs($v)}]
+        }
+    }
+    if {[llength $edges] < 5 || $peak < 0.05} {
+        set frequency 0.0
+    } else {
+        set frequency [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+    }
+    set ok [expr {[lindex [dict get $wave amp_ok] end] > $vdd / 2}]
+    return [list $frequency $peak $ok]
+}
+
+# PRESETS: BAND
+set points {}
+for {set band 0} {$band < 16} {incr band} {
+    lappend points "[code_levels b $band]\n[code_levels a $start_amp]\nalterparam vc = [expr {$vdd / 2}]"
+}
+set waves [run_sweep bands $points 60e-9]
+set best_band -1
+set best_error 1e99
+set band 0
+foreach wave $waves {
+    lassign [oscillation $wave 20e-9] frequency peak ok
+    set band_frequency($band) $frequency
+    if {$frequency > 0 && abs($frequency - $ftarget) < $best_error} {
+        set best_error [expr {abs($frequency - $ftarget)}]
+        set best_band $band
+    }
+    incr band
+}
+if {$best_band < 0} {
+    error "loop: no band oscillates at vctrl = vmid"
+}
+bench::report preset_band $best_band %d
+bench::report preset_band_f_ghz [expr {$band_frequency($best_band) / 1e9}]
+
+# PRESETS: AMPLITUDE
+set points {}
+for {set amp 0} {$amp < 16} {incr amp} {
+    lappend points "[code_levels b $best_band]\n[code_levels a $amp]\nalterparam vc = [expr {$vdd / 2}]"
+}
+set waves [run_sweep amps $points $amp_settle]
+set best_amp -1
+set amp 0
+foreach wave $waves {
+    lassign [oscillation $wave 20e-9] frequency peak ok
+    if {$ok && $frequency > 0 && $best_amp < 0} {
+        set best_amp $amp
+        set amp_peak $peak
+    }
+    incr amp
+}
+if {$best_amp < 0} {
+    error "loop: no amplitude code of band $best_band gives amp_ok"
+}
+bench::report preset_amp $best_amp %d
+bench::report preset_swing_mv [expr {$amp_peak * 1e3}]
+
+# PRESETS: VCTRL
+# Five points across the pump's range; vctrl is interpolated between the two
+# that bracket the target, then checked with one more run.
+set controls {0.5 0.7 0.9 1.1 1.3}
+set points {}
+foreach control $controls {
+    lappend points "[code_levels b $best_band]\n[code_levels a $best_amp]\nalterparam vc = $control"
+}
+set waves [run_sweep tune $points 60e-9]
+set curve {}
+foreach wave $waves control $controls {
+    lassign [oscillation $wave 20e-9] frequency peak ok
+    lappend curve $control $frequency
+}
+set preset_vctrl ""
+foreach {v1 f1} [lrange $curve 0 end-2] {v2 f2} [lrange $curve 2 end] {
+    if {$f1 > 0 && $f2 > 0 && ($f1 - $ftarget) * ($f2 - $ftarget) <= 0 && $f1 != $f2} {
+        set preset_vctrl [expr {$v1 + ($ftarget - $f1) * ($v2 - $v1) / ($f2 - $f1)}]
+        set kvco [expr {($f2 - $f1) / ($v2 - $v1)}]
+        break
+    }
+}
+if {$preset_vctrl eq ""} {
+    error "loop: band $best_band does not reach [expr {$ftarget / 1e9}] GHz between 0.5 and 1.3 V ($curve)"
+}
+bench::report preset_vctrl_v $preset_vctrl
+bench::report preset_kvco_mhz_per_v [expr {$kvco / 1e6}]
+
+# CLOSED LOOP
+# The divider and the filter start from .ic, the tank from a kick. A first run
+# with the phase detector held off finds the divider's first edge, and the
+# reference is then placed so that its first edge meets it.
+
+# Divider storage nodes, as fractions of vdd, for a known count at the start
+set divider_ic {}
+
+set ic_nodes [list \
+    "v(xpll.vctrl)=$preset_vctrl" \
+    "v(xpll.xlpf.vc1)=$preset_vctrl" \
+    "v(xpll.outp)=[expr {$vdd / 2 + 0.1}]" \
+    "v(xpll.outn)=[expr {$vdd / 2 - 0.1}]"]
+foreach {node value} $divider_ic {
+    lappend ic_nodes "v(xpll.$node)=[expr {$value * $vdd}]"
+}
+
+proc loop_deck {reference pfd_enable} {
+    global best_band best_amp ic_nodes vdd
+    set lines [list [deck_head "arbgyr loop bench: closed loop"]]
+    foreach bit [code_bits $best_band] index {3 2 1 0} {
+        lappend lines [code_driver b$index band$index $bit]
+    }
+    foreach bit [code_bits $best_amp] index {3 2 1 0} {
+        lappend lines [code_driver a$index amp$index $bit]
+    }
+    lappend lines [code_driver en en 1] [code_driver icp1 icp1 0] [code_driver icp0 icp0 1]
+    lappend lines [code_driver preset preset 0] [code_driver presetb presetb 1]
+    lappend lines [code_driver pfden pfd_en $pfd_enable] [code_driver det det_clk 0]
+    lappend lines [clock_driver ref ref_in $reference]
+    lappend lines "xpll vdd 0 ref_in en band3 band2 band1 band0 amp3 amp2 amp1 amp0 icp1 icp0"
+    lappend lines "+ preset presetb pfd_en det_clk clk_out div_out amp_ok vctrl pll"
+    lappend lines "* sampler input, outside the IP"
+    lappend lines "csampler clk_out 0 100f"
+    lappend lines ".ic [join $ic_nodes { }]"
+    return [join $lines \n]
+}
+
+# Reference as a PWL: edges every period from the first one, each delayed by
+# the step once it falls after tstep.
+proc reference_pwl {first} {
+    global tref tstep tstop step_delay vdd
+    set edge 100e-12
+    set points [list 0 0]
+    for {set k 0} {1} {incr k} {
+        set rise [expr {$first + $k * $tref}]
+        if {$rise >= $tstep} {
+            set rise [expr {$rise + $step_delay}]
+        }
+        if {$rise > $tstop} {
+            break
+        }
+        set fall [expr {$rise + $tref / 2}]
+        lappend points [format %.6e $rise] 0 [format %.6e [expr {$rise + $edge}]] $vdd \
+            [format %.6e $fall] $vdd [format %.6e [expr {$fall + $edge}]] 0
+    }
+    return "pwl([join $points { }])"
+}
+
+# First run: detector held off, one reference edge at 5 ns to time the driver.
+set probe "pwl(0 0 5n 0 5.1n $vdd)"
+set control [join [list ".control" "save v(ref_in) v(div_out)" \
+    "tran 10p 60n 0 $max_step" "wrdata align.txt v(ref_in) v(div_out)" ".endc" ".end"] \n]
+bench::ngspice align "[loop_deck $probe 0]\n$control"
+set wave [bench::read_wrdata [file join $bench::dir align.txt] {ref div}]
+set driver_delay [expr {[lindex [measure::crossings [dict get $wave time] [dict get $wave ref] [expr {$vdd / 2}] rise] 0] - 5.05e-9}]
+set first_div ""
+foreach t [measure::crossings [dict get $wave time] [dict get $wave div] [expr {$vdd / 2}] rise] {
+    if {$t > 8e-9} {
+        set first_div $t
+        break
+    }
+}
+if {$first_div eq ""} {
+    error "loop: the divider gave no edge in the first 60 ns"
+}
+set first_ref [expr {$first_div - $driver_delay - 50e-12}]
+
+# Main run
+set control [join [list ".control" "save v(ref_in) v(div_out) v(vctrl) i(vsupply)" \
+    "tran 10p $tstop 0 $max_step" \
+    "wrdata lock.txt v(ref_in) v(div_out) v(vctrl) i(vsupply)" ".endc" ".end"] \n]
+bench::ngspice lock "[loop_deck [reference_pwl $first_ref] 1]\n$control"
+set wave [bench::read_wrdata [file join $bench::dir lock.txt] {ref div vctrl supply}]
+set time [dict get $wave time]
+set reference [measure::crossings $time [dict get $wave ref] [expr {$vdd / 2}] rise]
+set divider [measure::crossings $time [dict get $wave div] [expr {$vdd / 2}] rise]
+
+# Divider edges after the end of the last whole reference cycle have no partner.
+set last_ref [lindex $reference end]
+set paired {}
+foreach t $divider {
+    if {$t <= $last_ref + $tref / 2} {
+        lappend paired $t
+    }
+}
+set errors [measure::phase_errors $reference $paired]
+
+# FIGURES
+# The reference is delayed by the step, so the phase error jumps by minus the
+# step; step_ns is printed as the delay that the loop saw.
+set before {}
+set after_step {}
+foreach t $reference error $errors {
+    if {$t < $tstep} {
+        lappend before $error
+    } else {
+        lappend after_step $error
+    }
+}
+set step [expr {[lindex $before end] - [lindex $after_step 0]}]
+set last [measure::last_cycles $errors 10]
+
+set window_stop [lindex $reference end]
+set window_start [lindex [measure::last_cycles $reference 11] 0]
+set power [measure::mean_power $time [dict get $wave supply] $vdd $window_start $window_stop]
+
+bench::report phase_error_ps [expr {[measure::worst_abs $last] * 1e12}]
+bench::report prestep_error_ps [expr {[measure::worst_abs [measure::last_cycles $before 10]] * 1e12}]
+bench::report step_ns [expr {$step * 1e9}]
+set index [measure::settled $after_step 100e-12]
+if {$index >= 0} {
+    set settle_edge [lindex $reference [expr {[llength $before] + $index}]]
+    bench::report settle_ns [expr {($settle_edge - $tstep) * 1e9}]
+}
+bench::report vctrl_end_v [lindex [dict get $wave vctrl] end]
+bench::report power_mw [expr {$power * 1e3}]
+bench::report_cpu loop
