@@ -16,7 +16,7 @@ set max_step 20e-12
 
 # Start-up amplitude code for the band search; the trim below finds the lowest
 # code that the detector accepts.
-set start_amp 12
+set start_amp 15
 set amp_settle 150e-9
 
 # DRIVERS AND SUPPLIES
@@ -75,8 +75,12 @@ proc params_lines {names} {
 }
 
 # OPEN-LOOP OSCILLATOR
-# The oscillator with its real loads (detector, buffer, first divider and an
-# idle pump on vctrl), vctrl held through a kit resistor in place of the filter.
+# The oscillator with its real loads (detector, buffer, first divider). vctrl
+# sits on the real filter, whose preset gates hold both capacitors at the
+# bench's control voltage; the varactor wells return their second-harmonic
+# current through C2, so a bare resistor would shift the frequency. An NMOS
+# diode stands for the pump's input on ibias, so that the pump's 97 devices
+# stay out of these runs.
 
 proc open_loop_deck {} {
     global vdd tref
@@ -90,14 +94,14 @@ proc open_loop_deck {} {
         lappend lines [param_driver $name amp$index]
     }
     lappend lines [code_driver en en 1]
-    lappend lines [code_driver up up 0] [code_driver upb upb 1] [code_driver dn dn 0] [code_driver dnb dnb 1]
-    lappend lines [code_driver icp1 icp1 0] [code_driver icp0 icp0 1]
     set half [expr {$tref / 2}]
     lappend lines [clock_driver det det_clk "pulse(0 $vdd 5n 100p 100p [expr {$half - 100e-12}] $tref)"]
     lappend lines "xbias vdd 0 en ibias iref vmid bias"
-    lappend lines "xcp vdd 0 up upb dn dnb ibias icp1 icp0 vctrl cp"
+    lappend lines "xibias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1"
+    lappend lines [code_driver preset preset 1] [code_driver presetb presetb 0]
     lappend lines "vvc vc_source 0 {vc}"
-    lappend lines "xrvc vc_source vctrl 0 sky130_fd_pr__res_high_po_0p35 l=3.5"
+    lappend lines "xrvc vc_source vc_hold 0 sky130_fd_pr__res_high_po_0p35 l=3.5"
+    lappend lines "xlpf 0 vctrl vc_hold preset presetb lpf"
     lappend lines "xvco vdd 0 iref vctrl band3 band2 band1 band0 amp3 amp2 amp1 amp0 outp outn vco"
     lappend lines "xpeak vdd 0 outp outn det_clk amp_ok peakdet"
     lappend lines "xbuf vdd 0 outp outn clk_out clk_div outbuf"
@@ -170,6 +174,7 @@ set band 0
 foreach wave $waves {
     lassign [oscillation $wave 20e-9] frequency peak ok
     set band_frequency($band) $frequency
+    bench::report f_band${band}_ghz [expr {$frequency / 1e9}]
     if {$frequency > 0 && abs($frequency - $ftarget) < $best_error} {
         set best_error [expr {abs($frequency - $ftarget)}]
         set best_band $band
@@ -183,30 +188,70 @@ bench::report preset_band $best_band %d
 bench::report preset_band_f_ghz [expr {$band_frequency($best_band) / 1e9}]
 
 # PRESETS: AMPLITUDE
-set points {}
-for {set amp 0} {$amp < 16} {incr amp} {
-    lappend points "[code_levels b $best_band]\n[code_levels a $amp]\nalterparam vc = [expr {$vdd / 2}]"
+# Binary search for the lowest code with amp_ok, inside one ngspice session.
+# Code 15 is tried first; if it fails, the search ends at 16 (no code).
+set search [list ".control" "save v(outp) v(outn) v(amp_ok)" \
+    [code_levels b $best_band] "alterparam vc = [expr {$vdd / 2}]" \
+    "let vdd = $vdd" "let lo = -1" "let hi = 16" "let code = 15" "let tried = 0" \
+    "while hi - lo > 1" \
+    "  if tried > 0" "    let code = floor((lo + hi) / 2)" "  end" \
+    "  let tried = tried + 1"]
+foreach index {3 2 1 0} {
+    set weight [expr {1 << $index}]
+    lappend search "  let bit = floor(code / $weight) - 2 * floor(code / [expr {2 * $weight}])" \
+        "  let level = vdd * (1 - bit)" "  alterparam a${index}_level = \$&level"
 }
-set waves [run_sweep amps $points $amp_settle]
-set best_amp -1
-set amp 0
-foreach wave $waves {
-    lassign [oscillation $wave 20e-9] frequency peak ok
-    if {$ok && $frequency > 0 && $best_amp < 0} {
-        set best_amp $amp
-        set amp_peak $peak
+lappend search "  reset" "  tran 10p $amp_settle 0 $max_step" \
+    "  let vd = v(outp) - v(outn)" \
+    "  meas tran ok find v(amp_ok) at=[expr {$amp_settle - 1e-9}]" \
+    "  meas tran swing max vd from=[expr {$amp_settle - 40e-9}] to=$amp_settle" \
+    "  echo \"@amp \$&code \$&ok \$&swing\"" \
+    "  if ok > vdd / 2" "    let hi = code" \
+    "  else" "    let lo = code" "    if code = 15" "      let lo = 16" "    end" "  end" \
+    "  destroy all" "end" "echo \"@fig amp_code \$&hi\"" ".endc" ".end"
+set output [bench::ngspice amps "[open_loop_deck]\n[join $search \n]"]
+set best_amp [expr {int([bench::figure [bench::figures $output] amp_code])}]
+set amp_peak 0.0
+foreach line [split $output \n] {
+    if {[regexp {^@amp\s+(\S+)\s+(\S+)\s+(\S+)} $line -> code ok swing]} {
+        if {int($code) == $best_amp} {
+            set amp_peak $swing
+        }
     }
-    incr amp
 }
-if {$best_amp < 0} {
+if {$best_amp > 15} {
     error "loop: no amplitude code of band $best_band gives amp_ok"
 }
 bench::report preset_amp $best_amp %d
 bench::report preset_swing_mv [expr {$amp_peak * 1e3}]
 
+# PRESETS: RE-COUNT
+# Frequency moves with the amplitude code, so the bands near the first choice
+# are counted again at the trimmed code and the nearest is kept.
+set neighbours {}
+for {set band [expr {max(0, $best_band - 2)}]} {$band <= min(15, $best_band + 2)} {incr band} {
+    lappend neighbours $band
+}
+set points {}
+foreach band $neighbours {
+    lappend points "[code_levels b $band]\n[code_levels a $best_amp]\nalterparam vc = [expr {$vdd / 2}]"
+}
+set waves [run_sweep recount $points 60e-9]
+set first_band $best_band
+set best_error 1e99
+foreach wave $waves band $neighbours {
+    lassign [oscillation $wave 20e-9] frequency peak ok
+    if {$frequency > 0 && abs($frequency - $ftarget) < $best_error} {
+        set best_error [expr {abs($frequency - $ftarget)}]
+        set best_band $band
+    }
+}
+bench::report recount_band $best_band %d
+bench::report recount_moves [expr {$best_band - $first_band}] %d
+
 # PRESETS: VCTRL
 # Five points across the pump's range; vctrl is interpolated between the two
-# that bracket the target, then checked with one more run.
+# that bracket the target.
 set controls {0.5 0.7 0.9 1.1 1.3}
 set points {}
 foreach control $controls {
@@ -217,12 +262,17 @@ set curve {}
 foreach wave $waves control $controls {
     lassign [oscillation $wave 20e-9] frequency peak ok
     lappend curve $control $frequency
+    set tune_ok($control) $ok
 }
 set preset_vctrl ""
 foreach {v1 f1} [lrange $curve 0 end-2] {v2 f2} [lrange $curve 2 end] {
     if {$f1 > 0 && $f2 > 0 && ($f1 - $ftarget) * ($f2 - $ftarget) <= 0 && $f1 != $f2} {
         set preset_vctrl [expr {$v1 + ($ftarget - $f1) * ($v2 - $v1) / ($f2 - $f1)}]
         set kvco [expr {($f2 - $f1) / ($v2 - $v1)}]
+        set nearer [expr {abs($preset_vctrl - $v1) < abs($preset_vctrl - $v2) ? $v1 : $v2}]
+        if {!$tune_ok($nearer)} {
+            error "loop: amp_ok is low in band $best_band, amplitude code $best_amp, vctrl $nearer V"
+        }
         break
     }
 }
@@ -237,12 +287,19 @@ bench::report preset_kvco_mhz_per_v [expr {$kvco / 1e6}]
 # with the phase detector held off finds the divider's first edge, and the
 # reference is then placed so that its first edge meets it.
 
-# Divider storage nodes, as fractions of vdd, for a known count at the start
-set divider_ic {}
+# Divider storage nodes, as fractions of vdd: both divide-by-2 stages with
+# q low, and the divide-by-5 in its count 000 with each master latch holding
+# what its slave will take at the next rising clock.
+set divider_ic {
+    xdiv1.qb 1  xdiv2.qb 1
+    xdiv5.q0 0  xdiv5.q1 0  xdiv5.q2 0
+    xdiv5.q0b 1 xdiv5.q1b 1 xdiv5.q2b 1
+    xdiv5.m0 0  xdiv5.m1 1  xdiv5.m2 1
+}
 
 set ic_nodes [list \
     "v(xpll.vctrl)=$preset_vctrl" \
-    "v(xpll.xlpf.vc1)=$preset_vctrl" \
+    "v(xpll.xlpf.nc1)=$preset_vctrl" \
     "v(xpll.outp)=[expr {$vdd / 2 + 0.1}]" \
     "v(xpll.outn)=[expr {$vdd / 2 - 0.1}]"]
 foreach {node value} $divider_ic {

@@ -27,3 +27,191 @@ Ideal loop: start-up offset of the first reference edge
 The first reference edge was 9.4 ps ahead of the divider because of the
 bridge and divider delays. The first reference edge was moved from 10.25 ns
 to 10.26 ns.
+
+Pump: PMOS pins swapped in the first netlist
+--------------------------------------------
+
+The kit's pfet symbol has its source at the top, so the first hand-placed
+labels swapped drain and source. The labels now follow the pin positions read
+from the symbol files.
+
+Pump: current code pull-up on the wrong signal
+----------------------------------------------
+
+The PMOS pull-up of each code bit was driven by the inverted bit, so it fought
+the pass gate and pushed the PMOS gate line up, and Icp came out at 4 µA. The
+pull-up is now driven by the bit itself.
+
+Pump: replica loop oscillated in lock
+-------------------------------------
+
+In a lock run the replica node swung from 0.3 to 1.5 V with a 180 ns period,
+which the DC sweep could not show. The capacitance on the PMOS gate line and
+the high-impedance replica node formed two slow poles. A Miller capacitor
+(10 × 10 µm MIM) with a 6.8 kΩ series resistor from the gate line to the
+replica node fixed it. A step now settles in 20 ns, and the pump bench prints
+``replica_swing_mv`` to catch a relapse.
+
+Bias: constant-gm pump current did not track the filter resistor
+-----------------------------------------------------------------
+
+With ibias from the constant-gm core, Icp × R moved +19 % at ss and −15 % at
+ff. ibias now comes from a second core whose current is an NMOS gate voltage
+across a res_high_po resistor, of the same type as the filter's R. Icp × R now
+moves −3.6 % at ss and +2.9 % at ff (pump bench, schematic).
+
+Bias: start-up latched on
+-------------------------
+
+The new core sat at 70 µA at tt, and the constant-gm core's start-up stayed on
+at ff. The kick devices were made weaker and the turn-off devices stronger.
+
+Bias: start-up pull-up outside the model's bins
+-----------------------------------------------
+
+A W 0.42 L 20 pfet tripped the BSIM parameter check at ss (seen only in
+scratch runs without ``ng_nomodcheck``). It is now L 8.
+
+PFD: reset pulse too long at ss
+-------------------------------
+
+With minimum devices the reset pulse was 304 ps at ss. The reset path was
+upsized, and the pulse is now 184 to 287 ps over the three corners (pfd bench,
+schematic).
+
+PFD and pump: gap between the up switches
+-----------------------------------------
+
+upb fell 14 ps after up rose, so both up switches were briefly off. That gave
+a mean pump current of 96 nA and a 0.18 µA ripple fundamental at tt. The PFD's
+pass gate was lengthened to L 0.3 to line the edges up, giving −0.3 nA and
+0.003 µA (pump bench, tt, schematic).
+
+Pump bench: time step too small
+-------------------------------
+
+A 5 ps skew between clocks with 50 ps edges stopped ngspice with "timestep too
+small". The bench now sets a 10 ps maximum step.
+
+Output buffer: keepers on a low-swing node
+------------------------------------------
+
+Cross-coupled keepers on the second-stage outputs (about 0.4 V peak-to-peak)
+latched, so nothing toggled at 2.2 GHz with a 200 mV drive. The keepers moved
+to the third-stage outputs, where the swing is rail to rail.
+
+Output buffer: too little gain in the first stages
+--------------------------------------------------
+
+With 0.42/0.84 µm stages the first stage had a gain of 1.6 at 1 GHz, and
+mismatch spread the duty cycle from 41 to 54 %. The first two stages were
+doubled, the second was AC-coupled and self-biased (32 fF MIM and
+res_high_po), and the third is now 1/2 µm. The spread in 12 scratch mismatch
+runs is 49.1 to 51.1 %.
+
+Output buffer: driver ratio
+---------------------------
+
+A 2/5 µm driver gave 44 % duty at 2.2 GHz. A 3/8 µm driver centres the duty
+at 1 GHz.
+
+Peak detector: offset current rose with temperature
+---------------------------------------------------
+
+An offset current of (vdd − Vgs)/R rises with temperature while the
+rectifier's conversion falls, so the threshold moved −7 % and +13 % from −40
+to 125 °C. The offset current is now Vgs/R, which gives −1 % and +3 % (scratch
+runs on tt models with the temperature changed).
+
+Peak detector: no headroom for the bias loop when cold
+------------------------------------------------------
+
+At −40 °C the PMOS diode (about 1.14 V) and the NMOS Vgs left the follower
+0.03 V. The current was lowered to 2 µA and both devices were widened, which
+leaves 0.13 V.
+
+Peak detector: threshold spread under mismatch (open)
+-----------------------------------------------------
+
+Minimum-size followers gave a threshold spread of 112 to 320 mV in ten
+scratch mismatch runs. Followers of 1.5/0.5 µm, a 4/0.5 µm comparator and
+2/2 µm mirrors bring it to 207 to 302 mV against a 250 mV design value. The
+matched-pair offsets reach the threshold about 3.6 times over. This is still
+open.
+
+Bench: vectors lost between analyses
+------------------------------------
+
+Vectors made with ``let`` after an analysis belong to that analysis's plot and
+disappear at the next ``tran``. The benches declare loop vectors before the
+first analysis, or write each run's vectors out before the next.
+
+Bench: input capacitance at a metastable point
+----------------------------------------------
+
+A small-signal AC run put the buffer's operating point at the keepers' trip
+point and gave a meaningless 0.4 fF. The input capacitance is now taken from
+the quadrature part of the source current at the fundamental in a transient,
+which reads 9.97 fF on a 10 fF capacitor.
+
+Bench: run folder
+-----------------
+
+ngspice ran from the project root, so it read no ``.spiceinit`` of the run and
+the loop bench's ``wrdata`` files landed in the root. ``bench::ngspice`` now
+runs ngspice inside the run folder.
+
+Oscillator: gyrator out of headroom
+-----------------------------------
+
+The first cut put the tank pair on a tail and used a narrow gm device. The
+gyrator node sat at 1.6 V, the PMOS loads went into triode, and bands above
+about 1.5 GHz did not oscillate. The tank pair's sources now go to vss and
+the gm device is W 96, which brings the tank to 0.7 V and the gyrator node to
+1.4 V.
+
+Oscillator: lossy tank
+----------------------
+
+The follower's output conductance loaded the tank as much as the gyrator's own
+gm, for a net loss of 1.3 mS. The tank pair is sized to cancel it, and the
+negative-resistance pair at the gyrator node sets Q and amplitude.
+
+Oscillator: stronger tank pair killed the tuning
+------------------------------------------------
+
+A W 72 tank pair raised the swing to 0.2 V, but the coupling of amplitude to
+frequency cancelled the varactor's tuning. The pair stays at W 44.
+
+Oscillator: vctrl through a bare resistor
+-----------------------------------------
+
+With vctrl fed through a resistor alone, the frequency rose about 7 % and the
+swing fell about 20 %. The varactor wells carry second-harmonic current, and
+the filter's C2 is its only return path. Every bench now keeps C2 (or the
+real filter) on vctrl.
+
+Band DAC: not monotonic from code 7 to 8
+----------------------------------------
+
+Four units through a W 1 switch pushed the mirror into triode, so bit 3 came
+out 15 % short. Each switch's width now scales with its weight.
+
+DAC bench: false 150 ns settling
+--------------------------------
+
+PWL times rounded to four digits merged the 50 ps edges, which looked like a
+slow DAC. The bench writes the times in ns with three decimals. The current
+steering into a copy diode that was added while chasing this was kept.
+
+Oscillator bench: time-out
+--------------------------
+
+The first ``vco`` bench ran about 90 transients of 50 ns at a 10 ps step and
+passed its 20-minute limit. It now runs 40 ns at 14 ps with fewer points.
+
+Bench: CPU time read as 1 s
+---------------------------
+
+A lazy regular expression captured too little of ngspice's CPU time. The
+match is now anchored on the white space after the number.

@@ -121,7 +121,12 @@ proc bench::ngspice {name text {may_fail {}}} {
     set deck [write_deck $name $text]
     set log [file join $dir $name.log]
     set start [clock milliseconds]
+    # Run inside the run folder, so that ngspice reads its .spiceinit there
+    # and files that a deck writes land beside it.
+    set here [pwd]
+    cd $dir
     set status [catch {exec -ignorestderr ngspice -b $deck >& $log} message]
+    cd $here
     set handle [open $log]
     set output [read $handle]
     close $handle

@@ -1,0 +1,166 @@
+source [file join [file dirname [info script]] lib bench.tcl]
+
+bench::setup
+set vdd [bench::vdd]
+
+# CODE SEQUENCE
+# Every code in turn, then full-scale steps both ways and the major carry.
+# Each code is held for one slot; levels are read at the end of a slot.
+set codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 0 15 7 8}
+set slot 150e-9
+set edge 50e-12
+set settle_limit_ns 100
+
+# Inverter inputs carry the inverted bit with 50 ps edges.
+set drivers {}
+for {set bit 0} {$bit < 4} {incr bit} {
+    set points {}
+    set previous ""
+    set time 0.0
+    foreach code $codes {
+        set level [expr {(($code >> $bit) & 1) ? 0 : $vdd}]
+        if {$previous eq ""} {
+            lappend points 0 $level
+        } elseif {$level != $previous} {
+            lappend points [format %.3fn [expr {$time * 1e9}]] $previous [format %.3fn [expr {($time + $edge) * 1e9}]] $level
+        }
+        set previous $level
+        set time [expr {$time + $slot}]
+    }
+    append drivers "Vcode_in$bit code_in$bit 0 pwl([join $points { }])\n"
+    append drivers "Xcode_drive$bit code_in$bit 0 0 vdd vdd code$bit sky130_fd_sc_hd__inv_1\n"
+}
+set stop [expr {[llength $codes] * $slot}]
+set wave [file join $bench::dir dac.txt]
+
+# The DAC lines are loaded by copies of the core's gate devices, whose drain
+# currents are the levels that the core receives.
+set deck [subst {* dac: levels, monotonicity and settling of the band and amplitude DACs
+[bench::includes]
+[bench::kit_cells {inv_1}]
+.options method=trap
+
+* SUPPLY AND BIAS
+Vdd vdd 0 $vdd
+Ven_in en_in 0 0
+Xen_drive en_in 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
+Xbias vdd 0 en ibias iref vmid bias
+XMpump_diode ibias ibias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+* CODES
+$drivers
+* DACS
+Xband vdd 0 iref code3 code2 code1 code0 vband band_dac
+Xamp vdd 0 iref code3 code2 code1 code0 vamp amp_dac
+Cw_vband vband 0 3f
+Cw_vamp vamp 0 3f
+
+* CORE GATE LOADS
+Vsense_band vdd band_drain 0
+XMband_mirror band_drain vband 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+Vsense_amp vdd amp_drain 0
+XMamp_tail amp_drain vamp 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
+XMamp_share vdd vamp 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+.control
+tran 0.1n $stop
+wrdata $wave i(vsense_band) v(vband) i(vsense_amp) v(vamp)
+.endc
+.end
+}]
+
+bench::ngspice dac $deck
+set data [bench::read_wrdata $wave {band_ua vband amp_ua vamp}]
+set time [dict get $data time]
+
+# Level of each slot (average over its last 10 ns) and the time after the code
+# edge until the line stays within a quarter LSB of that level.
+proc slot_levels {time values codes slot} {
+    set levels {}
+    for {set k 0} {$k < [llength $codes]} {incr k} {
+        set sum 0.0
+        set count 0
+        set from [expr {($k + 1) * $slot - 10e-9}]
+        set to [expr {($k + 1) * $slot}]
+        foreach t $time x $values {
+            if {$t >= $from && $t <= $to} {
+                set sum [expr {$sum + $x}]
+                incr count
+            }
+        }
+        if {$count == 0} {
+            error "dac: no samples at the end of slot $k"
+        }
+        lappend levels [expr {$sum / $count}]
+    }
+    return $levels
+}
+
+proc settle_ns {time values levels slot tolerance} {
+    set worst 0.0
+    for {set k 1} {$k < [llength $levels]} {incr k} {
+        set start [expr {$k * $slot}]
+        set stop [expr {($k + 1) * $slot - 1e-9}]
+        set level [lindex $levels $k]
+        set last $start
+        foreach t $time x $values {
+            if {$t > $start && $t <= $stop && abs($x - $level) > $tolerance} {
+                set last $t
+            }
+        }
+        set worst [expr {max($worst, ($last - $start) * 1e9)}]
+    }
+    return $worst
+}
+
+set failures {}
+foreach dac {band amp} {
+    set current {}
+    foreach x [dict get $data ${dac}_ua] {
+        lappend current [expr {$x * 1e6}]
+    }
+    set levels [slot_levels $time $current $codes $slot]
+    set voltages [slot_levels $time [dict get $data v$dac] $codes $slot]
+    set lsb [expr {([lindex $levels 15] - [lindex $levels 0]) / 15.0}]
+    if {$lsb <= 0} {
+        error "dac: $dac levels do not rise from code 0 to code 15"
+    }
+
+    set min_step 1e9
+    set max_step -1e9
+    for {set code 0} {$code < 16} {incr code} {
+        bench::report ${dac}_code${code}_ua [lindex $levels $code]
+        bench::report ${dac}_code${code}_mv [expr {[lindex $voltages $code] * 1e3}]
+        if {$code > 0} {
+            set step [expr {([lindex $levels $code] - [lindex $levels [expr {$code - 1}]]) / $lsb}]
+            set min_step [expr {min($min_step, $step)}]
+            set max_step [expr {max($max_step, $step)}]
+        }
+    }
+    bench::report ${dac}_lsb_ua $lsb
+    bench::report ${dac}_step_min_lsb $min_step
+    bench::report ${dac}_step_max_lsb $max_step
+    bench::report ${dac}_monotonic [expr {$min_step > 0}]
+    if {$min_step <= 0} {
+        lappend failures "$dac DAC is not monotonic"
+    }
+
+    # Repeated codes must land on the same level.
+    foreach {first again} {0 16 15 17 7 18 8 19} {
+        set error [expr {abs([lindex $levels $again] - [lindex $levels $first]) / $lsb}]
+        if {$error > 0.25} {
+            lappend failures "$dac DAC code [lindex $codes $first] returns [format %.2f $error] LSB off"
+        }
+    }
+
+    set settle [settle_ns $time $current $levels $slot [expr {$lsb / 4}]]
+    bench::report ${dac}_settle_ns $settle
+    if {$settle > $settle_limit_ns} {
+        lappend failures "$dac DAC settles in [format %.1f $settle] ns"
+    }
+}
+
+bench::report_cpu dac
+if {[llength $failures]} {
+    error "dac: [join $failures {; }]"
+}
