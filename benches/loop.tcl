@@ -9,15 +9,15 @@ set ftarget [expr {$divide * $fref}]
 set tref [expr {1.0 / $fref}]
 
 # Loop timing: settle in lock, then a reference phase step
-set tstep 0.4e-6
-set tstop 2.0e-6
+set tstep 0.3e-6
+set tstop 1.5e-6
 set step_delay 2e-9
 set max_step 20e-12
 
-# Start-up amplitude code for the band search; the trim below finds the lowest
-# code that the detector accepts.
-set start_amp 15
-set amp_settle 150e-9
+# Mid amplitude code for the band search, where frequency hardly moves with
+# the code; the trim below finds the lowest code that the detector accepts.
+set start_amp 8
+set amp_settle 100e-9
 
 # DRIVERS AND SUPPLIES
 
@@ -163,67 +163,68 @@ proc oscillation {wave window} {
 }
 
 # PRESETS: BAND
+# Every third band at vmid; the re-count after the trim covers the bands
+# between them.
+set coarse {0 3 6 9 12 15}
 set points {}
-for {set band 0} {$band < 16} {incr band} {
+foreach band $coarse {
     lappend points "[code_levels b $band]\n[code_levels a $start_amp]\nalterparam vc = [expr {$vdd / 2}]"
 }
-set waves [run_sweep bands $points 60e-9]
+set waves [run_sweep bands $points 50e-9]
 set best_band -1
 set best_error 1e99
-set band 0
-foreach wave $waves {
+foreach wave $waves band $coarse {
     lassign [oscillation $wave 20e-9] frequency peak ok
-    set band_frequency($band) $frequency
     bench::report f_band${band}_ghz [expr {$frequency / 1e9}]
     if {$frequency > 0 && abs($frequency - $ftarget) < $best_error} {
         set best_error [expr {abs($frequency - $ftarget)}]
         set best_band $band
     }
-    incr band
 }
 if {$best_band < 0} {
     error "loop: no band oscillates at vctrl = vmid"
 }
 bench::report preset_band $best_band %d
-bench::report preset_band_f_ghz [expr {$band_frequency($best_band) / 1e9}]
 
 # PRESETS: AMPLITUDE
 # Binary search for the lowest code with amp_ok, inside one ngspice session.
 # Code 15 is tried first; if it fails, the search ends at 16 (no code).
-set search [list ".control" "save v(outp) v(outn) v(amp_ok)" \
-    [code_levels b $best_band] "alterparam vc = [expr {$vdd / 2}]" \
-    "let vdd = $vdd" "let lo = -1" "let hi = 16" "let code = 15" "let tried = 0" \
-    "while hi - lo > 1" \
-    "  if tried > 0" "    let code = floor((lo + hi) / 2)" "  end" \
-    "  let tried = tried + 1"]
-foreach index {3 2 1 0} {
-    set weight [expr {1 << $index}]
-    lappend search "  let bit = floor(code / $weight) - 2 * floor(code / [expr {2 * $weight}])" \
-        "  let level = vdd * (1 - bit)" "  alterparam a${index}_level = \$&level"
-}
-lappend search "  reset" "  tran 10p $amp_settle 0 $max_step" \
-    "  let vd = v(outp) - v(outn)" \
-    "  meas tran ok find v(amp_ok) at=[expr {$amp_settle - 1e-9}]" \
-    "  meas tran swing max vd from=[expr {$amp_settle - 40e-9}] to=$amp_settle" \
-    "  echo \"@amp \$&code \$&ok \$&swing\"" \
-    "  if ok > vdd / 2" "    let hi = code" \
-    "  else" "    let lo = code" "    if code = 15" "      let lo = 16" "    end" "  end" \
-    "  destroy all" "end" "echo \"@fig amp_code \$&hi\"" ".endc" ".end"
-set output [bench::ngspice amps "[open_loop_deck]\n[join $search \n]"]
-set best_amp [expr {int([bench::figure [bench::figures $output] amp_code])}]
-set amp_peak 0.0
-foreach line [split $output \n] {
-    if {[regexp {^@amp\s+(\S+)\s+(\S+)\s+(\S+)} $line -> code ok swing]} {
-        if {int($code) == $best_amp} {
-            set amp_peak $swing
+proc trim_amp {name band} {
+    global vdd amp_settle max_step
+    set search [list ".control" "save v(outp) v(outn) v(amp_ok)" \
+        [code_levels b $band] "alterparam vc = [expr {$vdd / 2}]" \
+        "let vdd = $vdd" "let lo = -1" "let hi = 16" "let code = 15" "let tried = 0" \
+        "while hi - lo > 1" \
+        "  if tried > 0" "    let code = floor((lo + hi) / 2)" "  end" \
+        "  let tried = tried + 1"]
+    foreach index {3 2 1 0} {
+        set weight [expr {1 << $index}]
+        lappend search "  let bit = floor(code / $weight) - 2 * floor(code / [expr {2 * $weight}])" \
+            "  let level = vdd * (1 - bit)" "  alterparam a${index}_level = \$&level"
+    }
+    lappend search "  reset" "  tran 10p $amp_settle 0 $max_step" \
+        "  let vd = v(outp) - v(outn)" \
+        "  meas tran ok find v(amp_ok) at=[expr {$amp_settle - 1e-9}]" \
+        "  meas tran swing max vd from=[expr {$amp_settle - 40e-9}] to=$amp_settle" \
+        "  echo \"@amp \$&code \$&ok \$&swing\"" \
+        "  if ok > vdd / 2" "    let hi = code" \
+        "  else" "    let lo = code" "    if code = 15" "      let lo = 16" "    end" "  end" \
+        "  destroy all" "end" "echo \"@fig amp_code \$&hi\"" ".endc" ".end"
+    set output [bench::ngspice $name "[open_loop_deck]\n[join $search \n]"]
+    set amp [expr {int([bench::figure [bench::figures $output] amp_code])}]
+    if {$amp > 15} {
+        error "loop: no amplitude code of band $band gives amp_ok"
+    }
+    set swing ""
+    foreach line [split $output \n] {
+        if {[regexp {^@amp\s+(\S+)\s+(\S+)\s+(\S+)} $line -> code ok peak] && int($code) == $amp} {
+            set swing $peak
         }
     }
+    return [list $amp $swing]
 }
-if {$best_amp > 15} {
-    error "loop: no amplitude code of band $best_band gives amp_ok"
-}
-bench::report preset_amp $best_amp %d
-bench::report preset_swing_mv [expr {$amp_peak * 1e3}]
+
+lassign [trim_amp amps $best_band] best_amp amp_peak
 
 # PRESETS: RE-COUNT
 # Frequency moves with the amplitude code, so the bands near the first choice
@@ -249,37 +250,50 @@ foreach wave $waves band $neighbours {
 bench::report recount_band $best_band %d
 bench::report recount_moves [expr {$best_band - $first_band}] %d
 
+# A move changes the tank's loss, so the amplitude is trimmed again.
+if {$best_band != $first_band} {
+    lassign [trim_amp retrim $best_band] best_amp amp_peak
+}
+bench::report preset_amp $best_amp %d
+bench::report preset_swing_mv [expr {$amp_peak * 1e3}]
+
 # PRESETS: VCTRL
-# Five points across the pump's range; vctrl is interpolated between the two
-# that bracket the target.
-set controls {0.5 0.7 0.9 1.1 1.3}
+# Three points across the middle of the pump's range, fitted by a straight
+# line; the closed loop's own frequency corrects what is left.
+set controls {0.6 0.9 1.2}
 set points {}
 foreach control $controls {
     lappend points "[code_levels b $best_band]\n[code_levels a $best_amp]\nalterparam vc = $control"
 }
 set waves [run_sweep tune $points 60e-9]
+set sum_v 0.0
+set sum_f 0.0
 set curve {}
 foreach wave $waves control $controls {
     lassign [oscillation $wave 20e-9] frequency peak ok
-    lappend curve $control $frequency
-    set tune_ok($control) $ok
-}
-set preset_vctrl ""
-foreach {v1 f1} [lrange $curve 0 end-2] {v2 f2} [lrange $curve 2 end] {
-    if {$f1 > 0 && $f2 > 0 && ($f1 - $ftarget) * ($f2 - $ftarget) <= 0 && $f1 != $f2} {
-        set preset_vctrl [expr {$v1 + ($ftarget - $f1) * ($v2 - $v1) / ($f2 - $f1)}]
-        set kvco [expr {($f2 - $f1) / ($v2 - $v1)}]
-        set nearer [expr {abs($preset_vctrl - $v1) < abs($preset_vctrl - $v2) ? $v1 : $v2}]
-        if {!$tune_ok($nearer)} {
-            error "loop: amp_ok is low in band $best_band, amplitude code $best_amp, vctrl $nearer V"
-        }
-        break
+    if {$frequency <= 0} {
+        error "loop: band $best_band does not oscillate at vctrl $control V"
     }
+    lappend curve $control $frequency
+    set sum_v [expr {$sum_v + $control}]
+    set sum_f [expr {$sum_f + $frequency}]
 }
-if {$preset_vctrl eq ""} {
-    error "loop: band $best_band does not reach [expr {$ftarget / 1e9}] GHz between 0.5 and 1.3 V ($curve)"
+set mean_v [expr {$sum_v / [llength $controls]}]
+set mean_f [expr {$sum_f / [llength $controls]}]
+set sxy 0.0
+set sxx 0.0
+foreach {control frequency} $curve {
+    set sxy [expr {$sxy + ($control - $mean_v) * ($frequency - $mean_f)}]
+    set sxx [expr {$sxx + ($control - $mean_v) ** 2}]
 }
-bench::report preset_vctrl_v $preset_vctrl
+set kvco [expr {$sxy / $sxx}]
+if {$kvco <= 0} {
+    error "loop: band $best_band has no positive gain ($curve)"
+}
+set preset_vctrl [expr {$mean_v + ($ftarget - $mean_f) / $kvco}]
+if {$preset_vctrl < 0.35 || $preset_vctrl > 1.45} {
+    error "loop: band $best_band needs vctrl = $preset_vctrl V, outside the pump's range ($curve)"
+}
 bench::report preset_kvco_mhz_per_v [expr {$kvco / 1e6}]
 
 # CLOSED LOOP
@@ -297,17 +311,18 @@ set divider_ic {
     xdiv5.m0 0  xdiv5.m1 1  xdiv5.m2 1
 }
 
-set ic_nodes [list \
-    "v(xpll.vctrl)=$preset_vctrl" \
-    "v(xpll.xlpf.nc1)=$preset_vctrl" \
-    "v(xpll.outp)=[expr {$vdd / 2 + 0.1}]" \
-    "v(xpll.outn)=[expr {$vdd / 2 - 0.1}]"]
-foreach {node value} $divider_ic {
-    lappend ic_nodes "v(xpll.$node)=[expr {$value * $vdd}]"
+proc ic_nodes {vctrl} {
+    global divider_ic vdd
+    set nodes [list "v(xpll.vctrl)=$vctrl" "v(xpll.xlpf.nc1)=$vctrl" \
+        "v(xpll.outp)=[expr {$vdd / 2 + 0.1}]" "v(xpll.outn)=[expr {$vdd / 2 - 0.1}]"]
+    foreach {node value} $divider_ic {
+        lappend nodes "v(xpll.$node)=[expr {$value * $vdd}]"
+    }
+    return [join $nodes { }]
 }
 
-proc loop_deck {reference pfd_enable} {
-    global best_band best_amp ic_nodes vdd
+proc loop_deck {reference pfd_enable vctrl} {
+    global best_band best_amp vdd
     set lines [list [deck_head "arbgyr loop bench: closed loop"]]
     foreach bit [code_bits $best_band] index {3 2 1 0} {
         lappend lines [code_driver b$index band$index $bit]
@@ -323,7 +338,7 @@ proc loop_deck {reference pfd_enable} {
     lappend lines "+ preset presetb pfd_en det_clk clk_out div_out amp_ok vctrl pll"
     lappend lines "* sampler input, outside the IP"
     lappend lines "csampler clk_out 0 100f"
-    lappend lines ".ic [join $ic_nodes { }]"
+    lappend lines ".ic [ic_nodes $vctrl]"
     return [join $lines \n]
 }
 
@@ -348,22 +363,43 @@ proc reference_pwl {first} {
     return "pwl([join $points { }])"
 }
 
-# First run: detector held off, one reference edge at 5 ns to time the driver.
-set probe "pwl(0 0 5n 0 5.1n $vdd)"
-set control [join [list ".control" "save v(ref_in) v(div_out)" \
-    "tran 10p 60n 0 $max_step" "wrdata align.txt v(ref_in) v(div_out)" ".endc" ".end"] \n]
-bench::ngspice align "[loop_deck $probe 0]\n$control"
-set wave [bench::read_wrdata [file join $bench::dir align.txt] {ref div}]
-set driver_delay [expr {[lindex [measure::crossings [dict get $wave time] [dict get $wave ref] [expr {$vdd / 2}] rise] 0] - 5.05e-9}]
+# Detector held off, one reference edge at 5 ns to time the driver. The
+# tank's frequency in the whole loop corrects the preset once if it is more
+# than 0.02 % off.
+proc align_run {name vctrl} {
+    global vdd max_step
+    set probe "pwl(0 0 5n 0 5.1n $vdd)"
+    set control [join [list ".control" "save v(ref_in) v(div_out) v(xpll.outp) v(xpll.outn)" \
+        "tran 10p 80n 0 $max_step" "let vd = v(xpll.outp) - v(xpll.outn)" \
+        "wrdata $name.txt v(ref_in) v(div_out) vd" ".endc" ".end"] \n]
+    bench::ngspice $name "[loop_deck $probe 0 $vctrl]\n$control"
+    return [bench::read_wrdata [file join $bench::dir $name.txt] {ref div vd}]
+}
+
+set wave [align_run align $preset_vctrl]
+set tank [dict create time [dict get $wave time] vd [dict get $wave vd] amp_ok [list 0]]
+lassign [oscillation $tank 40e-9] frequency peak ok
+if {$frequency <= 0} {
+    error "loop: the tank does not oscillate in the closed-loop deck"
+}
+bench::report open_loop_error_pct [expr {($frequency - $ftarget) / $ftarget * 100}]
+if {abs($frequency - $ftarget) > 2e-4 * $ftarget} {
+    set preset_vctrl [expr {$preset_vctrl + ($ftarget - $frequency) / $kvco}]
+    set wave [align_run realign $preset_vctrl]
+}
+bench::report preset_vctrl_v $preset_vctrl
+
+set time [dict get $wave time]
+set driver_delay [expr {[lindex [measure::crossings $time [dict get $wave ref] [expr {$vdd / 2}] rise] 0] - 5.05e-9}]
 set first_div ""
-foreach t [measure::crossings [dict get $wave time] [dict get $wave div] [expr {$vdd / 2}] rise] {
+foreach t [measure::crossings $time [dict get $wave div] [expr {$vdd / 2}] rise] {
     if {$t > 8e-9} {
         set first_div $t
         break
     }
 }
 if {$first_div eq ""} {
-    error "loop: the divider gave no edge in the first 60 ns"
+    error "loop: the divider gave no edge in the first 80 ns"
 }
 set first_ref [expr {$first_div - $driver_delay - 50e-12}]
 
@@ -371,7 +407,7 @@ set first_ref [expr {$first_div - $driver_delay - 50e-12}]
 set control [join [list ".control" "save v(ref_in) v(div_out) v(vctrl) i(vsupply)" \
     "tran 10p $tstop 0 $max_step" \
     "wrdata lock.txt v(ref_in) v(div_out) v(vctrl) i(vsupply)" ".endc" ".end"] \n]
-bench::ngspice lock "[loop_deck [reference_pwl $first_ref] 1]\n$control"
+bench::ngspice lock "[loop_deck [reference_pwl $first_ref] 1 $preset_vctrl]\n$control"
 set wave [bench::read_wrdata [file join $bench::dir lock.txt] {ref div vctrl supply}]
 set time [dict get $wave time]
 set reference [measure::crossings $time [dict get $wave ref] [expr {$vdd / 2}] rise]

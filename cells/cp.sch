@@ -92,198 +92,42 @@ C {lab_pin.sym} 1620 270 0 0 {name=l49 lab=ibias}
 C {lab_pin.sym} 1580 300 0 0 {name=l50 lab=ibias}
 C {lab_pin.sym} 1620 330 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 1620 300 0 0 {name=l52 lab=vss}
-T {W 2.05 L 1: 10.25 uA unit, base 41 uA in four} 2040 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MNMB0 L=1 W=2.05 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 8.2 in four fingers of the 10.25 uA unit: base 41 uA} 2040 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MNMB0 L=1 W=8.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 0 {name=l53 lab=sn}
 C {lab_pin.sym} 1980 300 0 0 {name=l54 lab=ibias}
 C {lab_pin.sym} 2020 330 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 2020 300 0 0 {name=l56 lab=vss}
-T {W 5: 10.25 uA unit near 0.15 V overdrive} 2440 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=MPMB0 L=0.5 W=5.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 20 in four fingers of the 10.25 uA unit: base 41 uA near 0.15 V overdrive} 2440 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=MPMB0 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 2380 300 0 0 {name=l58 lab=vbp}
 C {lab_pin.sym} 2420 330 0 0 {name=l59 lab=sp}
 C {lab_pin.sym} 2420 300 0 0 {name=l60 lab=vdd}
-T {W 2.05 L 1: 10.25 uA unit, base 41 uA in four} 2840 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MNMB1 L=1 W=2.05 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 270 0 0 {name=l61 lab=sn}
-C {lab_pin.sym} 2780 300 0 0 {name=l62 lab=ibias}
-C {lab_pin.sym} 2820 330 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 2820 300 0 0 {name=l64 lab=vss}
-T {W 5: 10.25 uA unit near 0.15 V overdrive} 40 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPMB1 L=0.5 W=5.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} -20 600 0 0 {name=l66 lab=vbp}
-C {lab_pin.sym} 20 630 0 0 {name=l67 lab=sp}
-C {lab_pin.sym} 20 600 0 0 {name=l68 lab=vdd}
-T {W 2.05 L 1: 10.25 uA unit, base 41 uA in four} 440 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MNMB2 L=1 W=2.05 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 570 0 0 {name=l69 lab=sn}
-C {lab_pin.sym} 380 600 0 0 {name=l70 lab=ibias}
-C {lab_pin.sym} 420 630 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 420 600 0 0 {name=l72 lab=vss}
-T {W 5: 10.25 uA unit near 0.15 V overdrive} 840 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPMB2 L=0.5 W=5.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 570 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 780 600 0 0 {name=l74 lab=vbp}
-C {lab_pin.sym} 820 630 0 0 {name=l75 lab=sp}
-C {lab_pin.sym} 820 600 0 0 {name=l76 lab=vdd}
-T {W 2.05 L 1: 10.25 uA unit, base 41 uA in four} 1240 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MNMB3 L=1 W=2.05 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l77 lab=sn}
-C {lab_pin.sym} 1180 600 0 0 {name=l78 lab=ibias}
-C {lab_pin.sym} 1220 630 0 0 {name=l79 lab=vss}
-C {lab_pin.sym} 1220 600 0 0 {name=l80 lab=vss}
-T {W 5: 10.25 uA unit near 0.15 V overdrive} 1640 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MPMB3 L=0.5 W=5.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 570 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 1580 600 0 0 {name=l82 lab=vbp}
-C {lab_pin.sym} 1620 630 0 0 {name=l83 lab=sp}
-C {lab_pin.sym} 1620 600 0 0 {name=l84 lab=vdd}
-T {W 0.78 L 1: 3.5 uA unit of the code} 2040 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MNM00 L=1 W=0.78 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 3.12 L 1 in four fingers of the 3.5 uA unit: code bit 0, 14 uA} 2040 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MNM00 L=1 W=3.12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 0 {name=l85 lab=sn}
 C {lab_pin.sym} 1980 600 0 0 {name=l86 lab=gn0}
 C {lab_pin.sym} 2020 630 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 2020 600 0 0 {name=l88 lab=vss}
-T {W 1.71: 3.5 uA unit of the code} 2440 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MPM00 L=0.5 W=1.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 6.84 in four fingers of the 3.5 uA unit: code bit 0, 14 uA} 2440 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MPM00 L=0.5 W=6.84 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 2380 600 0 0 {name=l90 lab=gp0}
 C {lab_pin.sym} 2420 630 0 0 {name=l91 lab=sp}
 C {lab_pin.sym} 2420 600 0 0 {name=l92 lab=vdd}
-T {W 0.78 L 1: 3.5 uA unit of the code} 2840 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MNM01 L=1 W=0.78 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 570 0 0 {name=l93 lab=sn}
-C {lab_pin.sym} 2780 600 0 0 {name=l94 lab=gn0}
-C {lab_pin.sym} 2820 630 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 2820 600 0 0 {name=l96 lab=vss}
-T {W 1.71: 3.5 uA unit of the code} 40 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MPM01 L=0.5 W=1.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 870 0 0 {name=l97 lab=vdd}
-C {lab_pin.sym} -20 900 0 0 {name=l98 lab=gp0}
-C {lab_pin.sym} 20 930 0 0 {name=l99 lab=sp}
-C {lab_pin.sym} 20 900 0 0 {name=l100 lab=vdd}
-T {W 0.78 L 1: 3.5 uA unit of the code} 440 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MNM02 L=1 W=0.78 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 870 0 0 {name=l101 lab=sn}
-C {lab_pin.sym} 380 900 0 0 {name=l102 lab=gn0}
-C {lab_pin.sym} 420 930 0 0 {name=l103 lab=vss}
-C {lab_pin.sym} 420 900 0 0 {name=l104 lab=vss}
-T {W 1.71: 3.5 uA unit of the code} 840 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=MPM02 L=0.5 W=1.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 870 0 0 {name=l105 lab=vdd}
-C {lab_pin.sym} 780 900 0 0 {name=l106 lab=gp0}
-C {lab_pin.sym} 820 930 0 0 {name=l107 lab=sp}
-C {lab_pin.sym} 820 900 0 0 {name=l108 lab=vdd}
-T {W 0.78 L 1: 3.5 uA unit of the code} 1240 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MNM03 L=1 W=0.78 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 0 {name=l109 lab=sn}
-C {lab_pin.sym} 1180 900 0 0 {name=l110 lab=gn0}
-C {lab_pin.sym} 1220 930 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 1220 900 0 0 {name=l112 lab=vss}
-T {W 1.71: 3.5 uA unit of the code} 1640 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=MPM03 L=0.5 W=1.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 870 0 0 {name=l113 lab=vdd}
-C {lab_pin.sym} 1580 900 0 0 {name=l114 lab=gp0}
-C {lab_pin.sym} 1620 930 0 0 {name=l115 lab=sp}
-C {lab_pin.sym} 1620 900 0 0 {name=l116 lab=vdd}
-T {W 0.78 L 1: 3.5 uA unit of the code} 2040 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MNM10 L=1 W=0.78 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 6.24 L 1 in eight fingers of the 3.5 uA unit: code bit 1, 28 uA} 2040 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MNM10 L=1 W=6.24 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 0 {name=l117 lab=sn}
 C {lab_pin.sym} 1980 900 0 0 {name=l118 lab=gn1}
 C {lab_pin.sym} 2020 930 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 2020 900 0 0 {name=l120 lab=vss}
-T {W 1.71: 3.5 uA unit of the code} 2440 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 900 0 0 {name=MPM10 L=0.5 W=1.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 13.68 in eight fingers of the 3.5 uA unit: code bit 1, 28 uA} 2440 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 900 0 0 {name=MPM10 L=0.5 W=13.68 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 870 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} 2380 900 0 0 {name=l122 lab=gp1}
 C {lab_pin.sym} 2420 930 0 0 {name=l123 lab=sp}
 C {lab_pin.sym} 2420 900 0 0 {name=l124 lab=vdd}
-T {W 0.78 L 1: 3.5 uA unit of the code} 2840 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 900 0 0 {name=MNM11 L=1 W=0.78 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 870 0 0 {name=l125 lab=sn}
-C {lab_pin.sym} 2780 900 0 0 {name=l126 lab=gn1}
-C {lab_pin.sym} 2820 930 0 0 {name=l127 lab=vss}
-C {lab_pin.sym} 2820 900 0 0 {name=l128 lab=vss}
-T {W 1.71: 3.5 uA unit of the code} 40 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MPM11 L=0.5 W=1.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l129 lab=vdd}
-C {lab_pin.sym} -20 1200 0 0 {name=l130 lab=gp1}
-C {lab_pin.sym} 20 1230 0 0 {name=l131 lab=sp}
-C {lab_pin.sym} 20 1200 0 0 {name=l132 lab=vdd}
-T {W 0.78 L 1: 3.5 uA unit of the code} 440 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MNM12 L=1 W=0.78 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 0 {name=l133 lab=sn}
-C {lab_pin.sym} 380 1200 0 0 {name=l134 lab=gn1}
-C {lab_pin.sym} 420 1230 0 0 {name=l135 lab=vss}
-C {lab_pin.sym} 420 1200 0 0 {name=l136 lab=vss}
-T {W 1.71: 3.5 uA unit of the code} 840 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MPM12 L=0.5 W=1.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 0 {name=l137 lab=vdd}
-C {lab_pin.sym} 780 1200 0 0 {name=l138 lab=gp1}
-C {lab_pin.sym} 820 1230 0 0 {name=l139 lab=sp}
-C {lab_pin.sym} 820 1200 0 0 {name=l140 lab=vdd}
-T {W 0.78 L 1: 3.5 uA unit of the code} 1240 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MNM13 L=1 W=0.78 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l141 lab=sn}
-C {lab_pin.sym} 1180 1200 0 0 {name=l142 lab=gn1}
-C {lab_pin.sym} 1220 1230 0 0 {name=l143 lab=vss}
-C {lab_pin.sym} 1220 1200 0 0 {name=l144 lab=vss}
-T {W 1.71: 3.5 uA unit of the code} 1640 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MPM13 L=0.5 W=1.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 0 {name=l145 lab=vdd}
-C {lab_pin.sym} 1580 1200 0 0 {name=l146 lab=gp1}
-C {lab_pin.sym} 1620 1230 0 0 {name=l147 lab=sp}
-C {lab_pin.sym} 1620 1200 0 0 {name=l148 lab=vdd}
-T {W 0.78 L 1: 3.5 uA unit of the code} 2040 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MNM14 L=1 W=0.78 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 1170 0 0 {name=l149 lab=sn}
-C {lab_pin.sym} 1980 1200 0 0 {name=l150 lab=gn1}
-C {lab_pin.sym} 2020 1230 0 0 {name=l151 lab=vss}
-C {lab_pin.sym} 2020 1200 0 0 {name=l152 lab=vss}
-T {W 1.71: 3.5 uA unit of the code} 2440 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MPM14 L=0.5 W=1.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 1170 0 0 {name=l153 lab=vdd}
-C {lab_pin.sym} 2380 1200 0 0 {name=l154 lab=gp1}
-C {lab_pin.sym} 2420 1230 0 0 {name=l155 lab=sp}
-C {lab_pin.sym} 2420 1200 0 0 {name=l156 lab=vdd}
-T {W 0.78 L 1: 3.5 uA unit of the code} 2840 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MNM15 L=1 W=0.78 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 1170 0 0 {name=l157 lab=sn}
-C {lab_pin.sym} 2780 1200 0 0 {name=l158 lab=gn1}
-C {lab_pin.sym} 2820 1230 0 0 {name=l159 lab=vss}
-C {lab_pin.sym} 2820 1200 0 0 {name=l160 lab=vss}
-T {W 1.71: 3.5 uA unit of the code} 40 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MPM15 L=0.5 W=1.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 0 {name=l161 lab=vdd}
-C {lab_pin.sym} -20 1500 0 0 {name=l162 lab=gp1}
-C {lab_pin.sym} 20 1530 0 0 {name=l163 lab=sp}
-C {lab_pin.sym} 20 1500 0 0 {name=l164 lab=vdd}
-T {W 0.78 L 1: 3.5 uA unit of the code} 440 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MNM16 L=1 W=0.78 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1470 0 0 {name=l165 lab=sn}
-C {lab_pin.sym} 380 1500 0 0 {name=l166 lab=gn1}
-C {lab_pin.sym} 420 1530 0 0 {name=l167 lab=vss}
-C {lab_pin.sym} 420 1500 0 0 {name=l168 lab=vss}
-T {W 1.71: 3.5 uA unit of the code} 840 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MPM16 L=0.5 W=1.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1470 0 0 {name=l169 lab=vdd}
-C {lab_pin.sym} 780 1500 0 0 {name=l170 lab=gp1}
-C {lab_pin.sym} 820 1530 0 0 {name=l171 lab=sp}
-C {lab_pin.sym} 820 1500 0 0 {name=l172 lab=vdd}
-T {W 0.78 L 1: 3.5 uA unit of the code} 1240 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MNM17 L=1 W=0.78 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 0 {name=l173 lab=sn}
-C {lab_pin.sym} 1180 1500 0 0 {name=l174 lab=gn1}
-C {lab_pin.sym} 1220 1530 0 0 {name=l175 lab=vss}
-C {lab_pin.sym} 1220 1500 0 0 {name=l176 lab=vss}
-T {W 1.71: 3.5 uA unit of the code} 1640 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=MPM17 L=0.5 W=1.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1470 0 0 {name=l177 lab=vdd}
-C {lab_pin.sym} 1580 1500 0 0 {name=l178 lab=gp1}
-C {lab_pin.sym} 1620 1530 0 0 {name=l179 lab=sp}
-C {lab_pin.sym} 1620 1500 0 0 {name=l180 lab=vdd}
 T {W 2.05 L 1: 10.25 uA unit, base 41 uA in four} 2040 1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MNRB0 L=1 W=2.05 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1470 0 0 {name=l181 lab=snr}
@@ -308,30 +152,18 @@ C {lab_pin.sym} 20 1770 0 0 {name=l193 lab=vdd}
 C {lab_pin.sym} -20 1800 0 0 {name=l194 lab=gp0}
 C {lab_pin.sym} 20 1830 0 0 {name=l195 lab=spr}
 C {lab_pin.sym} 20 1800 0 0 {name=l196 lab=vdd}
-T {W 0.78 L 1: 3.5 uA unit of the code} 440 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MNR10 L=1 W=0.78 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 1.56 L 1 in two fingers: replica of code bit 1 at a quarter} 440 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MNR10 L=1 W=1.56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1770 0 0 {name=l197 lab=snr}
 C {lab_pin.sym} 380 1800 0 0 {name=l198 lab=gn1}
 C {lab_pin.sym} 420 1830 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 420 1800 0 0 {name=l200 lab=vss}
-T {W 1.71: 3.5 uA unit of the code} 840 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=MPR10 L=0.5 W=1.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 3.42 in two fingers: replica of code bit 1 at a quarter} 840 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=MPR10 L=0.5 W=3.42 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 780 1800 0 0 {name=l202 lab=gp1}
 C {lab_pin.sym} 820 1830 0 0 {name=l203 lab=spr}
 C {lab_pin.sym} 820 1800 0 0 {name=l204 lab=vdd}
-T {W 0.78 L 1: 3.5 uA unit of the code} 1240 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=MNR11 L=1 W=0.78 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1770 0 0 {name=l205 lab=snr}
-C {lab_pin.sym} 1180 1800 0 0 {name=l206 lab=gn1}
-C {lab_pin.sym} 1220 1830 0 0 {name=l207 lab=vss}
-C {lab_pin.sym} 1220 1800 0 0 {name=l208 lab=vss}
-T {W 1.71: 3.5 uA unit of the code} 1640 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1800 0 0 {name=MPR11 L=0.5 W=1.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1770 0 0 {name=l209 lab=vdd}
-C {lab_pin.sym} 1580 1800 0 0 {name=l210 lab=gp1}
-C {lab_pin.sym} 1620 1830 0 0 {name=l211 lab=spr}
-C {lab_pin.sym} 1620 1800 0 0 {name=l212 lab=vdd}
 T {W 2: 20 mV at 83 uA, small injection} 2040 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1800 0 0 {name=MNDN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1770 0 0 {name=l213 lab=vctrl}

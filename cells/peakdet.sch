@@ -76,13 +76,13 @@ C {sky130_fd_pr/res_high_po.sym} 1300 200 0 0 {name=RBN W=0.35 L=50 model=res_hi
 C {lab_pin.sym} 1300 170 0 0 {name=l42 lab=vb}
 C {lab_pin.sym} 1300 230 0 0 {name=l43 lab=gn}
 C {lab_pin.sym} 1280 200 0 0 {name=l44 lab=vss}
-T {W 6: pair, gain near 3 at 1 GHz} 1590 130 0 0 0.2 0.2 {}
+T {W 6: pair, 2.4 from the tank to ap and an at 1 GHz} 1590 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 200 0 0 {name=MA1 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 170 0 0 {name=l45 lab=an}
 C {lab_pin.sym} 1540 200 0 0 {name=l46 lab=gp}
 C {lab_pin.sym} 1580 230 0 0 {name=l47 lab=src}
 C {lab_pin.sym} 1580 200 0 0 {name=l48 lab=vss}
-T {W 6: pair, gain near 3 at 1 GHz} 1850 130 0 0 0.2 0.2 {}
+T {W 6: pair, 2.4 from the tank to ap and an at 1 GHz} 1850 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 200 0 0 {name=MA2 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 170 0 0 {name=l49 lab=ap}
 C {lab_pin.sym} 1800 200 0 0 {name=l50 lab=gn}
@@ -100,18 +100,18 @@ C {lab_pin.sym} 280 370 0 0 {name=l57 lab=an}
 C {lab_pin.sym} 240 400 0 0 {name=l58 lab=gn}
 C {lab_pin.sym} 280 430 0 0 {name=l59 lab=an}
 C {lab_pin.sym} 280 400 0 0 {name=l60 lab=vss}
-T {W 90 L 2: tail, 30 units of MB0} 550 330 0 0 0.2 0.2 {}
+T {W 90 L 2: tail, 45 units of MB0} 550 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 400 0 0 {name=MTA L=2 W=90 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 370 0 0 {name=l61 lab=src}
 C {lab_pin.sym} 500 400 0 0 {name=l62 lab=nb}
 C {lab_pin.sym} 540 430 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 540 400 0 0 {name=l64 lab=vss}
-T {L 7: load, pole above 3 GHz} 810 330 0 0 0.2 0.2 {}
+T {L 7: load, sets the gain with the pair} 810 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 780 400 0 0 {name=RLP W=0.35 L=7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 370 0 0 {name=l65 lab=top}
 C {lab_pin.sym} 780 430 0 0 {name=l66 lab=ap}
 C {lab_pin.sym} 760 400 0 0 {name=l67 lab=vss}
-T {L 7: load, pole above 3 GHz} 1070 330 0 0 0.2 0.2 {}
+T {L 7: load, sets the gain with the pair} 1070 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 400 0 0 {name=RLN W=0.35 L=7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 370 0 0 {name=l68 lab=top}
 C {lab_pin.sym} 1040 430 0 0 {name=l69 lab=an}
@@ -209,8 +209,8 @@ C {lab_pin.sym} 1580 770 0 0 {name=l124 lab=vdd}
 C {lab_pin.sym} 1540 800 0 0 {name=l125 lab=pb}
 C {lab_pin.sym} 1580 830 0 0 {name=l126 lab=thr}
 C {lab_pin.sym} 1580 800 0 0 {name=l127 lab=vdd}
-T {L 10: 2 uA sets the threshold above the replica} 1850 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1820 800 0 0 {name=ROFF W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+T {L 27: 2 uA across it puts the threshold at 160 mV differential peak, near mid swing of the tank} 1850 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1820 800 0 0 {name=ROFF W=0.35 L=27 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 770 0 0 {name=l128 lab=rep}
 C {lab_pin.sym} 1820 830 0 0 {name=l129 lab=thr}
 C {lab_pin.sym} 1800 800 0 0 {name=l130 lab=vss}
@@ -236,7 +236,7 @@ C {lab_pin.sym} 800 970 0 0 {name=l141 lab=vdd}
 C {lab_pin.sym} 760 1000 0 0 {name=l142 lab=clkb}
 C {lab_pin.sym} 800 1030 0 0 {name=l143 lab=tail}
 C {lab_pin.sym} 800 1000 0 0 {name=l144 lab=vdd}
-T {W 8 L 1: input pair, area for a 2 mV offset} 1070 930 0 0 0.2 0.2 {}
+T {W 8 L 1: input pair, large area for a low offset} 1070 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1000 0 0 {name=MI1 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 970 0 0 {name=l145 lab=tail}
 C {lab_pin.sym} 1020 1000 0 0 {name=l146 lab=thr}

@@ -130,14 +130,61 @@ At −40 °C the PMOS diode (about 1.14 V) and the NMOS Vgs left the follower
 0.03 V. The current was lowered to 2 µA and both devices were widened, which
 leaves 0.13 V.
 
+Peak detector: designed for the wrong tank
+------------------------------------------
+
+The first detector assumed a 1.0 V tank common mode and a 250 mV threshold,
+but the oscillator as built sits at 0.69 V with 64 to 135 mV of differential
+peak, so amp_ok never rose in the loop bench's trim. The detector was
+retargeted to a 95 mV differential-peak threshold.
+
+Peak detector: PMOS followers out of headroom
+---------------------------------------------
+
+With a 0.7 V gate, a pfet_01v8 follower (|Vth| about 0.95 V) put its source at
+1.67 V, past the supply at the slow end. The tank is now AC-coupled to a gate
+level of about 1.0 V, and the followers stay NMOS.
+
+Peak detector: too little rectifier gain
+----------------------------------------
+
+With AC coupling alone, the rectified shift at 95 mV was only 6.5 mV, because
+weak-inversion rectification grows with the square of the amplitude. A
+resistively loaded preamplifier (gain 2.4 at 1 GHz) raised the conversion to
+0.45 mV per mV.
+
+Peak detector: preamplifier offset upset the rectifier
+------------------------------------------------------
+
+A 20 to 47 mV offset at the preamplifier's output (mismatch) raised the
+rectified level and made rectification one-sided. A second coupling now feeds
+the followers, whose gates are held at the sensed output common mode.
+
+Peak detector: tank load at the limit
+-------------------------------------
+
+The preamplifier's Miller capacitance brought the tank load to 10 fF a side.
+Cross-coupled off devices whose overlap cancels it, and shorter gate bias
+resistors, bring it to 9.1 fF.
+
+Peak detector: comparator kickback
+----------------------------------
+
+The wide input pair kicked a 0.2 pF threshold node and a 0.5 pF peak node
+unequally, which read 135 mV instead of about 97 mV. Both inputs now carry
+equal 16 × 16 µm MIM capacitors.
+
 Peak detector: threshold spread under mismatch (open)
 -----------------------------------------------------
 
-Minimum-size followers gave a threshold spread of 112 to 320 mV in ten
-scratch mismatch runs. Followers of 1.5/0.5 µm, a 4/0.5 µm comparator and
-2/2 µm mirrors bring it to 207 to 302 mV against a 250 mV design value. The
-matched-pair offsets reach the threshold about 3.6 times over. This is still
-open.
+In 24 scratch mismatch runs (seeds 1 to 24, tt) the threshold has a mean of
+98.9 mV and a standard deviation of 17.1 mV, from 65.8 to 130.9 mV. Six of 24
+fall outside a window of 74 to 120 mV. The detector
+converts about 0.45 mV of rectified level per mV of amplitude, so every
+millivolt of follower and comparator offset is magnified. A second
+preamplifier stage or an auto-zeroed comparator is the next step. Earlier, the
+first detector's minimum-size followers gave 112 to 320 mV in ten runs at its
+250 mV design value.
 
 Bench: vectors lost between analyses
 ------------------------------------
@@ -215,3 +262,62 @@ Bench: CPU time read as 1 s
 
 A lazy regular expression captured too little of ngspice's CPU time. The
 match is now anchored on the white space after the number.
+
+Oscillator: band table too narrow in the first cut
+--------------------------------------------------
+
+The first cut spanned 0.70 to 1.43 GHz at tt against 0.73 to 1.67 GHz, and its
+swing was 64 to 135 mV of differential peak. With the varactors on the tank,
+the amplitude rose as their capacitance fell, and the frequency fell with
+amplitude, which cancelled about a third of the tuning. A wider tank pair
+(W 88) doubled the swing but left almost no tuning (0.887 to 0.881 GHz over
+0.35 to 1.35 V). The slices were moved to the gyrator node, where the
+amplitude no longer depends on their capacitance, and the table now spans
+0.735 to 1.671 GHz with about 200 mV of swing at mid amplitude codes (scratch
+runs at tt, schematic).
+
+Oscillator: frequency fell with the amplitude code
+--------------------------------------------------
+
+With the amplitude share into the gyrator loads sized exactly to the
+negative-resistance tail (W 0.42), the frequency fell 28 % from amplitude
+code 2 to 15, because the gyrator's large-signal gm shrinks with amplitude.
+A W 1.5 share over-compensates slightly and holds the frequency within 2 %
+from code 4 to 15.
+
+Oscillator: short tank pair lost its Q
+--------------------------------------
+
+Making both the gm device and the tank pair L 0.15 stopped oscillation in
+several bands, because the short pair's output conductance lowered the tank
+Q. Only the gm device is short now.
+
+Band DAC: a linear DAC cannot cover the range
+---------------------------------------------
+
+A linear DAC over a 2.29 × frequency range gives a bottom step of 9 to 11 %
+against a 16 % span, so span-to-step falls below 2. The band DAC is now a
+chain of four multiplying mirrors, so each step is a near-constant ratio.
+
+Band DAC: narrow-width effect broke the ratios
+----------------------------------------------
+
+The first geometric DAC was not monotonic (−2.4 % from code 3 to 4, +13 %
+from 1 to 2), because single W 1 pfets sat next to W 8 ones. Every mirror is
+now built from identical fingers.
+
+Oscillator: Kvco spread after the slices moved
+----------------------------------------------
+
+With the slices on the gyrator node, the old ladder taps (0.7 to 1.45 V) made
+Kvco rise from 85 to 241 MHz/V across vctrl. Taps at 0.40 to 1.36 V, 0.32 V
+apart, bring the spread to 8 % over 0.4 to 1.3 V.
+
+Loop bench: open-loop presets off by 0.5 %
+------------------------------------------
+
+The vctrl preset found on the open-loop oscillator (60 ns runs) was 44 mV
+below the lock point of the whole loop, so the loop was still settling when
+the step came (206 ps before the step in a scratch run at tt). The bench now
+measures the tank's frequency in the closed-loop deck with the phase detector
+held off, and corrects the preset once before the locked run.

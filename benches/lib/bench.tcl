@@ -120,12 +120,11 @@ proc bench::ngspice {name text {may_fail {}}} {
     variable cpu
     set deck [write_deck $name $text]
     set log [file join $dir $name.log]
-    set start [clock milliseconds]
     # Run inside the run folder, so that ngspice reads its .spiceinit there
     # and files that a deck writes land beside it.
     set here [pwd]
     cd $dir
-    set status [catch {exec -ignorestderr ngspice -b $deck >& $log} message]
+    set status [catch {exec -ignorestderr /usr/bin/time -f "@cpu %U %S" ngspice -b $deck >& $log} message]
     cd $here
     set handle [open $log]
     set output [read $handle]
@@ -144,11 +143,10 @@ proc bench::ngspice {name text {may_fail {}}} {
             }
         }
     }
-    if {[regexp {Total CPU time[^=]*=\s*([0-9.eE+-]+)} $output -> seconds]} {
-        set cpu [expr {$cpu + $seconds}]
-    } else {
-        set cpu [expr {$cpu + ([clock milliseconds] - $start) / 1000.0}]
+    if {![regexp -line {^@cpu ([0-9.]+) ([0-9.]+)$} $output -> user system]} {
+        error "bench: no CPU time for $deck in $log"
     }
+    set cpu [expr {$cpu + $user + $system}]
     return $output
 }
 
