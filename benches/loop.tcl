@@ -9,8 +9,8 @@ set ftarget [expr {$divide * $fref}]
 set tref [expr {1.0 / $fref}]
 
 # Loop timing: settle in lock, then a reference phase step
-set tstep 0.3e-6
-set tstop 1.5e-6
+set tstep 0.4e-6
+set tstop 1.6e-6
 set step_delay 2e-9
 set max_step 20e-12
 
@@ -18,6 +18,16 @@ set max_step 20e-12
 # the code; the trim below finds the lowest code that the detector accepts.
 set start_amp 8
 set amp_settle 100e-9
+
+# Tank kick. The FAI's DC operating point has its gyrator nodes near 0 V,
+# while in oscillation they sit near 1.4 V; a start from the DC point kicks the
+# varactor gates through their couplers, and the slice ladder then drifts for
+# about 150 ns, moving the frequency by 4 %. Every run therefore starts the
+# gyrator nodes at their oscillating mean and the tank near its own common
+# mode. Both are measured in the runs below and carried into the next.
+set kick_cm 0.70
+set kick_gyrator 1.40
+set gyrator_nodes {xcore.n3p xcore.n3n}
 
 # DRIVERS AND SUPPLIES
 
@@ -82,6 +92,15 @@ proc params_lines {names} {
 # diode stands for the pump's input on ibias, so that the pump's 97 devices
 # stay out of these runs.
 
+proc kick_nodes {prefix vco} {
+    global kick_cm kick_gyrator gyrator_nodes
+    set nodes [list "v(${prefix}outp)=[expr {$kick_cm + 0.05}]" "v(${prefix}outn)=[expr {$kick_cm - 0.05}]"]
+    foreach node $gyrator_nodes {
+        lappend nodes "v($prefix$vco$node)=$kick_gyrator"
+    }
+    return [join $nodes { }]
+}
+
 proc open_loop_deck {} {
     global vdd tref
     set names {b3 b2 b1 b0 a3 a2 a1 a0}
@@ -108,7 +127,7 @@ proc open_loop_deck {} {
     lappend lines "xdiv1 vdd 0 clk_div div_2 div2_tspc"
     lappend lines "* sampler input, outside the IP"
     lappend lines "csampler clk_out 0 100f"
-    lappend lines ".ic v(outp)=[expr {$vdd / 2 + 0.1}] v(outn)=[expr {$vdd / 2 - 0.1}]"
+    lappend lines ".ic [kick_nodes {} xvco.]"
     return [join $lines \n]
 }
 
@@ -116,19 +135,21 @@ proc open_loop_deck {} {
 # between them. Each point writes its own waveform file.
 proc run_sweep {name points duration} {
     global max_step
-    set control [list ".control" "save v(outp) v(outn) v(amp_ok)"]
+    global gyrator_nodes
+    set gyrator v(xvco.[lindex $gyrator_nodes 0])
+    set control [list ".control" "save v(outp) v(outn) v(amp_ok) $gyrator"]
     set index 0
     foreach point $points {
         lappend control $point "reset" "tran 10p $duration 0 $max_step" \
-            "let vd = v(outp) - v(outn)" \
-            "wrdata ${name}_$index.txt vd v(amp_ok)" "destroy all"
+            "let vd = v(outp) - v(outn)" "let cm = (v(outp) + v(outn)) / 2" \
+            "wrdata ${name}_$index.txt vd v(amp_ok) cm $gyrator" "destroy all"
         incr index
     }
     lappend control ".endc" ".end"
     bench::ngspice $name "[open_loop_deck]\n[join $control \n]"
     set results {}
     for {set i 0} {$i < $index} {incr i} {
-        lappend results [bench::read_wrdata [file join $bench::dir ${name}_$i.txt] {vd amp_ok}]
+        lappend results [bench::read_wrdata [file join $bench::dir ${name}_$i.txt] {vd amp_ok cm gyrator}]
     }
     return $results
 }
@@ -159,7 +180,22 @@ proc oscillation {wave window} {
         set frequency [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
     }
     set ok [expr {[lindex [dict get $wave amp_ok] end] > $vdd / 2}]
-    return [list $frequency $peak $ok]
+    return [list $frequency $peak $ok [window_mean $wave cm $start] [window_mean $wave gyrator $start]]
+}
+
+proc window_mean {wave name start} {
+    if {![dict exists $wave $name]} {
+        return ""
+    }
+    set sum 0.0
+    set count 0
+    foreach t [dict get $wave time] v [dict get $wave $name] {
+        if {$t >= $start} {
+            set sum [expr {$sum + $v}]
+            incr count
+        }
+    }
+    return [expr {$sum / $count}]
 }
 
 # PRESETS: BAND
@@ -270,7 +306,11 @@ set sum_v 0.0
 set sum_f 0.0
 set curve {}
 foreach wave $waves control $controls {
-    lassign [oscillation $wave 20e-9] frequency peak ok
+    lassign [oscillation $wave 20e-9] frequency peak ok cm gyrator
+    if {$control == 0.9} {
+        set kick_cm $cm
+        set kick_gyrator $gyrator
+    }
     if {$frequency <= 0} {
         error "loop: band $best_band does not oscillate at vctrl $control V"
     }
@@ -295,6 +335,8 @@ if {$preset_vctrl < 0.35 || $preset_vctrl > 1.45} {
     error "loop: band $best_band needs vctrl = $preset_vctrl V, outside the pump's range ($curve)"
 }
 bench::report preset_kvco_mhz_per_v [expr {$kvco / 1e6}]
+bench::report kick_cm_v $kick_cm
+bench::report kick_gyrator_v $kick_gyrator
 
 # CLOSED LOOP
 # The divider and the filter start from .ic, the tank from a kick. A first run
@@ -302,19 +344,18 @@ bench::report preset_kvco_mhz_per_v [expr {$kvco / 1e6}]
 # reference is then placed so that its first edge meets it.
 
 # Divider storage nodes, as fractions of vdd: both divide-by-2 stages with
-# q low, and the divide-by-5 in its count 000 with each master latch holding
-# what its slave will take at the next rising clock.
+# q low, and the divide-by-5 in its count 000 with each flip-flop's first
+# stage holding what it takes at the next rising clock.
 set divider_ic {
     xdiv1.qb 1  xdiv2.qb 1
     xdiv5.q0 0  xdiv5.q1 0  xdiv5.q2 0
     xdiv5.q0b 1 xdiv5.q1b 1 xdiv5.q2b 1
-    xdiv5.m0 0  xdiv5.m1 1  xdiv5.m2 1
+    xdiv5.x0 1  xdiv5.x1 0  xdiv5.x2 0
 }
 
 proc ic_nodes {vctrl} {
     global divider_ic vdd
-    set nodes [list "v(xpll.vctrl)=$vctrl" "v(xpll.xlpf.nc1)=$vctrl" \
-        "v(xpll.outp)=[expr {$vdd / 2 + 0.1}]" "v(xpll.outn)=[expr {$vdd / 2 - 0.1}]"]
+    set nodes [list "v(vctrl)=$vctrl" "v(xpll.xlpf.nc1)=$vctrl" [kick_nodes xpll. xvco.]]
     foreach {node value} $divider_ic {
         lappend nodes "v(xpll.$node)=[expr {$value * $vdd}]"
     }

@@ -196,7 +196,9 @@ XCfilter vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=18 L=19 MF=1
 * OSCILLATOR AND LOAD
 Xvco vdd_vco 0 iref vctrl band3 band2 band1 band0 amp3 amp2 amp1 amp0 outp outn vco
 $load
-.ic v(outp)=0.71 v(outn)=0.69
+* The gyrator nodes start at their oscillating mean: from the DC point (near
+* 0 V) they kick the varactor gates, and the slice ladder drifts for 150 ns.
+.ic v(outp)=0.71 v(outn)=0.69 v(xvco.xcore.n3p)=1.4 v(xvco.xcore.n3n)=1.4
 
 .control
 $control

@@ -22,7 +22,11 @@ it, or the part of the design that will bring that run.
      - serious
      - Band table at tt spans 0.73 to 1.67 GHz; divider and buffer count to
        2.2 GHz; band DAC fed from the constant-gm bias.
-     - R1_RUN
+     - vco bench at tt (schematic): bands span 0.782 to 1.632 GHz at vmid and
+       0.700 to 1.702 GHz at the band edges, so the top falls short of 1.67 GHz
+       at vmid. dividers bench at tt: div2_tspc and the chain count at 2.2 GHz,
+       the buffer's duty is 46.8 % there. The slow corner and the extracted
+       oscillator are pending (bands bench, layout).
    * - R2
      - Loop gain budgeted at vmid, but the lock point can sit 0.25 V away,
        where an unsliced varactor keeps half its gain. Bandwidth falls to
@@ -31,8 +35,9 @@ it, or the part of the design that will bring that run.
      - Sliced varactor (four slices 0.25 V apart), loop centred at 1.75 MHz,
        bandwidth and margin judged at the real lock point.
      - Pending: the model bench (worst bandwidth and margin over 47.5 to
-       52.5 MHz at every corner). The oscillator bench prints the Kvco
-       spread at tt (R2_RUN).
+       52.5 MHz at every corner). The vco bench at tt (schematic) gives
+       169 MHz/V at the 1.0 GHz lock point and a spread of 70 % over 0.4 to
+       1.3 V against ±20 %, so the slicing does not hold the gain yet.
    * - R3
      - One count in a 64-cycle window is 1.56 %, while adjacent bands
        overlapped by 1.2 %, so the chosen band could leave the lock point at
@@ -41,7 +46,7 @@ it, or the part of the design that will bring that run.
      - Each band spans at least twice the step; the neighbour beyond the
        target is counted and the nearer band kept.
      - Pending: the control logic and the model's cold starts. The band
-       table's span-to-step ratio at tt is in R3_RUN.
+       table's span-to-step ratio is at least 2.40 in the vco bench at tt.
    * - R4
      - A lock detector with ±1 count per window read lock while a band 1.2 %
        short slipped a cycle every 1.7 µs.
@@ -62,14 +67,17 @@ it, or the part of the design that will bring that run.
      - Oscillator model with frequency and amplitude tables, re-trim after a
        move, amp_ok before release.
      - Pending: the model. The loop bench already counts the bands near its
-       first choice again after the trim (R6_RUN).
+       first choice again after the trim (at tt it moved one band and trimmed again).
    * - R7
      - A threshold from a vdd ladder moved 27 mV with a 5 % supply change, so
        amp_ok fired at 0.68 of full swing at ss and needed 1.24 at ff.
      - serious
      - Threshold from a replica follower at the tank common mode, offset by
        a current through res_high_po.
-     - R7_RUN
+     - peakdet bench at tt (schematic): threshold 158 mV differential peak at a
+       tank common mode of 0.6, 0.7 and 0.8 V, so it tracks the common mode
+       exactly. The supply and temperature corners are pending, and scratch
+       mismatch runs spread it ±17 % (see the failures).
    * - R8
      - The transistor loop started from an unknown divider state, an unkicked
        tank and a preset vctrl off the lock point, so its initial error was
@@ -78,18 +86,23 @@ it, or the part of the design that will bring that run.
      - The loop bench finds its own presets on transistors, sets the
        divider states, kicks the tank, runs 0.4 µs in lock and then applies
        a 2 ns reference step.
-     - R8_RUN
+     - loop bench at tt (schematic): 3.2 ps before the step and a measured
+       step of 2.001 ns; at ff 37.9 ps and 2.000 ns. The model's side is
+       pending.
    * - R9
      - Repeating the model bench inside the loop bench and trimming every
        band took 26 to 43 minutes of CI.
      - serious
      - One ngspice session for each sweep, with alterparam and reset; the
        loop bench measures only its own presets.
-     - R9_RUN
+     - loop bench: 1395 s of CPU at tt and 1299 s at ff, run side by side,
+       each within the 30-minute limit. Each sweep of the presets is one
+       ngspice session with alterparam and reset.
    * - R10
      - The spur estimate of −45 dBc per µA held only at nominal Kvco, 50 MHz
        and C2. At Kvco + 30 %, 47.5 MHz and C2 − 10 % it is −40 dBc per µA.
      - serious
      - Ripple fundamental held to 1 µA at the worst corner, from the spur
        bench's FFT.
-     - R10_RUN
+     - pump bench at tt (schematic): ripple fundamental 0.012 µA. The spur
+       bench at ff with a 47.5 MHz reference is pending.

@@ -321,3 +321,62 @@ below the lock point of the whole loop, so the loop was still settling when
 the step came (206 ps before the step in a scratch run at tt). The bench now
 measures the tank's frequency in the closed-loop deck with the phase detector
 held off, and corrects the preset once before the locked run.
+
+Divide-by-5: shared node name
+-----------------------------
+
+The first TSPC divide-by-5 used one name for both the NOR stage's series
+node and the output stage's node of its first flip-flop, which would have
+shorted them. Reading the netlist before simulating caught it.
+
+Divide-by-5: held output drooped
+--------------------------------
+
+With the data-gated NMOS next to the output, a held-high output shared charge
+with the inner node at each falling clock and sagged to 1.55 V over a 2 ns
+hold at 250 MHz. The clock-gated NMOS now sits on the output side, and the
+held level stays at 1.8 V.
+
+Loop bench: initial conditions on nodes that no longer exist
+------------------------------------------------------------
+
+After the divide-by-5 was rebuilt, the loop bench still set ``.ic`` on its old
+master-latch nodes. ngspice ignores such a line with only a warning, so the
+bench would have started from an unknown count without saying so.
+``bench::ngspice`` now stops on that warning, and the bench names the new
+nodes.
+
+Loop bench: vctrl initial condition ignored
+-------------------------------------------
+
+vctrl is a port of the loop's subcircuit, so its node is the top-level
+``vctrl``, not ``xpll.vctrl``. ngspice ignored the ``.ic`` with a warning, and
+the loop started from the operating point's vctrl. The bench names the
+top-level node, and ``bench::ngspice`` stops on that warning.
+
+Oscillator: start-up drift of the slice ladder
+----------------------------------------------
+
+At its DC operating point the FAI's gyrator nodes sit near 0 V, while in
+oscillation they average about 1.4 V. At start-up they jump, kick the varactor
+gates through their 100 fF couplers, and the slice ladder (about 190 kΩ,
+without decoupling) recovers over about 150 ns. The frequency drifted 4 %
+upward meanwhile, so presets measured in 60 ns runs were 0.24 V off and the
+loop was 3 ns from lock when the step came (loop bench at tt, scratch). The
+benches now start the gyrator nodes at their oscillating mean, measured in the
+bench's own runs, and the drift after 40 ns is below 0.4 %. In the product the
+calibration must wait about 200 ns after the oscillator starts; the ladder
+itself is unchanged for now.
+
+Loop: no lock at ss (open)
+--------------------------
+
+At ss (1.71 V, 125 °C) the bench chose band 6, whose frequency at vmid was
+0.923 GHz, and a vctrl preset of 1.269 V, because Kvco there was only
+76 MHz/V. In lock the frequency fell further, vctrl reached 1.69 V, past the
+pump's compliance (1.61 V at ss), and the divider slipped cycles, so the
+bench stopped with no phase-error figure (loop bench at ss, schematic, first
+attempt). The causes are the Kvco spread of the sliced varactor (70 % over
+0.4 to 1.3 V at tt) and the band choice at vmid rather than at the pump's
+centre. The next attempt chooses the band whose lock point lies nearest vmid
+and flattens Kvco.

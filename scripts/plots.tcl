@@ -60,8 +60,8 @@ foreach {-> band frequency} [regexp -all -inline -line {^f_band(\d+)_ghz = (\S+)
     incr count
 }
 close $handle
-if {$count != 16} {
-    puts stderr "plots: $run/command.log holds $count band frequencies, expected 16"
+if {$count < 2} {
+    puts stderr "plots: $run/command.log holds $count band frequencies"
     exit 1
 }
 

@@ -134,7 +134,7 @@ proc bench::ngspice {name text {may_fail {}}} {
     }
     foreach line [split $output \n] {
         if {[regexp -nocase {^\s*(error|fatal)} $line]
-            || [regexp {Timestep too small|singular matrix|doAnalyses: } $line]} {
+            || [regexp {Timestep too small|singular matrix|doAnalyses: |non-existent node} $line]} {
             error "bench: ngspice reported '$line' in $log"
         }
         if {[regexp {^\s*(\S+)\s+failed!?} $line -> measure] || [regexp {meas.*\s(\S+) failed} $line -> measure]} {
