@@ -78,7 +78,7 @@ set xlabel 'time (us)'
 plot '[file join $work phase.dat]' using 1:2 with linespoints pointsize 0.4 notitle
 unset multiplot
 set output '[file join $out bands_tt.png]'
-set title 'Band table at vctrl = vmid, start-up amplitude code, tt (loop bench, schematic)'
+set title 'Every third band at vctrl = vmid, amplitude code 8, tt (loop bench, schematic)'
 set xlabel 'band code'
 set ylabel 'frequency (GHz)'
 set grid

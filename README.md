@@ -1,6 +1,6 @@
 # arbgyr
 
-arbgyr is a 1.0 GHz integer-N charge-pump PLL for SKY130 at 1.8 V ± 5 %, from −40 to 125 °C. It clocks the sampler of a 1 GS/s converter from a 47.5 to 52.5 MHz reference, with N = 20. The oscillator has no coil: a cross-coupled NMOS pair is loaded by two floating active inductors, each a cascode gyrator with its own cross-coupled negative-resistance pair. A 4-bit code on the gyrator bias selects the band, sliced PMOS varactors tune within it, and a 4-bit code on the negative-resistance bias sets the amplitude.
+arbgyr is a 1.0 GHz integer-N charge-pump PLL for SKY130 at 1.8 V ± 5 %, from −40 to 125 °C. It clocks the sampler of a 1 GS/s converter from a 47.5 to 52.5 MHz reference, with N = 20. The oscillator has no coil: a cross-coupled NMOS pair is loaded by a floating active inductor, built as one cascode gyrator on each side of the tank with a cross-coupled negative-resistance pair across the two gyrator nodes. (The specification names two inductors, each with its own pair; that split is still open in `signoff/pending`.) A 4-bit code on the gyrator bias selects the band, sliced PMOS varactors on the gyrator nodes tune within it, and a 4-bit code on the negative-resistance bias sets the amplitude.
 
 ```
               up/dn          vctrl                     outp/outn
