@@ -39,7 +39,7 @@ All figures are from the schematic (xschem netlists with junction areas and esti
 | Pump ripple fundamental at the reference in lock | 0.012 µA | at most 1 µA (R10) | pump |
 | PFD reset pulse | 228 ps | 150 to 300 ps | pfd |
 
-The loop also ran at the slow and fast corners: at ff (1.89 V, −40 °C) it locks with 19.9 ps of phase error after the step (37.9 ps before it) and 3.78 mW; at ss (1.71 V, 125 °C) it does not lock. There the loop drives vctrl to 1.69 V, past the pump's compliance, and slips cycles, so the bench stops with no figure. The row `lock` is therefore pending, with its cause in `doc/failures.rst`.
+A whole `signoff run signoff/arbgyr.toml` from a clean clone (the CI script, with an empty HOME) gave the same loop figures at tt and ff and ended SIGNOFF OPEN, with every failure on the pending list. The loop also ran at the slow and fast corners: at ff (1.89 V, −40 °C) it locks with 19.9 ps of phase error after the step (37.9 ps before it) and 3.78 mW; at ss (1.71 V, 125 °C) it does not lock. There the loop drives vctrl to 1.69 V, past the pump's compliance, and slips cycles, so the bench stops with no figure. The row `lock` is therefore pending, with its cause in `doc/failures.rst`.
 
 Every other row of the specification stands in `signoff/pending` with its reason, and CI prints that list at the end of each run. The datasheet (`doc/datasheet.rst`) has the ports and the block figures, `doc/design_review.rst` the review findings and the runs that cover them, and `doc/failures.rst` every design failure met so far.
 
