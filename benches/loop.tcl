@@ -404,7 +404,7 @@ proc reference_pwl {first} {
     return "pwl([join $points { }])"
 }
 
-# Detector held off, one reference edge at 5 ns to time the driver. The
+# Phase detector held off, one reference edge at 5 ns to time the driver. The
 # tank's frequency in the whole loop corrects the preset once if it is more
 # than 0.02 % off.
 proc align_run {name vctrl} {
