@@ -152,7 +152,7 @@ reference edge to the matching divider edge at the PFD inputs.
    * - Bench CPU time
      - 1395 s
      - 1299 s
-     - about 1300 s
+     - not printed (the bench stopped)
 
 All three come from ``signoff sim signoff/arbgyr.toml loop --corner CORNER``
 on the schematic, run side by side on 2026-12-21.

@@ -76,8 +76,9 @@ it, or the part of the design that will bring that run.
        a current through res_high_po.
      - peakdet bench at tt (schematic): threshold 158 mV differential peak at a
        tank common mode of 0.6, 0.7 and 0.8 V, so it tracks the common mode
-       exactly. The supply and temperature corners are pending, and scratch
-       mismatch runs spread it ±17 % (see the failures).
+       exactly. The supply and temperature corners are pending. Scratch
+       mismatch runs of the earlier 95 mV design spread it by 17 mV (one
+       sigma), and the present 158 mV design has no mismatch run yet.
    * - R8
      - The transistor loop started from an unknown divider state, an unkicked
        tank and a preset vctrl off the lock point, so its initial error was

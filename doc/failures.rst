@@ -380,3 +380,18 @@ attempt). The causes are the Kvco spread of the sliced varactor (70 % over
 0.4 to 1.3 V at tt) and the band choice at vmid rather than at the pump's
 centre. The next attempt chooses the band whose lock point lies nearest vmid
 and flattens Kvco.
+
+Bench library: non-finite figures accepted
+-------------------------------------------
+
+``bench::figures`` took ``nan`` and ``inf`` as numbers, because Tcl's
+``string is double`` accepts them, so a figure that ngspice could not evaluate
+would have passed as printed. The test of the library caught it; the check now
+also requires a finite value.
+
+Bench library: wall time reported as CPU time
+---------------------------------------------
+
+ngspice in batch mode printed no CPU time, so the benches fell back to wall
+time, which grows when other runs share the cores. Each ngspice run now goes
+through ``/usr/bin/time``, and a run without a CPU figure stops the bench.
