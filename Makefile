@@ -4,7 +4,7 @@ CONFIG  := signoff/arbgyr.toml
 CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 BENCHES := pfd pump bias dac vco peakdet dividers
 
-.PHONY: all netlist test loop benches model-loop signoff clean $(addprefix bench-,$(BENCHES))
+.PHONY: all netlist test loop benches model-loop signoff clean registers rtl-check logic reset $(addprefix bench-,$(BENCHES))
 
 all: netlist
 
@@ -15,9 +15,30 @@ build/cells/%.spice: cells/%.sch scripts/netlist.tcl
 
 # Unit tests of the measurement code, then every cell netlists and the
 # configuration reads.
-test: netlist
+test: netlist rtl-check
 	tclsh tests/all.tcl
 	signoff validate $(CONFIG)
+
+# Register package and C header from the one description
+registers:
+	tclsh scripts/registers.tcl rtl/registers.tcl rtl/pll_regs_pkg.sv firmware/pll_regs.h
+
+# The logic compiles in Icarus, lints clean in Verilator and synthesises in
+# Yosys with no latch.
+RTL := rtl/pll_regs_pkg.sv rtl/pll_ctrl.sv
+
+rtl-check:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/pll_ctrl.vvp $(RTL)
+	verilator --lint-only -Wall -Wno-UNUSEDPARAM --top-module pll_ctrl $(RTL)
+	yosys -q -p "read_slang $(RTL) --top pll_ctrl; synth -top pll_ctrl; select -assert-none t:*latch* t:*LATCH*; check -assert"
+
+# Logic benches (no corner)
+logic:
+	signoff sim $(CONFIG) logic
+
+reset:
+	signoff sim $(CONFIG) reset
 
 # Closed loop on transistors at the typical corner
 loop: netlist

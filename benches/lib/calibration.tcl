@@ -1,0 +1,94 @@
+# What a band table implies for calibration, and measures of the behavioural
+# loop's waveforms, for the logic bench.
+
+namespace eval calibration {
+    variable divide 20
+    variable window 64
+}
+
+# TABLE
+
+# Count of a 64-cycle window at vmid, before the +-1 of a real count
+proc calibration::vmid_count {table band amp fref} {
+    variable divide
+    variable window
+    set frequency [loopmodel::table_frequency $table $band $amp [dict get $table vmid]]
+    return [expr {$window * $frequency / ($divide * $fref)}]
+}
+
+# Lowest amplitude code at or above the detector threshold, 16 for none
+proc calibration::lowest_ok {table band} {
+    set threshold [expr {[dict get $table threshold_mv] / 1e3}]
+    for {set code 0} {$code < 16} {incr code} {
+        if {[loopmodel::table_swing $table $band $code] >= $threshold} {
+            return $code
+        }
+    }
+    return 16
+}
+
+# Distance from the target, in counts, of a band at its own trimmed code
+proc calibration::trimmed_distance {table band fref} {
+    variable window
+    set code [expr {min(15, [lowest_ok $table $band])}]
+    return [expr {abs([vmid_count $table $band $code $fref] - $window)}]
+}
+
+# WAVEFORMS
+
+proc calibration::codes {result time} {
+    list [loopmodel::bus_at $result {band3 band2 band1 band0} $time] \
+         [loopmodel::bus_at $result {amp3 amp2 amp1 amp0} $time]
+}
+
+# Last release of rst_n
+proc calibration::reset_end {result} {
+    set ends [loopmodel::edges $result rst_n 1]
+    if {[llength $ends] == 0} {
+        error "calibration: rst_n never rose"
+    }
+    return [lindex $ends end]
+}
+
+# Largest distance from each of the last ten reference edges (the final one
+# left out) to its nearest divider edge, and the reference edges less the
+# divider edges in the last microsecond before tstop.
+proc calibration::lock_quality {result tstop} {
+    set reference [loopmodel::edges $result ref 1]
+    set divider [loopmodel::edges $result div 1]
+    if {[llength $reference] < 11 || [llength $divider] == 0} {
+        error "calibration: too few edges to judge lock"
+    }
+    set worst 0.0
+    foreach edge [lrange $reference end-10 end-1] {
+        set nearest Inf
+        foreach other $divider {
+            if {abs($other - $edge) < abs($nearest)} {
+                set nearest [expr {$other - $edge}]
+            }
+        }
+        set worst [expr {max($worst, abs($nearest))}]
+    }
+    set from [expr {$tstop - 1e-6}]
+    set difference 0
+    foreach edge $reference {
+        if {$edge >= $from} { incr difference }
+    }
+    foreach edge $divider {
+        if {$edge >= $from} { incr difference -1 }
+    }
+    return [list $worst $difference]
+}
+
+# Reference edges less divider edges between two times: the cycles that the
+# divider lost
+proc calibration::net_slip {result from to} {
+    set slip 0
+    foreach edge [loopmodel::edges $result ref 1] {
+        if {$edge >= $from && $edge < $to} { incr slip }
+    }
+    foreach edge [loopmodel::edges $result div 1] {
+        if {$edge >= $from && $edge < $to} { incr slip -1 }
+    }
+    return $slip
+}
