@@ -395,3 +395,105 @@ Bench library: wall time reported as CPU time
 ngspice in batch mode printed no CPU time, so the benches fell back to wall
 time, which grows when other runs share the cores. Each ngspice run now goes
 through ``/usr/bin/time``, and a run without a CPU figure stops the bench.
+
+Logic testbench: no reset edge at time zero
+-------------------------------------------
+
+A scratch testbench declared rst_n with an initial value of 0, so no negative
+edge ever reached the asynchronous reset, every flop of ``pll_ctrl`` stayed
+unknown, and the testbench's divider clock, timed from the unknown band code,
+looped at time zero. The reset test now declares rst_n without a value and
+drives it low at time zero, which is an edge from x.
+
+Behavioural loop: Icarus through d_cosim took half the run
+----------------------------------------------------------
+
+With the logic in Icarus (``ivlng``), 2 µs of the loop took 4.1 s, of which
+about 2 s went to keeping the Icarus thread in step with ngspice, and the same
+deck without the logic took 2.2 s. The logic bench now loads a Verilator build
+of ``pll_ctrl`` (1.9 s for the same 2 µs). Icarus stays available as
+``logic icarus``.
+
+Behavioural loop: ngspice's vlnggen built no library
+----------------------------------------------------
+
+``ngspice vlnggen`` compiled the Verilator model but stopped before it linked
+the shared library, with no message. ``loopmodel::build`` runs the script's
+steps itself: Verilator, the port headers for the shim, the build, and
+``g++ --shared``.
+
+Behavioural loop: band tables as sums of pwl terms
+--------------------------------------------------
+
+The first deck chose the band's tuning curve inside one B source, a sum of
+sixteen terms each with a pwl over vctrl and one over the amplitude code. It
+was half of a 7.5 s run of 2 µs. The tables are now table2d code models on
+grids common to all bands, which hold every band's own points, so the curves
+are unchanged.
+
+Behavioural loop: frequency error of the trapezoidal rule
+---------------------------------------------------------
+
+Two integrators stepped by the trapezoidal rule turn by 2 atan(ωh/2) a step,
+so the oscillator ran 0.13 % slow at 20 ps steps and would run 0.5 % slow at
+40 ps. The oscillator now raises ω by that amount for the largest step, and
+with 40 ps steps the tt table locked at vctrl 0.861 V against 0.862 V from the
+table itself (scratch run, tt table, 50 MHz).
+
+Behavioural loop: register writes a cycle late
+----------------------------------------------
+
+A write asked for at 1.0 µs landed at 1.02 µs, because the number of reference
+cycles to the next falling edge came out as 49.0000000001 and was rounded up.
+The stimulus writer now allows for that rounding, and a test holds a write to
+its falling edge.
+
+Peak detector bench: no crossing at ss
+--------------------------------------
+
+At ss the detector's threshold lies above the bench's search range (40 to
+200 mV differential peak), so the bench stops with "no crossing" (peakdet
+bench, ss, schematic). A scratch copy of the bench searched to 400 mV and
+found 209.8 mV, which the ss band table of the logic bench uses. The bench's
+own range is still 200 mV.
+
+Logic bench: slip of two divider cycles lost one
+------------------------------------------------
+
+Cutting two divider cycles (40 oscillator edges) from a locked loop lost only
+one cycle net, because the PFD won the other back once the divider ran again,
+and lol rose only because a window ended before that. The slip case now cuts
+three divider cycles, and the bench measures the net slip from the edge counts
+and requires it to be two (logic bench, scratch run, tt table, 50 MHz).
+
+Logic bench: lock shown for one window at 1.2 % (open)
+------------------------------------------------------
+
+With the oscillator held 1.2 % low, the phase drifts 0.38 cycles in a 32-cycle
+window, and 1.54 cycles over the four windows that lock needs. Whether \|D\|
+reaches 2 within those four windows depends on where the divider edges sit
+against the sampling edge at t0, and for about half of the phases it does not.
+In the bench's case lock rose at the fourth window and lol at the fifth, so
+lock showed for one window (logic bench, flat table). Four windows can hold off
+lock only for offsets above 2 cycles in 128, or 1.56 %. The case stays in as a
+miss until the lock rule is settled, for example with six windows, which cost
+1.3 µs of lock time.
+
+Logic bench: ff cold starts end in cal_err (open)
+-------------------------------------------------
+
+On the ff table of the landed core the top amplitude code gives 130 mV on band
+1 against a 132.3 mV threshold (vco and peakdet benches, ff, schematic), so
+the trim ends at code 15 without amp_ok and the logic sets cal_err at 47.5, 50
+and 52.5 MHz. This is R16 seen through the logic, which behaves as it must.
+The cases stay in as misses until the new core's tables replace these.
+
+Logic bench: no lock at ss and 52.5 MHz (open)
+----------------------------------------------
+
+On the ss table of the landed core, band 7 falls from 0.964 GHz at 0.9 V to
+0.955 GHz at 1.35 V, so above vmid the loop's gain changes sign. At 52.5 MHz
+the target lies above band 7's vmid frequency after the trim, vctrl runs up,
+and the loop slips and raises lol (logic bench, ss table). This is R15 seen
+through the logic. The case stays in as a miss until the new core's tables
+replace these.

@@ -293,7 +293,7 @@ proc loopmodel::write_control {path params registers} {
             write - read {
                 set register [registers::find $registers [lindex $event 2]]
                 set address [dict get $register address]
-                set cycles [expr {ceil(($time - $first - $period / 2) / $period)}]
+                set cycles [expr {ceil(($time - $first - $period / 2) / $period - 1e-6)}]
                 set start [expr {$first + $period / 2 + max(0, $cycles) * $period}]
                 set bus {}
                 for {set bit 3} {$bit >= 0} {incr bit -1} {
@@ -320,7 +320,7 @@ proc loopmodel::write_control {path params registers} {
                 # reference edge, where no oscillator edge lies in lock, so
                 # exactly CYCLES times N oscillator edges are lost.
                 set cycles [lindex $event 2]
-                set edge [expr {$first + max(0, ceil(($time - $first) / $period)) * $period}]
+                set edge [expr {$first + max(0, ceil(($time - $first) / $period - 1e-6)) * $period}]
                 set start [expr {$edge + $period / $divide / 2}]
                 add_change changes $start slip_n 0
                 add_change changes [expr {$start + $cycles * $period}] slip_n 1

@@ -1,0 +1,105 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib bench.tcl]
+source [file join $root scripts registers.tcl]
+source [file join $root model loop.tcl]
+source [file join $root benches lib calibration.tcl]
+set cases [file join $root tests cases]
+set table [loopmodel::read_table [file join $cases table_small.table]]
+
+# A digital result of ref edges every 20 ns from 10 ns, and div edges offset
+# from them by the given seconds (empty: no edge)
+proc clocks {count offsets} {
+    set ref {}
+    set div {}
+    for {set k 0} {$k < $count} {incr k} {
+        set edge [expr {10e-9 + $k * 20e-9}]
+        lappend ref $edge 1 [expr {$edge + 10e-9}] 0
+        set offset [lindex $offsets $k]
+        if {$offset eq ""} {
+            set offset 0.0
+        }
+        if {$offset ne "none"} {
+            lappend div [expr {$edge + $offset}] 1 [expr {$edge + $offset + 10e-9}] 0
+        }
+    }
+    return [dict create digital [dict create ref $ref div $div rst_n {0.0 0 100e-9 1}]]
+}
+
+proc ps {seconds} {
+    format %.1f [expr {$seconds * 1e12}]
+}
+
+# TABLE
+
+test count-1.1 {count of a band at vmid} -body {
+    list [format %.3f [calibration::vmid_count $table 1 8 50e6]] \
+         [format %.3f [calibration::vmid_count $table 0 0 50e6]] \
+         [format %.3f [calibration::vmid_count $table 0 8 47.5e6]]
+} -result {67.200 70.400 67.368}
+
+test count-1.2 {lowest amplitude code at the threshold} -body {
+    set high [dict replace $table threshold_mv 300]
+    list [calibration::lowest_ok $table 0] [calibration::lowest_ok $table 1] [calibration::lowest_ok $high 1]
+} -result {10 5 16}
+
+test count-1.3 {distance of a band at its trimmed code} -body {
+    format %.3f [calibration::trimmed_distance $table 1 50e6]
+} -result 3.200
+
+# WAVEFORMS
+
+test lock-1.1 {worst edge error over the last ten reference edges, late} -body {
+    set offsets [lrepeat 60 50e-12]
+    lset offsets 57 400e-12
+    lassign [calibration::lock_quality [clocks 60 $offsets] [expr {60 * 20e-9}]] worst difference
+    list [ps $worst] $difference
+} -result {400.0 0}
+
+test lock-1.2 {worst edge error over the last ten reference edges, early} -body {
+    set offsets [lrepeat 60 -50e-12]
+    lset offsets 50 -400e-12
+    lassign [calibration::lock_quality [clocks 60 $offsets] [expr {60 * 20e-9}]] worst difference
+    list [ps $worst] $difference
+} -result {400.0 0}
+
+test lock-1.3 {the last reference edge is left out} -body {
+    set offsets [lrepeat 60 50e-12]
+    lset offsets 59 900e-12
+    lset offsets 48 900e-12
+    ps [lindex [calibration::lock_quality [clocks 60 $offsets] [expr {60 * 20e-9}]] 0]
+} -result 50.0
+
+test lock-1.4 {a divider edge missing in the last microsecond} -body {
+    set offsets [lrepeat 60 0.0]
+    lset offsets 55 none
+    lindex [calibration::lock_quality [clocks 60 $offsets] [expr {60 * 20e-9}]] 1
+} -result 1
+
+test lock-2.1 {too few edges to judge} -body {
+    calibration::lock_quality [clocks 5 {}] 100e-9
+} -returnCodes error -match glob -result {*too few edges*}
+
+test slip-1.1 {cycles lost by the divider} -body {
+    set offsets [lrepeat 60 0.0]
+    foreach k {20 21 22} {
+        lset offsets $k none
+    }
+    list [calibration::net_slip [clocks 60 $offsets] 300e-9 1.2e-6] [calibration::net_slip [clocks 60 $offsets] 0 300e-9]
+} -result {3 0}
+
+test reset-1.1 {the last release of rst_n} -body {
+    set result [clocks 10 {}]
+    dict set result digital rst_n {0.0 0 100e-9 1 6e-6 0 6.2e-6 1}
+    calibration::reset_end $result
+} -result 6.2e-6
+
+test reset-2.1 {rst_n never released} -body {
+    set result [clocks 10 {}]
+    dict set result digital rst_n {0.0 0}
+    calibration::reset_end $result
+} -returnCodes error -match glob -result {*rst_n never rose*}
+
+cleanupTests
