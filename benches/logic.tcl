@@ -4,7 +4,7 @@ source [bench::path model loop.tcl]
 source [bench::path benches lib calibration.tcl]
 
 set bench::dir [bench::need_env SIGNOFF_DIR]
-loopmodel::build $bench::dir verilator
+loopmodel::build $bench::dir
 
 # SETTINGS
 set registers [registers::read [bench::path rtl registers.tcl]]

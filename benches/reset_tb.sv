@@ -1,4 +1,4 @@
-// Reset test of pll_ctrl: every output known after reset, registers at their reset values.
+// Checks that pll_ctrl leaves no output unknown after reset.
 
 `timescale 1ns/1ps
 

@@ -405,14 +405,17 @@ unknown, and the testbench's divider clock, timed from the unknown band code,
 looped at time zero. The reset test now declares rst_n without a value and
 drives it low at time zero, which is an edge from x.
 
-Behavioural loop: Icarus through d_cosim took half the run
-----------------------------------------------------------
+Behavioural loop: Icarus through d_cosim
+----------------------------------------
 
 With the logic in Icarus (``ivlng``), 2 µs of the loop took 4.1 s, of which
 about 2 s went to keeping the Icarus thread in step with ngspice, and the same
-deck without the logic took 2.2 s. The logic bench now loads a Verilator build
-of ``pll_ctrl`` (1.9 s for the same 2 µs). Icarus stays available as
-``logic icarus``.
+deck without the logic took 2.2 s. Over a whole calibration it also stopped
+with "time reversal in Icarus Shim VPI" at each band change, where ngspice
+rejected a step after Icarus had already moved on (scratch run, tt table,
+50 MHz). The loop now loads a Verilator build of ``pll_ctrl``, which took
+1.9 s for the same 2 µs and gave no such error. Icarus still runs the reset
+test, where it drives the logic alone.
 
 Behavioural loop: ngspice's vlnggen built no library
 ----------------------------------------------------

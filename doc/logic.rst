@@ -81,7 +81,8 @@ The longest path (every search count high, band 0 and its neighbour counted, a
 move with its second trim) takes 1029 cycles from the end of reset to lock,
 21.7 µs at 47.5 MHz.
 
-Writing 1 to CTRL.START restarts the calibration from step 1. Setting
+Writing 1 to CTRL.START restarts the calibration from step 1 unless MANUAL is
+set. Setting
 CTRL.MANUAL stops the sequencer, holds the preset, and drives band and amp
 from BAND and AMP, which accept writes only in this mode. CTRL.RELEASE then
 releases the loop and runs lock detection as in step 7, so a bench or the
@@ -177,7 +178,7 @@ are:
      - R, C1 and C2, with switches of preset_ohm from vctrl and the C1 node to
        vmid
    * - logic
-     - ``pll_ctrl`` through d_cosim, compiled by Verilator (or Icarus)
+     - ``pll_ctrl`` through d_cosim, compiled by Verilator
 
 The trapezoidal rule turns an oscillator of h-long steps by 2 atan(ωh/2) a
 step instead of ωh, so the oscillator raises ω to cancel it at the step
@@ -189,8 +190,7 @@ The ladder drift after a code change is not modelled.
 Interface
 ~~~~~~~~~
 
-``loopmodel::build DIR ?verilator|icarus?`` compiles the logic and the
-oscillator into DIR. ``loopmodel::run DIR NAME PARAMETERS`` writes
+``loopmodel::build DIR`` compiles the logic and the oscillator into DIR. ``loopmodel::run DIR NAME PARAMETERS`` writes
 ``NAME.sp`` and its stimulus files there, runs it, and returns a dict with
 ``digital`` (each node as a flat list of time and value), ``analog`` (when
 ``save`` names nodes), ``deck`` and ``log``. ``loopmodel::write`` writes the
@@ -246,9 +246,6 @@ slip_n, rst_n, wr, rd, amp_ok and every output of the logic.
    * - ic
      - {}
      - initial voltages by node (vctrl and c1 default to vmid)
-   * - logic
-     - verilator
-     - simulator of the logic, built by ``loopmodel::build``
 
 Events are lists: ``{reset START END}`` holds rst_n low, ``{write TIME
 REGISTER VALUE}`` and ``{read TIME REGISTER}`` drive the bus at the next
@@ -358,8 +355,9 @@ after each reset.
 Results
 ~~~~~~~
 
-Logic bench, no corner, behavioural model with the landed core's tables, and
-the reset test (Icarus):
+Logic bench (``signoff sim signoff/arbgyr.toml logic``, no corner, behavioural
+model on the landed core's tables) and reset test (``signoff sim
+signoff/arbgyr.toml reset``, Icarus):
 
 .. list-table::
    :header-rows: 1
@@ -371,7 +369,7 @@ the reset test (Icarus):
      - 20
      - logic_cases, at least 5, met
    * - logic.failures
-     - 16 failed checks in 5 cases
+     - 7 failed checks in 5 cases
      - logic_bench, at most 0, not met
    * - reset.unknown_outputs
      - 0
@@ -380,12 +378,12 @@ the reset test (Icarus):
      - 0
      -
    * - logic bench CPU time
-     - 222 s
+     - 267 s
      -
 
 The cases that miss are listed in ``doc/failures.rst``: ss at 52.5 MHz (the
 band saturates above vmid and the loop slips), ff at all three references (no
 amplitude code reaches the detector's threshold, so the logic sets cal_err),
 and held_1.2pct_low (lock is shown for one window before lol). On a copy with
-the band search stepping the wrong way, the tt cold starts and every case
-with a successful calibration fail.
+the band search stepping the wrong way (``tests/faults/band_search_direction.patch``),
+17 of the 20 cases failed, every tt cold start among them.

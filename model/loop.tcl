@@ -1,11 +1,11 @@
-# Behavioural loop of arbgyr: the Verilog-A oscillator on band tables, XSPICE
-# dividers, PFD and detector latch, switched pump currents, the filter, and
-# pll_ctrl through d_cosim. loopmodel::write makes one deck and its stimulus
-# files, and loopmodel::run runs it and reads back the digital and analog
-# waveforms.
-
 namespace eval loopmodel {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    if {![namespace exists ::bench]} {
+        uplevel #0 [list source [file join $root benches lib bench.tcl]]
+    }
+    if {![namespace exists ::registers]} {
+        uplevel #0 [list source [file join $root scripts registers.tcl]]
+    }
 
     # Digital nodes written to the VCD file, in d_cosim order where they
     # belong to the logic.
@@ -44,8 +44,7 @@ proc loopmodel::defaults {} {
         tmax_s 20e-12 \
         save {} \
         save_step_s 1e-9 \
-        ic {} \
-        logic verilator]
+        ic {}]
 }
 
 # Merges changes into the defaults and checks every key and value.
@@ -78,9 +77,6 @@ proc loopmodel::parameters {changes} {
     }
     if {[dict get $params vmid_v] eq ""} {
         dict set params vmid_v [dict get $params table vmid]
-    }
-    if {[dict get $params logic] ni {verilator icarus}} {
-        error "loopmodel: logic '[dict get $params logic]' is neither verilator nor icarus"
     }
     foreach event [dict get $params events] {
         check_event $event
@@ -444,11 +440,7 @@ proc loopmodel::write {dir name changes} {
 
     lappend lines "" "* LOGIC"
     lappend lines "Alogic \[[join $logic_inputs { }]\] \[[join $logic_outputs { }]\] logic_cosim"
-    if {[dict get $params logic] eq "icarus"} {
-        lappend lines ".model logic_cosim d_cosim(simulation=\"ivlng\" sim_args=\[\"pll_ctrl_cosim.vvp\"\] delay=$delay)"
-    } else {
-        lappend lines ".model logic_cosim d_cosim(simulation=\"./pll_ctrl.so\" delay=$delay)"
-    }
+    lappend lines ".model logic_cosim d_cosim(simulation=\"./pll_ctrl.so\" delay=$delay)"
 
     lappend lines "" "* CODES"
     lappend lines "Acodes \[band3 band2 band1 band0 amp3 amp2 amp1 amp0 icp1 icp0 preset\]"
@@ -560,28 +552,15 @@ proc loopmodel::write {dir name changes} {
 
 # BUILD
 
-# Compiles the logic and the oscillator into a run folder. Both come from the
-# project as it stands, so a patched copy is simulated as patched. The logic
-# runs in Verilator (pll_ctrl.so) or Icarus (pll_ctrl_cosim.vvp).
-proc loopmodel::build {dir {logic verilator}} {
+# Compiles the logic (Verilator, pll_ctrl.so) and the oscillator into a run
+# folder. Both come from the project as it stands, so a patched copy is
+# simulated as patched.
+proc loopmodel::build {dir} {
     variable root
     file mkdir $dir
     set sources [list [file join $root rtl pll_regs_pkg.sv] [file join $root rtl pll_ctrl.sv] \
         [file join $root model pll_ctrl_cosim.sv]]
-    switch -- $logic {
-        icarus {
-            if {[catch {exec iverilog -g2012 -s pll_ctrl_cosim -o [file join $dir pll_ctrl_cosim.vvp] \
-                    {*}$sources 2>@1} message]} {
-                error "loopmodel: iverilog failed: $message"
-            }
-        }
-        verilator {
-            build_verilator $dir $sources
-        }
-        default {
-            error "loopmodel: unknown logic simulator '$logic'"
-        }
-    }
+    build_verilator $dir $sources
     if {[catch {exec openvaf [file join $root model osc_fai.va] -o [file join $dir osc_fai.osdi] 2>@1} message]} {
         error "loopmodel: openvaf failed: $message"
     }

@@ -1,5 +1,4 @@
-# Register map of pll_ctrl. Each register is one byte on the 4-bit address bus.
-# Fields: name, lowest bit, width, reset value, meaning.
+# Fields: name, lowest bit, width, reset value, meaning
 
 register CTRL 0x0 rw "Calibration control" {
     field START   0 1 0 "write 1 to start a calibration, reads as 0"

@@ -1,6 +1,3 @@
-# Writes the made-up band tables of the logic bench's error cases into
-# tests/cases. Each is a geometric table with one fault of its own.
-
 if {[llength $argv] > 1} {
     puts stderr "usage: tclsh scripts/made_up_tables.tcl ?FOLDER?"
     exit 2

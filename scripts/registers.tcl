@@ -1,6 +1,3 @@
-# Reads the register description and writes the SystemVerilog package and the
-# C header from it. Sourced by the benches for addresses and reset values.
-
 namespace eval registers {}
 
 # DESCRIPTION

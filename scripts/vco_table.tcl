@@ -1,6 +1,3 @@
-# Writes a band table for the behavioural loop from a vco bench log and the
-# detector threshold of a peakdet run at the same corner.
-
 if {[llength $argv] != 5} {
     puts stderr "usage: tclsh scripts/vco_table.tcl VCO_LOG CORNER THRESHOLD_MV RUN_TEXT OUT"
     exit 2

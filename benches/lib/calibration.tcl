@@ -1,6 +1,3 @@
-# What a band table implies for calibration, and measures of the behavioural
-# loop's waveforms, for the logic bench.
-
 namespace eval calibration {
     variable divide 20
     variable window 64
