@@ -34,7 +34,7 @@ Ports
      - register read back, one cycle after rd
    * - band[3:0], amp[3:0], icp[1:0]
      - out
-     - oscillator and pump codes
+     - oscillator and pump codes (icp follows the ICP register at all times)
    * - preset, pfd_en
      - out
      - filter preset and PFD enable, from one flop, so they never overlap
@@ -82,9 +82,8 @@ move with its second trim) takes 1029 cycles from the end of reset to lock,
 21.7 µs at 47.5 MHz.
 
 Writing 1 to CTRL.START restarts the calibration from step 1 unless MANUAL is
-set. Setting
-CTRL.MANUAL stops the sequencer, holds the preset, and drives band and amp
-from BAND and AMP, which accept writes only in this mode. CTRL.RELEASE then
+set. Setting CTRL.MANUAL stops the sequencer, holds the preset, and drives
+band and amp from BAND and AMP, which accept writes only in this mode. CTRL.RELEASE then
 releases the loop and runs lock detection as in step 7, so a bench or the
 bring-up code can set its own codes.
 
@@ -378,7 +377,7 @@ signoff/arbgyr.toml reset``, Icarus):
      - 0
      -
    * - logic bench CPU time
-     - 267 s
+     - 212 s
      -
 
 The cases that miss are listed in ``doc/failures.rst``: ss at 52.5 MHz (the
