@@ -640,11 +640,11 @@ proc loopmodel::run {dir name changes} {
     set result [dict create deck $deck log [file join $dir $name.log] \
         digital [read_vcd [file join $dir $name.vcd]]]
     set last [last_time [dict get $result digital]]
+    if {$last < [dict get $params tstop_s] - 1.0 / [dict get $params fref_hz]} {
+        error "loopmodel: the run of $name stopped at $last s, before [dict get $params tstop_s] s"
+    }
     if {[llength [dict get $params save]]} {
-        set names {}
-        foreach node [lsort -unique [concat vctrl [dict get $params save]]] {
-            lappend names $node
-        }
+        set names [lsort -unique [concat vctrl [dict get $params save]]]
         dict set result analog [bench::read_wrdata [file join $dir $name.data] $names]
     }
     return $result
