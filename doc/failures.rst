@@ -469,18 +469,19 @@ and lol rose only because a window ended before that. The slip case now cuts
 three divider cycles, and the bench measures the net slip from the edge counts
 and requires it to be two (logic bench, scratch run, tt table, 50 MHz).
 
-Logic bench: lock shown for one window at 1.2 % (open)
-------------------------------------------------------
+Logic bench: lock shown for one window at 1.2 %
+-----------------------------------------------
 
 With the oscillator held 1.2 % low, the phase drifts 0.38 cycles in a 32-cycle
-window, and 1.54 cycles over the four windows that lock needs. Whether \|D\|
+window, and 1.54 cycles over the four windows that lock needed. Whether \|D\|
 reaches 2 within those four windows depends on where the divider edges sit
 against the sampling edge at t0, and for about half of the phases it does not.
 In the bench's case lock rose at the fourth window and lol at the fifth, so
-lock showed for one window (logic bench, flat table). Four windows can hold off
-lock only for offsets above 2 cycles in 128, or 1.56 %. The case stays in as a
-miss until the lock rule is settled, for example with six windows, which cost
-1.3 µs of lock time.
+lock showed for one window (logic bench, flat table). Four windows hold off
+lock only for offsets above 2 cycles in 128, or 1.56 %. Lock now needs six
+windows, over which a 1.2 % offset drifts 2.3 cycles, so \|D\| reaches 2 before
+lock can rise for any offset above 1.04 %. The longest calibration grows by 64
+cycles, to 23.0 µs at 47.5 MHz.
 
 Logic bench: ff cold starts end in cal_err (open)
 -------------------------------------------------

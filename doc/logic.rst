@@ -73,13 +73,13 @@ target of 64 divider edges.
    from 64. At bands 0 and 15 this reach test alone decides. Otherwise preset
    falls and pfd_en rises with cal_done.
 #. Lock detection starts 64 cycles after the release. D = G(tn) − G(t0) − 32n
-   is kept over back-to-back 32-cycle windows. lock is set after four windows
+   is kept over back-to-back 32-cycle windows. lock is set after six windows
    with \|D\| ≤ 1, and lol when \|D\| reaches 2. lol clears lock and is held until
    the next calibration.
 
 The longest path (every search count high, band 0 and its neighbour counted, a
-move with its second trim) takes 1029 cycles from the end of reset to lock,
-21.7 µs at 47.5 MHz.
+move with its second trim) takes 1093 cycles from the end of reset to lock,
+23.0 µs at 47.5 MHz.
 
 Writing 1 to CTRL.START restarts the calibration from step 1 unless MANUAL is
 set. Setting CTRL.MANUAL stops the sequencer, holds the preset, and drives

@@ -31,7 +31,7 @@ module pll_ctrl
   localparam int         STROBE_CYCLES  = 4;   // strobe, two synchronizer stages, one spare
   localparam int         RELEASE_CYCLES = 64;  // loop settling before the first lock window
   localparam int         WINDOW_CYCLES  = 32;
-  localparam int         LOCK_WINDOWS   = 4;
+  localparam int         LOCK_WINDOWS   = 6;   // 2.3 cycles of drift at 1.2 % before lock can rise
   localparam logic [7:0] TARGET         = 8'd64;
   localparam logic [7:0] WINDOW_TARGET  = 8'd32;
   localparam logic [3:0] FIRST_BAND     = 4'b1000;
