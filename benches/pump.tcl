@@ -5,6 +5,7 @@ set vdd [bench::vdd]
 set fref 50e6
 set period [expr {1.0 / $fref}]
 set cycles 10
+set icp_r_nominal 1.65            ;# 55 uA into 30 kOhm, the loop's design point
 
 # Codes are 0/vdd levels behind kit inverters, so each source holds the
 # inverse of the code it sets.
@@ -158,35 +159,42 @@ echo "@fig pfd_cp_power_mw \$&power_mw"
 }]
 set lock [bench::figures [bench::ngspice pump_lock $deck]]
 
-# PRESET FROM AN EMPTY FILTER
-# The .ic also drags the high-impedance vmid line down at the start, so the
-# settling is judged against the final vmid.
-set deck [subst {* pump: preset of the filter to vmid
+# PRESET
+# The bias runs from its operating point with the gates open, and preset is
+# asserted at 200 ns through kit inverters, once with the filter empty and once
+# with it charged to vdd (a re-calibration after the loop railed high).
+proc preset_deck {level} {
+    global vdd
+    return [subst {* pump: preset of the filter to vmid from $level V
 [bench::includes]
 [bench::kit_cells {inv_1}]
 .options method=trap
 Vdd vdd 0 $vdd
 [code_driver en en 0]
-[code_driver pre preset 0]
-[code_driver preb presetb $vdd]
+Vpre_in preset_in 0 pwl(0 $vdd 200n $vdd 200.05n 0)
+Xpre preset_in 0 0 vdd vdd preset sky130_fd_sc_hd__inv_1
+Xpreb preset 0 0 vdd vdd presetb sky130_fd_sc_hd__inv_1
 Xbias vdd 0 en ibias iref vmid bias
+XMpump_diode ibias ibias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 Xfilter 0 vctrl vmid preset presetb lpf
 Cload_ctrl vctrl 0 50f
-.ic v(vctrl)=0 v(xfilter.nc1)=0
+.ic v(vctrl)=$level v(xfilter.nc1)=$level
 
 .control
-tran 10n 40u
-meas tran vmid_end find v(vmid) at=40u
+tran 1n 3u
+meas tran vmid_end find v(vmid) at=3u
 let err_ctrl = abs(v(vctrl) - vmid_end)
 let err_c1 = abs(v(xfilter.nc1) - vmid_end)
 let err = (err_ctrl gt err_c1) * err_ctrl + (err_c1 ge err_ctrl) * err_c1
 meas tran t_settle when err=0.01 fall=last
-let preset_us = t_settle * 1e6
+let preset_us = (t_settle - 200n) * 1e6
 echo "@fig preset_us \$&preset_us"
 .endc
 .end
 }]
-set preset [bench::figures [bench::ngspice pump_preset $deck]]
+}
+set preset [bench::figures [bench::ngspice pump_preset [preset_deck 0]]]
+set preset_full [bench::figures [bench::ngspice pump_preset_full [preset_deck $vdd]]]
 
 # FIGURES
 foreach code {0 1 2 3} {
@@ -199,7 +207,9 @@ bench::report compliance_low_v [bench::figure $dc compliance_low_v]
 bench::report compliance_high_v [bench::figure $dc compliance_high_v]
 set r [bench::figure $dc r_ohm]
 bench::report filter_r_kohm [expr {$r / 1e3}]
-bench::report icp_r_v [expr {[bench::figure $dc icp_code1_ua] * 1e-6 * $r}]
+set icp_r [expr {[bench::figure $dc icp_code1_ua] * 1e-6 * $r}]
+bench::report icp_r_v $icp_r
+bench::report icp_r_shift_pct [expr {($icp_r / $icp_r_nominal - 1) * 100}]
 bench::report preset_ron_kohm [bench::figure $dc preset_ron_kohm]
 
 set ripple [bench::figure $lock ripple_ua]
@@ -223,4 +233,5 @@ set beta [expr {140e6 * $ripple * 1e-6 * $z / $fref}]
 bench::report ref_spur_est_dbc [expr {20 * log10($beta / 2)}]
 
 bench::report preset_us [bench::figure $preset preset_us]
+bench::report preset_full_us [bench::figure $preset_full preset_us]
 bench::report_cpu pump

@@ -62,14 +62,14 @@ C {lab_pin.sym} 1220 270 0 0 {name=l26 lab=vmid}
 C {lab_pin.sym} 1180 300 0 0 {name=l27 lab=presetb}
 C {lab_pin.sym} 1220 330 0 0 {name=l28 lab=vctrl}
 C {lab_pin.sym} 1220 300 0 0 {name=l29 lab=nwell}
-T {W 4: about 1 kOhm at vmid} 1640 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MNB L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 8: about 0.5 kOhm, C1 carries most of the preset charge} 1640 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MNB L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l30 lab=nc1}
 C {lab_pin.sym} 1580 300 0 0 {name=l31 lab=preset}
 C {lab_pin.sym} 1620 330 0 0 {name=l32 lab=vmid}
 C {lab_pin.sym} 1620 300 0 0 {name=l33 lab=vss}
-T {W 4: keeps Ron low above vmid} 2040 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MPB L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 8: keeps Ron low above vmid} 2040 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MPB L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 0 {name=l34 lab=vmid}
 C {lab_pin.sym} 1980 300 0 0 {name=l35 lab=presetb}
 C {lab_pin.sym} 2020 330 0 0 {name=l36 lab=nc1}
