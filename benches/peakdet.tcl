@@ -9,9 +9,11 @@ set kit [bench::kit_cells {inv_1}]
 # amplitude at time zero. The strobe is a 50 MHz clock through two kit
 # inverters, and amp_ok drives a kit inverter standing for the logic's
 # synchronizer. amp is the single-ended amplitude, so the differential peak is
-# twice amp. amp_ok is read at 68 ns, after the third strobe (10, 30, 50 ns) and
-# while clk is low, so each case also shows that the latch holds between
-# strobes. The detector has its own supply so that its power is its own.
+# twice amp. amp_ok is read at 128 ns, after the sixth strobe and while clk is
+# low, so each case also shows that the latch holds between strobes. The
+# rectifier and its preamplifier take about 70 ns to settle from a step, well
+# inside the logic's wait after a code change. The detector has its own supply
+# so that its power is its own.
 
 set deck [string map [list @INCLUDES [bench::includes] @KIT $kit @VDD $vdd @HALF [expr {$vdd / 2.0}]] {* peakdet: threshold search
 @INCLUDES
@@ -58,27 +60,30 @@ while m < 3
   * both ends of the search must decide the right way
   alterparam amp=0.02
   reset
-  tran 20p 70n
-  meas tran low find v(amp_ok) at=68n
+  tran 20p 130n
+  meas tran low find v(amp_ok) at=128n
   let low_end = low
-  alterparam amp=0.10
+  alterparam amp=0.20
   reset
-  tran 20p 70n
-  meas tran high find v(amp_ok) at=68n
-  meas tran supply avg i(vdet) from=10n to=70n
+  tran 20p 130n
+  meas tran high find v(amp_ok) at=128n
+  meas tran supply avg i(vdet) from=10n to=130n
+  meas tran vt_high avg v(xdet.vbt) from=120n to=128n
+  meas tran vt_mid avg v(xdet.vb) from=120n to=128n
   let high_end = high
   let power = -1000 * @VDD * supply
-  echo "@ends $&m $&low_end $&high_end $&power"
+  let vt = 1000 * (vt_high - vt_mid)
+  echo "@ends $&m $&low_end $&high_end $&power $&vt"
 
   let lo = 0.02
-  let hi = 0.10
+  let hi = 0.20
   let step = 0
   while step < 9
     let mid = (lo + hi) / 2
     alterparam amp=$&mid
     reset
-    tran 20p 70n
-    meas tran ok find v(amp_ok) at=68n
+    tran 20p 130n
+    meas tran ok find v(amp_ok) at=128n
     if ok > @HALF
       let hi = mid
     else
@@ -98,11 +103,12 @@ set figures [bench::figures $output]
 
 set found 0
 foreach line [split $output \n] {
-    if {[regexp {^@ends\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> m low high power]} {
+    if {[regexp {^@ends\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> m low high power vt]} {
         if {$low > $vdd / 2.0 || $high < $vdd / 2.0} {
-            error "peakdet: amp_ok is $low at 40 mV and $high at 200 mV differential peak (common mode case $m), so the search has no crossing"
+            error "peakdet: amp_ok is $low V at 40 mV and $high V at 400 mV differential peak (common mode case $m), so the search has no crossing"
         }
         set power_mw([expr {int($m)}]) $power
+        set vt_mv([expr {int($m)}]) $vt
     }
     if {[regexp {^@threshold\s+(\S+)\s+(\S+)\s*$} $line -> m value]} {
         set threshold([expr {int($m)}]) $value
@@ -127,6 +133,8 @@ foreach m {1 2} {
     }
 }
 bench::report threshold_cm_shift_pct $spread
+bench::report vt_mv $vt_mv(0)
+bench::report threshold_to_vt [expr {$threshold(0) / $vt_mv(0)}]
 bench::report peakdet_power_mw $power_mw(0)
 bench::report peakdet_input_ff [bench::figure $figures peakdet_input_ff]
 
