@@ -395,3 +395,103 @@ Bench library: wall time reported as CPU time
 ngspice in batch mode printed no CPU time, so the benches fell back to wall
 time, which grows when other runs share the cores. Each ngspice run now goes
 through ``/usr/bin/time``, and a run without a CPU figure stops the bench.
+
+Filter: preset through the vmid ladder
+--------------------------------------
+
+vmid came straight from the 300 kΩ ladder, so preset from an empty filter
+took 7.5 to 12.7 µs over the three corners and the two crossings (pump bench,
+schematic, first cut). vmid is now the output of a unity-gain amplifier on the
+ladder tap (NMOS pair, a 100 µA tail from the ibias core, 1.7 pF at its
+output), and the preset gates on C1 are twice as wide. Preset takes 0.15 to
+0.35 µs from an empty filter and about the same from one charged to vdd (pump
+bench, schematic).
+
+Bias: ibias loop oscillated at ss and fast-hot
+----------------------------------------------
+
+In a start-up transient at ss (1.71 V, 125 °C) ibias swung between 5.8 and
+10.7 µA with a period of about 350 ns, and between 5.9 and 15.8 µA at ff,
+125 °C, 1.71 V. The pump bench took its currents from an operating point and
+ten locked cycles, which could not show it, although its replica node moved
+22 mV in lock at ss. The follower MNB sat near triode (0.17 V across it) and
+the loop's two high-impedance nodes, g and pv, had poles close together. A
+1 pF capacitor on g now sets the dominant pole. The bias bench watches ibias
+over the last microsecond of a start-up and prints ``ibias_swing_pct``.
+
+Bias: both start-up circuits latched at slow-cold
+-------------------------------------------------
+
+At ss, −40 °C, 1.89 V the bias bench came up with iref at 1.6 µA instead of
+7 µA and ibias at 31 µA instead of 9 µA. The turn-off devices MS2 and MS6 were
+L 0.5, whose threshold at slow-cold lies above that of the L 1 devices that
+they sense, so both kicks stayed on. MS3 then tied iref to the constant-gm
+diode, and the strong MS7 pulled pv down until MNB had no drain voltage left.
+MS2 and MS6 are now L 1 and twice as wide as MN1 and MNA, and MS7 is L 8.
+iref keeps its first-cut value at every corner, and ibias runs 8.2 to 12.3 µA
+(bias start-up transients at the three corners and the two crossings,
+schematic).
+
+Peak detector: threshold moved with temperature and process
+-----------------------------------------------------------
+
+With the resistively loaded preamplifier, the threshold was 126 mV at ss,
+−40 °C, 1.89 V and above 200 mV at ff, 125 °C, 1.71 V, where the bench found
+no crossing at all (peakdet bench, first crossing runs). The preamplifier's
+gain and the followers' rectification both move with the corner. The
+preamplifier is gone. The tank drives two small AC-coupled followers, and a
+replica pair held at vb + VT and vb − VT sets the threshold, with VT the
+nVt ln 8 of a weak-inversion core scaled by a resistor ratio. The threshold is
+now 3.36 to 3.56 times VT over the three corners and the two crossings (peakdet
+bench, schematic).
+
+Peak detector: start-up kick left on
+------------------------------------
+
+In the first cut of the PTAT core the start-up pull-down (W 10) could not
+overcome its pull-up at ss, the kick device stayed on and held VT at about
+83 mV at every corner instead of following temperature. The pull-down is now
+twice the core diode.
+
+Peak detector: threshold spread under mismatch
+----------------------------------------------
+
+The first cut of the new detector spread 35.6 mV about 162 mV in 25 scratch
+mismatch runs at tt. The rectifier turns 1 mV of tank amplitude into only
+0.3 to 0.5 mV at the comparator, so the latch's own offset dominated. Four
+changes brought it down: a static preamplifier (gain about 9) ahead of the
+latch, strong-inversion PMOS mirrors in the core, L 2 core devices with a
+ratio of 8, and a threshold of about 230 mV, where the rectifier converts
+better. In 24 scratch runs (seeds 1 to 24, tt) the spread is now 10.6 mV
+about 231 mV (4.6 %), from 218 to 258 mV. The earlier preamplifier design
+spread 17.1 mV about 98.9 mV.
+
+Peak detector: read before the rectifier settled
+------------------------------------------------
+
+With 0.5 pF hold capacitors the rectifier needed about 150 ns to settle after
+an amplitude step, and the bench read amp_ok at 68 ns, which put the threshold
+17 mV high. The hold capacitors are now 8 × 8 µm, the latch pair is small so
+that the preamplifier settles in about 70 ns, and the bench reads amp_ok at
+128 ns, after the sixth strobe.
+
+Spur bench: aligned edges hid a pump with no lock point
+-------------------------------------------------------
+
+With the replica amplifier's inputs swapped, the replica node falls to about
+0.1 V, the up current collapses and each up pulse takes charge off vctrl.
+With the reference and divider edges aligned, vctrl's ripple still read
+−35 dBc at tt, inside the row, although no loop could lock on that pump. The
+spur bench now searches the skew at which the pump's mean current is nil, as
+the loop would, and reports 0 dBc when no skew within a quarter period gives
+it.
+
+PFD bench: state at slow-cold
+-----------------------------
+
+At ss, −40 °C, 1.89 V the PFD's flip-flops came out of the operating point
+with dn set, because the bench holds en high from the start. With ref leading
+by 1 ns the PFD then sat in the state where the divider leads by 19 ns, and
+the bench printed a dn pulse of −733 ps. The PFD itself is sound: en low
+resets both flip-flops. The bench should hold en low until just before the
+first edge.

@@ -264,3 +264,120 @@ proc measure::duty {times values level from to} {
     }
     return [expr {$high / ([lindex $rises end] - [lindex $rises 0])}]
 }
+
+# SPECTRAL
+
+# Trapezoid integral of a sampled function between two times inside the data
+proc measure::integral {times values from to} {
+    check_samples $times $values
+    check_numbers window [list $from $to]
+    if {!($from < $to)} {
+        error "measure: integral window from $from to $to is empty"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "measure: integral window $from to $to is outside the data ([lindex $times 0] to [lindex $times end])"
+    }
+    set t0 $from
+    set v0 [interpolate $times $values $from]
+    set sum 0.0
+    foreach t $times v $values {
+        if {$t <= $from} {
+            continue
+        }
+        if {$t >= $to} {
+            break
+        }
+        set sum [expr {$sum + 0.5 * ($v0 + $v) * ($t - $t0)}]
+        set t0 $t
+        set v0 $v
+    }
+    set v [interpolate $times $values $to]
+    return [expr {$sum + 0.5 * ($v0 + $v) * ($to - $t0)}]
+}
+
+proc measure::average {times values from to} {
+    return [expr {[integral $times $values $from $to] / ($to - $from)}]
+}
+
+# Peak amplitude of the component at one frequency, taken over whole periods
+# from a start time. A drift has a component of its own at every harmonic, so
+# a straight line through the means of the first and the last period, which
+# no periodic part moves, is removed first.
+proc measure::fundamental {times values frequency from periods} {
+    check_samples $times $values
+    check_numbers "frequency and start" [list $frequency $from]
+    check_integer periods $periods 2
+    if {$frequency <= 0} {
+        error "measure: frequency must be positive, got $frequency"
+    }
+    set period [expr {1.0 / $frequency}]
+    set to [expr {$from + $periods * $period}]
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "measure: $periods periods from $from end at $to, outside the data ([lindex $times 0] to [lindex $times end])"
+    }
+
+    set first [average $times $values $from [expr {$from + $period}]]
+    set last [average $times $values [expr {$to - $period}] $to]
+    set slope [expr {($last - $first) / (($periods - 1) * $period)}]
+    set middle [expr {$from + $period / 2.0}]
+
+    set w [expr {2 * acos(-1) * $frequency}]
+    set in_phase {}
+    set quadrature {}
+    foreach t $times v $values {
+        set rest [expr {$v - $first - $slope * ($t - $middle)}]
+        lappend in_phase [expr {$rest * cos($w * $t)}]
+        lappend quadrature [expr {$rest * sin($w * $t)}]
+    }
+    set span [expr {$to - $from}]
+    set a [expr {2.0 / $span * [integral $times $in_phase $from $to]}]
+    set b [expr {2.0 / $span * [integral $times $quadrature $from $to]}]
+    return [expr {hypot($a, $b)}]
+}
+
+# Narrowband FM: the first sideband of a tone of amplitude am (V) on a control
+# input of gain kvco (Hz/V) at fm, relative to the carrier.
+proc measure::fm_spur_dbc {kvco am fm} {
+    check_numbers "gain, amplitude and frequency" [list $kvco $am $fm]
+    if {$kvco <= 0 || $am <= 0 || $fm <= 0} {
+        error "measure: spur needs a positive gain, amplitude and frequency, got $kvco, $am and $fm"
+    }
+    return [expr {20 * log10($kvco * $am / (2.0 * $fm))}]
+}
+
+# TUNING
+
+# Band nearest a target frequency on a geometric band table, from two bands
+# measured at the same control voltage
+proc measure::nearest_band {band_a f_a band_b f_b target {last 15}} {
+    check_integer "first band" $band_a
+    check_integer "second band" $band_b
+    check_integer "last band" $last 1
+    check_numbers "frequencies" [list $f_a $f_b $target]
+    if {$band_a == $band_b} {
+        error "measure: nearest_band needs two different bands, got $band_a twice"
+    }
+    if {$f_a <= 0 || $f_b <= 0 || $target <= 0} {
+        error "measure: nearest_band needs positive frequencies, got $f_a, $f_b and $target"
+    }
+    if {($f_b - $f_a) * ($band_b - $band_a) <= 0} {
+        error "measure: frequency does not rise with the band code (band $band_a $f_a, band $band_b $f_b)"
+    }
+    set ratio [expr {log($f_b / $f_a) / ($band_b - $band_a)}]
+    set band [expr {round($band_a + log($target / $f_a) / $ratio)}]
+    return [expr {max(0, min($last, $band))}]
+}
+
+# Control voltage that gives a target frequency, and the gain there, from two
+# points of a tuning curve (a secant)
+proc measure::lock_point {v1 f1 v2 f2 target} {
+    check_numbers "tuning points" [list $v1 $f1 $v2 $f2 $target]
+    if {$v1 == $v2} {
+        error "measure: lock_point needs two different control voltages, got $v1 twice"
+    }
+    set gain [expr {($f2 - $f1) / double($v2 - $v1)}]
+    if {$gain <= 0} {
+        error "measure: frequency does not rise with the control voltage ($f1 at $v1, $f2 at $v2)"
+    }
+    return [list [expr {$v1 + ($target - $f1) / $gain}] $gain]
+}
