@@ -62,7 +62,7 @@ C {lab_pin.sym} 1220 270 0 0 {name=l26 lab=vmid}
 C {lab_pin.sym} 1180 300 0 0 {name=l27 lab=presetb}
 C {lab_pin.sym} 1220 330 0 0 {name=l28 lab=vctrl}
 C {lab_pin.sym} 1220 300 0 0 {name=l29 lab=nwell}
-T {W 8: about 0.5 kOhm, C1 carries most of the preset charge} 1640 220 0 0 0.2 0.2 {}
+T {W 8: about 1 kOhm, C1 carries most of the preset charge} 1640 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MNB L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l30 lab=nc1}
 C {lab_pin.sym} 1580 300 0 0 {name=l31 lab=preset}

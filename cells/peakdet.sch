@@ -237,7 +237,7 @@ C {lab_pin.sym} 420 1770 0 0 {name=l143 lab=tail}
 C {lab_pin.sym} 380 1800 0 0 {name=l144 lab=athr}
 C {lab_pin.sym} 420 1830 0 0 {name=l145 lab=x2}
 C {lab_pin.sym} 420 1800 0 0 {name=l146 lab=vdd}
-T {W 2 L 0.5: regenerates in under 1 ns} 840 1720 0 0 0.2 0.2 {}
+T {W 2 L 0.5: latch, long for a lower offset} 840 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=MC1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 0 {name=l147 lab=x1}
 C {lab_pin.sym} 780 1800 0 0 {name=l148 lab=o2}
@@ -248,7 +248,7 @@ C {lab_pin.sym} 1220 1770 0 0 {name=l151 lab=x2}
 C {lab_pin.sym} 1180 1800 0 0 {name=l152 lab=o1}
 C {lab_pin.sym} 1220 1830 0 0 {name=l153 lab=o2}
 C {lab_pin.sym} 1220 1800 0 0 {name=l154 lab=vdd}
-T {W 1 L 0.5: regenerates in under 1 ns, lower offset} 1640 1720 0 0 0.2 0.2 {}
+T {W 1 L 0.5: latch, long for a lower offset} 1640 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1800 0 0 {name=MC3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1770 0 0 {name=l155 lab=o1}
 C {lab_pin.sym} 1580 1800 0 0 {name=l156 lab=o2}
