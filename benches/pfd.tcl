@@ -17,7 +17,9 @@ Vref_src ref_src 0 pulse($vdd 0 1n 50p 50p 9.95n $period)
 Vdiv_src div_src 0 pulse($vdd 0 '1n + skew' 50p 50p 9.95n $period)
 Xref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__inv_1
 Xdiv div_src 0 0 vdd vdd div sky130_fd_sc_hd__inv_1
-Ven_src en_in 0 'enable_in'
+* en is held low through the first edges, because flip-flops that power up
+* with dn set would otherwise lock the detector a whole cycle off.
+Ven_src en_in 0 pwl(0 $vdd 15n $vdd 15.05n {enable_in})
 Xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 X1 vdd 0 ref div en up upb dn dnb pfd
 Vsw_mid sw_mid 0 0.9
