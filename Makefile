@@ -2,7 +2,7 @@
 
 CONFIG  := signoff/arbgyr.toml
 CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
-BENCHES := pfd pump bias dac vco peakdet dividers
+BENCHES := pfd pump bias dac vco peakdet dividers noise
 
 .PHONY: all netlist test loop benches model-loop signoff clean $(addprefix bench-,$(BENCHES))
 
@@ -17,6 +17,7 @@ build/cells/%.spice: cells/%.sch scripts/netlist.tcl
 # configuration reads.
 test: netlist
 	tclsh tests/all.tcl
+	python3 tests/budget_test.py
 	signoff validate $(CONFIG)
 
 # Closed loop on transistors at the typical corner

@@ -1,0 +1,125 @@
+namespace eval blocks {}
+
+proc blocks::driver {net level} {
+    return "v$net ${net}_in 0 $level\nx$net ${net}_in 0 0 vdrv vdrv $net sky130_fd_sc_hd__inv_1"
+}
+
+# Code inputs go through one kit inverter, so the source holds the inverse.
+proc blocks::code_level {bit} {
+    return [expr {$bit ? 0.0 : [bench::vdd]}]
+}
+
+# PUMP
+# One pump holds up on and a second one dn on, each with its own bias cell,
+# both outputs at the swept voltage. Returns {vctrl iup idn ...} in V and A.
+proc blocks::pump {name code {from 0.3} {to 1.5} {step 0.02}} {
+    set vdd [bench::vdd]
+    set lines [list "* blocks: pump currents over vctrl" [bench::includes] [bench::kit_cells {inv_1}] \
+        "vsupply vdd 0 $vdd" "vdriver vdrv 0 $vdd" \
+        [driver en [code_level 1]] [driver high [code_level 1]] [driver low [code_level 0]] \
+        [driver icp1 [code_level [expr {($code >> 1) & 1}]]] [driver icp0 [code_level [expr {$code & 1}]]] \
+        "xbias_up vdd 0 en ibias_up iref_up vmid_up bias" \
+        "xbias_dn vdd 0 en ibias_dn iref_dn vmid_dn bias" \
+        "xcp_up vdd 0 high low low high ibias_up icp1 icp0 out_up cp" \
+        "xcp_dn vdd 0 low high high low ibias_dn icp1 icp0 out_dn cp" \
+        "vctrl vc 0 0.9" "vup vc out_up 0" "vdn out_dn vc 0" \
+        ".control" "dc vctrl $from $to $step" \
+        "let iup = -i(vup)" "let idn = -i(vdn)" \
+        "wrdata $name.txt iup idn" ".endc" ".end"]
+    bench::ngspice $name [join $lines \n]
+    set wave [bench::read_wrdata [file join $bench::dir $name.txt] {up dn}]
+    set result {}
+    foreach v [dict get $wave time] up [dict get $wave up] dn [dict get $wave dn] {
+        lappend result $v $up $dn
+    }
+    return $result
+}
+
+# FILTER
+# Small-signal admittance at vctrl with the preset gates off, at a low
+# frequency (C1 + C2) and above the zero (R and C2), fitted to R, C1 and C2.
+proc blocks::filter {name} {
+    set vdd [bench::vdd]
+    set low 1e3
+    set high 1e7
+    set lines [list "* blocks: loop filter values" [bench::includes] [bench::kit_cells {inv_1}] \
+        "vsupply vdd 0 $vdd" "vdriver vdrv 0 $vdd" \
+        [driver preset [code_level 0]] [driver presetb [code_level 1]] \
+        "vmid vmid 0 [expr {$vdd / 2}]" \
+        "vdrive drive 0 dc [expr {$vdd / 2}] ac 1" "vsense drive vctrl 0" \
+        "xlpf 0 vctrl vmid preset presetb lpf" \
+        ".control" "ac lin 1 $low $low" "let y = i(vsense)" \
+        "let re = real(y)" "let im = imag(y)" {echo "@fig low_re $&re"} {echo "@fig low_im $&im"} \
+        "ac lin 1 $high $high" "let y = i(vsense)" \
+        "let re = real(y)" "let im = imag(y)" {echo "@fig high_re $&re"} {echo "@fig high_im $&im"} \
+        ".endc" ".end"]
+    set figures [bench::figures [bench::ngspice $name [join $lines \n]]]
+    foreach key {low_re low_im high_re high_im} {
+        set $key [bench::figure $figures $key]
+    }
+    return [fit_filter $low $low_re $low_im $high $high_re $high_im]
+}
+
+# R, C1 and C2 from the admittance Y = jwC2 + 1 / (R + 1 / (jwC1)) at two
+# frequencies, the first far below the zero.
+proc blocks::fit_filter {low low_re low_im high high_re high_im} {
+    set pi [expr {acos(-1)}]
+    foreach value [list $low $low_im $high $high_re $high_im] {
+        if {![string is double -strict $value]} {
+            error "blocks: filter admittance '$value' is not a number"
+        }
+    }
+    set total [expr {$low_im / (2 * $pi * $low)}]
+    if {!($total > 0)} {
+        error "blocks: the filter shows no capacitance at [expr {$low}] Hz"
+    }
+    # With C1 = total - C2 the series branch's reactance is known; its
+    # conductance gives R (the root above the reactance), and the rest of the
+    # susceptance is C2.
+    set w [expr {2 * $pi * $high}]
+    set c2 0.0
+    for {set i 0} {$i < 50} {incr i} {
+        set c1 [expr {$total - $c2}]
+        set x [expr {1.0 / ($w * $c1)}]
+        set root [expr {1 - 4 * $high_re * $high_re * $x * $x}]
+        if {!($high_re > 0) || $root < 0} {
+            error "blocks: the filter admittance at $high Hz fits no series R and C1"
+        }
+        set r [expr {(1 + sqrt($root)) / (2 * $high_re)}]
+        set c2 [expr {($high_im - $x / ($r * $r + $x * $x)) / $w}]
+    }
+    if {!($c2 > 0) || !($c2 < $total)} {
+        error "blocks: the filter admittance fits no C2 (C2 $c2, C1 + C2 $total)"
+    }
+    return [dict create r $r c1 [expr {$total - $c2}] c2 $c2]
+}
+
+# PHASE DETECTOR
+# Reference and divider edges together through kit inverters: the reset
+# pulse on up and the delay from the reference to up.
+proc blocks::pfd {name fref} {
+    set vdd [bench::vdd]
+    set half [expr {$vdd / 2}]
+    set period [expr {1.0 / $fref}]
+    set lines [list "* blocks: phase detector timing" [bench::includes] [bench::kit_cells {inv_1}] \
+        "vsupply vdd 0 $vdd" "vdriver vdrv 0 $vdd" \
+        "vclk clk 0 pulse(0 $vdd 1n 50p 50p [expr {$period / 2 - 50e-12}] $period)" \
+        "xref_a clk 0 0 vdrv vdrv ref_n sky130_fd_sc_hd__inv_1" \
+        "xref_b ref_n 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_1" \
+        "xdiv_a clk 0 0 vdrv vdrv div_n sky130_fd_sc_hd__inv_1" \
+        "xdiv_b div_n 0 0 vdrv vdrv div sky130_fd_sc_hd__inv_1" \
+        [driver en [code_level 1]] \
+        "xpfd vdd 0 ref div en up upb dn dnb pfd" \
+        "cw_up up 0 5f" "cw_upb upb 0 5f" "cw_dn dn 0 5f" "cw_dnb dnb 0 5f" \
+        ".control" "tran 2p [expr {2 * $period + 5e-9}] 0 10p" \
+        "meas tran ref_rise when v(ref)=$half rise=2" \
+        "meas tran up_rise when v(up)=$half rise=2" \
+        "meas tran up_fall when v(up)=$half fall=2" \
+        "meas tran dn_rise when v(dn)=$half rise=2" \
+        "meas tran dn_fall when v(dn)=$half fall=2" \
+        "let pulse = (up_fall - up_rise + dn_fall - dn_rise) / 2" \
+        "let delay = up_rise - ref_rise" \
+        {echo "@fig pulse $&pulse"} {echo "@fig delay $&delay"} ".endc" ".end"]
+    set figures [bench::figures [bench::ngspice $name [join $lines \n]]]
+    return [dict create pulse [bench::figure $figures pulse] delay [bench::figure $figures delay]]
+}
