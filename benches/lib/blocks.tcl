@@ -65,7 +65,7 @@ proc blocks::filter {name} {
 proc blocks::fit_filter {low low_re low_im high high_re high_im} {
     set pi [expr {acos(-1)}]
     foreach value [list $low $low_im $high $high_re $high_im] {
-        if {![string is double -strict $value]} {
+        if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
             error "blocks: filter admittance '$value' is not a number"
         }
     }
