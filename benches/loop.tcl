@@ -493,4 +493,9 @@ if {$index >= 0} {
 }
 bench::report vctrl_end_v [lindex [dict get $wave vctrl] end]
 bench::report power_mw [expr {$power * 1e3}]
+
+# MODEL AGREEMENT
+source [file join [file dirname [info script]] lib agreement.tcl]
+agreement::report [dict create band $best_band amp $best_amp vctrl $preset_vctrl curve $curve \
+    fref $fref step $step before $before after $after_step]
 bench::report_cpu loop

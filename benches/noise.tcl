@@ -58,16 +58,7 @@ noise::bias_deck bias_noise $band $amp_code $vmid $sensitivity
 
 # PUMP, FILTER AND PHASE DETECTOR
 noise::pump_deck pump_noise $vmid $icp_code
-set currents [blocks::pump pump $icp_code]
-set icp ""
-foreach {v up dn} $currents {
-    if {abs($v - $vmid) < 0.011} {
-        set icp [expr {($up + $dn) / 2}]
-    }
-}
-if {$icp eq ""} {
-    error "noise: the pump sweep has no point at vmid"
-}
+set icp [lindex [dict get [blocks::pump pump $icp_code $vmid] codes] $icp_code]
 set filter [blocks::filter filter]
 set pfd [blocks::pfd pfd 50e6]
 set duty [expr {[dict get $pfd pulse] * 50e6}]

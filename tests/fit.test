@@ -141,4 +141,42 @@ test filter-1.3 {an admittance that is not a number fails} -body {
     blocks::fit_filter 1e3 0 nan 1e7 3e-5 4e-5
 } -returnCodes error -match glob -result {*not a number*}
 
+# PHASE ERROR AND SETTLING
+
+proc edges {period count {offsets {}}} {
+    set reference {}
+    set divider {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend reference [expr {$k * $period}]
+        set offset [expr {$k < [llength $offsets] ? [lindex $offsets $k] : 0.0}]
+        lappend divider [expr {$k * $period + $offset}]
+    }
+    list $reference $divider
+}
+
+test phase-1.1 {errors of a divider late, then early} -body {
+    lassign [edges 20e-9 4 {1e-9 -2e-9 0 0}] reference divider
+    set result {}
+    foreach {edge error} [fit::phase_errors $reference $divider] {
+        lappend result [format %.3g $error]
+    }
+    set result
+} -result {1e-09 -2e-09 0 0}
+
+test phase-1.2 {settled after the last error of 100 ps or more} -body {
+    # 300 ps, 150 ps, 99 ps, then 50 ps: settled at the third edge
+    lassign [edges 20e-9 20 {300e-12 150e-12 99e-12 50e-12}] reference divider
+    fit::settled_at $reference $divider 100e-12
+} -match within -result {40e-9 1e-15}
+
+test phase-1.3 {an error late in the run leaves the settling unproven} -body {
+    lassign [edges 20e-9 20] reference divider
+    lset divider 15 [expr {[lindex $divider 15] - 200e-12}]
+    fit::settled_at $reference $divider 100e-12
+} -result {}
+
+test phase-1.4 {edges out of order fail} -body {
+    fit::phase_errors {0 20e-9 10e-9} {0 20e-9}
+} -returnCodes error -match glob -result {*do not rise*}
+
 cleanupTests

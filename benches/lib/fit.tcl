@@ -236,3 +236,54 @@ proc fit::worst {cases low high} {
     }
     return [list [lindex $bandwidth 1] $margin]
 }
+
+# PHASE ERROR OF A MODEL RUN
+
+# Divider edge less reference edge at each reference edge, the nearest
+# divider edge on either side, as a flat list {edge error ...}
+proc fit::phase_errors {reference divider} {
+    foreach {what edges} [list reference $reference divider $divider] {
+        if {[llength $edges] < 2} {
+            error "fit: fewer than two $what edges"
+        }
+        set last -Inf
+        foreach edge $edges {
+            if {![string is double -strict $edge] || $edge <= $last} {
+                error "fit: $what edges do not rise at '$edge'"
+            }
+            set last $edge
+        }
+    }
+    set result {}
+    set j 0
+    set count [llength $divider]
+    foreach edge $reference {
+        while {$j < $count - 1 && [lindex $divider [expr {$j + 1}]] <= $edge} {
+            incr j
+        }
+        set best [expr {[lindex $divider $j] - $edge}]
+        if {$j < $count - 1 && abs([lindex $divider [expr {$j + 1}]] - $edge) < abs($best)} {
+            set best [expr {[lindex $divider [expr {$j + 1}]] - $edge}]
+        }
+        lappend result $edge $best
+    }
+    return $result
+}
+
+# Reference edge after the last one whose error reaches the limit, or ""
+# when that edge is among the last ten (no proof that it stays inside)
+proc fit::settled_at {reference divider limit} {
+    set errors [phase_errors $reference $divider]
+    set last -1
+    set index 0
+    foreach {edge error} $errors {
+        if {abs($error) >= $limit} {
+            set last $index
+        }
+        incr index
+    }
+    if {$last >= $index - 11} {
+        return ""
+    }
+    return [lindex $reference [expr {$last + 1}]]
+}

@@ -764,26 +764,28 @@ proc noise::sweep {name points duration} {
             lappend control "alterparam $key=$value"
         }
         lappend control "reset" "tran 10p $duration [expr {$duration - 10e-9}] 14p" \
-            "let vd = v(outp) - v(outn)" "wrdata ${name}_$index.txt vd" "destroy all"
+            "let vd = v(outp) - v(outn)" "let cm = (v(outp) + v(outn)) / 2" \
+            "wrdata ${name}_$index.txt vd cm" "destroy all"
         incr index
     }
     lappend control ".endc" ".end"
     bench::ngspice $name "[oscillator_deck "* noise: oscillator sweep" 0 0 0.9 {} {}]\n[join $control \n]"
     set results {}
     for {set i 0} {$i < $index} {incr i} {
-        set wave [bench::read_wrdata [file join $bench::dir ${name}_$i.txt] vd]
+        set wave [bench::read_wrdata [file join $bench::dir ${name}_$i.txt] {vd cm}]
         set time [dict get $wave time]
         set vd [dict get $wave vd]
+        set cm [expr {[tcl::mathop::+ {*}[dict get $wave cm]] / [llength $time]}]
         set peak 0.0
         foreach v $vd {
             set peak [expr {max($peak, abs($v))}]
         }
         set rises [measure::crossings $time $vd 0.0 rise]
         if {[llength $rises] < 5 || $peak < 0.03} {
-            lappend results [dict create frequency 0.0 peak $peak]
+            lappend results [dict create frequency 0.0 peak $peak cm $cm]
         } else {
             set frequency [expr {([llength $rises] - 1) / ([lindex $rises end] - [lindex $rises 0])}]
-            lappend results [dict create frequency $frequency peak $peak]
+            lappend results [dict create frequency $frequency peak $peak cm $cm]
         }
     }
     return $results
