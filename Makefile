@@ -4,7 +4,7 @@ CONFIG  := signoff/arbgyr.toml
 CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 BENCHES := pfd pump bias dac vco peakdet dividers noise
 
-.PHONY: all netlist test loop benches model-loop signoff clean registers rtl-check logic reset $(addprefix bench-,$(BENCHES))
+.PHONY: all netlist test loop model benches model-loop signoff clean registers rtl-check logic reset $(addprefix bench-,$(BENCHES))
 
 all: netlist
 
@@ -44,6 +44,10 @@ reset:
 # Closed loop on transistors at the typical corner
 loop: netlist
 	signoff sim $(CONFIG) loop --corner tt
+
+# Fitted model, noise budget and cold starts at the typical corner
+model: netlist
+	signoff sim $(CONFIG) model --corner tt
 
 # Block benches at the typical corner, one after another
 benches: $(addprefix bench-,$(BENCHES))

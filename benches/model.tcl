@@ -9,7 +9,6 @@ source [bench::path benches lib calibration.tcl]
 
 bench::setup
 noise::setup
-set vdd [bench::vdd]
 set corner [bench::corner]
 set divide 20
 set references {47.5e6 50e6 52.5e6}
@@ -71,9 +70,11 @@ proc nearest {frequencies target} {
 # count either side
 proc candidates {frequencies} {
     global window
+    set low [expr {0.95e9 * (1 - 1.0 / $window)}]
+    set high [expr {1.05e9 * (1 + 1.0 / $window)}]
     set result {}
     for {set k 0} {$k <= 200} {incr k} {
-        set target [expr {0.95e9 * (1 - 1.0 / $window) + $k / 200.0 * (1.05e9 * (1 + 1.0 / $window) - 0.95e9 * (1 - 1.0 / $window))}]
+        set target [expr {$low + $k / 200.0 * ($high - $low)}]
         set band [nearest $frequencies $target]
         if {$band ni $result} {
             lappend result $band

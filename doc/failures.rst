@@ -497,3 +497,68 @@ the target lies above band 7's vmid frequency after the trim, vctrl runs up,
 and the loop slips and raises lol (logic bench, ss table). This is R15 seen
 through the logic. The case stays in as a miss until the new core's tables
 replace these.
+
+Noise bench: the two kick runs drifted apart
+--------------------------------------------
+
+The first kick runs gave every kick the same sign and used the same static
+step on every line. The ISF's mean made the two runs of opposite sign drift
+60 ps apart, and the 2 mV step on vband moved the frequency by 16 MHz, so the
+runs ended a whole cycle apart and their zero crossings could not be paired.
+Successive kicks now alternate in sign, and each line has its own step
+(2 mV on vctrl, 50 µV on vband, 100 µV on vamp, 20 nA into the load mirror
+node), each worth a few hundred kHz (noise bench at tt, scratch runs).
+
+Noise bench: kick phases bunched in part of the cycle
+-----------------------------------------------------
+
+The kicks were placed at fixed fractions of the period measured in the
+settling run, but the frequency was still drifting with the slice ladder, and
+the phases of the tank node's kicks covered only 0.02 to 0.65 of the cycle.
+The phases now step by the golden ratio, which spreads them over the cycle
+whatever the drift.
+
+Model bench: filter fit diverged
+--------------------------------
+
+Fitting C1 from the series branch and C2 from the rest diverged on the
+landed filter, because a small error in C2 takes most of the susceptance at
+10 MHz. The fit now takes C1 as the low-frequency capacitance less C2, solves
+R from the branch's conductance and C2 from what is left, and reads 29.94 kΩ,
+13.61 pF and 0.710 pF at tt.
+
+Budget: shares did not add up
+-----------------------------
+
+Each source's closed-loop spectrum was interpolated and integrated on its
+own, so on the coarse grid of a test case the shares added up to 81 %. Every
+spectrum is now interpolated onto one fine grid before the loop shapes it,
+and the shares add up to 100 %.
+
+Oscillator: noise of the FAI's bias path (open)
+-----------------------------------------------
+
+The first noise estimate of the landed core gives −66.1 dBc/Hz at 1 MHz
+(band 5, amplitude code 8, noise bench at tt) and −66.4 dBc/Hz at the trimmed
+code 5 (model bench at tt), against −92 dBc/Hz, all from the schematic and an
+estimate. The gyrator loads' mirror carries most of it (39 % of the total):
+the band current enters a W 4 device and is mirrored ten times into the
+loads, so 20 nA at the mirror node moves the frequency by 0.55 MHz, and the
+mirror devices' flicker noise gives −72.3 and −73.9 dBc/Hz on their own. The
+band line adds 33 % and the bias cell 22 %, through a band-line sensitivity
+of 7.8 GHz/V. With the loop at 1.1 to 2.5 MHz the jitter estimate is 145 ps
+at tt and 94 ps at ss. The second core cut must lower this noise at its
+source (R11, R22); a higher swing alone does not reach it.
+
+Model: kept band does not reach the lock point (open)
+-----------------------------------------------------
+
+With counts exact to ±1, calibration can keep the lower band of a hand-off
+for a target one count above the midpoint. At tt, bands 4 and 5 then do not
+reach the target within vmid ± 0.4 V, and at ss bands 5, 6 and 7 do not reach
+even the midpoint, nor does band 7 the 52.5 MHz target, so the loop would
+rail vctrl (model bench, tt and ss, schematic). The bench prints
+bandwidth_mhz = 0 for that. Over the cases that lock, the bandwidth is 1.12
+to 2.55 MHz at tt and 1.67 to 2.26 MHz at ss. At ss the cold start at
+52.5 MHz did not lock within 30 µs. This is the reach rule of R21, for the
+second oscillator cut.
