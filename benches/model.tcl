@@ -251,6 +251,8 @@ set noise_band [dict get $nominal band]
 set noise_amp [expr {min(15, [dict get $measured $noise_band trimmed])}]
 set noise_vctrl [dict get $nominal vctrl]
 set settled [noise::settle_run settle $noise_band $noise_amp $noise_vctrl]
+noise::classify $settled
+noise::describe
 lassign [noise::kick_run kicks $noise_band $noise_amp $noise_vctrl $settled] isf sensitivity
 set device_table [noise::device_deck core_noise $settled]
 noise::bias_deck bias_noise $noise_band $noise_amp $noise_vctrl $sensitivity

@@ -52,6 +52,8 @@ if {$low < 15 && abs([dict get $measured [expr {$low + 1}]] - $target) < abs([di
 
 # OSCILLATOR
 set settled [noise::settle_run settle $band $amp_code $vmid]
+noise::classify $settled
+noise::describe
 lassign [noise::kick_run kicks $band $amp_code $vmid $settled] isf sensitivity
 set table [noise::device_deck core_noise $settled]
 noise::bias_deck bias_noise $band $amp_code $vmid $sensitivity

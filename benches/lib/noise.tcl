@@ -1,24 +1,21 @@
 namespace eval noise {
     # CORE NODES
-    # Node names of vco_core as netlisted. Kicked nodes get a phase-resolved
-    # ISF; the n half of a mirrored node is its p half shifted by half a cycle.
-    # Static nodes carry bias and change the frequency only slowly, so they get
-    # a static sensitivity and their noise comes from the operating point.
-    variable kicked {outp n3p n2p tnr}
-    variable mirror {outp outn n3p n3n n2p n2n}
-    variable static {pb}
+    # Found from the netlisted vco_core and its settling run. A node that
+    # carries a MOS channel and swings at least swing_limit is kicked for a
+    # phase-resolved ISF; where its name with one p turned into n is another
+    # such node, that one is its mirror half a cycle later and is not kicked.
+    # A quieter MOS node is static: it changes the frequency only slowly and
+    # gets a static sensitivity. Nodes of resistors and capacitors alone get
+    # no ISF, and their devices are listed as left out.
+    variable swing_limit 0.03
+    variable kicked {}
+    variable mirror {}
+    variable static {}
     variable inputs {vband vamp}
     variable supplies {vdd vss}
-    variable tank {outp outn}
 
-    # Start: the tank kicked apart, the gyrator nodes at their oscillating
-    # mean. The slice ladder otherwise drifts for 150 ns after start-up, which
-    # would cost more simulated time than the rest of the estimate.
-    variable start {outp 0.75 outn 0.65 n3p 1.4 n3n 1.4}
-
-    # Device groups for the shares. A core device whose channel touches only
-    # static nodes and supplies is in the FAI's bias mirror; any other is FAI.
-    variable groups {pair {xmxp xmxn}}
+    # Start: the tank kicked apart
+    variable start {outp 0.75 outn 0.65}
 
     # KICKS AND WINDOWS
     variable kick_charge 0.2e-15   ;# about 1 % of the tank's charge swing
@@ -27,7 +24,8 @@ namespace eval noise {
     variable spacing 4             ;# cycles between kicks
     variable settle 40e-9
     variable window 10e-9          ;# static window length
-    variable step_levels {vctrl 2e-3 vband 5e-5 vamp 1e-4 pb 2e-8}   ;# V, or A into a static node
+    variable step_levels {vctrl 2e-3 vband 5e-5 vamp 1e-4}   ;# V
+    variable static_current 2e-8   ;# A into a static node
     variable bias_points 16
     variable max_step 5e-12
 
@@ -130,21 +128,6 @@ proc noise::mirrored {node} {
 # nodes out as ports, and put a series source between each DAC and the core
 # input it drives. The devices are the netlisted ones, unchanged.
 
-# Measured nodes that are not already ports of vco_core
-proc noise::exposed {ports} {
-    variable kicked
-    variable static
-    set nodes {}
-    foreach node [concat $kicked $static] {
-        foreach name [list $node [mirrored $node]] {
-            if {$name ne "" && $name ni $ports && $name ni $nodes} {
-                lappend nodes $name
-            }
-        }
-    }
-    return $nodes
-}
-
 proc noise::setup {} {
     variable core
     variable inputs
@@ -162,10 +145,15 @@ proc noise::setup {} {
             }
         }
     }
-    set extra [exposed $ports]
-    foreach node [concat $extra $inputs $supplies] {
-        if {$node ni $nodes} {
-            error "noise: vco_core has no node $node"
+    set extra {}
+    foreach node $nodes {
+        if {$node ni $ports} {
+            lappend extra $node
+        }
+    }
+    foreach node [concat $inputs $supplies outp outn] {
+        if {$node ni $ports} {
+            error "noise: vco_core has no port $node"
         }
     }
     set lines [list ".subckt vco_core_probe $ports $extra" {*}$body ".ends vco_core_probe"]
@@ -220,21 +208,73 @@ proc noise::setup {} {
 proc noise::top_node {node} {
     variable core
     variable inputs
-    set ports [dict get $core ports]
-    set index [lsearch -exact $ports $node]
-    if {$node in $inputs} {
+    if {$node in $inputs || $node in [dict get $core extra]} {
         return core_$node
     }
-    if {$node in [dict get $core extra]} {
-        return core_$node
+    if {$node eq "vss"} {
+        return 0
     }
-    if {$index >= 0} {
-        switch $node {
-            vss {return 0}
-            default {return $node}
+    if {$node in [dict get $core ports]} {
+        return $node
+    }
+    error "noise: vco_core has no node $node"
+}
+
+# CLASSIFICATION
+# From the settling run's swing of every node over its last cycle
+proc noise::classify {settled} {
+    variable core
+    variable swing_limit
+    variable kicked
+    variable mirror
+    variable static
+    variable inputs
+    variable supplies
+    set channel_nodes {}
+    foreach device [dict get $core devices] {
+        if {[dict get $device kind] ne "mos"} continue
+        lassign [channel $device] a b
+        if {$a eq $b} continue
+        foreach net [list $a $b] {
+            if {$net ni $channel_nodes && $net ni [concat $supplies $inputs vctrl]} {
+                lappend channel_nodes $net
+            }
         }
     }
-    return xvco.xcore.$node
+    set fast {}
+    set static {}
+    foreach node [lsort $channel_nodes] {
+        if {[dict get $settled swing $node] >= $swing_limit} {
+            lappend fast $node
+        } else {
+            lappend static $node
+        }
+    }
+    set mirror {}
+    set twins {}
+    foreach group [list $fast $static] {
+        foreach node $group {
+            for {set i 0} {$i < [string length $node]} {incr i} {
+                if {[string index $node $i] eq "p"} {
+                    set candidate [string replace $node $i $i n]
+                    if {$candidate in $group && $candidate ni $twins} {
+                        lappend mirror $node $candidate
+                        lappend twins $candidate
+                        break
+                    }
+                }
+            }
+        }
+    }
+    set kicked [lmap node $fast {expr {$node in $twins ? [continue] : $node}}]
+    set static [lmap node $static {expr {$node in $twins ? [continue] : $node}}]
+}
+
+proc noise::describe {} {
+    variable kicked
+    variable mirror
+    variable static
+    puts stderr "noise: kicked [join $kicked { }]; mirrored [join $mirror { }]; static [join $static { }]"
 }
 
 # OSCILLATOR DECK
@@ -338,6 +378,19 @@ proc noise::settle_run {name band amp vctrl} {
         }
     }
 
+    set swing [dict create]
+    foreach node [lrange $names 1 end] {
+        set low Inf
+        set high -Inf
+        foreach t $time v [dict get $wave $node] {
+            if {$t >= $first} {
+                set low [expr {min($low, $v)}]
+                set high [expr {max($high, $v)}]
+            }
+        }
+        dict set swing $node [expr {$high - $low}]
+    }
+
     # Node voltages at equally spaced points of the last whole cycle
     set points {}
     for {set i 0} {$i < $bias_points} {incr i} {
@@ -349,7 +402,7 @@ proc noise::settle_run {name band amp vctrl} {
         lappend points $values
     }
     return [dict create frequency [expr {1.0 / $period}] period $period reference $last \
-        peak $peak points $points]
+        peak $peak points $points swing $swing]
 }
 
 # KICK RUNS
@@ -401,7 +454,6 @@ proc noise::kick_run {name band amp vctrl settled} {
     variable inputs
     variable kick_charge
     variable kick_width
-    variable step_levels
     variable max_step
     lassign [schedule $settled] events stop
 
@@ -416,7 +468,7 @@ proc noise::kick_run {name band amp vctrl settled} {
             set peak [expr {2 * $sign * $kick_charge / $kick_width}]
             dict lappend waves $node [expr {$t - $kick_width / 2}] 0 $t $peak [expr {$t + $kick_width / 2}] 0
         } else {
-            set level [dict get $step_levels $node]
+            set level [step_level $node]
             set end [dict get $event stop]
             dict lappend waves $node $t 0 [expr {$t + $edge}] $level $end $level [expr {$end + $edge}] 0
         }
@@ -448,6 +500,15 @@ proc noise::kick_run {name band amp vctrl settled} {
     set plus [bench::read_wrdata [file join $bench::dir ${name}_plus.txt] vd]
     set minus [bench::read_wrdata [file join $bench::dir ${name}_minus.txt] vd]
     return [analyse $events $stop $settled $plus $minus]
+}
+
+proc noise::step_level {node} {
+    variable step_levels
+    variable static_current
+    if {[dict exists $step_levels $node]} {
+        return [dict get $step_levels $node]
+    }
+    return $static_current
 }
 
 proc noise::slope {times values from to} {
@@ -503,7 +564,6 @@ proc noise::all_crossings {wave} {
 # difference D = t(plus) - t(minus) of matching zero crossings.
 proc noise::analyse {events stop settled plus minus} {
     variable kick_charge
-    variable step_levels
     variable window
     set pi [expr {acos(-1)}]
     set period [dict get $settled period]
@@ -554,7 +614,11 @@ proc noise::analyse {events stop settled plus minus} {
             set end [dict get $event stop]
             set inside [slope $centre $difference [expr {$end - $window / 3}] $end]
             set outside [slope $centre $difference [expr {$t - $window / 3}] $t]
-            set level [dict get $step_levels $node]
+            set middle [slope $centre $difference [expr {$end - 2 * $window / 3}] [expr {$end - $window / 3}]]
+            if {abs($middle - $outside) < 0.8 * abs($inside - $outside)} {
+                puts stderr "noise: the frequency still moved in the last third of the step on $node, so its sensitivity reads low"
+            }
+            set level [step_level $node]
             dict set sensitivity $node [expr {-$frequency * ($inside - $outside) / (2 * $level)}]
         }
     }
@@ -605,7 +669,7 @@ proc noise::device_deck {name settled} {
             lappend lines "hsum$chain sum$chain $previous vsense_$instance 1"
             set previous sum$chain
             if {$k == 0} {
-                lappend table [list [dict get $device name] [dict get $device kind] {*}$channel]
+                lappend table [list [dict get $device name] [dict get $device kind] [group_of $device] {*}$channel]
             }
         }
         incr k
@@ -658,19 +722,17 @@ proc noise::pump_deck {name vctrl code} {
 }
 
 # BUDGET FILES
-proc noise::group_of {name nets} {
-    variable groups
+# Shares: the tank pair (drain and gate on the tank), the FAI's bias mirror
+# (channel on static nodes and supplies only), and the rest of the FAI
+proc noise::group_of {device} {
     variable static
     variable supplies
-    foreach {group patterns} $groups {
-        foreach pattern $patterns {
-            if {[string match $pattern $name]} {
-                return $group
-            }
-        }
+    lassign [dict get $device nets] drain gate
+    if {[dict get $device kind] eq "mos" && $drain in {outp outn} && $gate in {outp outn}} {
+        return pair
     }
-    foreach net $nets {
-        if {$net ni [concat $static $supplies]} {
+    foreach net [channel $device] {
+        if {$net ni [concat $static $supplies] && [mirrored $net] ni $static} {
             return fai
         }
     }
@@ -701,8 +763,7 @@ proc noise::write_budget {folder settled isf sensitivity table loops filter duty
 
     set handle [open [file join $folder devices.txt] w]
     foreach row $table {
-        lassign $row name kind net_a net_b
-        puts $handle "$name $kind [group_of $name [list $net_a $net_b]] $net_a $net_b"
+        puts $handle [join $row { }]
     }
     close $handle
 
@@ -721,6 +782,10 @@ proc noise::write_budget {folder settled isf sensitivity table loops filter duty
     puts $handle "quiet [concat $supplies vctrl $inputs]"
     foreach node $static {
         puts $handle "static $node [dict get $sensitivity $node]"
+        set other [mirrored $node]
+        if {$other ne ""} {
+            puts $handle "static $other [dict get $sensitivity $node]"
+        }
     }
     foreach {prefix group} {xbias bias xvco.xband band_dac xvco.xamp amp_dac} {
         puts $handle "group bias $prefix $group"
