@@ -19,7 +19,7 @@ namespace eval noise {
 
     # KICKS AND WINDOWS
     variable kick_charge 0.2e-15   ;# about 1 % of the tank's charge swing
-    variable kick_width 10e-12
+    variable kick_width 20e-12
     variable phases 20
     variable spacing 4             ;# cycles between kicks
     variable settle 40e-9
@@ -465,8 +465,14 @@ proc noise::kick_run {name band amp vctrl settled} {
         set t [dict get $event time]
         if {[dict get $event kind] eq "kick"} {
             set sign [expr {-$sign}]
+            # A raised-cosine pulse rather than a triangle, whose corners
+            # stopped the solver at the detector's input once.
             set peak [expr {2 * $sign * $kick_charge / $kick_width}]
-            dict lappend waves $node [expr {$t - $kick_width / 2}] 0 $t $peak [expr {$t + $kick_width / 2}] 0
+            set pi [expr {acos(-1)}]
+            for {set i 0} {$i <= 8} {incr i} {
+                set x [expr {$i / 8.0}]
+                dict lappend waves $node [expr {$t + ($x - 0.5) * $kick_width}] [expr {$peak * sin($pi * $x) ** 2}]
+            }
         } else {
             set level [step_level $node]
             set end [dict get $event stop]
