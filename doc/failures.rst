@@ -562,3 +562,11 @@ bandwidth_mhz = 0 for that. Over the cases that lock, the bandwidth is 1.12
 to 2.55 MHz at tt and 1.67 to 2.26 MHz at ss. At ss the cold start at
 52.5 MHz did not lock within 30 µs. This is the reach rule of R21, for the
 second oscillator cut.
+
+Noise bench: time step too small at a charge kick
+-------------------------------------------------
+
+On the two-FAI core (wt-osc 880f1cb, model bench at tt, scratch run) a 10 ps
+triangular kick of 0.2 fC on the tank stopped ngspice with "timestep too
+small" at a source node of the detector's input stage. The kicks are now
+20 ps raised-cosine pulses of the same charge, whose slope has no corner.
