@@ -2,9 +2,9 @@
 
 CONFIG  := signoff/arbgyr.toml
 CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
-BENCHES := pfd pump bias dac vco peakdet dividers
+BENCHES := pfd pump bias dac vco peakdet dividers noise
 
-.PHONY: all netlist test loop benches model-loop signoff clean registers rtl-check logic reset $(addprefix bench-,$(BENCHES))
+.PHONY: all netlist test loop model benches model-loop signoff clean registers rtl-check logic reset $(addprefix bench-,$(BENCHES))
 
 all: netlist
 
@@ -17,6 +17,7 @@ build/cells/%.spice: cells/%.sch scripts/netlist.tcl
 # configuration reads.
 test: netlist rtl-check
 	tclsh tests/all.tcl
+	python3 tests/budget_test.py
 	signoff validate $(CONFIG)
 
 # Register package and C header from the one description
@@ -43,6 +44,10 @@ reset:
 # Closed loop on transistors at the typical corner
 loop: netlist
 	signoff sim $(CONFIG) loop --corner tt
+
+# Fitted model, noise budget and cold starts at the typical corner
+model: netlist
+	signoff sim $(CONFIG) model --corner tt
 
 # Block benches at the typical corner, one after another
 benches: $(addprefix bench-,$(BENCHES))
