@@ -56,11 +56,12 @@ Cw_vband vband 0 3f
 Cw_vamp vamp 0 3f
 
 * CORE GATE LOADS
+* Copies of the core's band mirror, its four pair tails and its amplitude share.
 Vsense_band vdd band_drain 0
-XMband_mirror band_drain vband 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XMband_mirror band_drain vband 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=3.6 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36 nrd=0.0806 nrs=0.0806
 Vsense_amp vdd amp_drain 0
-XMamp_tail amp_drain vamp 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
-XMamp_share vdd vamp 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMamp_tails amp_drain vamp 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 nrd=0.0242 nrs=0.0242
+XMamp_share vdd vamp 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=3.6 nf=4 ad=0.522 as=0.783 pd=5.92 ps=8.88 nrd=0.0806 nrs=0.0806
 
 .control
 tran 0.1n $stop
@@ -158,6 +159,39 @@ foreach dac {band amp} {
     if {$settle > $settle_limit_ns} {
         lappend failures "$dac DAC settles in [format %.1f $settle] ns"
     }
+}
+
+# OUTPUT CONDUCTANCE
+# The band line must hold at least 1 mS at every code, so that the noise of
+# the chain above it is divided down.
+set steady {}
+foreach code {0 15} {
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "alter vcode_in$bit dc = [expr {(($code >> $bit) & 1) ? 0 : $vdd}]"
+    }
+    lappend lines "op" "echo \"@fig gm_code$code \$&@m.xband.xmdo.msky130_fd_pr__nfet_01v8\[gm\]\"" \
+        "echo \"@fig id_code$code \$&@m.xband.xmdo.msky130_fd_pr__nfet_01v8\[id\]\""
+    append steady [join $lines \n] \n
+}
+set drivers_dc {}
+for {set bit 0} {$bit < 4} {incr bit} {
+    append drivers_dc "Vcode_in$bit code_in$bit 0 $vdd\n"
+    append drivers_dc "Xcode_drive$bit code_in$bit 0 0 vdd vdd code$bit sky130_fd_sc_hd__inv_1\n"
+}
+set deck_op [string map [list $drivers $drivers_dc "tran 0.1n $stop\nwrdata $wave i(vsense_band) v(vband) i(vsense_amp) v(vamp)" $steady] $deck]
+set output [bench::ngspice dac_output $deck_op]
+set figures [bench::figures $output]
+set gm_min 1e9
+foreach code {0 15} {
+    set gm [bench::figure $figures gm_code$code]
+    set id [bench::figure $figures id_code$code]
+    bench::report band_output_code${code}_ms [expr {$gm * 1e3}]
+    bench::report band_output_code${code}_gm_per_i [expr {$gm / $id}]
+    set gm_min [expr {min($gm_min, $gm)}]
+}
+if {$gm_min < 1e-3} {
+    lappend failures "band DAC output conductance [format %.2f [expr {$gm_min * 1e3}]] mS"
 }
 
 bench::report_cpu dac

@@ -10,7 +10,7 @@ set tref [expr {1.0 / $fref}]
 
 # Loop timing: settle in lock, then a reference phase step
 set tstep 0.4e-6
-set tstop 1.6e-6
+set tstop 2.0e-6
 set step_delay 2e-9
 set max_step 20e-12
 
@@ -19,15 +19,9 @@ set max_step 20e-12
 set start_amp 8
 set amp_settle 100e-9
 
-# Tank kick. The FAI's DC operating point has its gyrator nodes near 0 V,
-# while in oscillation they sit near 1.4 V; a start from the DC point kicks the
-# varactor gates through their couplers, and the slice ladder then drifts for
-# about 150 ns, moving the frequency by 4 %. Every run therefore starts the
-# gyrator nodes at their oscillating mean and the tank near its own common
-# mode. Both are measured in the runs below and carried into the next.
-set kick_cm 0.70
-set kick_gyrator 1.40
-set gyrator_nodes {xcore.n3p xcore.n3n}
+# Tank kick: 50 mV either way about the tank's level at the DC operating
+# point, read by tank_dc below before each use.
+set kick_cm 0.65
 
 # DRIVERS AND SUPPLIES
 
@@ -92,13 +86,9 @@ proc params_lines {names} {
 # diode stands for the pump's input on ibias, so that the pump's 97 devices
 # stay out of these runs.
 
-proc kick_nodes {prefix vco} {
-    global kick_cm kick_gyrator gyrator_nodes
-    set nodes [list "v(${prefix}outp)=[expr {$kick_cm + 0.05}]" "v(${prefix}outn)=[expr {$kick_cm - 0.05}]"]
-    foreach node $gyrator_nodes {
-        lappend nodes "v($prefix$vco$node)=$kick_gyrator"
-    }
-    return [join $nodes { }]
+proc kick_nodes {prefix} {
+    global kick_cm
+    return "v(${prefix}outp)=[expr {$kick_cm + 0.05}] v(${prefix}outn)=[expr {$kick_cm - 0.05}]"
 }
 
 proc open_loop_deck {} {
@@ -127,7 +117,7 @@ proc open_loop_deck {} {
     lappend lines "xdiv1 vdd 0 clk_div div_2 div2_tspc"
     lappend lines "* sampler input, outside the IP"
     lappend lines "csampler clk_out 0 100f"
-    lappend lines ".ic [kick_nodes {} xvco.]"
+    lappend lines ".ic [kick_nodes {}]"
     return [join $lines \n]
 }
 
@@ -135,21 +125,19 @@ proc open_loop_deck {} {
 # between them. Each point writes its own waveform file.
 proc run_sweep {name points duration} {
     global max_step
-    global gyrator_nodes
-    set gyrator v(xvco.[lindex $gyrator_nodes 0])
-    set control [list ".control" "save v(outp) v(outn) v(amp_ok) $gyrator"]
+    set control [list ".control" "save v(outp) v(outn) v(amp_ok)"]
     set index 0
     foreach point $points {
         lappend control $point "reset" "tran 10p $duration 0 $max_step" \
             "let vd = v(outp) - v(outn)" "let cm = (v(outp) + v(outn)) / 2" \
-            "wrdata ${name}_$index.txt vd v(amp_ok) cm $gyrator" "destroy all"
+            "wrdata ${name}_$index.txt vd v(amp_ok) cm" "destroy all"
         incr index
     }
     lappend control ".endc" ".end"
     bench::ngspice $name "[open_loop_deck]\n[join $control \n]"
     set results {}
     for {set i 0} {$i < $index} {incr i} {
-        lappend results [bench::read_wrdata [file join $bench::dir ${name}_$i.txt] {vd amp_ok cm gyrator}]
+        lappend results [bench::read_wrdata [file join $bench::dir ${name}_$i.txt] {vd amp_ok cm}]
     }
     return $results
 }
@@ -180,7 +168,18 @@ proc oscillation {wave window} {
         set frequency [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
     }
     set ok [expr {[lindex [dict get $wave amp_ok] end] > $vdd / 2}]
-    return [list $frequency $peak $ok [window_mean $wave cm $start] [window_mean $wave gyrator $start]]
+    return [list $frequency $peak $ok [window_mean $wave cm $start]]
+}
+
+# Tank level at the DC operating point, which the kick is placed about. The
+# operating point ignores the deck's .ic.
+proc tank_dc {band amp} {
+    global vdd
+    set control [join [list ".control" [code_levels b $band] [code_levels a $amp] \
+        "alterparam vc = [expr {$vdd / 2}]" "reset" "op" \
+        "echo \"@fig tank_dc \$&v(outp) \"" ".endc" ".end"] \n]
+    set output [bench::ngspice tank_dc "[open_loop_deck]\n$control"]
+    return [bench::figure [bench::figures $output] tank_dc]
 }
 
 proc window_mean {wave name start} {
@@ -197,6 +196,8 @@ proc window_mean {wave name start} {
     }
     return [expr {$sum / $count}]
 }
+
+set kick_cm [tank_dc 8 $start_amp]
 
 # PRESETS: BAND
 # Every third band at vmid; the re-count after the trim covers the bands
@@ -294,9 +295,11 @@ bench::report preset_amp $best_amp %d
 bench::report preset_swing_mv [expr {$amp_peak * 1e3}]
 
 # PRESETS: VCTRL
+set kick_cm [tank_dc $best_band $best_amp]
+
 # Three points across the middle of the pump's range, fitted by a straight
 # line; the closed loop's own frequency corrects what is left.
-set controls {0.6 0.9 1.2}
+set controls [list [expr {$vdd / 2 - 0.3}] [expr {$vdd / 2}] [expr {$vdd / 2 + 0.3}]]
 set points {}
 foreach control $controls {
     lappend points "[code_levels b $best_band]\n[code_levels a $best_amp]\nalterparam vc = $control"
@@ -306,11 +309,7 @@ set sum_v 0.0
 set sum_f 0.0
 set curve {}
 foreach wave $waves control $controls {
-    lassign [oscillation $wave 20e-9] frequency peak ok cm gyrator
-    if {$control == 0.9} {
-        set kick_cm $cm
-        set kick_gyrator $gyrator
-    }
+    lassign [oscillation $wave 20e-9] frequency peak ok
     if {$frequency <= 0} {
         error "loop: band $best_band does not oscillate at vctrl $control V"
     }
@@ -336,7 +335,6 @@ if {$preset_vctrl < 0.35 || $preset_vctrl > 1.45} {
 }
 bench::report preset_kvco_mhz_per_v [expr {$kvco / 1e6}]
 bench::report kick_cm_v $kick_cm
-bench::report kick_gyrator_v $kick_gyrator
 
 # CLOSED LOOP
 # The divider and the filter start from .ic, the tank from a kick. A first run
@@ -355,7 +353,7 @@ set divider_ic {
 
 proc ic_nodes {vctrl} {
     global divider_ic vdd
-    set nodes [list "v(vctrl)=$vctrl" "v(xpll.xlpf.nc1)=$vctrl" [kick_nodes xpll. xvco.]]
+    set nodes [list "v(vctrl)=$vctrl" "v(xpll.xlpf.nc1)=$vctrl" [kick_nodes xpll.]]
     foreach {node value} $divider_ic {
         lappend nodes "v(xpll.$node)=[expr {$value * $vdd}]"
     }

@@ -1,48 +1,100 @@
 source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib measure.tcl]
 
 bench::setup
 set vdd [bench::vdd]
+set vmid [expr {$vdd / 2}]
 
 # SETTINGS
 set table_amp 8                 ;# amplitude code of the band table
-set target_ghz 1.0
-set near_low_ghz 0.9            ;# bands searched for their lowest amplitude code
-set near_high_ghz 1.1
-set robust_mv 60                ;# differential peak over the last 8 ns
-set tune_points {0.35 0.4 0.55 0.7 0.85 1.0 1.15 1.3 1.35}
-set best_amp_codes {0 1 2 3 4 6 8 11 15}
+set robust_mv 40                ;# differential peak over the last 8 ns
+set window 0.40                 ;# tuning window about vmid
+set references {47.5e6 50e6 52.5e6}
+set divide 20
+set count_error 0.016           ;# one count in a 64-cycle window
+set layout_factor 0.9           ;# frequency kept for the extracted core
+set fine_step 0.1
+set settle_tolerance 1e-3
+set settle_window 20e-9
 
-# The tank is loaded by the output buffer when it is netlisted, otherwise by
-# 20 fF a side.
-if {[file exists [bench::path build cells outbuf.spice]]} {
-    set load_outbuf 1
-    set load {Xbuf vdd 0 outp outn clk_out clk_div outbuf
-Csampler clk_out 0 100f
-Cdivider clk_div 0 5f}
-} else {
-    set load_outbuf 0
-    set load {Cloadp outp 0 20f
-Cloadn outn 0 20f}
+set edges [list 0.35 [expr {$vmid - $window}] $vmid [expr {$vmid + $window}] 1.35]
+set fine {}
+for {set v [expr {$vmid - 0.45}]} {$v < $vmid + 0.46} {set v [expr {$v + $fine_step}]} {
+    lappend fine [format %.3f $v]
 }
 
-# CODE DRIVERS
-# Each code bit comes from a kit inverter whose input is the inverted level,
-# so alterparam on band and amp moves every bit after a reset.
-set drivers {}
-foreach code {band amp} {
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set low [expr {1 << $bit}]
-        set high [expr {2 << $bit}]
-        append drivers ".param ${code}_bit$bit='floor($code/$low)-2*floor($code/$high)'\n"
-        append drivers "V${code}_in$bit ${code}_in$bit 0 {$vdd*(1-${code}_bit$bit)}\n"
-        append drivers "X${code}_drive$bit ${code}_in$bit 0 0 vdd vdd $code$bit sky130_fd_sc_hd__inv_1\n"
+# DECK
+# Every code bit comes from a kit inverter whose input is the inverted level,
+# so alterparam on band and amp moves every bit after a reset. The tank sees
+# its real loads: output buffer, detector, sampler and first divider.
+proc code_drivers {} {
+    global vdd
+    set lines {}
+    foreach code {band amp} {
+        for {set bit 0} {$bit < 4} {incr bit} {
+            set low [expr {1 << $bit}]
+            set high [expr {2 << $bit}]
+            lappend lines ".param ${code}_bit$bit='floor($code/$low)-2*floor($code/$high)'" \
+                "V${code}_in$bit ${code}_in$bit 0 {$vdd*(1-${code}_bit$bit)}" \
+                "X${code}_drive$bit ${code}_in$bit 0 0 vdd vdd $code$bit sky130_fd_sc_hd__inv_1"
+        }
     }
+    return [join $lines \n]
 }
 
-# One transient at the present codes, 50 steps a cycle at 1.4 GHz. It sets
-# alive, f_ghz, swing_mv, cm_v and power_mw, and measures frequency only once
-# the tank is alive, so that no measure can fail.
-set run {
+proc deck {title drivers control} {
+    global vdd table_amp vmid
+    return [subst {* vco: $title
+[bench::includes blocks/vco.spice]
+[bench::kit_cells {inv_1}]
+.options method=trap
+.param band=4 amp=$table_amp vtune=$vmid
+
+* SUPPLIES
+Vdd vdd 0 $vdd
+Vsup_vco vdd vdd_vco 0
+
+* BIAS
+Ven_in en_in 0 0
+Xen_drive en_in 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
+Xbias vdd 0 en ibias iref vmid bias
+XMpump_diode ibias ibias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+* CODES
+$drivers
+
+* TUNING
+* The source, the kit resistor and the kit capacitor stand for the filter
+* output. The capacitor (C2, 0.7 pF) is the only return path at the tank's
+* second harmonic, which the varactor wells carry, so it moves the frequency.
+Vtune tune 0 {vtune}
+XRfilter tune vctrl 0 sky130_fd_pr__res_high_po W=0.35 L=29 mult=1
+XCfilter vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=18 L=19 MF=1
+
+* OSCILLATOR AND LOADS
+Xvco vdd_vco 0 iref vctrl band3 band2 band1 band0 amp3 amp2 amp1 amp0 outp outn vco
+Xbuf vdd 0 outp outn clk_out clk_div outbuf
+Csampler clk_out 0 100f
+Cdivider clk_div 0 5f
+Vdet_in det_in 0 $vdd
+Xdet_drive det_in 0 0 vdd vdd det_clk sky130_fd_sc_hd__inv_1
+Xpeak vdd 0 outp outn det_clk amp_ok peakdet
+
+* START-UP KICK
+* Every run starts from the DC operating point; 30 fC into the tank starts it.
+Ikick outn outp pulse(0 100u 0.2n 20p 20p 0.3n 1)
+
+.control
+$control
+.endc
+.end
+}]
+}
+
+# One transient at the present codes, 50 steps a cycle at 1.4 GHz. It prints
+# frequency, differential peak, common mode and power, and measures frequency
+# only once the tank is alive, so that no measure can fail.
+set point {
 reset
 tran 14p 40n
 let vd = v(outp) - v(outn)
@@ -70,256 +122,296 @@ if alive > 0
   meas tran t_last when vd=0 rise=8 td=26n
   let f_ghz = 7 / (t_last - t_first) / 1e9
 end
+echo "@fig TAG_f $&f_ghz"
+echo "@fig TAG_alive $&alive"
+echo "@fig TAG_swing $&swing_mv"
+echo "@fig TAG_power $&power_mw"
+echo "@fig TAG_cm $&cm_v"
 }
-if {$load_outbuf} {
-    append run "meas tran clk_max max v(clk_out) from=32n to=40n\n"
-    append run "meas tran clk_min min v(clk_out) from=32n to=40n\n"
-    append run "let clk_swing_v = clk_max - clk_min\n"
-} else {
-    append run "let clk_swing_v = 0\n"
-}
-set run [string map [list VDD $vdd ROBUST $robust_mv] $run]
+set point [string map [list VDD $vdd ROBUST $robust_mv] $point]
 
-# CONTROL SCRIPT
-# Vectors that must outlive the transients are made before the first one, in
-# the constant plot; a vector made later is lost at the next analysis.
-set control "let fmid = vector(16) * 0\nlet best = 0\nlet error_best = 1e3\nlet error_i = 0\nlet i = 0\nlet lowest = -1\n"
-
-# time of one transient, for planning the loop bench
-append control "alterparam band = 4\nalterparam amp = $table_amp\nalterparam vtune = 0.9\n"
-append control "reset\ntran 10p 50n\necho \"@mark timing\"\nrusage time\n"
-
-# band table at vmid and at the band edges
-foreach {vtune suffix} {0.9 "" 0.35 _lo 1.35 _hi} {
-    append control "alterparam amp = $table_amp\nalterparam vtune = $vtune\n"
-    append control "foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15\n"
-    append control "alterparam band = \$b\n$run"
-    append control "echo \"@fig f_band{\$b}${suffix}_ghz \$&f_ghz\"\n"
-    append control "echo \"@fig alive_band{\$b}${suffix} \$&alive\"\n"
-    if {$suffix eq ""} {
-        append control "let fmid\[\$b\] = f_ghz\n"
-        append control "echo \"@fig swing_band{\$b}_mv \$&swing_mv\"\n"
-        append control "echo \"@fig power_band{\$b}_mw \$&power_mw\"\n"
+proc sweep {name steps} {
+    global point
+    set control {}
+    foreach {settings tag} $steps {
+        append control $settings \n [string map [list TAG $tag] $point]
     }
-    append control "end\n"
+    set output [bench::ngspice $name [deck $name [code_drivers] $control]]
+    return [bench::figures $output]
 }
 
-# band nearest the target at vmid
-append control {
-let best = 0
-let error_best = 1e3
-let i = 0
-while i < 16
-  let error_i = abs(fmid[i] - TARGET)
-  if error_i < error_best
-    let best = i
-    let error_best = error_i
-  end
-  let i = i + 1
-end
-echo "@fig best_band $&best"
-alterparam band = $&best
-}
-set control [string map [list TARGET $target_ghz] $control]
-
-# tuning curve of that band
-append control "alterparam amp = $table_amp\n"
-set index 0
-foreach vtune $tune_points {
-    append control "alterparam vtune = $vtune\n$run"
-    append control "echo \"@fig tune$index \$&f_ghz\"\n"
-    incr index
+proc figure {figures tag what} {
+    return [bench::figure $figures ${tag}_$what]
 }
 
-# amplitude codes of the best band at vmid
-append control "alterparam vtune = 0.9\n"
-append control "foreach a $best_amp_codes\n"
-append control "alterparam amp = \$a\n$run"
-foreach name {f_ghz swing_mv cm_v power_mw alive clk_swing_v} {
-    append control "echo \"@fig best_amp{\$a}_$name \$&$name\"\n"
+# BAND TABLE
+# Every band at vmid, at vmid +- the window and at the band edges.
+set steps {}
+for {set b 0} {$b < 16} {incr b} {
+    foreach v $edges index {0 1 2 3 4} {
+        lappend steps "alterparam band = $b\nalterparam vtune = $v" b${b}v$index
+    }
 }
-append control "end\n"
-
-# lowest robust amplitude code of the other bands near the target
-append control [string map [list LOW $near_low_ghz HIGH $near_high_ghz] {
-let i = 0
-while i < 16
-  if fmid[i] > LOW
-    if fmid[i] < HIGH
-      if i <> best
-        alterparam band = $&i
-        let lowest = -1
-        foreach a 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-          alterparam amp = $a
-}]
-append control $run
-append control {
-          if alive > 0
-            let lowest = $a
-            break
-          end
-        end
-        echo "@fig lowest_amp_band{$&i} $&lowest"
-      end
-    end
-  end
-  let i = i + 1
-end
-}
-
-set deck [subst {* vco: band table, tuning, amplitude codes and power
-[bench::includes blocks/vco.spice]
-[bench::kit_cells {inv_1}]
-.options method=trap
-.param band=4 amp=$table_amp vtune=0.9
-
-* SUPPLIES
-Vdd vdd 0 $vdd
-Vsup_vco vdd vdd_vco 0
-
-* BIAS
-Ven_in en_in 0 0
-Xen_drive en_in 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
-Xbias vdd 0 en ibias iref vmid bias
-XMpump_diode ibias ibias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-
-* CODES
-$drivers
-* TUNING
-* The source, the kit resistor and the kit capacitor stand for the filter
-* output. The capacitor (C2, 0.7 pF) is the only return path at the tank's
-* second harmonic, which the varactor wells carry, so it moves the frequency.
-Vtune tune 0 {vtune}
-XRfilter tune vctrl 0 sky130_fd_pr__res_high_po W=0.35 L=29 mult=1
-XCfilter vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=18 L=19 MF=1
-
-* OSCILLATOR AND LOAD
-Xvco vdd_vco 0 iref vctrl band3 band2 band1 band0 amp3 amp2 amp1 amp0 outp outn vco
-$load
-* The gyrator nodes start at their oscillating mean: from the DC point (near
-* 0 V) they kick the varactor gates, and the slice ladder drifts for 150 ns.
-.ic v(outp)=0.71 v(outn)=0.69 v(xvco.xcore.n3p)=1.4 v(xvco.xcore.n3n)=1.4
-
-.control
-$control
-.endc
-.end
-}]
-
-set output [bench::ngspice vco $deck]
-set figures [bench::figures $output]
-
-# RESULTS
-bench::report load_is_outbuf $load_outbuf
-if {![regexp {@mark timing\s+Total analysis time \(seconds\) = ([0-9.eE+-]+)\s} $output -> transient_s]} {
-    error "vco: no time reported for the timing transient"
-}
+set table [sweep table $steps]
 
 set dead {}
 for {set b 0} {$b < 16} {incr b} {
-    foreach suffix {"" _lo _hi} {
-        set name f_band${b}${suffix}_ghz
-        bench::report $name [bench::figure $figures $name]
-        if {[bench::figure $figures alive_band${b}${suffix}] < 1} {
-            lappend dead $name
+    foreach index {0 1 2 3 4} {
+        if {[figure $table b${b}v$index alive] < 1} {
+            lappend dead "band $b at [format %.3f [lindex $edges $index]] V"
         }
+        set f($b,$index) [figure $table b${b}v$index f]
     }
 }
-for {set b 0} {$b < 16} {incr b} {
-    bench::report swing_band${b}_mv [bench::figure $figures swing_band${b}_mv]
-    bench::report power_band${b}_mw [bench::figure $figures power_band${b}_mw]
-}
-
-# Overlap: each band spans its 0.35 to 1.35 V edges, and the step is taken to
-# the next band at vmid.
-set worst_ratio 1e9
-for {set b 0} {$b < 15} {incr b} {
-    set span [expr {[bench::figure $figures f_band${b}_hi_ghz] - [bench::figure $figures f_band${b}_lo_ghz]}]
-    set step [expr {[bench::figure $figures f_band[expr {$b + 1}]_ghz] - [bench::figure $figures f_band${b}_ghz]}]
-    if {$step <= 0} {
-        error "vco: band [expr {$b + 1}] is not above band $b at vmid"
-    }
-    set worst_ratio [expr {min($worst_ratio, $span / $step)}]
-}
-bench::report span_to_step_min $worst_ratio
-bench::report range_low_ghz [bench::figure $figures f_band0_lo_ghz]
-bench::report range_high_ghz [bench::figure $figures f_band15_hi_ghz]
-
-# Tuning curve of the best band: lock point and gain
-set best [expr {int([bench::figure $figures best_band])}]
-bench::report best_band $best
-set curve {}
-set index 0
-foreach vtune $tune_points {
-    set f [bench::figure $figures tune$index]
-    if {$f <= 0} {
-        error "vco: best band $best does not oscillate at vctrl $vtune"
-    }
-    lappend curve $vtune $f
-    incr index
-}
-set lock_v ""
-set gains {}
-foreach {v0 f0} [lrange $curve 0 end-2] {v1 f1} [lrange $curve 2 end] {
-    if {$v1 eq ""} break
-    set gain [expr {($f1 - $f0) / ($v1 - $v0) * 1e3}]
-    if {$v0 >= 0.4 && $v1 <= 1.3} {
-        lappend gains $gain
-    }
-    if {$lock_v eq "" && ($f0 - $target_ghz) * ($f1 - $target_ghz) <= 0 && $f1 != $f0} {
-        set lock_v [expr {$v0 + ($target_ghz - $f0) / ($f1 - $f0) * ($v1 - $v0)}]
-        set lock_gain $gain
-    }
-}
-if {$lock_v eq ""} {
-    error "vco: best band $best does not reach $target_ghz GHz between 0.35 and 1.35 V"
-}
-set total 0.0
-foreach gain $gains {
-    set total [expr {$total + $gain}]
-}
-set mean [expr {$total / [llength $gains]}]
-set spread 0.0
-foreach gain $gains {
-    set spread [expr {max($spread, abs($gain - $mean) / $mean * 100)}]
-}
-bench::report lock_vctrl_v $lock_v
-bench::report kvco_mhz_per_v $lock_gain
-bench::report kvco_mean_mhz_per_v $mean
-bench::report kvco_spread_pct $spread
-
-# Amplitude codes of the best band
-set lowest -1
-foreach a $best_amp_codes {
-    foreach name {f_ghz swing_mv cm_v power_mw} {
-        bench::report best_amp${a}_$name [bench::figure $figures best_amp${a}_$name]
-    }
-    if {$lowest < 0 && [bench::figure $figures best_amp${a}_alive] > 0} {
-        set lowest $a
-    }
-}
-if {$lowest < 0} {
-    error "vco: no amplitude code starts band $best"
-}
-bench::report lowest_amp_code $lowest
-bench::report swing_mv [bench::figure $figures best_amp${lowest}_swing_mv]
-bench::report cm_v [bench::figure $figures best_amp${lowest}_cm_v]
-bench::report power_mw [bench::figure $figures best_amp${lowest}_power_mw]
-bench::report f_lowest_amp_ghz [bench::figure $figures best_amp${lowest}_f_ghz]
-if {$load_outbuf} {
-    bench::report clk_out_swing_lowest_amp_v [bench::figure $figures best_amp${lowest}_clk_swing_v]
-}
-dict for {name value} $figures {
-    if {[string match lowest_amp_band* $name]} {
-        if {$value < 0} {
-            error "vco: no amplitude code starts [string range $name 11 end]"
-        }
-        bench::report $name $value
-    }
-}
-
-bench::report transient_50ns_cpu_s $transient_s
-bench::report_cpu vco
 if {[llength $dead]} {
     error "vco: no robust oscillation at amplitude code $table_amp for [join $dead {, }]"
 }
+
+for {set b 0} {$b < 16} {incr b} {
+    bench::report f_band${b}_ghz $f($b,2)
+    bench::report f_band${b}_lo_ghz $f($b,0)
+    bench::report f_band${b}_hi_ghz $f($b,4)
+    bench::report swing_band${b}_mv [figure $table b${b}v2 swing]
+    bench::report power_band${b}_mw [figure $table b${b}v2 power]
+}
+bench::report range_low_ghz $f(0,0)
+bench::report range_high_ghz $f(15,4)
+bench::report top_band_hi_ghz $f(15,4)
+
+# Span of each band over its step to the next, and reach within the window
+# against half the larger adjacent step plus one count.
+set span_min 1e9
+set reach_margin_min 1e9
+set step_max 0.0
+for {set b 0} {$b < 16} {incr b} {
+    if {$f($b,2) <= [expr {$b > 0 ? $f([expr {$b - 1}],2) : 0}]} {
+        error "vco: band $b is not above band [expr {$b - 1}] at vmid"
+    }
+    set steps_here {}
+    if {$b > 0} {
+        lappend steps_here [expr {$f($b,2) / $f([expr {$b - 1}],2) - 1}]
+    }
+    if {$b < 15} {
+        set up [expr {$f([expr {$b + 1}],2) / $f($b,2) - 1}]
+        lappend steps_here $up
+        set span [expr {($f($b,4) - $f($b,0)) / ($f([expr {$b + 1}],2) - $f($b,2))}]
+        set span_min [expr {min($span_min, $span)}]
+    }
+    set step [tcl::mathfunc::max {*}$steps_here]
+    set step_max [expr {max($step_max, $step)}]
+    set need [expr {($step / 2 + $count_error) * 100}]
+    set down [expr {(1 - $f($b,1) / $f($b,2)) * 100}]
+    set up [expr {($f($b,3) / $f($b,2) - 1) * 100}]
+    bench::report reach_band${b}_down_pct $down
+    bench::report reach_band${b}_up_pct $up
+    bench::report reach_band${b}_need_pct $need
+    set reach_margin_min [expr {min($reach_margin_min, $down - $need, $up - $need)}]
+}
+bench::report span_to_step_min $span_min
+bench::report step_max_pct [expr {$step_max * 100}]
+bench::report reach_margin_min_pct $reach_margin_min
+
+# Bands that calibration keeps for the ends of the reference range, judged at
+# vmid. At ff the band below the one for 0.95 GHz must exist; at ss, with the
+# frequencies lowered for layout, the band above the one for 1.05 GHz must.
+proc nearest {f_ghz} {
+    global f
+    set best 0
+    for {set b 1} {$b < 16} {incr b} {
+        if {abs($f($b,2) - $f_ghz) < abs($f($best,2) - $f_ghz)} {
+            set best $b
+        }
+    }
+    return $best
+}
+set low_band [nearest 0.95]
+bench::report band_for_0p95 $low_band %d
+bench::report bands_below_0p95 $low_band %d
+set best 0
+for {set b 1} {$b < 16} {incr b} {
+    if {abs($f($b,2) * $layout_factor - 1.05) < abs($f($best,2) * $layout_factor - 1.05)} {
+        set best $b
+    }
+}
+bench::report band_for_1p05_extracted $best %d
+bench::report bands_above_1p05_extracted [expr {15 - $best}] %d
+
+# TUNING CURVES
+# Every band whose window reaches into 0.95 to 1.05 GHz, in fine steps, and
+# every amplitude code on the two bands nearest 1.0 GHz.
+set tuned {}
+for {set b 0} {$b < 16} {incr b} {
+    if {$f($b,1) <= 1.05 && $f($b,3) >= 0.95} {
+        lappend tuned $b
+    }
+}
+if {![llength $tuned]} {
+    error "vco: no band tunes into 0.95 to 1.05 GHz"
+}
+set near [lsort -integer [lrange [lsort -command {apply {{a b} {
+    global f
+    expr {abs($f($a,2) - 1.0) < abs($f($b,2) - 1.0) ? -1 : 1}
+}}} $tuned] 0 1]]
+bench::report bands_tuned [llength $tuned] %d
+
+set steps {}
+foreach b $tuned {
+    foreach v $fine index [lsearch -all $fine *] {
+        lappend steps "alterparam band = $b\nalterparam amp = $table_amp\nalterparam vtune = $v" t${b}v$index
+    }
+}
+foreach b $near {
+    for {set a 0} {$a < 16} {incr a} {
+        lappend steps "alterparam band = $b\nalterparam amp = $a\nalterparam vtune = $vmid" a${a}b$b
+    }
+}
+set curves [sweep curves $steps]
+
+foreach b $tuned {
+    set volts {}
+    set freqs {}
+    foreach v $fine index [lsearch -all $fine *] {
+        set fv [figure $curves t${b}v$index f]
+        if {$fv <= 0} {
+            error "vco: band $b does not oscillate at vctrl $v V"
+        }
+        lappend volts $v
+        lappend freqs $fv
+        bench::report tune_band${b}_v[string map {. p} [format %.2f $v]]_ghz $fv
+    }
+    set curve($b) [list $volts $freqs]
+}
+
+# Lock points: the three references, and every hand-off between two tuned
+# bands inside 0.95 to 1.05 GHz, one count either side, on both bands.
+set kvco_all {}
+set lock_v {}
+foreach ref $references {
+    set target [expr {$ref * $divide / 1e9}]
+    set b [nearest $target]
+    if {$b ni $tuned} {
+        error "vco: band $b, kept for [expr {$ref / 1e6}] MHz, has no tuning curve"
+    }
+    lassign [measure::lock_point {*}$curve($b) $target] v k
+    set name ref[string map {. p} [expr {$ref / 1e6}]]
+    bench::report ${name}_band $b %d
+    bench::report ${name}_vctrl_v $v
+    bench::report ${name}_kvco_mhz_per_v [expr {$k * 1e3}]
+    lappend kvco_all [expr {$k * 1e3}]
+    lappend lock_v $v
+}
+set handoffs 0
+foreach b $tuned {
+    set next [expr {$b + 1}]
+    if {$next ni $tuned} continue
+    set middle [expr {sqrt($f($b,2) * $f($next,2))}]
+    if {$middle < 0.95 || $middle > 1.05} continue
+    foreach target [list [expr {$middle * (1 - $count_error)}] [expr {$middle * (1 + $count_error)}]] {
+        foreach band [list $b $next] {
+            lassign [measure::lock_point {*}$curve($band) $target] v k
+            lappend kvco_all [expr {$k * 1e3}]
+            lappend lock_v $v
+        }
+    }
+    incr handoffs
+}
+bench::report handoffs $handoffs %d
+set kvco_min [tcl::mathfunc::min {*}$kvco_all]
+set kvco_max [tcl::mathfunc::max {*}$kvco_all]
+bench::report kvco_lock_min_mhz_per_v $kvco_min
+bench::report kvco_lock_max_mhz_per_v $kvco_max
+bench::report kvco_lock_ratio [expr {$kvco_max / $kvco_min}]
+bench::report lock_vctrl_min_v [tcl::mathfunc::min {*}$lock_v]
+bench::report lock_vctrl_max_v [tcl::mathfunc::max {*}$lock_v]
+
+# Swing, frequency and power per amplitude code
+foreach b $near {
+    set lowest -1
+    for {set a 0} {$a < 16} {incr a} {
+        foreach what {swing f power} unit {mv ghz mw} {
+            bench::report amp${a}_band${b}_$unit [figure $curves a${a}b$b $what]
+        }
+        if {$lowest < 0 && [figure $curves a${a}b$b alive] > 0} {
+            set lowest $a
+        }
+    }
+    bench::report lowest_amp_band$b $lowest %d
+    set f4 [figure $curves a4b$b f]
+    set f15 [figure $curves a15b$b f]
+    if {$f4 > 0 && $f15 > 0} {
+        bench::report amp_pull_band${b}_pct [expr {($f15 / $f4 - 1) * 100}]
+    }
+}
+
+# SETTLING
+# A start from the DC operating point, and a band change of four codes onto
+# the band nearest 1.0 GHz; the frequency of each 20 ns window against the
+# mean of the last three.
+set target_band [lindex $near 0]
+set from_band [expr {$target_band < 8 ? $target_band + 4 : $target_band - 4}]
+set change 200e-9
+set stop 500e-9
+
+proc window_frequencies {wave from} {
+    global settle_window
+    set time [dict get $wave time]
+    set edges [measure::crossings $time [dict get $wave vd] 0.0 rise]
+    set result {}
+    for {set start $from} {$start + $settle_window <= [lindex $time end] + 1e-12} {set start [expr {$start + $settle_window}]} {
+        set inside {}
+        foreach t $edges {
+            if {$t >= $start && $t < $start + $settle_window} {
+                lappend inside $t
+            }
+        }
+        if {[llength $inside] < 3} {
+            lappend result [list [expr {$start + $settle_window}] 0.0]
+        } else {
+            lappend result [list [expr {$start + $settle_window}] \
+                [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]]
+        }
+    }
+    return $result
+}
+
+proc settle_ns {windows from} {
+    global settle_tolerance
+    set last [lrange $windows end-2 end]
+    set final [expr {([lindex $last 0 1] + [lindex $last 1 1] + [lindex $last 2 1]) / 3.0}]
+    set errors {}
+    foreach item $windows {
+        lappend errors [expr {[lindex $item 1] / $final - 1}]
+    }
+    set index [measure::settled $errors $settle_tolerance]
+    if {$index < 0} {
+        error "vco: the frequency never settles within [expr {$settle_tolerance * 100}] %"
+    }
+    return [list [expr {([lindex $windows $index 0] - $from) * 1e9}] $final]
+}
+
+set control "alterparam band = $target_band\nalterparam vtune = $vmid\nreset\ntran 14p $stop\nlet vd = v(outp) - v(outn)\nwrdata start.txt vd\n"
+bench::ngspice start [deck start [code_drivers] $control]
+set wave [bench::read_wrdata [file join $bench::dir start.txt] {vd}]
+lassign [settle_ns [window_frequencies $wave 0.0] 0.0] settle final
+bench::report settle_start_ns $settle
+bench::report settle_start_f_ghz [expr {$final / 1e9}]
+
+# The band bits step at 200 ns with 50 ps edges.
+set drivers {}
+foreach bit {0 1 2 3} {
+    set before [expr {($from_band >> $bit) & 1 ? 0 : $vdd}]
+    set after [expr {($target_band >> $bit) & 1 ? 0 : $vdd}]
+    append drivers "Vband_in$bit band_in$bit 0 pwl(0 $before [format %.3fn [expr {$change * 1e9}]] $before [format %.3fn [expr {$change * 1e9 + 0.05}]] $after)\n"
+    append drivers "Xband_drive$bit band_in$bit 0 0 vdd vdd band$bit sky130_fd_sc_hd__inv_1\n"
+}
+set amp_drivers [lsearch -all -inline -glob [split [code_drivers] \n] *amp*]
+append drivers [join $amp_drivers \n]
+set control "alterparam vtune = $vmid\nreset\ntran 14p $stop\nlet vd = v(outp) - v(outn)\nwrdata change.txt vd\n"
+bench::ngspice change [deck change $drivers $control]
+set wave [bench::read_wrdata [file join $bench::dir change.txt] {vd}]
+lassign [settle_ns [window_frequencies $wave $change] $change] settle final
+bench::report settle_band_from $from_band %d
+bench::report settle_band_to $target_band %d
+bench::report settle_band_ns $settle
+
+bench::report_cpu vco

@@ -311,7 +311,12 @@ Oscillator: Kvco spread after the slices moved
 
 With the slices on the gyrator node, the old ladder taps (0.7 to 1.45 V) made
 Kvco rise from 85 to 241 MHz/V across vctrl. Taps at 0.40 to 1.36 V, 0.32 V
-apart, bring the spread to 8 % over 0.4 to 1.3 V.
+apart, were meant to flatten it. An earlier version of this note gave the
+spread as 8 % over 0.4 to 1.3 V, which was wrong. The vco bench on the core
+with those taps (tt, schematic) tunes band 5 from 0.884 GHz at 0.35 V to
+1.025 GHz at 1.3 V, the curve flattens above 1.15 V (21 MHz/V between 1.15
+and 1.35 V against 186 MHz/V near 0.7 V), and it prints
+``kvco_spread_pct = 70.42``.
 
 Loop bench: open-loop presets off by 0.5 %
 ------------------------------------------
@@ -395,3 +400,96 @@ Bench library: wall time reported as CPU time
 ngspice in batch mode printed no CPU time, so the benches fell back to wall
 time, which grows when other runs share the cores. Each ngspice run now goes
 through ``/usr/bin/time``, and a run without a CPU figure stops the bench.
+
+Oscillator: one-sided negative-resistance pair latched
+------------------------------------------------------
+
+With the two inductors in the places of the two coils, each one runs from a
+tank node to its own centre node, which sits at AC ground, so its
+negative-resistance pair sees the signal on one side only. On a single tail
+the pair steered its current towards the tank-side gyrator node as the two
+gyrator nodes drifted apart in DC, and a W 32 pair latched with the tank near
+0.1 V and no oscillation (scratch runs at tt, schematic). Each pair device now
+has its own tail, and a 450 fF capacitor joins the two sources, so each side
+draws exactly its own tail at DC and the pair cannot latch.
+
+Oscillator: shared centre node
+------------------------------
+
+One centre node for both inductors, held by a diode, gave the difference of
+the two centre-side gyrator nodes no DC feedback, and they ran apart under the
+pairs. Each inductor now has its own centre node (vcenp, vcenn) with a diode
+sink of half a tank device, which puts it at the tank's DC level.
+
+Oscillator: frequency fell with the amplitude code again
+--------------------------------------------------------
+
+With the amplitude share sized to the pairs' DC draw alone, band 7 fell from
+0.68 to 0.35 GHz between amplitude codes 2 and 10, because the gyrator
+devices run in moderate inversion and lose large-signal gm with swing
+(scratch runs at tt). The share now supplies about 3.6 times the pairs' DC
+draw. The frequency moves -3.8 % from code 4 to 15 on band 7 (vco bench,
+tt, schematic).
+
+Oscillator: slice taps from fractions of vdd
+--------------------------------------------
+
+The C-V curve of the slice varactor (pfet W 9 L 0.5, wells at vctrl) was run
+at tt, ss, ff and the two crossings. Its accumulation edge and its inversion
+edge both move with the Vsg of the same device at 2 uA, within 0.02 V, by
++0.16 V at ss and -0.11 V at ff, so taps at fixed fractions of vdd let the
+slices at ss reach inversion inside the window (scratch runs, schematic). The
+taps now come from a replica of the varactor: vdd minus its Vsg across
+207 kOhm, mirrored twice into the tap string. The string is 26 to 104 kOhm a
+step with 1.8 pF on each tap.
+
+Oscillator: start-up drift of the slice ladder, fixed
+-----------------------------------------------------
+
+With the taps driven from the replica string and decoupled, the frequency from
+the DC operating point settles within the first 40 ns, and after a four-code
+band change within 40 ns, to 0.1 % (vco bench, tt, schematic). The benches
+no longer start the gyrator nodes at their running mean.
+
+Band DAC: NMOS switches against strong-inversion diodes
+-------------------------------------------------------
+
+With the mirrors moved into strong inversion, the diode nodes of bits 1 and 3
+sit near 1.0 V, and an NMOS switch into them had too little gate drive above
+its body-raised threshold. Bit 1 gave a gain of 0.98 instead of 1.18
+(scratch DAC runs, tt). Bits 1 and 3 now switch their PMOS fingers through
+PMOS switches, each driven by a local inverter.
+
+Bias: iref low at slow and cold (open)
+--------------------------------------
+
+At ss, -40 C and 1.89 V the landed band DAC gave 3 to 11 uA against 17 to
+59 uA at tt, with iref at 0.66 V (scratch DAC run on the landed cells). The
+cause in the bias cell has not been looked at.
+
+Oscillator: phase noise far above the budget (open)
+---------------------------------------------------
+
+The estimates below are thermal channel noise of the core devices from their
+gm over one cycle, weighted by an impulse sensitivity taken from 16 charge
+kicks per node, at 1 MHz. Flicker up-conversion is not counted. All are scratch
+runs at tt on the schematic.
+
+* Two inductors on the first cut's sizes, band 4, 1.23 GHz, 125 mV, 4.0 mW:
+  -75.0 dBc/Hz.
+* Stronger pairs and share, band 4, 1.02 GHz, 195 mV, 4.8 mW: -79.5 dBc/Hz.
+* The core as built, band 5, 0.94 GHz, 158 mV, 3.4 mW: -78.3 dBc/Hz, without
+  the tails and the centre-side followers, whose kicks were not run.
+
+The tank-side load, gm device, follower and tank pair each carry about
+3.5 mS and give -83 to -87 dBc/Hz apiece. The swing stays near 80 mV on each
+tank node, because the gyrator node sits a follower Vgs above the tank, about
+1.3 V under a 1.71 V supply, so the devices cannot move into strong inversion
+and keep their gm over a larger swing.
+
+The band path is worse. A `.noise` run of the band line at code 7 gives
+6.1e-7 of its current per root hertz at 1 MHz, of which an ideal iref removes
+all but 2.4e-7, so the bias cell carries most of it. Through the measured
+sensitivity of frequency to band current (0.51) this is about -71 dBc/Hz.
+A filter that cuts it by 30 dB at 1 MHz needs a time constant near 5 us,
+which the band settling and the start-up time do not allow.

@@ -487,4 +487,32 @@ test file-2.2 {a waveform file cut between numbers} -body {
     measure::frequency [dict get $waves time] [dict get $waves square] 0.9
 } -returnCodes error -match glob -result {*line with 1 fields, expected 4*}
 
+# TUNING
+
+test lock_point-1 {linear curve gives the exact point and slope} -body {
+    lassign [measure::lock_point {0.4 0.6 0.8 1.0} {0.90 0.95 1.00 1.05} 0.975] v k
+    list [format %.4f $v] [format %.4f $k]
+} -result {0.7000 0.2500}
+
+test lock_point-2 {the bracket nearest the target is used on a bent curve} -body {
+    lassign [measure::lock_point {0.4 0.6 0.8 1.0} {0.90 0.92 1.00 1.02} 0.96] v k
+    list [format %.4f $v] [format %.4f $k]
+} -result {0.7000 0.4000}
+
+test lock_point-3 {a falling curve has no lock point} -body {
+    measure::lock_point {0.4 0.6 0.8} {1.05 1.00 0.95} 1.0
+} -returnCodes error -match glob -result {*does not rise through*}
+
+test lock_point-4 {a target beyond the curve fails} -body {
+    measure::lock_point {0.4 0.6 0.8} {0.90 0.95 1.00} 1.02
+} -returnCodes error -match glob -result {*does not rise through*}
+
+test lock_point-5 {garbled input fails} -body {
+    measure::lock_point {0.4 0.6 x} {0.90 0.95 1.00} 0.92
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test lock_point-6 {voltages out of order fail} -body {
+    measure::lock_point {0.6 0.4 0.8} {0.90 0.95 1.00} 0.92
+} -returnCodes error -match glob -result {*not increasing*}
+
 cleanupTests

@@ -264,3 +264,21 @@ proc measure::duty {times values level from to} {
     }
     return [expr {$high / ([lindex $rises end] - [lindex $rises 0])}]
 }
+
+# TUNING
+
+# Control voltage and slope where a tuning curve crosses the target, by linear
+# interpolation between the two points that bracket it. The curve must rise
+# there; a target outside the curve is an error.
+proc measure::lock_point {volts freqs target} {
+    check_samples $volts $freqs
+    check_numbers target [list $target]
+    foreach v0 [lrange $volts 0 end-1] v1 [lrange $volts 1 end] \
+            f0 [lrange $freqs 0 end-1] f1 [lrange $freqs 1 end] {
+        if {$f0 <= $target && $target <= $f1 && $f1 > $f0} {
+            set slope [expr {($f1 - $f0) / double($v1 - $v0)}]
+            return [list [expr {$v0 + ($target - $f0) / $slope}] $slope]
+        }
+    }
+    error "measure: the tuning curve ([lindex $freqs 0] to [lindex $freqs end]) does not rise through $target"
+}
