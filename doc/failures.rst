@@ -487,7 +487,7 @@ tank node, because the gyrator node sits a follower Vgs above the tank, about
 1.3 V under a 1.71 V supply, so the devices cannot move into strong inversion
 and keep their gm over a larger swing.
 
-The band path is worse. A `.noise` run of the band line at code 7 gives
+The band path is worse. A ``.noise`` run of the band line at code 7 gives
 6.1e-7 of its current per root hertz at 1 MHz, of which an ideal iref removes
 all but 2.4e-7, so the bias cell carries most of it. Through the measured
 sensitivity of frequency to band current (0.51) this is about -71 dBc/Hz.
