@@ -9,8 +9,8 @@ set ftarget [expr {$divide * $fref}]
 set tref [expr {1.0 / $fref}]
 
 # Loop timing: settle in lock, then a reference phase step
-set tstep 0.4e-6
-set tstop 2.0e-6
+set tstep 0.8e-6
+set tstop 2.4e-6
 set step_delay 2e-9
 set max_step 20e-12
 
