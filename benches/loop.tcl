@@ -404,7 +404,8 @@ proc reference_pwl {first} {
 
 # Phase detector held off, one reference edge at 5 ns to time the driver. The
 # tank's frequency in the whole loop corrects the preset once if it is more
-# than 0.02 % off.
+# than 0.002 % off. A larger residue ramps the phase by about 100 ps before
+# the filter's zero has caught it, which spoils the error before the step.
 proc align_run {name vctrl} {
     global vdd max_step
     set probe "pwl(0 0 5n 0 5.1n $vdd)"
@@ -422,7 +423,7 @@ if {$frequency <= 0} {
     error "loop: the tank does not oscillate in the closed-loop deck"
 }
 bench::report open_loop_error_pct [expr {($frequency - $ftarget) / $ftarget * 100}]
-if {abs($frequency - $ftarget) > 2e-4 * $ftarget} {
+if {abs($frequency - $ftarget) > 2e-5 * $ftarget} {
     set preset_vctrl [expr {$preset_vctrl + ($ftarget - $frequency) / $kvco}]
     set wave [align_run realign $preset_vctrl]
 }

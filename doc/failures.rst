@@ -493,3 +493,30 @@ all but 2.4e-7, so the bias cell carries most of it. Through the measured
 sensitivity of frequency to band current (0.51) this is about -71 dBc/Hz.
 A filter that cuts it by 30 dB at 1 MHz needs a time constant near 5 us,
 which the band settling and the start-up time do not allow.
+
+Oscillator: too little swing at ff (open)
+-----------------------------------------
+
+At ff the second core swings 78 mV differential peak at amplitude code 8,
+against 219 to 226 mV at tt and about 330 mV at ss, and the top code gives
+116 mV on bands 1 and 2 (vco bench at the three corners, schematic). The
+gyrator devices run in moderate inversion and compress at a few nVt, which is
+smallest when cold. With the detector of the first loop (132 mV at ff,
+peakdet bench) no code gives amp_ok, and the loop bench at ff stops in its
+trim with "no amplitude code of band 0 gives amp_ok". A stronger tail (1.5
+times) raised the top code to 148 mV at ff but took ss to 400 mV and made
+the frequency rise 15 % over the codes at ff (scratch runs), so it was not
+kept.
+
+Loop: lock at ss with the second core
+-------------------------------------
+
+With the slice taps following the varactor, the loop bench at ss keeps band
+10 (the re-count moved it down two from band 12), amplitude code 0
+(233 mV), a preset of 0.833 V and Kvco 218 MHz/V. The phase error over the
+last ten cycles after the 2 ns step is 43.8 ps, the step settles to 100 ps in
+332 ns, and the loop draws 5.55 mW (loop bench at ss, schematic). Before the
+step the error drifted to -105 ps. The preset left a frequency residue of
+0.0068 %, under the bench's 0.02 % correction threshold, and the loop was
+still integrating it out through the filter's zero. The threshold is now
+0.002 %.
