@@ -520,3 +520,13 @@ step the error drifted to -105 ps. The preset left a frequency residue of
 0.0068 %, under the bench's 0.02 % correction threshold, and the loop was
 still integrating it out through the filter's zero. The threshold is now
 0.002 %.
+
+Loop bench: error before the step above 10 ps (open)
+----------------------------------------------------
+
+With the preset corrected to 0.002 % and 0.8 us in lock, the error before
+the step is still 44.6 ps at tt. The phase error settles to a static offset
+of about -20 ps after the step and about -45 ps before it, where the first
+loop read 3.2 ps (loop bench at tt, schematic). The offset follows the lock
+point, now 0.955 V instead of 0.877 V, which points at the pump's up and down
+currents there; it has not been traced further.
