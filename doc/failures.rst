@@ -516,16 +516,16 @@ With the slice taps following the varactor, the loop bench at ss keeps band
 (233 mV), a preset of 0.833 V and Kvco 218 MHz/V. The phase error over the
 last ten cycles after the 2 ns step is 43.8 ps, the step settles to 100 ps in
 332 ns, and the loop draws 5.55 mW (loop bench at ss, schematic). Before the
-step the error drifted to -105 ps. The preset left a frequency residue of
-0.0068 %, under the bench's 0.02 % correction threshold, and the loop was
-still integrating it out through the filter's zero. The threshold is now
-0.002 %.
+step the error drifted to -105 ps. The preset had left a frequency residue
+of 0.0068 %, under the bench's 0.02 % correction threshold, so the threshold
+is now 0.002 %. That moved the preset by 0.3 mV and left the error before
+the step at 105.8 ps, so the residue is not the cause (see the next note).
 
 Loop bench: error before the step above 10 ps (open)
 ----------------------------------------------------
 
 With the preset corrected to 0.002 % and 0.8 us in lock, the error before
-the step is still 44.6 ps at tt. The phase error settles to a static offset
+the step is still 44.6 ps at tt and 105.8 ps at ss. The phase error settles to a static offset
 of about -20 ps after the step and about -45 ps before it, where the first
 loop read 3.2 ps (loop bench at tt, schematic). The offset follows the lock
 point, now 0.955 V instead of 0.877 V, which points at the pump's up and down
