@@ -404,8 +404,7 @@ proc reference_pwl {first} {
 
 # Phase detector held off, one reference edge at 5 ns to time the driver. The
 # tank's frequency in the whole loop corrects the preset once if it is more
-# than 0.002 % off. A larger residue ramps the phase by about 100 ps before
-# the filter's zero has caught it, which spoils the error before the step.
+# than 0.002 % off.
 proc align_run {name vctrl} {
     global vdd max_step
     set probe "pwl(0 0 5n 0 5.1n $vdd)"
