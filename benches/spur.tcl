@@ -184,7 +184,7 @@ for {set attempt 0} {$attempt < 2} {incr attempt} {
     set v1 [expr {$centre - $tune_offset}]
     set v2 [expr {$centre + $tune_offset}]
     lassign [oscillator_points tune$attempt [list [list $band $v1] [list $band $v2]]] f1 f2
-    lassign [measure::lock_point $v1 $f1 $v2 $f2 $target] lock_vctrl kvco
+    lassign [measure::secant_point $v1 $f1 $v2 $f2 $target] lock_vctrl kvco
     if {abs($lock_vctrl - $centre) <= $tune_offset} {
         break
     }

@@ -311,7 +311,12 @@ Oscillator: Kvco spread after the slices moved
 
 With the slices on the gyrator node, the old ladder taps (0.7 to 1.45 V) made
 Kvco rise from 85 to 241 MHz/V across vctrl. Taps at 0.40 to 1.36 V, 0.32 V
-apart, bring the spread to 8 % over 0.4 to 1.3 V.
+apart, were meant to flatten it. An earlier version of this note gave the
+spread as 8 % over 0.4 to 1.3 V, which was wrong. The vco bench on the core
+with those taps (tt, schematic) tunes band 5 from 0.884 GHz at 0.35 V to
+1.025 GHz at 1.3 V, the curve flattens above 1.15 V (21 MHz/V between 1.15
+and 1.35 V against 186 MHz/V near 0.7 V), and it prints
+``kvco_spread_pct = 70.42``.
 
 Loop bench: open-loop presets off by 0.5 %
 ------------------------------------------
@@ -684,3 +689,133 @@ and the bench read −733 ps pulses in the 1 ns cases (pfd bench at that
 crossing, schematic). The PFD itself was right: a tri-state detector keeps
 whatever state it starts in. The bench now holds en low until 15 ns, after the
 first edges, and reads 1247 ps and 1248 ps there.
+
+Oscillator: one-sided negative-resistance pair latched
+------------------------------------------------------
+
+With the two inductors in the places of the two coils, each one runs from a
+tank node to its own centre node, which sits at AC ground, so its
+negative-resistance pair sees the signal on one side only. On a single tail
+the pair steered its current towards the tank-side gyrator node as the two
+gyrator nodes drifted apart in DC, and a W 32 pair latched with the tank near
+0.1 V and no oscillation (scratch runs at tt, schematic). Each pair device now
+has its own tail, and a 450 fF capacitor joins the two sources, so each side
+draws exactly its own tail at DC and the pair cannot latch.
+
+Oscillator: shared centre node
+------------------------------
+
+One centre node for both inductors, held by a diode, gave the difference of
+the two centre-side gyrator nodes no DC feedback, and they ran apart under the
+pairs. Each inductor now has its own centre node (vcenp, vcenn) with a diode
+sink of half a tank device, which puts it at the tank's DC level.
+
+Oscillator: frequency fell with the amplitude code again
+--------------------------------------------------------
+
+With the amplitude share sized to the pairs' DC draw alone, band 7 fell from
+0.68 to 0.35 GHz between amplitude codes 2 and 10, because the gyrator
+devices run in moderate inversion and lose large-signal gm with swing
+(scratch runs at tt). The share now supplies about 3.6 times the pairs' DC
+draw. The frequency moves -3.8 % from code 4 to 15 on band 7 (vco bench,
+tt, schematic).
+
+Oscillator: slice taps from fractions of vdd
+--------------------------------------------
+
+The C-V curve of the slice varactor (pfet W 9 L 0.5, wells at vctrl) was run
+at tt, ss, ff and the two crossings. Its accumulation edge and its inversion
+edge both move with the Vsg of the same device at 2 uA, within 0.02 V, by
++0.16 V at ss and -0.11 V at ff, so taps at fixed fractions of vdd let the
+slices at ss reach inversion inside the window (scratch runs, schematic). The
+taps now come from a replica of the varactor: vdd minus its Vsg across
+207 kOhm, mirrored twice into the tap string. The string is 26 to 104 kOhm a
+step with 1.8 pF on each tap.
+
+Oscillator: start-up drift of the slice ladder, fixed
+-----------------------------------------------------
+
+With the taps driven from the replica string and decoupled, the frequency from
+the DC operating point settles within the first 40 ns, and after a four-code
+band change within 40 ns, to 0.1 % (vco bench, tt, schematic). The benches
+no longer start the gyrator nodes at their running mean.
+
+Band DAC: NMOS switches against strong-inversion diodes
+-------------------------------------------------------
+
+With the mirrors moved into strong inversion, the diode nodes of bits 1 and 3
+sit near 1.0 V, and an NMOS switch into them had too little gate drive above
+its body-raised threshold. Bit 1 gave a gain of 0.98 instead of 1.18
+(scratch DAC runs, tt). Bits 1 and 3 now switch their PMOS fingers through
+PMOS switches, each driven by a local inverter.
+
+Bias: iref low at slow and cold (open)
+--------------------------------------
+
+At ss, -40 C and 1.89 V the landed band DAC gave 3 to 11 uA against 17 to
+59 uA at tt, with iref at 0.66 V (scratch DAC run on the landed cells). The
+cause in the bias cell has not been looked at.
+
+Oscillator: phase noise far above the budget (open)
+---------------------------------------------------
+
+The estimates below are thermal channel noise of the core devices from their
+gm over one cycle, weighted by an impulse sensitivity taken from 16 charge
+kicks per node, at 1 MHz. Flicker up-conversion is not counted. All are scratch
+runs at tt on the schematic.
+
+* Two inductors on the first cut's sizes, band 4, 1.23 GHz, 125 mV, 4.0 mW:
+  -75.0 dBc/Hz.
+* Stronger pairs and share, band 4, 1.02 GHz, 195 mV, 4.8 mW: -79.5 dBc/Hz.
+* The core as built, band 5, 0.94 GHz, 158 mV, 3.4 mW: -78.3 dBc/Hz, without
+  the tails and the centre-side followers, whose kicks were not run.
+
+The tank-side load, gm device, follower and tank pair each carry about
+3.5 mS and give -83 to -87 dBc/Hz apiece. The swing stays near 80 mV on each
+tank node, because the gyrator node sits a follower Vgs above the tank, about
+1.3 V under a 1.71 V supply, so the devices cannot move into strong inversion
+and keep their gm over a larger swing.
+
+The band path is worse. A ``.noise`` run of the band line at code 7 gives
+6.1e-7 of its current per root hertz at 1 MHz, of which an ideal iref removes
+all but 2.4e-7, so the bias cell carries most of it. Through the measured
+sensitivity of frequency to band current (0.51) this is about -71 dBc/Hz.
+A filter that cuts it by 30 dB at 1 MHz needs a time constant near 5 us,
+which the band settling and the start-up time do not allow.
+
+Oscillator: too little swing at ff (open)
+-----------------------------------------
+
+At ff the second core swings 78 mV differential peak at amplitude code 8,
+against 219 to 226 mV at tt and about 330 mV at ss, and the top code gives
+116 mV on bands 1 and 2 (vco bench at the three corners, schematic). The
+gyrator devices run in moderate inversion and compress at a few nVt, which is
+smallest when cold. With the detector of the first loop (132 mV at ff,
+peakdet bench) no code gives amp_ok, and the loop bench at ff stops in its
+trim with "no amplitude code of band 0 gives amp_ok". A stronger tail (1.5
+times) raised the top code to 148 mV at ff but took ss to 400 mV and made
+the frequency rise 15 % over the codes at ff (scratch runs), so it was not
+kept.
+
+Loop: lock at ss with the second core
+-------------------------------------
+
+With the slice taps following the varactor, the loop bench at ss keeps band
+10 (the re-count moved it down two from band 12), amplitude code 0
+(233 mV), a preset of 0.833 V and Kvco 218 MHz/V. The phase error over the
+last ten cycles after the 2 ns step is 43.8 ps, the step settles to 100 ps in
+332 ns, and the loop draws 5.55 mW (loop bench at ss, schematic). Before the
+step the error drifted to -105 ps. The preset had left a frequency residue
+of 0.0068 %, under the bench's 0.02 % correction threshold, so the threshold
+is now 0.002 %. That moved the preset by 0.3 mV and left the error before
+the step at 105.8 ps, so the residue is not the cause (see the next note).
+
+Loop bench: error before the step above 10 ps (open)
+----------------------------------------------------
+
+With the preset corrected to 0.002 % and 0.8 us in lock, the error before
+the step is still 44.6 ps at tt and 105.8 ps at ss. The phase error settles to a static offset
+of about -20 ps after the step and about -45 ps before it, where the first
+loop read 3.2 ps (loop bench at tt, schematic). The offset follows the lock
+point, now 0.955 V instead of 0.877 V, which points at the pump's up and down
+currents there; it has not been traced further.

@@ -150,21 +150,21 @@ test band-2.3 {a band that did not oscillate} -body {
 } -returnCodes error -match glob -result {*positive frequencies*}
 
 test lock-1.1 {lock point and gain on a straight tuning line} -body {
-    lassign [measure::lock_point 0.8 0.940e9 1.0 0.970e9 0.95e9] control gain
+    lassign [measure::secant_point 0.8 0.940e9 1.0 0.970e9 0.95e9] control gain
     list [relative 0.866667 $control 1e-5] [relative 150e6 $gain 1e-9]
 } -result {ok ok}
 
 test lock-1.2 {the two points in the other order} -body {
-    lassign [measure::lock_point 1.0 0.970e9 0.8 0.940e9 0.95e9] control gain
+    lassign [measure::secant_point 1.0 0.970e9 0.8 0.940e9 0.95e9] control gain
     list [relative 0.866667 $control 1e-5] [relative 150e6 $gain 1e-9]
 } -result {ok ok}
 
 test lock-2.1 {a curve that falls with vctrl} -body {
-    measure::lock_point 0.8 0.970e9 1.0 0.940e9 0.95e9
+    measure::secant_point 0.8 0.970e9 1.0 0.940e9 0.95e9
 } -returnCodes error -match glob -result {*does not rise with the control voltage*}
 
 test lock-2.2 {one control voltage twice} -body {
-    measure::lock_point 0.9 0.970e9 0.9 0.940e9 0.95e9
+    measure::secant_point 0.9 0.970e9 0.9 0.940e9 0.95e9
 } -returnCodes error -match glob -result {*two different control voltages*}
 
 cleanupTests

@@ -369,15 +369,34 @@ proc measure::nearest_band {band_a f_a band_b f_b target {last 15}} {
 }
 
 # Control voltage that gives a target frequency, and the gain there, from two
-# points of a tuning curve (a secant)
-proc measure::lock_point {v1 f1 v2 f2 target} {
+# points of a tuning curve (a secant, extrapolated where the target lies
+# outside them)
+proc measure::secant_point {v1 f1 v2 f2 target} {
     check_numbers "tuning points" [list $v1 $f1 $v2 $f2 $target]
     if {$v1 == $v2} {
-        error "measure: lock_point needs two different control voltages, got $v1 twice"
+        error "measure: secant_point needs two different control voltages, got $v1 twice"
     }
     set gain [expr {($f2 - $f1) / double($v2 - $v1)}]
     if {$gain <= 0} {
         error "measure: frequency does not rise with the control voltage ($f1 at $v1, $f2 at $v2)"
     }
     return [list [expr {$v1 + ($target - $f1) / $gain}] $gain]
+}
+
+# TUNING
+
+# Control voltage and slope where a tuning curve crosses the target, by linear
+# interpolation between the two points that bracket it. The curve must rise
+# there; a target outside the curve is an error.
+proc measure::lock_point {volts freqs target} {
+    check_samples $volts $freqs
+    check_numbers target [list $target]
+    foreach v0 [lrange $volts 0 end-1] v1 [lrange $volts 1 end] \
+            f0 [lrange $freqs 0 end-1] f1 [lrange $freqs 1 end] {
+        if {$f0 <= $target && $target <= $f1 && $f1 > $f0} {
+            set slope [expr {($f1 - $f0) / double($v1 - $v0)}]
+            return [list [expr {$v0 + ($target - $f0) / $slope}] $slope]
+        }
+    }
+    error "measure: the tuning curve ([lindex $freqs 0] to [lindex $freqs end]) does not rise through $target"
 }
