@@ -1,4 +1,6 @@
 source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib session.tcl]
 
 bench::setup
 set vdd [bench::vdd]
@@ -28,11 +30,11 @@ xdiv5 vdiv 0 q4 q20 div5
 xpfd q20 0 0 vdiv vdiv qload sky130_fd_sc_hd__inv_1
 .options method=trap
 .control
-let cases = 5
-let freqs = vector(5)
-let amps = vector(5)
-compose freqs values 1e9 1e9 2.2e9 2.2e9 0.5e9
-compose amps values 0.1 0.3 0.1 0.3 0.1
+let cases = 7
+let freqs = vector(7)
+let amps = vector(7)
+compose freqs values 1e9 1e9 2.2e9 2.2e9 0.5e9 2.5e9 2.5e9
+compose amps values 0.1 0.3 0.1 0.3 0.1 0.1 0.3
 let k = 0
 while k < cases
   let f = freqs[k]
@@ -86,8 +88,8 @@ foreach line [split $output \n] {
         lappend cases [regexp -all -inline {\S+} $fields]
     }
 }
-if {[llength $cases] != 5} {
-    error "dividers: expected 5 chain cases, got [llength $cases]"
+if {[llength $cases] != 7} {
+    error "dividers: expected 7 chain cases, got [llength $cases]"
 }
 
 # Ratios within 1 % of the ideal count; a missed or extra edge moves the mean
@@ -101,7 +103,7 @@ proc counts {n2 n4 n20} {
     return 1
 }
 
-array set label {0 1g_low 1 1g_high 2 2g2_low 3 2g2_high 4 0g5_low}
+array set label {0 1g_low 1 1g_high 2 2g2_low 3 2g2_high 4 0g5_low 5 2g5_low 6 2g5_high}
 foreach row $cases {
     lassign $row k freq amp duty pbuf pdiv n2 n4 n20 duty20 cin
     foreach value [list $duty $pbuf $pdiv $n2 $n4 $n20 $duty20 $cin] {
@@ -129,12 +131,16 @@ bench::report outbuf_duty_pct_1g $worst_duty
 bench::report outbuf_duty_pct_1g_low $result(1g_low,duty)
 bench::report outbuf_duty_pct_1g_high $result(1g_high,duty)
 bench::report outbuf_duty_pct_2g2 $result(2g2_low,duty)
+bench::report outbuf_duty_pct_2g5 $result(2g5_low,duty)
 bench::report outbuf_power_mw [expr {max($result(1g_low,pbuf), $result(1g_high,pbuf))}]
 bench::report outbuf_power_mw_2g2 $result(2g2_low,pbuf)
+bench::report outbuf_power_mw_2g5 $result(2g5_low,pbuf)
 bench::report divider_power_mw $result(1g_low,pdiv)
 bench::report tspc_ok_2g2 [expr {$result(2g2_low,tspc) && $result(2g2_high,tspc)}] %d
+bench::report tspc_ok_2g5 [expr {$result(2g5_low,tspc) && $result(2g5_high,tspc)}] %d
 bench::report tspc_ok_0g5 $result(0g5_low,tspc) %d
 bench::report chain_ok_2g2 [expr {$result(2g2_low,chain) && $result(2g2_high,chain)}] %d
+bench::report chain_ok_2g5 [expr {$result(2g5_low,chain) && $result(2g5_high,chain)}] %d
 bench::report chain_ok_1g [expr {$result(1g_low,chain) && $result(1g_high,chain)}] %d
 bench::report chain_ok_0g5 $result(0g5_low,chain) %d
 bench::report div_duty_pct $result(1g_low,duty20)
@@ -214,5 +220,40 @@ if {$found != 4} {
     error "dividers: expected 4 start cases, got $found"
 }
 bench::report div5_selfstart_ok $selfstart %d
+
+# HIGHEST FREQUENCY COUNTED
+# The chain at the low drive, 200 input periods a point, from 2.5 GHz up
+# until the first frequency at which a stage miscounts.
+set top_deck [string range $chain 0 [expr {[string first .control $chain] - 1}]]
+append top_deck ".end"
+session::start dividers_top $top_deck
+set top 0.0
+foreach freq {2.5e9 2.8e9 3.1e9 3.4e9 3.7e9 4.0e9} {
+    set period [expr {1.0 / $freq}]
+    foreach command [list "alterparam freq=$freq" "alterparam amp=0.1" reset "destroy all" \
+            "tran [expr {$period / 50}] [expr {200 * $period}]" "wrdata dividers_top.txt v(q2) v(q20)"] {
+        session::command $command
+    }
+    set wave [bench::read_wrdata [file join $bench::dir dividers_top.txt] {q2 q20}]
+    set good 1
+    foreach node {q2 q20} ratio {2 20} {
+        set rises [measure::crossings [dict get $wave time] [dict get $wave $node] [expr {$vdd / 2.0}] rise]
+        set rises [lrange $rises 1 end]
+        if {[llength $rises] < 3} {
+            set good 0
+            continue
+        }
+        set measured [expr {([lindex $rises end] - [lindex $rises 0]) / ([llength $rises] - 1) * $freq}]
+        if {abs($measured - $ratio) > 0.01 * $ratio} {
+            set good 0
+        }
+    }
+    if {!$good} {
+        break
+    }
+    set top $freq
+}
+session::finish
+bench::report chain_top_ghz [expr {$top / 1e9}]
 
 bench::report_cpu dividers

@@ -1,0 +1,250 @@
+source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib session.tcl]
+source [file join [file dirname [info script]] lib calibration.tcl]
+source [file join [file dirname [info script]] lib oscillator.tcl]
+
+bench::setup
+
+# SETTINGS
+set references {47.5e6 50e6 52.5e6}
+set start_amp 12                ;# AMP_START reset value of the logic
+set range_low 0.95e9
+set range_high 1.05e9
+set center 1.0e9
+set edge_low 0.35
+set edge_high 1.35
+set reach_offset 0.40
+set kvco_offset 0.10
+
+# The logic's own reset values win when its package is in the tree.
+set package [bench::path rtl pll_regs_pkg.sv]
+if {[file exists $package]} {
+    set handle [open $package]
+    set text [read $handle]
+    close $handle
+    foreach {name variable} {AMP_START_RESET start_amp LOCKCFG_REACH_RESET calibration::reach} {
+        if {![regexp "$name\\s*=\\s*\\d+'h(\[0-9A-Fa-f\]+)" $text -> value]} {
+            error "bands: $package has no $name"
+        }
+        set $variable [expr {"0x$value"}]
+    }
+}
+bench::report start_amp_code $start_amp %d
+bench::report reach_counts $calibration::reach %d
+
+proc tag {reference} {
+    return [string map {. p} [format %g [expr {$reference / 1e6}]]]
+}
+
+proc logic_measure {band amp purpose} {
+    global vmid
+    return [oscillator::point $band $amp $vmid]
+}
+
+set vmid [oscillator::start bands "bands: band table, calibration order and band edges"]
+bench::report vmid_v $vmid
+
+# BAND TABLE AT VMID
+# At the start-up code, which is also the code of the logic's band search.
+# Each band's first guess is its lower neighbour's frequency.
+set previous 1.0e9
+set table [dict create]
+for {set band 0} {$band < 16} {incr band} {
+    dict set oscillator::guess $band $previous
+    set result [oscillator::point $band $start_amp $vmid]
+    dict set table $band $result
+    if {[dict get $result frequency] > 0} {
+        set previous [dict get $result frequency]
+    }
+}
+
+# SAFE START-UP CODE
+# Lowest code at which every band starts from the DC point. A band that
+# starts at one code starts at every higher one, so the search halves the
+# codes and tries the weakest bands first.
+set order [lsort -real -index 1 [lmap band [dict keys $table] {list $band [dict get $table $band peak]}]]
+set order [lmap pair $order {lindex $pair 0}]
+proc all_start {amp} {
+    global order table start_amp vmid
+    foreach band $order {
+        if {$amp == $start_amp} {
+            set good [dict get $table $band started]
+        } else {
+            set good [oscillator::starts $band $amp $vmid]
+        }
+        if {!$good} {
+            return 0
+        }
+    }
+    return 1
+}
+set low -1
+set high 16
+if {[all_start $start_amp]} {
+    set high $start_amp
+} else {
+    set low $start_amp
+}
+while {$high - $low > 1} {
+    set middle [expr {($low + $high) / 2}]
+    if {[all_start $middle]} {
+        set high $middle
+    } else {
+        set low $middle
+    }
+}
+bench::report safe_start_amp_code $high %d
+
+# CALIBRATION AT EACH REFERENCE
+set outcome [dict create]
+foreach reference $references {
+    set name [tag $reference]
+    set result [calibration::sequence logic_measure $reference $start_amp]
+    dict set outcome $reference $result
+    foreach step [dict get $result steps] {
+        lassign $step what band amp value
+        puts "bands: $name MHz $what band $band code $amp [expr {$what eq {trim} ? {amp_ok} : {count}}] $value"
+    }
+    foreach key {band amp count move cal_err} {
+        bench::report ${key}_$name [dict get $result $key] %d
+    }
+    if {[dict get $result cal_err]} {
+        puts "bands: $name MHz cal_err, [dict get $result reason]"
+    }
+}
+
+# TRIMMED BANDS NEAR THE RANGE
+# Every band that the logic can keep for a target in 0.95 to 1.05 GHz: the
+# ones it kept above, their neighbours, and any band whose vmid frequency
+# lies within one reach of the range. Each is trimmed as the logic would.
+set chosen [lmap reference $references {dict get $outcome $reference band}]
+set first [expr {max(0, [tcl::mathfunc::min {*}$chosen] - 1)}]
+set last [expr {min(15, [tcl::mathfunc::max {*}$chosen] + 1)}]
+set slack [expr {1.0 + $calibration::reach / double($calibration::target)}]
+dict for {band result} $table {
+    set frequency [dict get $result frequency]
+    if {$frequency >= $range_low / $slack && $frequency <= $range_high * $slack} {
+        set first [expr {min($first, $band)}]
+        set last [expr {max($last, $band)}]
+    }
+}
+set trimmed [dict create]
+foreach reference $references {
+    set result [dict get $outcome $reference]
+    dict set trimmed [dict get $result band] [dict get $result amp]
+}
+for {set band $first} {$band <= $last} {incr band} {
+    if {![dict exists $trimmed $band]} {
+        set steps {}
+        dict set trimmed $band [calibration::trim logic_measure $band steps]
+    }
+}
+
+# EDGES AND REACH OF THE TRIMMED BANDS
+set edges [dict create]
+for {set band $first} {$band <= $last} {incr band} {
+    set amp [dict get $trimmed $band]
+    foreach {name vc} [list low $edge_low below [expr {$vmid - $reach_offset}] \
+            middle $vmid above [expr {$vmid + $reach_offset}] high $edge_high] {
+        set f($band,$name) [dict get [oscillator::point $band $amp $vc] frequency]
+        if {$f($band,$name) <= 0} {
+            error "bands: band $band at code $amp does not oscillate at vctrl $vc V"
+        }
+    }
+    dict set edges $band [list $f($band,low) $f($band,high)]
+}
+
+set worst_reach ""
+for {set band $first} {$band <= $last} {incr band} {
+    set middle $f($band,middle)
+    set down [expr {$band > $first ? $middle - $f([expr {$band - 1}],middle) : ""}]
+    set up [expr {$band < $last ? $f([expr {$band + 1}],middle) - $middle : ""}]
+    if {$down eq ""} {
+        set down $up
+    }
+    if {$up eq ""} {
+        set up $down
+    }
+    if {$down eq "" || $down <= 0 || $up <= 0} {
+        error "bands: band $band has no step up to its neighbours at its trimmed code"
+    }
+    set reach [calibration::reach $f($band,below) $middle $f($band,above) $down $up]
+    bench::report band${band}_trim_amp_code [dict get $trimmed $band] %d
+    foreach name {low below middle above high} {
+        bench::report band${band}_${name}_ghz [expr {$f($band,$name) / 1e9}]
+    }
+    foreach key {down_pct up_pct need_down_pct need_up_pct margin_pct} {
+        bench::report band${band}_reach_$key [dict get $reach $key]
+    }
+    if {$worst_reach eq "" || [dict get $reach margin_pct] < $worst_reach} {
+        set worst_reach [dict get $reach margin_pct]
+    }
+}
+bench::report reach_margin_pct $worst_reach
+
+# LOCK POINTS
+# The kept band's curve at its trimmed code gives a first lock point, and
+# two runs 0.1 V either side of it give Kvco there.
+set gains {}
+foreach reference $references {
+    set name [tag $reference]
+    set band [dict get $outcome $reference band]
+    set amp [dict get $outcome $reference amp]
+    set target [expr {$calibration::divide * $reference}]
+    set curve {}
+    foreach vc [list $edge_low [expr {$vmid - $reach_offset}] $vmid [expr {$vmid + $reach_offset}] $edge_high] {
+        lappend curve [list $vc [dict get [oscillator::point $band $amp $vc] frequency]]
+    }
+    set coarse [calibration::lock_point $curve $target]
+    if {$coarse eq ""} {
+        puts "bands: $name MHz band $band does not reach [expr {$target / 1e9}] GHz from $edge_low to $edge_high V"
+        continue
+    }
+    set lower [expr {max($edge_low, [lindex $coarse 0] - $kvco_offset)}]
+    set upper [expr {min($edge_high, [lindex $coarse 0] + $kvco_offset)}]
+    set fine {}
+    foreach vc [list $lower $upper] {
+        lappend fine [list $vc [dict get [oscillator::point $band $amp $vc] frequency]]
+    }
+    set lock [calibration::lock_point $fine $target]
+    if {$lock eq ""} {
+        set lock [list [lindex $coarse 0] [expr {([lindex $fine 1 1] - [lindex $fine 0 1]) / ($upper - $lower)}]]
+    }
+    lassign $lock lock_v kvco
+    bench::report lock_vctrl_v_$name $lock_v
+    bench::report kvco_mhz_per_v_$name [expr {$kvco / 1e6}]
+    lappend gains $kvco
+}
+if {[llength $gains] == [llength $references]} {
+    bench::report kvco_ratio [expr {[tcl::mathfunc::max {*}$gains] / [tcl::mathfunc::min {*}$gains]}]
+}
+
+session::finish
+
+# BAND TABLE
+dict for {band result} $table {
+    bench::report band${band}_vmid_ghz [expr {[dict get $result frequency] / 1e9}]
+    bench::report band${band}_swing_mv [expr {[dict get $result peak] * 1e3}]
+}
+bench::report points $oscillator::runs %d
+bench::report extensions $oscillator::extensions %d
+bench::report longest_run_ns [expr {$oscillator::longest * 1e9}]
+bench::report unsettled_points [llength $oscillator::unsettled] %d
+foreach entry $oscillator::unsettled {
+    lassign $entry band amp vc
+    puts "bands: band $band code $amp at $vc V had not settled when the logic would count"
+}
+
+# ROW FIGURES
+set bands [calibration::chain $edges $center]
+if {[llength $bands] == 0} {
+    error "bands: no trimmed band covers [expr {$center / 1e9}] GHz"
+}
+lassign [calibration::span $edges $bands] f_low f_high
+lassign [calibration::overlap $edges $range_low $range_high] overlap pair
+puts "bands: chain [join $bands { }], smallest overlap between bands [join $pair { and }]"
+bench::report f_low_ghz [expr {$f_low / 1e9}]
+bench::report f_high_ghz [expr {$f_high / 1e9}]
+bench::report overlap_pct $overlap
+bench::report_cpu bands

@@ -1,0 +1,82 @@
+source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib session.tcl]
+source [file join [file dirname [info script]] lib calibration.tcl]
+source [file join [file dirname [info script]] lib oscillator.tcl]
+
+bench::setup
+set vdd [bench::vdd]
+
+# SETTINGS
+set reference 50e6
+set start_amp 12                ;# AMP_START reset value of the logic
+set target 1.0e9
+set tolerance 0.005             ;# of the target frequency
+set probe_offset 0.2            ;# vctrl step that measures Kvco
+set duty_window 40e-9
+
+# The band and code come from the logic's order on short runs: the duty
+# needs the trimmed swing, not an exact count.
+set oscillator::first_stop 60e-9
+set oscillator::limit 60e-9
+set oscillator::vectors {{clk_out v(clk_out)} {clk_div v(clk_div)}}
+
+proc logic_measure {band amp purpose} {
+    global vmid
+    return [oscillator::point $band $amp $vmid]
+}
+
+set vmid [oscillator::start buffer "buffer: output duty cycle at 1.0 GHz"]
+for {set band 0} {$band < 16} {incr band} {
+    dict set oscillator::guess $band 1.5e9
+}
+set result [calibration::sequence logic_measure $reference $start_amp]
+set band [dict get $result band]
+set amp [dict get $result amp]
+bench::report band $band %d
+bench::report amp_code $amp %d
+bench::report cal_err [dict get $result cal_err] %d
+
+# VCTRL FOR 1.0 GHZ
+# A secant from vmid, then the duty run itself, corrected once more when it
+# lands more than 0.5 % off. The duty run takes 100 steps a cycle.
+set f_mid [dict get [oscillator::point $band $amp $vmid] frequency]
+set probe [expr {$f_mid < $target ? $vmid + $probe_offset : $vmid - $probe_offset}]
+set f_probe [dict get [oscillator::point $band $amp $probe] frequency]
+if {$f_mid <= 0 || $f_probe <= 0 || $f_probe == $f_mid} {
+    error "buffer: band $band at code $amp gives $f_mid and $f_probe Hz at $vmid and $probe V"
+}
+set slope [expr {($f_probe - $f_mid) / ($probe - $vmid)}]
+set vctrl [expr {min(1.35, max(0.35, $vmid + ($target - $f_mid) / $slope))}]
+
+set oscillator::first_stop 100e-9
+set oscillator::limit 100e-9
+for {set attempt 0} {$attempt < 2} {incr attempt} {
+    set run [oscillator::run $band $amp $vctrl [expr {2 * $target}]]
+    set frequency [dict get $run frequency]
+    if {$frequency <= 0} {
+        error "buffer: band $band does not oscillate at vctrl $vctrl V"
+    }
+    if {abs($frequency - $target) <= $tolerance * $target} {
+        break
+    }
+    set vctrl [expr {min(1.35, max(0.35, $vctrl + ($target - $frequency) / $slope))}]
+}
+session::finish
+
+# DUTY
+set wave [dict get $run wave]
+set time [dict get $wave time]
+set stop [lindex $time end]
+set start [expr {$stop - $duty_window}]
+set swing [expr {[tcl::mathfunc::max {*}[dict get $wave clk_out]] - [tcl::mathfunc::min {*}[dict get $wave clk_out]]}]
+if {$swing < 0.9 * $vdd} {
+    error "buffer: clk_out swings only $swing V"
+}
+bench::report vctrl_v $vctrl
+bench::report f_ghz [expr {$frequency / 1e9}]
+bench::report swing_mv [expr {[dict get $run peak] * 1e3}]
+bench::report duty_pct [expr {100 * [measure::duty $time [dict get $wave clk_out] [expr {$vdd / 2}] $start $stop]}]
+bench::report div_duty_pct [expr {100 * [measure::duty $time [dict get $wave clk_div] [expr {$vdd / 2}] $start $stop]}]
+bench::report points $oscillator::runs %d
+bench::report_cpu buffer

@@ -1,0 +1,234 @@
+# The oscillator block in one ngspice session, with its DACs, bias and real
+# loads, run point by point from the DC operating point
+
+namespace eval oscillator {
+    variable det_period 20e-9
+    variable steps_per_cycle 50
+    variable window 20e-9           ;# two of these must agree
+    variable first_stop 60e-9
+    variable extend 40e-9
+    variable limit 357e-9           ;# 16 cycles at 47.5 MHz and one window
+    variable frequency_tolerance 5e-4
+    variable peak_tolerance 0.02
+    variable robust 0.05            ;# differential peak of a live tank, V
+    variable start_stop 40e-9
+    variable start_window 10e-9
+    variable vectors {}             ;# more vectors written with each point
+    variable cache [dict create]
+    variable guess [dict create]
+    variable runs 0
+    variable extensions 0
+    variable longest 0.0
+    variable unsettled {}
+}
+
+# DECK
+# The oscillator block with its DACs and bias, loaded by the detector, the
+# output buffer with the sampler and the first divider. vctrl sits on the
+# real filter, whose preset gates hold both capacitors at the source vc. A
+# differential current pulse of 10 fC kicks the tank at 0.2 ns, standing for
+# the noise that starts it on silicon.
+#
+# Source edges sit at odd times. A time step that divides an edge time
+# exactly (14.4 ps and the strobe at 45 ns) made ngspice stop with "timestep
+# too small".
+
+proc oscillator::param_driver {name node} {
+    return "v$name ${name}_in 0 {${name}_level}\nx$name ${name}_in 0 0 vdrv vdrv $node sky130_fd_sc_hd__inv_1"
+}
+
+proc oscillator::fixed_driver {name node bit} {
+    set level [expr {$bit ? 0.0 : [bench::vdd]}]
+    return "v$name ${name}_in 0 $level\nx$name ${name}_in 0 0 vdrv vdrv $node sky130_fd_sc_hd__inv_1"
+}
+
+proc oscillator::deck {title} {
+    variable det_period
+    set vdd [bench::vdd]
+    set lines [list "* $title" \
+        [bench::includes blocks/vco.spice] [bench::kit_cells {inv_1 inv_4}] \
+        ".options method=trap noinit" ".param vc=[expr {$vdd / 2}]"]
+    foreach code {b a} port {band amp} {
+        foreach index {3 2 1 0} {
+            lappend lines ".param ${code}${index}_level=$vdd" [param_driver $code$index $port$index]
+        }
+    }
+    set half [expr {$det_period / 2}]
+    lappend lines \
+        "vsupply vdd 0 $vdd" \
+        "vdriver vdrv 0 $vdd" \
+        [fixed_driver en en 1] \
+        [fixed_driver preset preset 1] \
+        [fixed_driver presetb presetb 0] \
+        "vdet det_src 0 pulse(0 $vdd 5.0173n 97p 97p [expr {$half - 97e-12}] $det_period)" \
+        "xdet_a det_src 0 0 vdrv vdrv det_mid sky130_fd_sc_hd__inv_1" \
+        "xdet_b det_mid 0 0 vdrv vdrv det_clk sky130_fd_sc_hd__inv_4" \
+        "xbias vdd 0 en ibias iref vmid bias" \
+        "* pump input on ibias" \
+        "xibias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1" \
+        "vvc vc_source 0 {vc}" \
+        "xrvc vc_source vc_hold 0 sky130_fd_pr__res_high_po_0p35 l=3.5" \
+        "xlpf 0 vctrl vc_hold preset presetb lpf" \
+        "xvco vdd 0 iref vctrl band3 band2 band1 band0 amp3 amp2 amp1 amp0 outp outn vco" \
+        "xpeak vdd 0 outp outn det_clk amp_ok peakdet" \
+        "xbuf vdd 0 outp outn clk_out clk_div outbuf" \
+        "xdiv1 vdd 0 clk_div div_2 div2_tspc" \
+        "csampler clk_out 0 100f" \
+        "* wire loads as in the loop's netlist" \
+        "cw_ibias ibias 0 8f" "cw_iref iref 0 20f" "cw_vctrl vctrl 0 20f" \
+        "cw_clk_div clk_div 0 6f" "cw_div_2 div_2 0 4f" \
+        "ikick outp outn pulse(0 50u 0.2173n 20p 20p 200p 1)" \
+        ".end"
+    return [join $lines \n]
+}
+
+# SESSION
+
+proc oscillator::start {name title} {
+    session::start $name [deck $title]
+    session::command op
+    return [session::value v(vmid)]
+}
+
+proc oscillator::code_commands {prefix code} {
+    set vdd [bench::vdd]
+    set commands {}
+    foreach index {3 2 1 0} {
+        set bit [expr {($code >> $index) & 1}]
+        lappend commands "alterparam ${prefix}${index}_level = [expr {$bit ? 0.0 : $vdd}]"
+    }
+    return $commands
+}
+
+proc oscillator::prepare {band amp vc} {
+    foreach command [concat [code_commands b $band] [code_commands a $amp] [list "alterparam vc = $vc"]] {
+        session::command $command
+    }
+    foreach command {reset "destroy all" "delete all"} {
+        session::command $command
+    }
+}
+
+proc oscillator::write_wave {name} {
+    variable vectors
+    session::command "let vd = v(outp) - v(outn)"
+    set names [concat {vd amp_ok} [lmap vector $vectors {lindex $vector 0}]]
+    set probes [concat {vd v(amp_ok)} [lmap vector $vectors {lindex $vector 1}]]
+    session::command "wrdata $name.txt [join $probes { }]"
+    set wave [bench::read_wrdata [file join $bench::dir $name.txt] $names]
+    file delete [file join $bench::dir $name.txt]
+    return $wave
+}
+
+proc oscillator::window_figures {wave from to} {
+    return [calibration::oscillation [dict get $wave time] [dict get $wave vd] $from $to]
+}
+
+# Time step from the frequency expected of a point
+proc oscillator::time_step {expected} {
+    variable steps_per_cycle
+    return [format %.3g [expr {1.0 / ($steps_per_cycle * $expected)}]]
+}
+
+# A live tank must have grown to a robust swing by the end of the start-up
+# window and must not be dying.
+proc oscillator::started {wave} {
+    variable start_stop
+    variable start_window
+    variable robust
+    set end $start_stop
+    lassign [window_figures $wave [expr {$end - $start_window}] $end] frequency peak
+    lassign [window_figures $wave [expr {$end - 2 * $start_window}] [expr {$end - $start_window}]] - earlier
+    return [expr {$frequency > 0 && $peak >= $robust && $peak >= 0.9 * $earlier}]
+}
+
+# RUNS
+
+# One point from the DC operating point. The transient stops after
+# first_stop and goes on by extend until two windows agree in frequency and
+# swing, or until limit. A dead tank gives a frequency of zero.
+proc oscillator::run {band amp vc expected} {
+    variable window
+    variable first_stop
+    variable extend
+    variable limit
+    variable frequency_tolerance
+    variable peak_tolerance
+    variable robust
+    variable runs
+    variable extensions
+    variable longest
+    variable unsettled
+    prepare $band $amp $vc
+    set step [time_step $expected]
+    set stop [expr {min($first_stop, $limit)}]
+    if {$stop < $limit} {
+        session::command "stop when time > $stop"
+    }
+    session::command "tran $step $limit 0 $step"
+    incr runs
+    while {1} {
+        set wave [write_wave point]
+        set end [lindex [dict get $wave time] end]
+        lassign [window_figures $wave [expr {$end - $window}] $end] frequency peak
+        lassign [window_figures $wave [expr {$end - 2 * $window}] [expr {$end - $window}]] earlier earlier_peak
+        set dead [expr {$peak < $robust || $frequency == 0.0}]
+        if {$dead} {
+            set settled [expr {$peak < 0.5 * $earlier_peak}]
+        } else {
+            set settled [expr {$earlier > 0
+                && abs($frequency - $earlier) <= $frequency_tolerance * $frequency
+                && abs($peak - $earlier_peak) <= $peak_tolerance * $peak}]
+        }
+        if {$settled || $end >= $limit * (1 - 1e-6)} {
+            break
+        }
+        set stop [expr {min($end + $extend, $limit)}]
+        session::command "delete all"
+        if {$stop < $limit} {
+            session::command "stop when time > $stop"
+        }
+        session::command resume
+        incr extensions
+    }
+    set longest [expr {max($longest, $end)}]
+    if {!$settled} {
+        lappend unsettled [list $band $amp $vc]
+    }
+    if {$dead} {
+        set frequency 0.0
+    }
+    set ok [expr {[lindex [dict get $wave amp_ok] end] > [bench::vdd] / 2}]
+    return [dict create frequency $frequency peak $peak ok $ok settled $settled end $end \
+        started [started $wave] wave $wave]
+}
+
+# Points are kept by band, code and vctrl, so that repeated counts and the
+# figures share runs. Each band's last frequency, with 15 % to spare, sets
+# its next time step.
+proc oscillator::point {band amp vc} {
+    variable cache
+    variable guess
+    set key [list $band $amp [format %.4f $vc]]
+    if {![dict exists $cache $key]} {
+        if {![dict exists $guess $band]} {
+            error "oscillator: no frequency guess for band $band"
+        }
+        set result [run $band $amp $vc [expr {1.15 * [dict get $guess $band]}]]
+        dict unset result wave
+        dict set cache $key $result
+        if {[dict get $result frequency] > 0} {
+            dict set guess $band [dict get $result frequency]
+        }
+    }
+    return [dict get $cache $key]
+}
+
+proc oscillator::starts {band amp vc} {
+    variable start_stop
+    variable guess
+    prepare $band $amp $vc
+    set step [time_step [expr {1.15 * [dict get $guess $band]}]]
+    session::command "tran $step $start_stop 0 $step"
+    return [started [write_wave start]]
+}
