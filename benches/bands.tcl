@@ -236,6 +236,17 @@ foreach entry $oscillator::unsettled {
     puts "bands: band $band code $amp at $vc V had not settled when the logic would count"
 }
 
+# POINTS
+# Every point run, for the logic's band tables: frequency, differential peak
+# and amp_ok by band, code and vctrl.
+foreach key [lsort -dictionary [dict keys $oscillator::cache]] {
+    lassign $key band amp vc
+    set point [dict get $oscillator::cache $key]
+    puts [format "bands: point band %d code %d vctrl %s f_ghz %.6f swing_mv %.1f amp_ok %d settled %d" \
+        $band $amp $vc [expr {[dict get $point frequency] / 1e9}] [expr {[dict get $point peak] * 1e3}] \
+        [dict get $point ok] [dict get $point settled]]
+}
+
 # ROW FIGURES
 set bands [calibration::chain $edges $center]
 if {[llength $bands] == 0} {

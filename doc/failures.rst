@@ -395,3 +395,36 @@ Bench library: wall time reported as CPU time
 ngspice in batch mode printed no CPU time, so the benches fell back to wall
 time, which grows when other runs share the cores. Each ngspice run now goes
 through ``/usr/bin/time``, and a run without a CPU figure stops the bench.
+
+Output buffer: duty cycle of the oscillator's own waveform
+----------------------------------------------------------
+
+With the oscillator in place of the sine source, the buffer gave 47.4 % at
+1.0 GHz at tt with no mismatch (band 5, trimmed amplitude code 6, 174 mV
+differential peak). A tank node alone is far from a sine: it sits between
+0.53 and 0.71 V with a flat top, and spends 61 % of each cycle above its mean.
+The first stage, AC-coupled and biased at its own trip point, sliced that
+waveform at its mean, and the later stages pulled the duty back only part of
+the way. The first stage is now an NMOS pair with a mirror load on each side,
+driven by both tank nodes, so each output switches where outp crosses outn
+and the even harmonics cancel. Nominal duty is 50.3 %, and 30 mismatch
+samples give 49.3 to 52.0 % (buffer bench, tt, schematic). The input load
+rose from 2.9 to 5.4 fF a side and the power at 1.0 GHz from 0.85 to
+0.90 mW (dividers bench, ff).
+
+Bands bench: time step that divides a source edge
+-------------------------------------------------
+
+ngspice stopped with "timestep too small" 45 ns into a run, at a strobe edge
+of the detector clock, because the 14.4 ps maximum step divided 45 ns
+exactly. The strobe and the tank kick now start at odd times (5.0173 ns and
+0.2173 ns).
+
+Bench library: a paused transient reported as a convergence failure
+-------------------------------------------------------------------
+
+When a ``stop when`` breakpoint paused a transient, ngspice printed
+"doAnalyses: Too many iterations without convergence", the last message of
+the operating point's gmin stepping, which had succeeded. The pipe session
+accepts a ``doAnalyses`` line only when the same output holds the breakpoint
+and the pause, and stops on it otherwise.
