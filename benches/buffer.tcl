@@ -13,12 +13,14 @@ set start_amp 12                ;# AMP_START reset value of the logic
 set target 1.0e9
 set tolerance 0.005             ;# of the target frequency
 set probe_offset 0.2            ;# vctrl step that measures Kvco
-set duty_window 40e-9
+set duty_window 30e-9
 
-# The band and code come from the logic's order on short runs: the duty
-# needs the trimmed swing, not an exact count.
-set oscillator::first_stop 60e-9
-set oscillator::limit 60e-9
+# The band and code come from the logic's order on short, coarse runs: the
+# duty needs the trimmed swing, not an exact count. The last strobe of a
+# 50 ns run falls at 45 ns.
+set oscillator::first_stop 50e-9
+set oscillator::limit 50e-9
+set oscillator::steps_per_cycle 30
 set oscillator::vectors {{clk_out v(clk_out)} {clk_div v(clk_div)}}
 
 proc logic_measure {band amp purpose} {
@@ -49,8 +51,9 @@ if {$f_mid <= 0 || $f_probe <= 0 || $f_probe == $f_mid} {
 set slope [expr {($f_probe - $f_mid) / ($probe - $vmid)}]
 set vctrl [expr {min(1.35, max(0.35, $vmid + ($target - $f_mid) / $slope))}]
 
-set oscillator::first_stop 100e-9
-set oscillator::limit 100e-9
+set oscillator::first_stop 70e-9
+set oscillator::limit 70e-9
+set oscillator::steps_per_cycle 50
 for {set attempt 0} {$attempt < 2} {incr attempt} {
     set run [oscillator::run $band $amp $vctrl [expr {2 * $target}]]
     set frequency [dict get $run frequency]

@@ -8,7 +8,7 @@ namespace eval oscillator {
     variable first_stop 60e-9
     variable extend 40e-9
     variable limit 357e-9           ;# 16 cycles at 47.5 MHz and one window
-    variable frequency_tolerance 5e-4
+    variable frequency_tolerance 1e-3
     variable peak_tolerance 0.02
     variable robust 0.05            ;# differential peak of a live tank, V
     variable start_stop 40e-9
@@ -204,7 +204,7 @@ proc oscillator::run {band amp vc expected} {
 }
 
 # Points are kept by band, code and vctrl, so that repeated counts and the
-# figures share runs. Each band's last frequency, with 15 % to spare, sets
+# figures share runs. Each band's last frequency, with 5 % to spare, sets
 # its next time step.
 proc oscillator::point {band amp vc} {
     variable cache
@@ -214,7 +214,7 @@ proc oscillator::point {band amp vc} {
         if {![dict exists $guess $band]} {
             error "oscillator: no frequency guess for band $band"
         }
-        set result [run $band $amp $vc [expr {1.15 * [dict get $guess $band]}]]
+        set result [run $band $amp $vc [expr {1.05 * [dict get $guess $band]}]]
         dict unset result wave
         dict set cache $key $result
         if {[dict get $result frequency] > 0} {
@@ -228,7 +228,7 @@ proc oscillator::starts {band amp vc} {
     variable start_stop
     variable guess
     prepare $band $amp $vc
-    set step [time_step [expr {1.15 * [dict get $guess $band]}]]
+    set step [time_step [expr {1.05 * [dict get $guess $band]}]]
     session::command "tran $step $start_stop 0 $step"
     return [started [write_wave start]]
 }
