@@ -428,3 +428,37 @@ When a ``stop when`` breakpoint paused a transient, ngspice printed
 the operating point's gmin stepping, which had succeeded. The pipe session
 accepts a ``doAnalyses`` line only when the same output holds the breakpoint
 and the pause, and stops on it otherwise.
+
+Oscillator: frequency moves with the amplitude code
+---------------------------------------------------
+
+The bands bench counts the band search at the logic's start-up code (12) and
+re-counts after the trim, which ends at code 3 or 4 at tt and ss. On the
+first-cut core the lower code raises the frequency by about 5 % (band 6 at
+vmid, tt: 0.999 GHz at code 12, 1.048 GHz at code 4), one whole step, so at
+tt and ss every reference moves one band down after the trim, and at ff two
+of the three do. The logic's move and re-trim, which the lock-time budget
+already holds, catch it, and every final count lies within two counts of 64.
+This is wider than the 2 % from code 4 to 15 written for the amplitude share,
+which was measured from the gyrator's running mean in 40 ns runs (bands
+bench at tt, ss and ff, schematic, from the DC point). It stays open for the
+second core.
+
+Oscillator and detector: band table at the crossings (open)
+-----------------------------------------------------------
+
+The first-cut core's frequency rises with temperature, and the sign-off
+corners pair slow with hot and fast with cold, which hides most of it. At
+vmid and amplitude code 12, band 0 runs at 0.67 GHz at ss and 0.97 GHz at ff,
+but at 0.46 GHz at ss, −40 °C, 1.89 V and at 1.20 GHz at ff, 125 °C, 1.71 V.
+At the fast-hot crossing no band reaches 0.95 to 1.05 GHz (band 0 spans
+1.14 to 1.25 GHz), amp_ok stays low up to code 14, and every reference ends
+in cal_err, so the bands bench stops with no range figure. At the slow-cold
+crossing the trim ends at code 0 on every band, which raises the frequency by
+17 % against the search's code 12, so the one move that the logic allows
+leaves counts of 69 to 72 and cal_err at all three references, although the
+chain of bands 12 to 15 covers 0.92 to 1.27 GHz (bands bench at both
+crossings, schematic). The detector's threshold falls below the code-0 swing
+when cold and rises above the code-14 swing when hot. The band table, the
+amplitude-to-frequency coupling and the detector's threshold must be set
+against the crossings as well as against tt, ss and ff.
