@@ -20,15 +20,7 @@ set kvco_offset 0.10
 # The logic's own reset values win when its package is in the tree.
 set package [bench::path rtl pll_regs_pkg.sv]
 if {[file exists $package]} {
-    set handle [open $package]
-    set text [read $handle]
-    close $handle
-    foreach {name variable} {AMP_START_RESET start_amp LOCKCFG_REACH_RESET calibration::reach} {
-        if {![regexp "$name\\s*=\\s*\\d+'h(\[0-9A-Fa-f\]+)" $text -> value]} {
-            error "bands: $package has no $name"
-        }
-        set $variable [expr {"0x$value"}]
-    }
+    set start_amp [calibration::read_package $package]
 }
 bench::report start_amp_code $start_amp %d
 bench::report reach_counts $calibration::reach %d

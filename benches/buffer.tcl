@@ -15,6 +15,11 @@ set tolerance 0.005             ;# of the target frequency
 set probe_offset 0.2            ;# vctrl step that measures Kvco
 set duty_window 30e-9
 
+set package [bench::path rtl pll_regs_pkg.sv]
+if {[file exists $package]} {
+    set start_amp [calibration::read_package $package]
+}
+
 # The band and code come from the logic's order on short, coarse runs: the
 # duty needs the trimmed swing, not an exact count. The last strobe of a
 # 50 ns run falls at 45 ns.

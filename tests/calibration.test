@@ -36,6 +36,24 @@ proc pick {result keys} {
     return [lmap key $keys {dict get $result $key}]
 }
 
+# LOGIC CONSTANTS
+
+test package-1.1 {start-up code and reach from the logic's package} -body {
+    set saved $calibration::reach
+    set start [calibration::read_package [file join $root tests cases regs_pkg_good.sv]]
+    set result [list $start $calibration::reach]
+    set calibration::reach $saved
+    set result
+} -result {10 2}
+
+test package-2.1 {a package without the reach} -body {
+    calibration::read_package [file join $root tests cases regs_pkg_no_reach.sv]
+} -returnCodes error -match glob -result {*has no LOCKCFG_REACH_RESET*}
+
+test package-2.2 {a missing package} -body {
+    calibration::read_package [file join $root tests cases no_such_pkg.sv]
+} -returnCodes error -match glob -result {*no_such_pkg.sv*}
+
 # COUNTS
 
 test count-1.1 {target frequency gives the target count} -body {

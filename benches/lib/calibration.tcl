@@ -22,6 +22,27 @@ proc calibration::check_code {what value} {
     }
 }
 
+# LOGIC CONSTANTS
+
+# Reset values of the start-up code and the reach from the logic's generated
+# package. The reach becomes this library's own.
+proc calibration::read_package {path} {
+    variable reach
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set values {}
+    foreach name {AMP_START_RESET LOCKCFG_REACH_RESET} {
+        if {![regexp "$name\\s*=\\s*\\d+'h(\[0-9A-Fa-f\]+)\\s*;" $text -> value]} {
+            error "calibration: $path has no $name"
+        }
+        lappend values [expr {"0x$value"}]
+    }
+    lassign $values start reach
+    check_code "start-up code in $path" $start
+    return $start
+}
+
 # COUNTS
 
 # Whole divider periods in one count window. A reading of the logic is this

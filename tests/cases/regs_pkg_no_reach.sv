@@ -1,0 +1,3 @@
+package pll_regs_pkg;
+  localparam logic [3:0] AMP_START_RESET = 4'hA;
+endpackage
