@@ -7,15 +7,15 @@ source [file join $root benches lib measure.tcl]
 source [file join $root benches lib calibration.tcl]
 source [file join $root benches lib oscillator.tcl]
 
-# A 1 GHz tank voltage whose envelope moves exponentially with the given
-# rate (1/s) from its value at time zero.
-proc tank {peak rate {stop 40e-9} {step 10e-12}} {
+# A tank voltage whose envelope moves exponentially with the given rate
+# (1/s) from its value at time zero, 1 GHz unless told.
+proc tank {peak rate {frequency 1e9} {offset 0.0}} {
     set times {}
     set values {}
-    for {set k 0} {$k * $step <= $stop} {incr k} {
-        set t [expr {$k * $step}]
+    for {set k 0} {$k * 10e-12 <= 40e-9} {incr k} {
+        set t [expr {$k * 10e-12}]
         lappend times $t
-        lappend values [expr {$peak * exp($rate * $t) * sin(2 * acos(-1) * 1e9 * $t + 0.3)}]
+        lappend values [expr {$offset + $peak * exp($rate * $t) * sin(2 * acos(-1) * $frequency * $t + 0.3)}]
     }
     return [dict create time $times vd $values]
 }
@@ -38,6 +38,14 @@ test started-1.4 {a steady tank below the robust swing has not started} -body {
 
 test started-1.5 {a tank just above the robust swing but shrinking by a fifth a window} -body {
     oscillator::started [tank 0.12 -2.2e7]
+} -result 0
+
+test started-1.6 {a slow band at 0.42 GHz has started} -body {
+    oscillator::started [tank 0.15 0.0 0.42e9]
+} -result 1
+
+test started-1.7 {a latched tank with a large offset has not started} -body {
+    oscillator::started [tank 0.01 0.0 1e9 0.3]
 } -result 0
 
 test started-2.1 {a wave without its time} -body {

@@ -131,15 +131,24 @@ proc oscillator::time_step {expected} {
 }
 
 # A live tank must have grown to a robust swing by the end of the start-up
-# window and must not be dying.
+# window and must not be dying. Two rising crossings in the last window are
+# enough, so that the slowest bands at the slow and cold corner (0.42 GHz)
+# count as live, while a latched tank does not.
 proc oscillator::started {wave} {
     variable start_stop
     variable start_window
     variable robust
     set end $start_stop
-    lassign [window_figures $wave [expr {$end - $start_window}] $end] frequency peak
-    lassign [window_figures $wave [expr {$end - 2 * $start_window}] [expr {$end - $start_window}]] - earlier
-    return [expr {$frequency > 0 && $peak >= $robust && $peak >= 0.9 * $earlier}]
+    set from [expr {$end - $start_window}]
+    set rises 0
+    foreach t [measure::crossings [dict get $wave time] [dict get $wave vd] 0.0 rise] {
+        if {$t >= $from && $t <= $end} {
+            incr rises
+        }
+    }
+    lassign [window_figures $wave $from $end] - peak
+    lassign [window_figures $wave [expr {$from - $start_window}] $from] - earlier
+    return [expr {$rises >= 2 && $peak >= $robust && $peak >= 0.9 * $earlier}]
 }
 
 # RUNS
