@@ -43,6 +43,12 @@ set amp [dict get $result amp]
 bench::report band $band %d
 bench::report amp_code $amp %d
 bench::report cal_err [dict get $result cal_err] %d
+foreach step [dict get $result steps] {
+    puts "buffer: [join $step { }]"
+}
+if {[dict get $result cal_err]} {
+    puts "buffer: cal_err, [dict get $result reason]"
+}
 
 # VCTRL FOR 1.0 GHZ
 # A secant from vmid, then the duty run itself, corrected once more when it
