@@ -462,3 +462,11 @@ crossings, schematic). The detector's threshold falls below the code-0 swing
 when cold and rises above the code-14 swing when hot. The band table, the
 amplitude-to-frequency coupling and the detector's threshold must be set
 against the crossings as well as against tt, ss and ff.
+
+The second oscillator cut, with two inductors and threshold-tracking slice
+taps, run in a scratch copy with these benches, keeps the pattern. Band 15
+reaches only 1.027 GHz at 1.35 V at ss, −40 °C, 1.89 V (cal_err at 50 and
+52.5 MHz), and band 0 starts at 1.09 GHz at ff, 125 °C, 1.71 V, where amp_ok
+stays low at every code. At tt, ss and ff the same runs meet the three range
+rows and calibrate at every reference except at ff, where amp_ok stays low up
+to code 14 on bands 0 to 3 (bands bench, schematic).
