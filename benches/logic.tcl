@@ -1,14 +1,14 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 source [bench::path scripts registers.tcl]
 source [bench::path model loop.tcl]
-source [bench::path benches lib calibration.tcl]
+source [bench::path benches lib logic_checks.tcl]
 
 set bench::dir [bench::need_env SIGNOFF_DIR]
 loopmodel::build $bench::dir
 
 # SETTINGS
 set registers [registers::read [bench::path rtl registers.tcl]]
-set divide $calibration::divide
+set divide $logiccheck::divide
 set tmax 40e-12                 ;# prewarped oscillator, 25 steps a cycle at 1 GHz
 set release_s 100e-9            ;# rst_n released, loopmodel's default
 set lock_limit_s 25e-6          ;# cold start to lock, from the specification
@@ -45,15 +45,15 @@ proc check {condition message} {
 # the nearest band, the final count within reach, and lock in time.
 proc calibrated {result table fref tstop {band_expected ""}} {
     global reach lock_limit_s phase_limit_s
-    set start [calibration::reset_end $result]
+    set start [logiccheck::reset_end $result]
     set done [loopmodel::first_edge $result cal_done 1 $start]
     check {$done ne ""} "cal_done never rose"
     if {$done eq ""} {
         return
     }
     if {[loopmodel::first_edge $result cal_err 1 $start] ne ""} {
-        lassign [calibration::codes $result [expr {$done + 1e-9}]] band amp
-        set reason [expr {$amp ne "x" && [calibration::lowest_ok $table $band] > 15 ? "no amplitude code reaches the threshold on band $band" : "count out of reach on band $band"}]
+        lassign [logiccheck::codes $result [expr {$done + 1e-9}]] band amp
+        set reason [expr {$amp ne "x" && [logiccheck::lowest_ok $table $band] > 15 ? "no amplitude code reaches the threshold on band $band" : "count out of reach on band $band"}]
         check 0 "cal_err rose ($reason)"
         return [list $band $amp $done]
     }
@@ -62,16 +62,16 @@ proc calibrated {result table fref tstop {band_expected ""}} {
     set enabled [loopmodel::first_edge $result pfd_en 1 $start]
     check {$enabled ne "" && abs($enabled - $done) < 1e-9} "pfd_en not raised with cal_done"
 
-    lassign [calibration::codes $result [expr {$done + 1e-9}]] band amp
+    lassign [logiccheck::codes $result [expr {$done + 1e-9}]] band amp
     check {$band ne "x" && $amp ne "x"} "codes unknown at cal_done"
     if {$band eq "x" || $amp eq "x"} {
         return
     }
-    check {$amp == [calibration::lowest_ok $table $band]} "amplitude code $amp, the lowest with amp_ok on band $band is [calibration::lowest_ok $table $band]"
-    set distance [calibration::trimmed_distance $table $band $fref]
+    check {$amp == [logiccheck::lowest_ok $table $band]} "amplitude code $amp, the lowest with amp_ok on band $band is [logiccheck::lowest_ok $table $band]"
+    set distance [logiccheck::trimmed_distance $table $band $fref]
     set nearest Inf
     for {set other 0} {$other < 16} {incr other} {
-        set nearest [expr {min($nearest, [calibration::trimmed_distance $table $other $fref])}]
+        set nearest [expr {min($nearest, [logiccheck::trimmed_distance $table $other $fref])}]
     }
     check {$distance <= $nearest + 1} [format "band %d is %.2f counts from the target, the nearest band %.2f" $band $distance $nearest]
     check {$distance <= $reach + 1} [format "band %d is %.2f counts from the target, beyond the reach of %d" $band $distance $reach]
@@ -85,14 +85,14 @@ proc calibrated {result table fref tstop {band_expected ""}} {
         check {$locked - $start <= $lock_limit_s} [format "lock %.2f us after reset, beyond %.0f us" [expr {($locked - $start) * 1e6}] [expr {$lock_limit_s * 1e6}]]
     }
     check {[loopmodel::first_edge $result lol 1 $start] eq ""} "lol rose"
-    lassign [calibration::lock_quality $result $tstop] worst counted
+    lassign [logiccheck::lock_quality $result $tstop] worst counted
     check {$worst <= $phase_limit_s && $counted == 0} [format "loop not locked at the end (edge error %.0f ps, %d cycles slipped in the last us)" [expr {$worst * 1e12}] $counted]
     return [list $band $amp $done $locked]
 }
 
 # A calibration that cannot succeed: cal_err with cal_done, nothing released
 proc refused {result} {
-    set start [calibration::reset_end $result]
+    set start [logiccheck::reset_end $result]
     set done [loopmodel::first_edge $result cal_done 1 $start]
     set error [loopmodel::first_edge $result cal_err 1 $start]
     check {$done ne ""} "cal_done never rose"
@@ -103,7 +103,7 @@ proc refused {result} {
     if {$done eq ""} {
         return {}
     }
-    return [concat [calibration::codes $result [expr {$done + 1e-9}]] $done]
+    return [concat [logiccheck::codes $result [expr {$done + 1e-9}]] $done]
 }
 
 # CASES
@@ -157,8 +157,8 @@ foreach corner {tt ss ff} {
 # step is largest.
 set worst_ratio 0
 for {set band 0} {$band < 15} {incr band} {
-    set lower [loopmodel::table_frequency $tables(tt) $band [calibration::lowest_ok $tables(tt) $band] 0.9]
-    set upper [loopmodel::table_frequency $tables(tt) [expr {$band + 1}] [calibration::lowest_ok $tables(tt) [expr {$band + 1}]] 0.9]
+    set lower [loopmodel::table_frequency $tables(tt) $band [logiccheck::lowest_ok $tables(tt) $band] 0.9]
+    set upper [loopmodel::table_frequency $tables(tt) [expr {$band + 1}] [logiccheck::lowest_ok $tables(tt) [expr {$band + 1}]] 0.9]
     set middle [expr {sqrt($lower * $upper)}]
     if {$middle >= 0.95e9 && $middle <= 1.05e9 && $upper / $lower > $worst_ratio} {
         set worst_ratio [expr {$upper / $lower}]
@@ -205,7 +205,7 @@ run_case weak_amplitude $tables(weak) 50e6 20e-6 {} {
 
 # Oscillator held off the target after release: no lock, then lol
 proc held_off {result tstop} {
-    set start [calibration::reset_end $result]
+    set start [logiccheck::reset_end $result]
     set done [loopmodel::first_edge $result cal_done 1 $start]
     check {$done ne "" && [loopmodel::first_edge $result cal_err 1 $start] eq ""} "calibration did not end without cal_err"
     check {[loopmodel::first_edge $result preset 0 $start] ne ""} "preset not released"
@@ -214,9 +214,9 @@ proc held_off {result tstop} {
     check {[loopmodel::first_edge $result lock 1 $start] eq ""} "lock rose"
     if {$lost ne ""} {
         check {[loopmodel::value_at $result lock $tstop] == 0} "lock set at the end"
-        return [format "[describe [calibration::codes $result [expr {$done + 1e-9}]]], lol %.2f us" [expr {$lost * 1e6}]]
+        return [format "[describe [logiccheck::codes $result [expr {$done + 1e-9}]]], lol %.2f us" [expr {$lost * 1e6}]]
     }
-    return [describe [calibration::codes $result $tstop]]
+    return [describe [logiccheck::codes $result $tstop]]
 }
 set flat_mid [loopmodel::table_frequency $tables(flat) 8 $start_code 0.9]
 run_case held_1.2pct_low $tables(flat) [expr {$flat_mid * 1.012 / $divide}] 26e-6 {} {
@@ -231,7 +231,7 @@ run_case held_2.5pct_high $tables(flat) [expr {$flat_mid / 1.025 / $divide}] 26e
 run_case slip_after_lock $tables(tt) 50e6 23e-6 {{slip 20e-6 3}} {
     set locked [loopmodel::first_edge $result lock 1 0]
     check {$locked ne "" && $locked < 20e-6} "not locked before the slip"
-    set slip [calibration::net_slip $result 19e-6 $tstop]
+    set slip [logiccheck::net_slip $result 19e-6 $tstop]
     check {$slip == 2} "net slip of $slip cycles, the case needs 2"
     set lost [loopmodel::first_edge $result lol 1 20e-6]
     check {$lost ne "" && $lost < 20e-6 + 2 * 32 / 50e6} "lol not raised within two windows of the slip"
@@ -251,7 +251,7 @@ run_case reset_mid_calibration $tables(tt) 50e6 25e-6 {{reset 6e-6 6.2e-6}} {
     dict for {signal value} $expected {
         check {[loopmodel::value_at $result $signal $during] eq $value} "$signal is [loopmodel::value_at $result $signal $during] in reset"
     }
-    lassign [calibration::codes $result $during] band amp
+    lassign [logiccheck::codes $result $during] band amp
     check {$band == 8 && $amp == $::start_code} "codes $band and $amp in reset"
     check {[loopmodel::bus_at $result {icp1 icp0} $during] == [field_reset ICP CODE]} "icp not at its reset code in reset"
     check {[loopmodel::bus_at $result {rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0} $during] == 0} "rdata not 0 in reset"
@@ -269,7 +269,7 @@ set manual_events [list \
 run_case manual_registers $tables(tt) 50e6 10e-6 $manual_events {
     set released [loopmodel::first_edge $result preset 0 0]
     check {$released ne "" && abs($released - 2.0e-6) < 60e-9} "preset not released after the write of RELEASE"
-    lassign [calibration::codes $result 3e-6] band amp
+    lassign [logiccheck::codes $result 3e-6] band amp
     check {$band == 5 && $amp == 5} "codes $band and $amp, written 5 and 5"
     check {[loopmodel::first_edge $result cal_done 1 0] eq ""} "cal_done rose in manual mode"
     set locked [loopmodel::first_edge $result lock 1 0]

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] lib noise.tcl]
 source [file join [file dirname [info script]] lib fit.tcl]
 source [bench::path scripts registers.tcl]
 source [bench::path model loop.tcl]
-source [bench::path benches lib calibration.tcl]
+source [bench::path benches lib logic_checks.tcl]
 
 bench::setup
 noise::setup
@@ -201,7 +201,7 @@ for {set round 0} {$round < 4 && [llength $missing]} {incr round} {
     set table [loopmodel::read_table $table_path]
     set trimmed [dict create]
     for {set band 0} {$band < 16} {incr band} {
-        set code [expr {min(15, [calibration::lowest_ok $table $band])}]
+        set code [expr {min(15, [logiccheck::lowest_ok $table $band])}]
         dict set trimmed $band [loopmodel::table_frequency $table $band $code $vmid]
     }
     set missing {}
@@ -305,7 +305,7 @@ if {$slowest ne ""} {
 set lock_time 0.0
 foreach {name fref} $starts {
     set result [loopmodel::run $bench::dir $name [dict merge $model [dict create fref_hz $fref]]]
-    set start [calibration::reset_end $result]
+    set start [logiccheck::reset_end $result]
     set flag [loopmodel::first_edge $result lock 1 $start]
     set settled_at [fit::settled_at [lrange [loopmodel::edges $result ref 1] 0 end-1] \
         [loopmodel::edges $result div 1] $settle_limit]
@@ -320,7 +320,7 @@ foreach {name fref} $starts {
     } else {
         set time [expr {max($flag, $settled_at) - $start}]
     }
-    lassign [calibration::codes $result [expr {$cold_stop - 1e-9}]] band amp
+    lassign [logiccheck::codes $result [expr {$cold_stop - 1e-9}]] band amp
     bench::report ${name}_band $band %s
     bench::report ${name}_amp $amp %s
     bench::report ${name}_us [expr {$time * 1e6}]

@@ -819,3 +819,78 @@ of about -20 ps after the step and about -45 ps before it, where the first
 loop read 3.2 ps (loop bench at tt, schematic). The offset follows the lock
 point, now 0.955 V instead of 0.877 V, which points at the pump's up and down
 currents there; it has not been traced further.
+
+Output buffer: duty cycle of the oscillator's own waveform
+----------------------------------------------------------
+
+With the oscillator in place of the sine source, the buffer gave 47.4 % at
+1.0 GHz at tt with no mismatch (band 5, trimmed amplitude code 6, 174 mV
+differential peak). A tank node alone is far from a sine: it sits between
+0.53 and 0.71 V with a flat top, and spends 61 % of each cycle above its mean.
+The first stage, AC-coupled and biased at its own trip point, sliced that
+waveform at its mean, and the later stages pulled the duty back only part of
+the way. The first stage is now an NMOS pair with a mirror load on each side,
+driven by both tank nodes, so each output switches where outp crosses outn
+and the even harmonics cancel. Nominal duty is 50.3 %, and 30 mismatch
+samples give 49.3 to 52.0 % (buffer bench, tt, schematic). The input load
+rose from 2.9 to 5.4 fF a side and the power at 1.0 GHz from 0.85 to
+0.90 mW (dividers bench, ff).
+
+Bands bench: time step that divides a source edge
+-------------------------------------------------
+
+ngspice stopped with "timestep too small" 45 ns into a run, at a strobe edge
+of the detector clock, because the 14.4 ps maximum step divided 45 ns
+exactly. The strobe and the tank kick now start at odd times (5.0173 ns and
+0.2173 ns).
+
+Bench library: a paused transient reported as a convergence failure
+-------------------------------------------------------------------
+
+When a ``stop when`` breakpoint paused a transient, ngspice printed
+"doAnalyses: Too many iterations without convergence", the last message of
+the operating point's gmin stepping, which had succeeded. The pipe session
+accepts a ``doAnalyses`` line only when the same output holds the breakpoint
+and the pause, and stops on it otherwise.
+
+Oscillator: frequency moves with the amplitude code
+---------------------------------------------------
+
+The bands bench counts the band search at the logic's start-up code (12) and
+re-counts after the trim, which ends at code 3 or 4 at tt and ss. On the
+first-cut core the lower code raises the frequency by about 5 % (band 6 at
+vmid, tt: 0.999 GHz at code 12, 1.048 GHz at code 4), one whole step, so at
+tt and ss every reference moves one band down after the trim, and at ff two
+of the three do. The logic's move and re-trim, which the lock-time budget
+already holds, catch it, and every final count lies within two counts of 64.
+This is wider than the 2 % from code 4 to 15 written for the amplitude share,
+which was measured from the gyrator's running mean in 40 ns runs (bands
+bench at tt, ss and ff, schematic, from the DC point). It stays open for the
+second core.
+
+Oscillator and detector: band table at the crossings (open)
+-----------------------------------------------------------
+
+The first-cut core's frequency rises with temperature, and the sign-off
+corners pair slow with hot and fast with cold, which hides most of it. At
+vmid and amplitude code 12, band 0 runs at 0.67 GHz at ss and 0.97 GHz at ff,
+but at 0.46 GHz at ss, −40 °C, 1.89 V and at 1.20 GHz at ff, 125 °C, 1.71 V.
+At the fast-hot crossing no band reaches 0.95 to 1.05 GHz (band 0 spans
+1.14 to 1.25 GHz), amp_ok stays low up to code 14, and every reference ends
+in cal_err, so the bands bench stops with no range figure. At the slow-cold
+crossing the trim ends at code 0 on every band, which raises the frequency by
+17 % against the search's code 12, so the one move that the logic allows
+leaves counts of 69 to 72 and cal_err at all three references, although the
+chain of bands 12 to 15 covers 0.92 to 1.27 GHz (bands bench at both
+crossings, schematic). The detector's threshold falls below the code-0 swing
+when cold and rises above the code-14 swing when hot. The band table, the
+amplitude-to-frequency coupling and the detector's threshold must be set
+against the crossings as well as against tt, ss and ff.
+
+The second oscillator cut, with two inductors and threshold-tracking slice
+taps, run in a scratch copy with these benches, keeps the pattern. Band 15
+reaches only 1.027 GHz at 1.35 V at ss, −40 °C, 1.89 V (cal_err at 50 and
+52.5 MHz), and band 0 starts at 1.09 GHz at ff, 125 °C, 1.71 V, where amp_ok
+stays low at every code. At tt, ss and ff the same runs meet the three range
+rows and calibrate at every reference except at ff, where amp_ok stays low up
+to code 14 on bands 0 to 3 (bands bench, schematic).
