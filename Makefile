@@ -2,7 +2,7 @@
 
 CONFIG  := signoff/arbgyr.toml
 CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
-BENCHES := pfd pump bias dac vco peakdet dividers noise
+BENCHES := pfd pump bias dac vco peakdet dividers noise spur bands buffer
 
 .PHONY: all netlist test loop model benches model-loop signoff clean registers rtl-check logic reset $(addprefix bench-,$(BENCHES))
 
