@@ -272,7 +272,7 @@ set budget [noise::run_budget $folder]
 # Cold starts with the logic at both reference ends and at the hand-off with
 # the slowest loop: the later of the lock flag and the phase error entering
 # 100 ps for good, from the release of reset.
-loopmodel::build $bench::dir verilator
+loopmodel::build $bench::dir
 set icp_ua {}
 foreach current [dict get $pump codes] {
     lappend icp_ua [expr {$current * 1e6}]

@@ -127,7 +127,7 @@ proc agreement::report {transistor} {
         pfd_reset_s [expr {max(10e-12, [dict get $pfd pulse] - 20e-12)}] \
         ref_steps [list [list $step_at $step]] events $events \
         tstop_s [expr {$step_at + $settle + 50e-9}] tmax_s $max_step]
-    loopmodel::build $bench::dir verilator
+    loopmodel::build $bench::dir
     set result [loopmodel::run $bench::dir agreement $params]
 
     # COMPARISON
