@@ -147,6 +147,19 @@ for {set band $first} {$band <= $last} {incr band} {
     dict set edges $band [list $f($band,low) $f($band,high)]
 }
 
+# A band whose trimmed code leaves amp_ok low ends in cal_err, so the loop
+# can never use it and it is left out of the chain.
+set usable [dict create]
+dict for {band pair} $edges {
+    set amp [dict get $trimmed $band]
+    if {[dict get [calibration::point logic_measure $band $amp level] ok]} {
+        dict set usable $band $pair
+    } else {
+        puts "bands: band $band ends its trim at code $amp with amp_ok low, left out of the chain"
+    }
+}
+bench::report failed_trims [expr {[dict size $edges] - [dict size $usable]}] %d
+
 set worst_reach ""
 for {set band $first} {$band <= $last} {incr band} {
     set middle $f($band,middle)
@@ -240,12 +253,12 @@ foreach key [lsort -dictionary [dict keys $oscillator::cache]] {
 }
 
 # ROW FIGURES
-set bands [calibration::chain $edges $center]
+set bands [calibration::chain $usable $center]
 if {[llength $bands] == 0} {
-    error "bands: no trimmed band covers [expr {$center / 1e9}] GHz"
+    error "bands: no band that passes its trim covers [expr {$center / 1e9}] GHz"
 }
-lassign [calibration::span $edges $bands] f_low f_high
-lassign [calibration::overlap $edges $range_low $range_high] overlap pair
+lassign [calibration::span $usable $bands] f_low f_high
+lassign [calibration::overlap $usable $range_low $range_high] overlap pair
 puts "bands: chain [join $bands { }], smallest overlap between bands [join $pair { and }]"
 bench::report f_low_ghz [expr {$f_low / 1e9}]
 bench::report f_high_ghz [expr {$f_high / 1e9}]
