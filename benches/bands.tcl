@@ -253,6 +253,9 @@ foreach key [lsort -dictionary [dict keys $oscillator::cache]] {
 }
 
 # ROW FIGURES
+if {[dict size $usable] == 0} {
+    error "bands: no band near the range passes its trim, so every reference ends in cal_err"
+}
 set bands [calibration::chain $usable $center]
 if {[llength $bands] == 0} {
     error "bands: no band that passes its trim covers [expr {$center / 1e9}] GHz"
