@@ -4,7 +4,7 @@ CONFIG  := signoff/arbgyr.toml
 CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 BENCHES := pfd pump bias dac vco peakdet dividers noise
 
-.PHONY: all netlist test loop model benches model-loop signoff clean registers rtl-check logic reset $(addprefix bench-,$(BENCHES))
+.PHONY: all netlist test loop model benches crossings model-loop signoff clean registers rtl-check logic reset $(addprefix bench-,$(BENCHES))
 
 all: netlist
 
@@ -54,6 +54,11 @@ benches: $(addprefix bench-,$(BENCHES))
 
 $(addprefix bench-,$(BENCHES)): bench-%: netlist
 	signoff sim $(CONFIG) $* --corner tt
+
+# Short block benches at the crossings of the corner ranges, two at a time,
+# outside CI; figures in build/crossings/summary.txt
+crossings: netlist
+	tclsh scripts/crossings.tcl
 
 model-loop:
 	tclsh model/loop_ideal.tcl build/model/loop_ideal

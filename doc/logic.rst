@@ -282,11 +282,19 @@ A band table is a text file of keyword lines, where ``#`` starts a comment:
 
 Every band from 0 to 15 needs a freq and a swing line. Values between points
 are interpolated linearly and held flat beyond the ends.
-``scripts/vco_table.tcl`` makes a table from a vco bench log and a detector
-threshold. The tables ``tests/cases/bands_tt.table``, ``bands_ss.table`` and
-``bands_ff.table`` come from the vco bench of the landed core, so only its
-best band carries a tuning curve and an amplitude curve of its own, and the
-other bands take that band's amplitude curve and frequency ratio over codes.
+``scripts/bands_table.tcl`` makes a table from the ``bands: point`` lines of
+a bands bench run (``tclsh scripts/bands_table.tcl LOG CORNER RUN_TEXT OUT``).
+The run holds every band at vmid and the start-up code, the codes of each
+trim, and the tuning of the bands near the range at their trimmed codes. The
+freq lines are taken at the start-up code, each band's tuning shape comes
+from its own trimmed code, and a band that the run did not tune or trim takes
+the shape, swing curve and frequency ratio of the nearest band that it did.
+The detector threshold is the swing that puts the fewest settled points on
+the wrong side of their amp_ok. Where amp_ok is low at every point, the table
+puts it 1 mV above the largest swing, so the model's trim fails as the bench's
+did. The tables ``tests/cases/bands_tt.table``, ``bands_ss.table`` and
+``bands_ff.table`` come from bands bench runs at each corner, named in their
+source lines.
 
 Logic bench
 -----------

@@ -13,11 +13,11 @@ proc near {value expected {tolerance 1e-9}} {
 
 # BAND TABLES
 
-test table-1.1 {a corner table from the vco bench} -body {
+test table-1.1 {a corner table from the bands bench} -body {
     set table [loopmodel::read_table [file join $cases bands_tt.table]]
     list [dict get $table corner] [dict get $table vmid] [dict get $table threshold_mv] \
-        [dict size [dict get $table freq]] [string range [dict get $table source] 0 8]
-} -result {tt 0.9 158 16 {vco bench}}
+        [dict size [dict get $table freq]] [string range [dict get $table source] 0 10]
+} -result {tt 0.8904 280.2 16 {bands bench}}
 
 test table-1.2 {frequency interpolated over vctrl, scaled by the amplitude ratio} -body {
     set table [loopmodel::read_table [file join $cases table_small.table]]

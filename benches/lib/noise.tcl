@@ -1,12 +1,12 @@
 namespace eval noise {
     # CORE NODES
     # Found from the netlisted vco_core and its settling run. A node that
-    # carries a MOS channel and swings at least swing_limit is kicked for a
-    # phase-resolved ISF; where its name with one p turned into n is another
-    # such node, that one is its mirror half a cycle later and is not kicked.
-    # A quieter MOS node is static: it changes the frequency only slowly and
-    # gets a static sensitivity. Nodes of resistors and capacitors alone get
-    # no ISF, and their devices are listed as left out.
+    # carries a MOS channel or a resistor and swings at least swing_limit is
+    # kicked for a phase-resolved ISF; where its name with one p turned into n
+    # is another such node, that one is its mirror half a cycle later and is
+    # not kicked. A quieter node is static: it changes the frequency only
+    # slowly and gets a static sensitivity. Nodes of capacitors alone carry no
+    # noise source.
     variable swing_limit 0.03
     variable kicked {}
     variable mirror {}
@@ -232,7 +232,7 @@ proc noise::classify {settled} {
     variable supplies
     set channel_nodes {}
     foreach device [dict get $core devices] {
-        if {[dict get $device kind] ne "mos"} continue
+        if {[dict get $device kind] ni {mos res}} continue
         lassign [channel $device] a b
         if {$a eq $b} continue
         foreach net [list $a $b] {
