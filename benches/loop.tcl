@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib blocks.tcl]
 
 bench::setup
 set vdd [bench::vdd]
@@ -13,6 +14,9 @@ set tstep 0.8e-6
 set tstop 2.4e-6
 set step_delay 2e-9
 set max_step 20e-12
+
+# The pump runs at the code that the logic leaves in ICP.
+set icp_code [blocks::logic_reset ICP CODE]
 
 # Mid amplitude code for the band search, where frequency hardly moves with
 # the code; the trim below finds the lowest code that the detector accepts.
@@ -361,7 +365,7 @@ proc ic_nodes {vctrl} {
 }
 
 proc loop_deck {reference pfd_enable vctrl} {
-    global best_band best_amp vdd
+    global best_band best_amp icp_code vdd
     set lines [list [deck_head "arbgyr loop bench: closed loop"]]
     foreach bit [code_bits $best_band] index {3 2 1 0} {
         lappend lines [code_driver b$index band$index $bit]
@@ -369,7 +373,8 @@ proc loop_deck {reference pfd_enable vctrl} {
     foreach bit [code_bits $best_amp] index {3 2 1 0} {
         lappend lines [code_driver a$index amp$index $bit]
     }
-    lappend lines [code_driver en en 1] [code_driver icp1 icp1 0] [code_driver icp0 icp0 1]
+    lappend lines [code_driver en en 1] [code_driver icp1 icp1 [expr {($icp_code >> 1) & 1}]] \
+        [code_driver icp0 icp0 [expr {$icp_code & 1}]]
     lappend lines [code_driver preset preset 0] [code_driver presetb presetb 1]
     lappend lines [code_driver pfden pfd_en $pfd_enable] [code_driver det det_clk 0]
     lappend lines [clock_driver ref ref_in $reference]
@@ -494,6 +499,6 @@ bench::report power_mw [expr {$power * 1e3}]
 
 # MODEL AGREEMENT
 source [file join [file dirname [info script]] lib agreement.tcl]
-agreement::report [dict create band $best_band amp $best_amp vctrl $preset_vctrl curve $curve \
+agreement::report [dict create band $best_band amp $best_amp icp_code $icp_code vctrl $preset_vctrl curve $curve \
     fref $fref step $step before $before after $after_step]
 bench::report_cpu loop

@@ -3,7 +3,6 @@ source [file join [file dirname [info script]] lib measure.tcl]
 source [file join [file dirname [info script]] lib blocks.tcl]
 source [file join [file dirname [info script]] lib noise.tcl]
 source [file join [file dirname [info script]] lib fit.tcl]
-source [bench::path scripts registers.tcl]
 source [bench::path model loop.tcl]
 source [bench::path benches lib logic_checks.tcl]
 
@@ -23,17 +22,8 @@ set cold_stop 30e-6
 set cold_step 10e-12            ;# edge error below 10 ps for the 100 ps test
 set settle_limit 100e-12
 
-set registers [registers::read [bench::path rtl registers.tcl]]
-proc field_reset {register field} {
-    foreach item [dict get [registers::find $::registers $register] fields] {
-        if {[dict get $item name] eq $field} {
-            return [dict get $item reset]
-        }
-    }
-    error "model: no field $register.$field"
-}
-set start_code [field_reset AMP START]
-set icp_code [field_reset ICP CODE]
+set start_code [blocks::logic_reset AMP START]
+set icp_code [blocks::logic_reset ICP CODE]
 
 # BLOCKS
 set filter [blocks::filter filter]
@@ -272,7 +262,7 @@ set budget [noise::run_budget $folder]
 # Cold starts with the logic at both reference ends and at the hand-off with
 # the slowest loop: the later of the lock flag and the phase error entering
 # 100 ps for good, from the release of reset.
-loopmodel::build $bench::dir verilator
+loopmodel::build $bench::dir
 set icp_ua {}
 foreach current [dict get $pump codes] {
     lappend icp_ua [expr {$current * 1e6}]

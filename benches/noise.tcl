@@ -8,7 +8,7 @@ noise::setup
 set vdd [bench::vdd]
 set vmid [expr {$vdd / 2}]
 set target 1e9
-set icp_code 1
+set icp_code [blocks::logic_reset ICP CODE]
 
 # The amplitude code defaults to the band search's start code. A designer can
 # set ARBGYR_AMP_CODE to look at the trimmed code instead.

@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib blocks.tcl]
 
 bench::setup
 set vdd [bench::vdd]
@@ -11,7 +12,7 @@ set divide 20
 set target [expr {$divide * $fref}]
 set period [expr {1.0 / $fref}]
 set amp_code 8
-set icp_code 1
+set icp_code [blocks::logic_reset ICP CODE]
 set probe_bands {3 12}
 set kvco_guess 150e6            ;# only places the two tuning points
 set tune_offset 0.08

@@ -894,3 +894,38 @@ reaches only 1.027 GHz at 1.35 V at ss, −40 °C, 1.89 V (cal_err at 50 and
 stays low at every code. At tt, ss and ff the same runs meet the three range
 rows and calibrate at every reference except at ff, where amp_ok stays low up
 to code 14 on bands 0 to 3 (bands bench, schematic).
+
+Loop bench: error before the step is the oscillator's start-up drift
+--------------------------------------------------------------------
+
+The error before the step (44.6 ps at tt, 105.8 ps at ss) is no static offset
+of the pump or the PFD. The spur bench at tt holds the pump, PFD and filter at
+the lock point (0.860 V, band 7) and reads a mean pump current of 1.7 nA with
+the edges aligned, which the loop cancels with 0.6 ps of skew (spur bench,
+tt, schematic). The error follows the slope of vctrl instead. In the loop
+bench at ss (integrated main, schematic) vctrl falls 7 mV/µs at 0.75 µs with
+the error at -60 ps, and 1.6 mV/µs at 2.3 µs with the error at -17 ps, so the
+loop is tracking a ramp: 14.3 pF at 7 mV/µs takes 100 nA of net pump current.
+
+The ramp comes from the oscillator. The same oscillator with vctrl held at
+0.917 V through the preset gates (band 8, amplitude code 11, tt, scratch run
+of 2.5 µs from the DC point) rises from 1.00083 GHz at 0.1 µs to 1.00297 GHz
+at 2.3 µs, still moving 0.027 % per µs at the end. At the DC point the gyrator
+node n3pa sits at 0.39 V. It jumps to about 1.3 V within 10 ns of the start,
+the coupling capacitors kick the slice gates, and the gates discharge into
+the tap string through their 21 kOhm resistors. Every tap rises about 10 mV
+and then creeps back through the string (104 kOhm below tap 0 and 169 kOhm in all, 1.8 pF
+on each tap) with a time constant near 1 µs. A band change from 9 to 8 at 0.3 µs
+adds a further 0.02 % that decays the same way (second scratch run, compared
+point by point with the first).
+
+In the product the loop is released about 20 µs after power-up, so the
+start-up drift is gone by then, and the last code change comes at least
+1.7 µs before the release, where its tail is below 0.005 %. The bench starts
+the oscillator from its DC point 0.8 µs before the step, which is where the
+error comes from. Reaching 10 ps this way needs about 2.2 µs before the step
+at tt and 3 µs at ss, which would take the ss bench past 30 minutes. The
+fix belongs in vco_core: taps driven from a low impedance, so that the string
+settles within the 300 ns that R18 allows after a start. The landed note
+that the frequency settles to 0.1 % in 40 ns came from 40 ns runs, which
+cannot show a 1 µs tail.

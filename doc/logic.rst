@@ -127,7 +127,7 @@ when the committed files differ from what it gives.
      - ICP
      - rw
      - CODE (1:0)
-     - 0x01
+     - 0x00
    * - 5
      - COUNT
      - ro

@@ -57,7 +57,7 @@
 
 /* ICP: Pump current (rw) */
 #define PLL_ICP_ADDR               0x4u
-#define PLL_ICP_RESET              0x01u
+#define PLL_ICP_RESET              0x00u
 /* pump current code: 41, 55, 69 or 83 uA */
 #define PLL_ICP_CODE_SHIFT         0u
 #define PLL_ICP_CODE_MASK          0x03u

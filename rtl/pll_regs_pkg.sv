@@ -56,10 +56,10 @@ package pll_regs_pkg;
 
   // ICP: Pump current (rw)
   localparam logic [3:0] ICP_ADDR = 4'h4;
-  localparam logic [7:0] ICP_RESET = 8'h01;
+  localparam logic [7:0] ICP_RESET = 8'h00;
   localparam int ICP_CODE_LSB = 0;
   localparam int ICP_CODE_WIDTH = 2;
-  localparam logic [1:0] ICP_CODE_RESET = 2'h1;
+  localparam logic [1:0] ICP_CODE_RESET = 2'h0;
 
   // COUNT: Last divider count (ro)
   localparam logic [3:0] COUNT_ADDR = 4'h5;

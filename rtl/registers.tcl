@@ -25,8 +25,11 @@ register AMP 0x3 rw "Amplitude codes" {
     field START 4 4 12 "safe start-up amplitude code used for the band search"
 }
 
+# The pump starts at its lowest code. Kvco at the lock points is 190 to 280
+# MHz/V against the 140 of the plan, and 55 uA put the unity-gain frequency
+# above 3 MHz at tt.
 register ICP 0x4 rw "Pump current" {
-    field CODE 0 2 1 "pump current code: 41, 55, 69 or 83 uA"
+    field CODE 0 2 0 "pump current code: 41, 55, 69 or 83 uA"
 }
 
 register COUNT 0x5 ro "Last divider count" {

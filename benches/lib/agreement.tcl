@@ -1,6 +1,5 @@
 source [file join [file dirname [info script]] blocks.tcl]
 source [file join [file dirname [info script]] fit.tcl]
-source [file join [file dirname [info script]] .. .. scripts registers.tcl]
 source [file join [file dirname [info script]] .. .. model loop.tcl]
 
 namespace eval agreement {
@@ -8,16 +7,6 @@ namespace eval agreement {
     variable step_at 5.5e-6         ;# after the acquisition from an unaligned phase
     variable settle 1.6e-6
     variable max_step 5e-12
-}
-
-proc agreement::field_reset {register field} {
-    set registers [registers::read [bench::path rtl registers.tcl]]
-    foreach item [dict get [registers::find $registers $register] fields] {
-        if {[dict get $item name] eq $field} {
-            return [dict get $item reset]
-        }
-    }
-    error "agreement: no field $register.$field"
 }
 
 proc agreement::mean {values} {
@@ -65,14 +54,14 @@ proc agreement::report {transistor} {
     variable step_at
     variable settle
     variable max_step
-    set start_code [field_reset AMP START]
-    set icp_code [field_reset ICP CODE]
-    foreach key {band amp vctrl curve fref step before after} {
+    set start_code [blocks::logic_reset AMP START]
+    foreach key {band amp icp_code vctrl curve fref step before after} {
         if {![dict exists $transistor $key]} {
             error "agreement: the loop bench passed no $key"
         }
     }
     set fref [dict get $transistor fref]
+    set icp_code [dict get $transistor icp_code]
     set target [expr {20 * $fref}]
     set vctrl [dict get $transistor vctrl]
     set step [dict get $transistor step]
@@ -119,6 +108,7 @@ proc agreement::report {transistor} {
     }
     set events [list [list write [expr {$release - 0.3e-6}] CTRL 0x02] \
         [list write [expr {$release - 0.2e-6}] BAND [dict get $transistor band]] \
+        [list write [expr {$release - 0.15e-6}] ICP $icp_code] \
         [list write [expr {$release - 0.1e-6}] AMP [expr {($start_code << 4) | [dict get $transistor amp]}]] \
         [list write $release CTRL 0x06]]
     set params [dict create table $table fref_hz $fref r_ohm [dict get $filter r] \
@@ -127,7 +117,7 @@ proc agreement::report {transistor} {
         pfd_reset_s [expr {max(10e-12, [dict get $pfd pulse] - 20e-12)}] \
         ref_steps [list [list $step_at $step]] events $events \
         tstop_s [expr {$step_at + $settle + 50e-9}] tmax_s $max_step]
-    loopmodel::build $bench::dir verilator
+    loopmodel::build $bench::dir
     set result [loopmodel::run $bench::dir agreement $params]
 
     # COMPARISON

@@ -1,4 +1,18 @@
+source [file join [file dirname [info script]] .. .. scripts registers.tcl]
+
 namespace eval blocks {}
+
+# Reset value of a field of the logic's registers, which the benches set as
+# the logic would
+proc blocks::logic_reset {register field} {
+    set registers [registers::read [bench::path rtl registers.tcl]]
+    foreach item [dict get [registers::find $registers $register] fields] {
+        if {[dict get $item name] eq $field} {
+            return [dict get $item reset]
+        }
+    }
+    error "blocks: no field $register.$field"
+}
 
 proc blocks::driver {net level} {
     return "v$net ${net}_in 0 $level\nx$net ${net}_in 0 0 vdrv vdrv $net sky130_fd_sc_hd__inv_1"
