@@ -258,11 +258,19 @@ run_case reset_mid_calibration $tables(tt) 50e6 25e-6 {{reset 6e-6 6.2e-6}} {
     describe [calibrated $result $table $fref $tstop]
 }
 
-# Codes written through the registers, then released by hand
+# Codes written through the registers, then released by hand. The band is the
+# tt table's nearest to the 50 MHz target, at its own trimmed code.
+set manual_band 0
+for {set band 1} {$band < 16} {incr band} {
+    if {[logiccheck::trimmed_distance $tables(tt) $band 50e6] < [logiccheck::trimmed_distance $tables(tt) $manual_band 50e6]} {
+        set manual_band $band
+    }
+}
+set manual_amp [expr {min(15, [logiccheck::lowest_ok $tables(tt) $manual_band])}]
 set manual_events [list \
     [list write 1.0e-6 CTRL 0x02] \
-    [list write 1.2e-6 BAND 5] \
-    [list write 1.4e-6 AMP [expr {($start_code << 4) | 5}]] \
+    [list write 1.2e-6 BAND $manual_band] \
+    [list write 1.4e-6 AMP [expr {($start_code << 4) | $manual_amp}]] \
     [list write 2.0e-6 CTRL 0x06] \
     [list read 8.5e-6 BAND] \
     [list read 9.0e-6 STATUS]]
@@ -270,12 +278,12 @@ run_case manual_registers $tables(tt) 50e6 10e-6 $manual_events {
     set released [loopmodel::first_edge $result preset 0 0]
     check {$released ne "" && abs($released - 2.0e-6) < 60e-9} "preset not released after the write of RELEASE"
     lassign [logiccheck::codes $result 3e-6] band amp
-    check {$band == 5 && $amp == 5} "codes $band and $amp, written 5 and 5"
+    check {$band == $::manual_band && $amp == $::manual_amp} "codes $band and $amp, written $::manual_band and $::manual_amp"
     check {[loopmodel::first_edge $result cal_done 1 0] eq ""} "cal_done rose in manual mode"
     set locked [loopmodel::first_edge $result lock 1 0]
     check {$locked ne "" && $locked < 8.5e-6} "no lock before the reads"
     set data {rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0}
-    check {[loopmodel::bus_at $result $data 8.9e-6] == 5} "BAND read back as [loopmodel::bus_at $result $data 8.9e-6]"
+    check {[loopmodel::bus_at $result $data 8.9e-6] == $::manual_band} "BAND read back as [loopmodel::bus_at $result $data 8.9e-6]"
     set status [loopmodel::bus_at $result $data 9.5e-6]
     check {$status ne "x" && ($status & 0x2f) == 0x01} "STATUS read back as $status"
     if {$locked eq ""} {

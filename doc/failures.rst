@@ -929,3 +929,28 @@ fix belongs in vco_core: taps driven from a low impedance, so that the string
 settles within the 300 ns that R18 allows after a start. The landed note
 that the frequency settles to 0.1 % in 40 ns came from 40 ns runs, which
 cannot show a 1 µs tail.
+
+Model: loop gain above 3 MHz at the design pump current
+-------------------------------------------------------
+
+Kvco at the lock points of the two-inductor core is 190 to 280 MHz/V over the
+three corners (bands bench, schematic), against the 140 MHz/V that the loop
+was centred on. With the pump at 55 µA (ICP code 1) the worst case at tt was
+3.26 MHz with 49.5° of margin (model bench at tt, schematic, loop equations on
+that run's pump sweep and band table), over the limit and under the margin.
+Code 0 (41.3 µA) gives 2.17 to 2.52 MHz and at least 54.8° at tt, and 1.99 to
+2.28 MHz and at least 53.7° at ss (model bench at tt and ss, schematic, every
+reference and hand-off ± one count). Codes 2 and 3 give up to 3.95 and 4.59
+MHz at tt. The ICP register now resets to code 0, and the benches read the
+code from the register description instead of holding code 1. A table of
+codes by final band was not needed, because the bands that each corner keeps
+all lie inside the limits at code 0.
+
+Logic bench: the manual case wrote a band of the old table
+----------------------------------------------------------
+
+manual_registers wrote band 5 and amplitude code 5, which reached 1.0 GHz on
+the first core's tt table. On the table from the bands bench, band 5 runs at
+0.877 GHz at vmid, so the loop could not lock and lol rose (logic bench, new
+tt table). The case now writes the band nearest the 50 MHz target on the tt
+table and that band's lowest code with amp_ok.
