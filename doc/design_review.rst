@@ -1,10 +1,16 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who saw only the
-specification and the plan. Each finding below is a fault they showed with a
-concrete failing case. The table keeps the fix and the test or run that covers
-it, or the part of the design that will bring that run.
+The plan was read by reviewers who saw only the specification and the plan,
+then read again after the first loop ran on transistors. Each finding below is
+a fault shown with a concrete failing case. The table keeps the fix and the
+bench or test that covers it today. Figures are from the schematic (xschem
+netlists with junction areas and estimated wire loads) unless a row says
+model, and each names its bench and corner. The runs are listed in the
+README's results table.
+
+First round
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -14,96 +20,254 @@ it, or the part of the design that will bring that run.
      - Failing case
      - Severity
      - Fix
-     - Test or run
+     - Bench and status
    * - R1
      - Band 15 sized to 1.45 GHz at tt falls to about 1.015 GHz at ss
        (1.71 V, 125 °C), below the 1.05 GHz that a 52.5 MHz reference needs,
        before layout lowers it further.
      - serious
-     - Band table at tt spans 0.73 to 1.67 GHz; divider and buffer count to
-       2.2 GHz; band DAC fed from the constant-gm bias.
-     - vco bench at tt (schematic): bands span 0.782 to 1.632 GHz at vmid and
-       0.700 to 1.702 GHz at the band edges, so the top falls short of 1.67 GHz
-       at vmid. dividers bench at tt: div2_tspc and the chain count at 2.2 GHz,
-       the buffer's duty is 46.8 % there. The slow corner and the extracted
-       oscillator are pending (bands bench, layout).
+     - Band table set by vmid frequencies that cover the range at every
+       corner with room for layout; divider and buffer count to the top band
+       at ff.
+     - bands bench: met at tt. At ss and ff every reference ends in cal_err
+       in the amplitude trim (R16), so the range rows are pending. The top
+       band at ff runs above the 2.2 GHz that the dividers were sized for
+       (pending row vco_band_table). The extracted core is not drawn yet.
    * - R2
      - Loop gain budgeted at vmid, but the lock point can sit 0.25 V away,
-       where an unsliced varactor keeps half its gain. Bandwidth falls to
-       0.6 to 1.0 MHz.
+       where an unsliced varactor keeps half its gain, so the bandwidth falls
+       to 0.6 to 1.0 MHz.
      - serious
-     - Sliced varactor (four slices 0.25 V apart), loop centred at 1.75 MHz,
-       bandwidth and margin judged at the real lock point.
-     - Pending: the model bench (worst bandwidth and margin over 47.5 to
-       52.5 MHz at every corner). The vco bench at tt (schematic) gives
-       169 MHz/V at the 1.0 GHz lock point and a spread of 70 % over 0.4 to
-       1.3 V against ±20 %, so the slicing does not hold the gain yet.
+     - Sliced varactor with taps that follow its own threshold; bandwidth and
+       margin judged at the lock point reached.
+     - model bench: worst bandwidth over the three references and every
+       hand-off ± one count is 2.52, 2.28 and 2.24 MHz at tt, ss and ff, and
+       the worst margin 54.8°, 53.7° and 57.2° (model fitted on the
+       schematic). Met.
    * - R3
      - One count in a 64-cycle window is 1.56 %, while adjacent bands
        overlapped by 1.2 %, so the chosen band could leave the lock point at
        the pump's compliance edge.
      - serious
-     - Each band spans at least twice the step; the neighbour beyond the
-       target is counted and the nearer band kept.
-     - Pending: the control logic and the model's cold starts. The band
-       table's span-to-step ratio is at least 2.40 in the vco bench at tt.
+     - Each band spans at least two steps; the neighbour beyond the target is
+       counted and the nearer band kept.
+     - logic bench, hand-off case (met). Span over step is at least 2 on
+       every band except band 14 at ff (1.97, vco bench, pending row
+       vco_band_table).
    * - R4
      - A lock detector with ±1 count per window read lock while a band 1.2 %
        short slipped a cycle every 1.7 µs.
      - serious
-     - Running phase-accumulated count error over back-to-back windows;
-       lock after four windows with abs(D) ≤ 1, lol at 2.
-     - Pending: the control logic and its self-checking bench.
+     - Running phase-accumulated count error D over back-to-back windows;
+       lol when abs(D) reaches 2.
+     - logic bench cases held 1.2 % low, held 2.5 % high and a two-cycle slip
+       after lock, all met. See R24 for the number of windows.
    * - R5
      - A binary search ending at code 0 never counted code 0; a move from
        band 15 wrapped to 0; a band that no code reaches gave no cal_err.
      - serious
-     - Count code 0, clamp moves and set cal_err, count again after a move.
-     - Pending: the control logic and its self-checking bench.
+     - Count code 0, clamp moves at 0 and 15, count again after a move and
+       set cal_err when the reach test fails.
+     - logic bench cases past band 15, below band 0 and a gap between bands
+       7 and 8, all met.
    * - R6
      - The model had no amplitude path, and after a band move the amplitude
        was never checked again.
      - serious
-     - Oscillator model with frequency and amplitude tables, re-trim after a
-       move, amp_ok before release.
-     - Pending: the model. The loop bench already counts the bands near its
-       first choice again after the trim (at tt it moved one band and trimmed again).
+     - Oscillator model with f(band, amp, vctrl) and a(band, amp) tables,
+       re-trim after a move, amp_ok before release.
+     - logic bench case with a trim that moves the frequency by more than
+       half a step (met); the bands bench follows the same order on
+       transistors.
    * - R7
      - A threshold from a vdd ladder moved 27 mV with a 5 % supply change, so
        amp_ok fired at 0.68 of full swing at ss and needed 1.24 at ff.
      - serious
-     - Threshold from a replica follower at the tank common mode, offset by
-       a current through res_high_po.
-     - peakdet bench at tt (schematic): threshold 158 mV differential peak at a
-       tank common mode of 0.6, 0.7 and 0.8 V, so it tracks the common mode
-       exactly. The supply and temperature corners are pending. Scratch
-       mismatch runs of the earlier 95 mV design spread it by 17 mV (one
-       sigma), and the present 158 mV design has no mismatch run yet.
+     - Threshold from a replica follower at the tank common mode, offset by a
+       current that rises with temperature.
+     - peakdet bench: 193, 234 and 299 mV differential peak at ff, tt and ss,
+       flat against the common mode. The spread under mismatch (pending row
+       peakdet_mismatch) and the tracking of the tank's swing (R16) are open.
    * - R8
-     - The transistor loop started from an unknown divider state, an unkicked
-       tank and a preset vctrl off the lock point, so its initial error was
-       unknown while the model started from exactly 2 ns.
+     - The transistor loop started from an unknown divider state and a preset
+       off the lock point, so its initial error was unknown while the model
+       started from exactly 2 ns.
      - serious
-     - The loop bench finds its own presets on transistors, sets the
-       divider states, kicks the tank, runs 0.4 µs in lock and then applies
-       a 2 ns reference step.
-     - loop bench at tt (schematic): 3.2 ps before the step and a measured
-       step of 2.001 ns; at ff 37.9 ps and 2.000 ns. The model's side is
-       pending.
+     - The loop bench finds its presets on transistors, sets the dividers,
+       kicks the tank, runs in lock and applies a 2 ns step; the model gets
+       the measured step.
+     - loop bench: the measured step is 2.00 ns at tt and ss. The error
+       before the step is above the 10 ps aimed at, because the slice ladder
+       still drifts after the oscillator starts (R18, pending row
+       vco_ladder_settling).
    * - R9
-     - Repeating the model bench inside the loop bench and trimming every
-       band took 26 to 43 minutes of CI.
+     - Repeating the model bench inside the loop bench and trimming every band
+       took 26 to 43 minutes of CI.
      - serious
-     - One ngspice session for each sweep, with alterparam and reset; the
-       loop bench measures only its own presets.
-     - loop bench: 1395 s of CPU at tt and 1299 s at ff, run side by side,
-       each within the 30-minute limit. Each sweep of the presets is one
-       ngspice session with alterparam and reset.
+     - One ngspice session for each sweep, with alterparam and reset; the loop
+       bench measures only its own presets.
+     - loop bench CPU time printed at each corner, within the 30-minute
+       limit a corner.
    * - R10
      - The spur estimate of −45 dBc per µA held only at nominal Kvco, 50 MHz
-       and C2. At Kvco + 30 %, 47.5 MHz and C2 − 10 % it is −40 dBc per µA.
+       and C2; at Kvco + 30 %, 47.5 MHz and C2 − 10 % it is −40 dBc per µA.
      - serious
      - Ripple fundamental held to 1 µA at the worst corner, from the spur
        bench's FFT.
-     - pump bench at tt (schematic): ripple fundamental 0.012 µA. The spur
-       bench at ff with a 47.5 MHz reference is pending.
+     - spur bench at 47.5 MHz: −85.4, −69.6 and −64.5 dBc at tt, ss and ff.
+       Met.
+
+Second round
+------------
+
+Cases R11 to R14 came from a second reading of the plan, R15 to R19 from the
+first loop's runs at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Bench and status
+   * - R11
+     - The jitter budget left out the bias and DAC noise. The band current sets
+       the whole range, so one mirror device with gm/I of 10/V already gives
+       about −92 dBc/Hz at 1 MHz through f ∝ √I, the oscillator's whole
+       allowance.
+     - serious
+     - The budget takes bias, band DAC and amplitude DAC noise through the
+       measured sensitivity of the frequency to each line.
+     - Fixed in the budget: the noise bench kicks vband, vamp and the load
+       mirror node as well as the tank, and ``model/budget.py`` lists each
+       source. At tt the bias cell gives 37 %, the load mirror 32 % and the
+       inductors 25 % of the total. The design itself still misses (row
+       jitter, estimate from the model bench: 47.9, 53.7 and 113.5 ps at tt,
+       ss and ff).
+   * - R12
+     - If the loop bench passed 30 minutes, the plan moved the settling run to
+       the model, so lock and agreement would judge the model against itself.
+     - serious if the fallback is used
+     - Only the oscillator and dividers may become behavioural in a fallback.
+     - Already handled: the loop bench runs every block on transistors at
+       every corner within its time, and it has no fallback. The model is
+       compared with that run (row model_agreement).
+   * - R13
+     - A constant-gm core makes Icp × R ∝ 1/(µCox·R), about × 1.5 at 125 °C
+       and × 0.68 at −40 °C, and the corners pair hot with slow, which hides
+       it.
+     - serious
+     - ibias is a gate-source voltage across res_high_po of the filter
+       resistor's type, so Icp × R follows that voltage alone; the
+       constant-gm core feeds the DACs only.
+     - Fixed: pump bench at tt, ss, ff and the four crossings, Icp × R within
+       ±2.2 % of tt (limit ±15 %).
+   * - R14
+     - The range rows count band edges at 0.35 and 1.35 V while calibration
+       judges bands at vmid, so an end band could give cal_err where the loop
+       could have locked.
+     - serious
+     - The band table is set by vmid frequencies; at codes 0 and 15 the reach
+       test alone decides cal_err.
+     - Fixed in the logic and the bands bench: logic bench cases past band 15
+       (locks) and below band 0 (cal_err from the reach test), both met.
+   * - R15
+     - At ss band 6 saturated above vmid because the slice taps were fixed
+       fractions of vdd, so the loop railed vctrl at 1.69 V and slipped.
+     - serious
+     - Slice taps from a replica of the varactor; lock point within vmid ±
+       0.40 V and Kvco within 2:1 over corners and references.
+     - loop bench at ss: locks, phase error 19.3 ps after the step. The bands
+       bench prints the lock point and Kvco at each reference.
+   * - R16
+     - The amplitude DAC's top code barely reached the detector's threshold at
+       ff, and the threshold moved less over corners than the tank's swing.
+     - serious
+     - Top code at least 1.2 times the threshold on every band that
+       calibration can pick, at every corner; trim ends at code 13 or below.
+     - Open: at ff no code reaches the threshold, at ss the bands bench's
+       trim ends at code 15 (pending rows vco_amplitude_ff and
+       bands_cal_err, and the ff rows of lock, lock_time and logic_bench).
+   * - R17
+     - Preset from an empty filter took 9.8 µs through vmid's 150 kΩ source.
+     - serious
+     - vmid buffered.
+     - Fixed: bias bench, preset within 0.15 to 0.35 µs at tt, ss and ff
+       (limit 0.5 µs).
+   * - R18
+     - The slice ladder drifted after start-up, and the benches hid it by
+       starting the gyrator nodes at their running mean.
+     - serious
+     - Ladder decoupled to settle within 300 ns; every count waits 16 cycles;
+       the start-up workaround goes.
+     - The workaround is gone and the benches start from the DC point. The
+       tap string still creeps back with a time constant near 1 µs (pending
+       row vco_ladder_settling).
+   * - R19
+     - The first core had one floating active inductor across the tank.
+     - serious
+     - Two inductors, each with its own gyrator halves and negative-resistance
+       pair, in the places of the two coils.
+     - Fixed in the second core cut (vco and loop benches). The layout is not
+       drawn yet.
+
+Third round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Bench and status
+   * - R20
+     - The three references land at nearly the same place in their bands, so
+       no bench judged a target on a band hand-off, up to half a step plus a
+       count from the kept band.
+     - serious
+     - Bandwidth, margin and lock point at every hand-off ± one count; one
+       cold start and one logic case there.
+     - model bench (hand-offs among its cases, see R2) and logic bench
+       hand-off case, met.
+   * - R21
+     - A fixed 0.45 to 1.25 V window sits off centre about vmid, so a kept band
+       could put the lock point at 1.32 V while the reach test passed.
+     - serious
+     - Every band reaches its vmid frequency ± (half a step + 1.6 %) within
+       vmid ± 0.40 V at every corner.
+     - bands bench prints each band's reach and the worst margin. Met at tt;
+       at ss and ff the bench stops in the trim (R16).
+   * - R22
+     - A filter on the band line adds its resistor's noise and cannot settle
+       in 100 ns.
+     - serious
+     - Band path quieter at its source (mirrors in strong inversion, a DAC
+       output of at least 1 mS).
+     - dac bench: the output holds at least 1.2 mS, but the output diode runs
+       at gm/I 7.8 to 11.2 per volt at code 0 against 4 (pending row
+       band_dac_inversion).
+   * - R23
+     - The loop bench settled only 1.2 µs after the step, so a locked loop at
+       low gain could read above 100 ps.
+     - serious
+     - 1.6 µs after the step.
+     - Fixed in the loop bench.
+   * - R24
+     - Found here, in the logic bench: with the oscillator held 1.2 % low,
+       four windows let lock rise for one window before lol for about half of
+       the starting phases.
+     - serious
+     - Lock after six windows, over which a 1.2 % offset drifts 2.3 cycles;
+       the longest calibration grows to 23.0 µs at 47.5 MHz.
+     - logic bench case held 1.2 % low, met.
+   * - —
+     - With one preset gate on vctrl, C1 charged through R with a 476 ns
+       time constant.
+     - moderate
+     - Second preset gate on the C1 node.
+     - Already in the first filter (bias bench preset time).

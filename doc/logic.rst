@@ -363,8 +363,9 @@ Results
 ~~~~~~~
 
 Logic bench (``signoff sim signoff/arbgyr.toml logic``, no corner, behavioural
-model on the landed core's tables) and reset test (``signoff sim
-signoff/arbgyr.toml reset``, Icarus):
+model on the band tables from the bands bench at tt, ss and ff, schematic) and
+reset test (``signoff sim signoff/arbgyr.toml reset``, Icarus), run on
+2026-12-22:
 
 .. list-table::
    :header-rows: 1
@@ -376,7 +377,7 @@ signoff/arbgyr.toml reset``, Icarus):
      - 20
      - logic_cases, at least 5, met
    * - logic.failures
-     - 7 failed checks in 5 cases
+     - 6 failed checks in 6 cases
      - logic_bench, at most 0, not met
    * - reset.unknown_outputs
      - 0
@@ -385,12 +386,13 @@ signoff/arbgyr.toml reset``, Icarus):
      - 0
      -
    * - logic bench CPU time
-     - 212 s
+     - 385 s
      -
 
-The cases that miss are listed in ``doc/failures.rst``: ss at 52.5 MHz (the
-band saturates above vmid and the loop slips), ff at all three references (no
-amplitude code reaches the detector's threshold, so the logic sets cal_err),
-and held_1.2pct_low (lock is shown for one window before lol). On a copy with
-the band search stepping the wrong way (``tests/faults/band_search_direction.patch``),
-17 of the 20 cases failed, every tt cold start among them.
+The six cases that miss are the cold starts at ss and ff, where the trim ends
+at code 15 without amp_ok (band 10 to 12 at ss, band 0 and 1 at ff) and the
+logic sets cal_err, as it must. The cause is in the oscillator and the
+detector (R16), and the cases stay in as misses until the tables of a core
+that meets R16 replace these. On a copy with the band search stepping the
+wrong way (``tests/faults/band_search_direction.patch``), 17 of the 20 cases
+failed in a run on the first core's tables, every tt cold start among them.

@@ -1,5 +1,5 @@
 set config crossings/arbgyr_crossings.toml
-set benches {pfd pump bias dividers spur}
+set benches {pfd pump bias peakdet dividers spur}
 set corners {ss_cold ff_hot ss_rc_low ff_rc_high}
 set parallel 2
 set out build/crossings
@@ -25,22 +25,23 @@ proc start {} {
     lassign $job bench corner
     set folder [file join $out ${bench}_$corner]
     file delete -force $folder
-    set log [file join $out ${bench}_$corner.log]
-    set pipe [open "|signoff sim $config $bench --corner $corner --out $folder >$log 2>@1" r]
+    set log [open [file join $out ${bench}_$corner.log] w]
+    set pipe [open "|signoff sim $config $bench --corner $corner --out $folder 2>@1" r]
     fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list finish $pipe $bench $corner]
+    fileevent $pipe readable [list finish $pipe $log $bench $corner]
     incr running
     puts "crossings: started $bench at $corner"
 }
 
-proc finish {pipe bench corner} {
+proc finish {pipe log bench corner} {
     global running results queue parallel
-    read $pipe
+    puts -nonewline $log [read $pipe]
     if {![eof $pipe]} {
         return
     }
     fconfigure $pipe -blocking 1
     set status [expr {[catch {close $pipe}] ? "failed" : "ran"}]
+    close $log
     dict set results [list $bench $corner] $status
     incr running -1
     puts "crossings: $bench at $corner $status"
