@@ -797,6 +797,122 @@ times) raised the top code to 148 mV at ff but took ss to 400 mV and made
 the frequency rise 15 % over the codes at ff (scratch runs), so it was not
 kept.
 
+Oscillator: amplitude at ff, cause
+----------------------------------
+
+The scratch runs below use the vco bench's deck (bias, DACs, core, detector,
+buffer and sampler, vctrl at vmid through the bench's kit resistor and
+capacitor) and run each band and code for 40 ns from the DC point, on the
+landed schematic. Swings are differential peaks. The band at each corner is
+the one calibration keeps near 1.0 GHz there: band 1 at ff, band 6 at tt and
+band 11 at ss.
+
+==== ================= ================= =================
+Code ff, band 1        tt, band 6        ss, band 11
+==== ================= ================= =================
+0    no oscillation    111 mV, 1.019 GHz 247 mV, 1.023 GHz
+4    48 mV, 0.941 GHz  169 mV, 0.958 GHz 300 mV, 0.983 GHz
+8    81 mV, 0.957 GHz  218 mV, 0.928 GHz 341 mV, 0.968 GHz
+12   104 mV, 1.001 GHz 263 mV, 0.917 GHz 367 mV, 0.972 GHz
+15   117 mV, 1.042 GHz 294 mV, 0.917 GHz 375 mV, 0.975 GHz
+==== ================= ================= =================
+
+The amplitude DAC is not the cause. Its tail current at code 8 is 38.8, 39.2
+and 40.0 µA at ff, tt and ss. The tank pair is. It has no tail, so its current
+is set by the tank's DC level, which is the gate voltage of the gyrator's gm
+device at the load current. The pair is L 0.3 and the gm device L 0.15, and
+the two lengths move apart over process and temperature. At code 8 the pair
+carries 0.52, 0.97 and 1.38 times the gm device's current at ff, tt and ss
+(0.47, 0.90 and 1.36 at code 0). At ff the pair's negative conductance is
+therefore a little over half of its tt value, on the band with the least load
+current, while at ss the pair alone holds 247 mV with no tail at all.
+
+Oscillator: amplitude at ff, attempt 1
+--------------------------------------
+
+We matched the pair's length to the gm device: pair L 0.15 W 100, centre sinks
+L 0.15 W 50, and a 20 × 20 µm MIM capacitor from each tank node to vss to take
+back the frequency. Without the capacitors, L 0.15 W 62 ran band 6 at 1.53 GHz
+at tt against 0.93 GHz. With them, the top code gave 174 mV at ff (band 1),
+261 mV at tt and 216 mV at ss, and code 8 gave 116, 181 and 200 mV (scratch
+runs, schematic). The corner ratio is gone, but ss now stops near 216 mV from
+code 8 up, because the gyrator node runs into the load's headroom at 1.71 V,
+and the PTAT threshold (299 mV at ss) lies above it. Band 1 at ff also fell
+from 0.877 to 0.820 GHz between codes 4 and 15. Not kept.
+
+Oscillator: amplitude at ff, attempt 2
+--------------------------------------
+
+A pair of L 0.2 (W 110 and W 130, 15 × 15 µm capacitors) lowered the swing at
+every corner: the top code gave 96 and 105 mV at ff, 200 and 231 mV at tt and
+215 and 251 mV at ss (scratch runs, schematic). Not kept.
+
+Oscillator: amplitude at ff, attempt 3
+--------------------------------------
+
+A second pair of L 0.15 beside the landed one adds a current that follows the
+gm device at every corner. With W 32 the top code gave 177 mV at ff, 408 mV at
+tt and 510 mV at ss, and band 6 at tt fell from 0.92 to 0.76 GHz. With W 64 it
+gave 239, 505 and 612 mV, and band 6 ran at 0.65 GHz (scratch runs,
+schematic). The added gain raises the swing most where it is already large,
+and the gyrator's compression pulls the frequency down with it. Not kept.
+
+Oscillator: amplitude at ff, attempt 4
+--------------------------------------
+
+We AC-coupled the tank pair (30 × 30 µm capacitors) and biased its gates from
+a diode fed by a 1:10 copy of the gyrator load current, so that the pair's
+current is a fixed share of the load current at every corner. With the diode
+at W 13 (about 1.2 times the load current in the pair) code 8 gave 345, 415
+and 337 mV at ff, tt and ss, so the corner spread is gone. The swing is far
+too large at tt and ss, and the frequency moves with it: band 11 at ss ran at
+1.48 GHz at code 0 and 1.06 GHz at code 15. With the diode at W 19.5 and W 24
+the top code gave 458 and 265 mV at ff, 497 and 292 mV at tt, but only 219 and
+131 mV at ss, where band 11 moved up to 1.4 to 1.7 GHz. Band 1 at ff fell from
+1.21 to 0.85 GHz between codes 4 and 15 (scratch runs, 48 ns, schematic). Not
+kept.
+
+Oscillator: amplitude at ff, attempt 5
+--------------------------------------
+
+Splitting the pair into a DC-coupled part (W 75) and an AC-coupled part (W 55,
+biased at 0.56 times the gm device's current) puts the pair at 0.87, 1.1 and
+1.34 times the gm device's current at ff, tt and ss. The top code gave 246 mV
+at ff (band 1), 503 mV at tt and 435 mV at ss, and code 12 gave 200, 431 and
+422 mV (scratch runs, schematic), so the top code clears 1.2 times the
+detector's threshold at all three corners. Against the peakdet bench's
+thresholds the trim would end near code 12 at ff, code 5 at tt and code 4 at
+ss, and band 6 at tt runs at 0.996 GHz at code 4 and 0.850 GHz at code 12,
+three band steps. A W 65 and W 65 split was worse (575 mV at the top code at
+tt). Not kept.
+
+The attempts show the conflict. The L 0.3 pair's share of the gm device's
+current rises 2.7 times from ff to ss, and a fixed share of the load current
+(attempt 4) leaves ss short, because the hot and slow devices need a larger
+share than tt for the same swing. A mix of the two (attempt 5) clears 1.2
+times the PTAT threshold at every corner, but only with swings above 400 mV at
+tt and ss, where the gyrator's compression pulls the frequency by several band
+steps over the trim. A fix therefore needs the detector's threshold to stop
+rising with temperature as well, so that the swing and the threshold can both
+sit near 200 to 250 mV at every corner. The band tables move with any of these
+changes.
+
+Bands bench: amp_ok read before the detector settled
+----------------------------------------------------
+
+The bands bench reads amp_ok at the end of each point, and a point ends when
+two 20 ns windows agree in frequency and swing, which is usually at 60 ns. The
+logic reads amp_ok 16 reference cycles after a code change. On band 11 at ss,
+code 12 swings 367 mV, yet amp_ok was low at 60 ns and high at 100 ns. Code 8
+(341 mV) was low at 60 and 100 ns and high at 140 ns, where the rectified
+level stood only 0.5 mV above the threshold node (scratch runs, ss,
+schematic). This is why the bands bench ends its trims at code 15 at ss on
+bands 10 to 12 while the loop bench, whose logic waits, trimmed to code 9
+there. The same runs show that the detector's threshold on the tank's own
+waveform is about 340 mV at ss, against 299 mV for the peakdet bench's sine.
+The tank nodes are far from sines, so the margin of R16 is to be measured on
+the tank, at the logic's read time.
+
 Loop: lock at ss with the second core
 -------------------------------------
 
