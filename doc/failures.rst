@@ -819,13 +819,20 @@ Code ff, band 1        tt, band 6        ss, band 11
 
 The amplitude DAC is not the cause. Its tail current at code 8 is 38.8, 39.2
 and 40.0 µA at ff, tt and ss. The tank pair is. It has no tail, so its current
-is set by the tank's DC level, which is the gate voltage of the gyrator's gm
-device at the load current. The pair is L 0.3 and the gm device L 0.15, and
-the two lengths move apart over process and temperature. At code 8 the pair
-carries 0.52, 0.97 and 1.38 times the gm device's current at ff, tt and ss
-(0.47, 0.90 and 1.36 at code 0). At ff the pair's negative conductance is
-therefore a little over half of its tt value, on the band with the least load
-current, while at ss the pair alone holds 247 mV with no tail at all.
+is set by the tank's DC level, which is the gate voltage at which the
+gyrator's gm device carries its load current. At code 8 the pair carries 0.52,
+0.97 and 1.38 times the gm device's current at ff, tt and ss (0.47, 0.90 and
+1.36 at code 0). At ff the pair's negative conductance is therefore about half
+of its tt value, on the band with the least load current, while at ss the pair
+alone holds 247 mV with no tail at all.
+
+Much of that ratio comes from the gm device's drain. The cascode above it has
+its gate at vdd, so the drain sits a Vgs below vdd, highest at ff (1.89 V).
+Drain-induced barrier lowering in the L 0.15 gm device then lets it carry the
+load current at a lower gate voltage, and the L 0.3 pair on that voltage
+carries less. With the cascode gates held at 1.4 V the pair carries 0.90 times
+the gm device's current at ff and 1.60 at ss, and at 1.2 V it carries 1.23 and
+1.79 (scratch runs, band 1 at ff and band 11 at ss, code 8, schematic).
 
 Oscillator: amplitude at ff, attempt 1
 --------------------------------------
@@ -886,16 +893,60 @@ ss, and band 6 at tt runs at 0.996 GHz at code 4 and 0.850 GHz at code 12,
 three band steps. A W 65 and W 65 split was worse (575 mV at the top code at
 tt). Not kept.
 
-The attempts show the conflict. The L 0.3 pair's share of the gm device's
-current rises 2.7 times from ff to ss, and a fixed share of the load current
-(attempt 4) leaves ss short, because the hot and slow devices need a larger
-share than tt for the same swing. A mix of the two (attempt 5) clears 1.2
-times the PTAT threshold at every corner, but only with swings above 400 mV at
-tt and ss, where the gyrator's compression pulls the frequency by several band
-steps over the trim. A fix therefore needs the detector's threshold to stop
-rising with temperature as well, so that the swing and the threshold can both
-sit near 200 to 250 mV at every corner. The band tables move with any of these
-changes.
+The first five attempts change the tank pair itself. Each moved the band table
+and the frequency's dependence on the swing, and none kept tt where it is
+while lifting ff.
+
+Oscillator: amplitude at ff, attempt 6
+--------------------------------------
+
+We left the pair alone and moved the cascode gates from vdd to a node vcas, so
+that the gm device's drain can come down at ff. A replica of the gm device (L
+0.15) and one of the tank pair (L 0.3), both at an eighth and both on the
+tank's common mode, take the difference of their currents. Whatever the gm
+replica carries beyond the pair replica pulls vcas down through 95 kOhm, 4.5
+times mirrored. At tt and ss the pair replica carries more and vcas stays at
+vdd.
+
+In the vco bench's deck, started from the operating point, band 6 at tt was
+unchanged (217 and 293 mV at codes 8 and 15, 0.933 GHz), and at ff band 4 gave
+188, 238, 278 and 297 mV at codes 4, 8, 12 and 15, with 0.934 GHz at code 8
+and 0.965 GHz at code 12 (scratch runs, schematic). The loop bench at tt met
+lock_typical with 19.73 ps after the step, 35.9 ps before it, 6.46 mW, band 8
+after one move, code 11 and 262 mV (loop bench at tt, schematic).
+
+The replicas sit inside a loop. A lower vcas raises the tank's DC level, which
+raises the replicas' currents and their difference, which lowers vcas further,
+so the cell has two operating points. In the bands bench's deck at ff, band 4
+at code 12 settled at vcas 1.04 V with 393 mV and 0.778 GHz, against 1.60 V,
+278 mV and 0.965 GHz from the operating point (scratch runs on the bench's own
+deck, schematic). The bands bench at ff did not finish within its 30 minutes,
+and the loop bench at ff showed a band table of 0.67 to 2.23 GHz with Kvco 519
+MHz/V at its preset (band 6, code 8, 239 mV), before we stopped it. Not kept.
+
+Oscillator: amplitude at ff, attempt 7
+--------------------------------------
+
+To break that loop, the replica must not see vcas. We built a DC copy of one
+gyrator half at a tenth: a load on pb, a cascode with its gate at vdd, a gm
+device, a follower and a pair device as its diode. A second pair device on the
+same gate gives the pair's current, and a second load gives the gm device's
+current. Their difference pulls vcas down as before. With 26 kOhm, bands 3 to
+7 at ff gave 142 to 161 mV at code 8 and 187 to 204 mV at code 12, vcas 1.38
+to 1.49 V, band steps near 5 % and less than 2 % of frequency change from code
+8 to 12. With 37 kOhm band 4 gave 192, 259 and 311 mV at codes 8, 12 and 15,
+but the frequency fell 3.4 % from code 8 to 12, because the loads carry the
+amplitude share and the correction grows with the code (scratch runs,
+schematic).
+
+Two things remain. The copy carries about 0.84 of the pair's share at tt, so
+vcas fell to 1.68 V there and band 6 moved to 0.873 GHz and 253 mV at code 8.
+Feeding the copy from the band current alone, with the second pair device
+widened to 16.25, made the correction code-independent but far too strong at
+ff (vcas 1.0 to 1.1 V) and still left tt at 1.69 V (scratch runs, schematic).
+The copy needs its offset set so that it is nil at tt with mismatch margin,
+and its gain set for about 1.3 V at ff, and then the band tables, the loop at
+tt and ff and the replica's mismatch have to be run. Not kept.
 
 Bands bench: amp_ok read before the detector settled
 ----------------------------------------------------
