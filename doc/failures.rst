@@ -939,14 +939,15 @@ but the frequency fell 3.4 % from code 8 to 12, because the loads carry the
 amplitude share and the correction grows with the code (scratch runs,
 schematic).
 
-Two things remain. The copy carries about 0.84 of the pair's share at tt, so
-vcas fell to 1.68 V there and band 6 moved to 0.873 GHz and 253 mV at code 8.
-Feeding the copy from the band current alone, with the second pair device
-widened to 16.25, made the correction code-independent but far too strong at
-ff (vcas 1.0 to 1.1 V) and still left tt at 1.69 V (scratch runs, schematic).
-The copy needs its offset set so that it is nil at tt with mismatch margin,
-and its gain set for about 1.3 V at ff, and then the band tables, the loop at
-tt and ff and the replica's mismatch have to be run. Not kept.
+Two things remain. At tt the copy's pair device carries only about 0.85 of its
+gm device's current, so vcas fell to 1.68 V there and band 6 moved to 0.873
+GHz and 253 mV at code 8. Feeding the copy from the band current alone, with
+the second pair device widened to 16.25, made the correction code-independent
+but far too strong at ff (vcas 1.0 to 1.1 V) and still left tt at 1.69 V
+(scratch runs, schematic). The copy needs its offset set so that it is nil at
+tt with mismatch margin, and its gain set for about 1.3 V at ff, and then the
+band tables, the loop at tt and ff and the replica's mismatch have to be run.
+Not kept.
 
 Bands bench: amp_ok read before the detector settled
 ----------------------------------------------------
