@@ -939,15 +939,23 @@ but the frequency fell 3.4 % from code 8 to 12, because the loads carry the
 amplitude share and the correction grows with the code (scratch runs,
 schematic).
 
-Two things remain. At tt the copy's pair device carries only about 0.85 of its
-gm device's current, so vcas fell to 1.68 V there and band 6 moved to 0.873
-GHz and 253 mV at code 8. Feeding the copy from the band current alone, with
-the second pair device widened to 16.25, made the correction code-independent
-but far too strong at ff (vcas 1.0 to 1.1 V) and still left tt at 1.69 V
-(scratch runs, schematic). The copy needs its offset set so that it is nil at
-tt with mismatch margin, and its gain set for about 1.3 V at ff, and then the
-band tables, the loop at tt and ff and the replica's mismatch have to be run.
-Not kept.
+At tt the copy's pair device carries only about 0.85 of its gm device's
+current, so vcas fell to 1.68 V there and band 6 moved to 0.873 GHz and 253 mV
+at code 8. We then fed the copy from the band current alone, through a replica
+of the band mirror, so that the correction no longer follows the code, and
+widened the second pair device from 13 to 19 so that its offset is nil at tt.
+Band 6 at tt is then back at 221 and 299 mV at codes 8 and 15 and 0.920 GHz
+with vcas at 1.798 V, and band 11 at ss is untouched (344 and 378 mV, vcas at
+vdd). At ff the gain sets a trade. With 53 kOhm vcas sits at 1.44 to 1.50 V,
+bands 2 to 5 keep steps near 5 % and move less than 2.5 % from code 8 to 12,
+but the top code gives only 189 to 207 mV. With 95 kOhm vcas sits at 1.10 to
+1.17 V and the top code gives 333 to 387 mV, but the swing's compression
+squeezes bands 3 to 5 into 2.6 % at code 8 (scratch runs, schematic).
+
+The copy is the most promising of the attempts, since it leaves tt and ss as
+they are. It still needs its gain set between those two, a check of the
+detector's decision on the tank's own waveform at ff, the replica's mismatch,
+the band tables, and the loop at tt and ff. Not kept.
 
 Bands bench: amp_ok read before the detector settled
 ----------------------------------------------------
