@@ -945,12 +945,13 @@ at code 8. We then fed the copy from the band current alone, through a replica
 of the band mirror, so that the correction no longer follows the code, and
 widened the second pair device from 13 to 19 so that its offset is nil at tt.
 Band 6 at tt is then back at 221 and 299 mV at codes 8 and 15 and 0.920 GHz
-with vcas at 1.798 V, and band 11 at ss is untouched (344 and 378 mV, vcas at
-vdd). At ff the gain sets a trade. With 53 kOhm vcas sits at 1.44 to 1.50 V,
-bands 2 to 5 keep steps near 5 % and move less than 2.5 % from code 8 to 12,
-but the top code gives only 189 to 207 mV. With 95 kOhm vcas sits at 1.10 to
-1.17 V and the top code gives 333 to 387 mV, but the swing's compression
-squeezes bands 3 to 5 into 2.6 % at code 8 (scratch runs, schematic).
+(0.928 GHz on the landed core) with vcas at 1.798 V, and band 11 at ss is
+untouched (344 and 378 mV, vcas at vdd). At ff the gain sets a trade. With 53
+kOhm vcas sits at 1.44 to 1.50 V, bands 2 to 5 keep steps near 5 % and move
+less than 3 % from code 8 to 12, but the top code gives only 189 to 207 mV.
+With 95 kOhm vcas sits at 1.10 to 1.17 V and the top code gives 333 to 387 mV,
+but the swing's compression squeezes bands 3 to 5 into 2.6 % at code 8
+(scratch runs, schematic).
 
 The copy is the most promising of the attempts, since it leaves tt and ss as
 they are. It still needs its gain set between those two, a check of the
