@@ -797,6 +797,183 @@ times) raised the top code to 148 mV at ff but took ss to 400 mV and made
 the frequency rise 15 % over the codes at ff (scratch runs), so it was not
 kept.
 
+Oscillator: amplitude at ff, cause
+----------------------------------
+
+The scratch runs below use the vco bench's deck (bias, DACs, core, detector,
+buffer and sampler, vctrl at vmid through the bench's kit resistor and
+capacitor) and run each band and code for 40 ns from the DC point, on the
+landed schematic. Swings are differential peaks. The band at each corner is
+the one calibration keeps near 1.0 GHz there: band 1 at ff, band 6 at tt and
+band 11 at ss.
+
+==== ================= ================= =================
+Code ff, band 1        tt, band 6        ss, band 11
+==== ================= ================= =================
+0    no oscillation    111 mV, 1.019 GHz 247 mV, 1.023 GHz
+4    48 mV, 0.941 GHz  169 mV, 0.958 GHz 300 mV, 0.983 GHz
+8    81 mV, 0.957 GHz  218 mV, 0.928 GHz 341 mV, 0.968 GHz
+12   104 mV, 1.001 GHz 263 mV, 0.917 GHz 367 mV, 0.972 GHz
+15   117 mV, 1.042 GHz 294 mV, 0.917 GHz 375 mV, 0.975 GHz
+==== ================= ================= =================
+
+The amplitude DAC is not the cause. Its tail current at code 8 is 38.8, 39.2
+and 40.0 µA at ff, tt and ss. The tank pair is. It has no tail, so its current
+is set by the tank's DC level, which is the gate voltage at which the
+gyrator's gm device carries its load current. At code 8 the pair carries 0.52,
+0.97 and 1.38 times the gm device's current at ff, tt and ss (0.47, 0.90 and
+1.36 at code 0). At ff the pair's negative conductance is therefore about half
+of its tt value, on the band with the least load current, while at ss the pair
+alone holds 247 mV with no tail at all.
+
+Much of that ratio comes from the gm device's drain. The cascode above it has
+its gate at vdd, so the drain sits a Vgs below vdd, highest at ff (1.89 V).
+Drain-induced barrier lowering in the L 0.15 gm device then lets it carry the
+load current at a lower gate voltage, and the L 0.3 pair on that voltage
+carries less. With the cascode gates held at 1.4 V the pair carries 0.90 times
+the gm device's current at ff and 1.60 at ss, and at 1.2 V it carries 1.23 and
+1.79 (scratch runs, band 1 at ff and band 11 at ss, code 8, schematic).
+
+Oscillator: amplitude at ff, attempt 1
+--------------------------------------
+
+We matched the pair's length to the gm device: pair L 0.15 W 100, centre sinks
+L 0.15 W 50, and a 20 × 20 µm MIM capacitor from each tank node to vss to take
+back the frequency. Without the capacitors, L 0.15 W 62 ran band 6 at 1.53 GHz
+at tt against 0.93 GHz. With them, the top code gave 174 mV at ff (band 1),
+261 mV at tt and 216 mV at ss, and code 8 gave 116, 181 and 200 mV (scratch
+runs, schematic). The corner ratio is gone, but ss now stops near 216 mV from
+code 8 up, because the gyrator node runs into the load's headroom at 1.71 V,
+and the PTAT threshold (299 mV at ss) lies above it. Band 1 at ff also fell
+from 0.877 to 0.820 GHz between codes 4 and 15. Not kept.
+
+Oscillator: amplitude at ff, attempt 2
+--------------------------------------
+
+A pair of L 0.2 (W 110 and W 130, 15 × 15 µm capacitors) lowered the swing at
+every corner: the top code gave 96 and 105 mV at ff, 200 and 231 mV at tt and
+215 and 251 mV at ss (scratch runs, schematic). Not kept.
+
+Oscillator: amplitude at ff, attempt 3
+--------------------------------------
+
+A second pair of L 0.15 beside the landed one adds a current that follows the
+gm device at every corner. With W 32 the top code gave 177 mV at ff, 408 mV at
+tt and 510 mV at ss, and band 6 at tt fell from 0.92 to 0.76 GHz. With W 64 it
+gave 239, 505 and 612 mV, and band 6 ran at 0.65 GHz (scratch runs,
+schematic). The added gain raises the swing most where it is already large,
+and the gyrator's compression pulls the frequency down with it. Not kept.
+
+Oscillator: amplitude at ff, attempt 4
+--------------------------------------
+
+We AC-coupled the tank pair (30 × 30 µm capacitors) and biased its gates from
+a diode fed by a 1:10 copy of the gyrator load current, so that the pair's
+current is a fixed share of the load current at every corner. With the diode
+at W 13 (about 1.2 times the load current in the pair) code 8 gave 345, 415
+and 337 mV at ff, tt and ss, so the corner spread is gone. The swing is far
+too large at tt and ss, and the frequency moves with it: band 11 at ss ran at
+1.48 GHz at code 0 and 1.06 GHz at code 15. With the diode at W 19.5 and W 24
+the top code gave 458 and 265 mV at ff, 497 and 292 mV at tt, but only 219 and
+131 mV at ss, where band 11 moved up to 1.4 to 1.7 GHz. Band 1 at ff fell from
+1.21 to 0.85 GHz between codes 4 and 15 (scratch runs, 48 ns, schematic). Not
+kept.
+
+Oscillator: amplitude at ff, attempt 5
+--------------------------------------
+
+Splitting the pair into a DC-coupled part (W 75) and an AC-coupled part (W 55,
+biased at 0.56 times the gm device's current) puts the pair at 0.87, 1.1 and
+1.34 times the gm device's current at ff, tt and ss. The top code gave 246 mV
+at ff (band 1), 503 mV at tt and 435 mV at ss, and code 12 gave 200, 431 and
+422 mV (scratch runs, schematic), so the top code clears 1.2 times the
+detector's threshold at all three corners. Against the peakdet bench's
+thresholds the trim would end near code 12 at ff, code 5 at tt and code 4 at
+ss, and band 6 at tt runs at 0.996 GHz at code 4 and 0.850 GHz at code 12,
+three band steps. A W 65 and W 65 split was worse (575 mV at the top code at
+tt). Not kept.
+
+The first five attempts change the tank pair itself. Each moved the band table
+and the frequency's dependence on the swing, and none kept tt where it is
+while lifting ff.
+
+Oscillator: amplitude at ff, attempt 6
+--------------------------------------
+
+We left the pair alone and moved the cascode gates from vdd to a node vcas, so
+that the gm device's drain can come down at ff. A replica of the gm device (L
+0.15) and one of the tank pair (L 0.3), both at an eighth and both on the
+tank's common mode, take the difference of their currents. Whatever the gm
+replica carries beyond the pair replica pulls vcas down through 95 kOhm, 4.5
+times mirrored. At tt and ss the pair replica carries more and vcas stays at
+vdd.
+
+In the vco bench's deck, started from the operating point, band 6 at tt was
+unchanged (217 and 293 mV at codes 8 and 15, 0.933 GHz), and at ff band 4 gave
+188, 238, 278 and 297 mV at codes 4, 8, 12 and 15, with 0.934 GHz at code 8
+and 0.965 GHz at code 12 (scratch runs, schematic). The loop bench at tt met
+lock_typical with 19.73 ps after the step, 35.9 ps before it, 6.46 mW, band 8
+after one move, code 11 and 262 mV (loop bench at tt, schematic).
+
+The replicas sit inside a loop. A lower vcas raises the tank's DC level, which
+raises the replicas' currents and their difference, which lowers vcas further,
+so the cell has two operating points. In the bands bench's deck at ff, band 4
+at code 12 settled at vcas 1.04 V with 393 mV and 0.778 GHz, against 1.60 V,
+278 mV and 0.965 GHz from the operating point (scratch runs on the bench's own
+deck, schematic). The bands bench at ff did not finish within its 30 minutes,
+and the loop bench at ff showed a band table of 0.67 to 2.23 GHz with Kvco 519
+MHz/V at its preset (band 6, code 8, 239 mV), before we stopped it. Not kept.
+
+Oscillator: amplitude at ff, attempt 7
+--------------------------------------
+
+To break that loop, the replica must not see vcas. We built a DC copy of one
+gyrator half at a tenth: a load on pb, a cascode with its gate at vdd, a gm
+device, a follower and a pair device as its diode. A second pair device on the
+same gate gives the pair's current, and a second load gives the gm device's
+current. Their difference pulls vcas down as before. With 26 kOhm, bands 3 to
+7 at ff gave 142 to 161 mV at code 8 and 187 to 204 mV at code 12, vcas 1.38
+to 1.49 V, band steps near 5 % and less than 2 % of frequency change from code
+8 to 12. With 37 kOhm band 4 gave 192, 259 and 311 mV at codes 8, 12 and 15,
+but the frequency fell 3.4 % from code 8 to 12, because the loads carry the
+amplitude share and the correction grows with the code (scratch runs,
+schematic).
+
+At tt the copy's pair device carries only about 0.85 of its gm device's
+current, so vcas fell to 1.68 V there and band 6 moved to 0.873 GHz and 253 mV
+at code 8. We then fed the copy from the band current alone, through a replica
+of the band mirror, so that the correction no longer follows the code, and
+widened the second pair device from 13 to 19 so that its offset is nil at tt.
+Band 6 at tt is then back at 221 and 299 mV at codes 8 and 15 and 0.920 GHz
+(0.928 GHz on the landed core) with vcas at 1.798 V, and band 11 at ss is
+untouched (344 and 378 mV, vcas at vdd). At ff the gain sets a trade. With 53
+kOhm vcas sits at 1.44 to 1.50 V, bands 2 to 5 keep steps near 5 % and move
+less than 3 % from code 8 to 12, but the top code gives only 189 to 207 mV.
+With 95 kOhm vcas sits at 1.10 to 1.17 V and the top code gives 333 to 387 mV,
+but the swing's compression squeezes bands 3 to 5 into 2.6 % at code 8
+(scratch runs, schematic).
+
+The copy is the most promising of the attempts, since it leaves tt and ss as
+they are. It still needs its gain set between those two, a check of the
+detector's decision on the tank's own waveform at ff, the replica's mismatch,
+the band tables, and the loop at tt and ff. Not kept.
+
+Bands bench: amp_ok read before the detector settled
+----------------------------------------------------
+
+The bands bench reads amp_ok at the end of each point, and a point ends when
+two 20 ns windows agree in frequency and swing, which is usually at 60 ns. The
+logic reads amp_ok 16 reference cycles after a code change. On band 11 at ss,
+code 12 swings 367 mV, yet amp_ok was low at 60 ns and high at 100 ns. Code 8
+(341 mV) was low at 60 and 100 ns and high at 140 ns, where the rectified
+level stood only 0.5 mV above the threshold node (scratch runs, ss,
+schematic). This is why the bands bench ends its trims at code 15 at ss on
+bands 10 to 12 while the loop bench, whose logic waits, trimmed to code 9
+there. The same runs show that the detector's threshold on the tank's own
+waveform is about 340 mV at ss, against 299 mV for the peakdet bench's sine.
+The tank nodes are far from sines, so the margin of R16 is to be measured on
+the tank, at the logic's read time.
+
 Loop: lock at ss with the second core
 -------------------------------------
 
