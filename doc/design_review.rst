@@ -190,6 +190,9 @@ first loop's runs at tt, ss and ff.
      - Open: at ff no code reaches the threshold, at ss the bands bench's
        trim ends at code 15 (pending rows vco_amplitude_ff and
        bands_cal_err, and the ff rows of lock, lock_time and logic_bench).
+       The cause is the tank pair's share of the gm device's current, which
+       moves 2.7 times from ff to ss. Seven attempts are recorded in
+       ``doc/failures.rst``.
    * - R17
      - Preset from an empty filter took 9.8 µs through vmid's 150 kΩ source.
      - serious
