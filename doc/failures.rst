@@ -954,3 +954,77 @@ the first core's tt table. On the table from the bands bench, band 5 runs at
 0.877 GHz at vmid, so the loop could not lock and lol rose (logic bench, new
 tt table). The case now writes the band nearest the 50 MHz target on the tt
 table and that band's lowest code with amp_ok.
+
+Bias: noise of the iref line, attempt 1
+---------------------------------------
+
+The ``.noise`` run of the band and amplitude lines inside the noise bench (tt,
+schematic) put 82 % of the band line's noise at 1 MHz in the bias cell. The
+constant-gm diode MN1 alone gave 52 %, four fifths of it flicker, and the iref
+diode MP2 gave 10 %, mostly thermal. Through the band line's 2.33 GHz/V the
+bias cell carried 39 % of the jitter estimate.
+
+We put eight copies of the whole constant-gm core in parallel. MP1, MP2, MN1
+and the four MN2 groups carry mult 8, and R1 is eight L 26 resistors in
+parallel. Each copy keeps its size and current density, so the gate voltages
+and the unit current on iref stay where they were, while the core's gm rises
+eight times against its noise currents. The noise power on the iref line
+falls by the same factor. The core draws 160 µA instead of 20 µA, which adds
+0.25 mW at tt. Longer MN devices (W 4 L 2) were left out, because their
+change of threshold moved iu by 7 % at tt (scratch operating-point run,
+schematic) and would have needed a new R1 checked at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic, tt unless named)
+     - Before
+     - Attempt 1
+     - Bench
+   * - Phase noise at 1 MHz
+     - −71.8 dBc/Hz
+     - −73.6 dBc/Hz
+     - noise
+   * - Jitter estimate
+     - 47.7 ps
+     - 38.8 ps
+     - noise
+   * - Jitter estimate
+     - 47.9 ps
+     - 40.4 ps
+     - model
+   * - Jitter shares: bias, load mirror, inductors, band DAC, tank pair
+     - 39, 25, 25, 6, 4 %
+     - 8, 39, 38, 9, 6 %
+     - noise
+   * - iu at tt, ss, ff
+     - 10.02, 10.10, 10.08 µA
+     - 10.02, 10.11, 10.08 µA
+     - bias
+   * - Start-up at tt, ss, ff
+     - 43.9, 53.0, 33.5 ns
+     - 28.9, 37.2, 21.5 ns
+     - bias
+   * - Bias cell power
+     - 0.26 mW
+     - 0.52 mW
+     - bias
+
+The model bench's 47.9 ps is the figure recorded for the jitter row before
+the change. A rerun of that bench without the change, side by side with the
+loop bench, passed its 30 minutes and gave no figure.
+
+The pump bench gives the same 32 figures at tt, ss and ff as before, Icp × R
+at 1.659, 1.622 and 1.677 V and the preset at 0.233 µs at tt among them. The
+DAC bench moves by at most 0.1 % at the three corners, apart from the band
+settling time at ss (14.6 to 14.8 ns). At the four crossings iu, ibias and
+vmid are unchanged and the start-up is shorter (bias bench, crossings
+configuration). With the change the loop bench at tt keeps its lock
+(19.9 ps after the step, 4.0 % from the model, 6.68 mW), and the model bench
+at tt gives 2.52 MHz, 54.8° and 17.9 µs of lock time. The error before the step
+reads 62.6 ps, against 44.6 ps in the open note on that error. The loop bench
+was not rerun without the change, so the two figures are not yet separated.
+
+The change is kept. The bias cell is no longer the largest source, and the
+estimate now rests on the load mirror and the inductors in the oscillator
+core.
