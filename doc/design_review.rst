@@ -142,10 +142,10 @@ first loop's runs at tt, ss and ff.
        measured sensitivity of the frequency to each line.
      - Fixed in the budget: the noise bench kicks vband, vamp and the load
        mirror node as well as the tank, and ``model/budget.py`` lists each
-       source. At tt the bias cell gives 37 %, the load mirror 32 % and the
-       inductors 25 % of the total. The design itself still misses (row
-       jitter, estimate from the model bench: 47.9, 53.7 and 113.5 ps at tt,
-       ss and ff).
+       source. At tt the bias cell gave 39 % of the jitter. Eight
+       constant-gm cores in parallel took it to 8 % and the estimate from
+       47.9 to 40.4 ps (model bench at tt). The design still misses, now in
+       the oscillator core's load mirror and inductors (row jitter).
    * - R12
      - If the loop bench passed 30 minutes, the plan moved the settling run to
        the model, so lock and agreement would judge the model against itself.
