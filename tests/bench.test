@@ -55,4 +55,27 @@ test wrdata-2.4 {a file read with the wrong vector count} -body {
     bench::read_wrdata [file join $cases wave_good.data] {sine}
 } -returnCodes error -match glob -result {*line with 4 fields, expected 2*}
 
+# SIDE BY SIDE RUNS
+
+proc divider_deck {ratio} {
+    return "* divider $ratio\nv1 a 0 dc 1\nr1 a b [expr {$ratio - 1}]k\nr2 b 0 1k\n.control\nop\nlet out = v(b)\necho \"@fig out \$&out\"\n.endc\n.end"
+}
+
+test ngspice_all-1.1 {outputs come back in the order of the jobs} -setup {
+    set bench::dir [makeDirectory side_by_side]
+} -body {
+    set outputs [bench::ngspice_all [list two [divider_deck 2] four [divider_deck 4]]]
+    lmap output $outputs {format %.3f [bench::figure [bench::figures $output] out]}
+} -cleanup {
+    removeDirectory side_by_side
+} -result {0.500 0.250}
+
+test ngspice_all-1.2 {a deck that fails stops the bench after the others end} -setup {
+    set bench::dir [makeDirectory side_by_side]
+} -body {
+    bench::ngspice_all [list good [divider_deck 2] bad "* bad\nv1 a 0 dc 1\nx1 a 0 nosuch\n.control\nop\n.endc\n.end"]
+} -cleanup {
+    removeDirectory side_by_side
+} -returnCodes error -match glob -result {bench: *bad*}
+
 cleanupTests

@@ -117,7 +117,6 @@ proc bench::write_deck {name text} {
 # bench, so that signoff sees a failed run rather than a stale value.
 proc bench::ngspice {name text {may_fail {}}} {
     variable dir
-    variable cpu
     set deck [write_deck $name $text]
     set log [file join $dir $name.log]
     # Run inside the run folder, so that ngspice reads its .spiceinit there
@@ -126,6 +125,46 @@ proc bench::ngspice {name text {may_fail {}}} {
     cd $dir
     set status [catch {exec -ignorestderr /usr/bin/time -f "@cpu %U %S" ngspice -b $deck >& $log} message]
     cd $here
+    return [check_run $deck $log $status $message $may_fail]
+}
+
+# Runs several decks side by side, one ngspice process each, and returns their
+# outputs in order. Each run is checked as bench::ngspice checks one.
+proc bench::ngspice_all {jobs} {
+    variable dir
+    set runs {}
+    set here [pwd]
+    cd $dir
+    foreach {name text} $jobs {
+        set deck [write_deck $name $text]
+        set log [file join $dir $name.log]
+        # A pipe opened for writing with its output sent to the log, so that
+        # the processes run together and close waits for each.
+        set channel [open "|/usr/bin/time -f {@cpu %U %S} ngspice -b $deck >& $log" w]
+        lappend runs [list $deck $log $channel]
+    }
+    cd $here
+    set outputs {}
+    set failure {}
+    foreach run $runs {
+        lassign $run deck log channel
+        set status [catch {close $channel} message]
+        if {[catch {check_run $deck $log $status $message {}} output]} {
+            if {$failure eq {}} {
+                set failure $output
+            }
+            continue
+        }
+        lappend outputs $output
+    }
+    if {$failure ne {}} {
+        error $failure
+    }
+    return $outputs
+}
+
+proc bench::check_run {deck log status message may_fail} {
+    variable cpu
     set handle [open $log]
     set output [read $handle]
     close $handle

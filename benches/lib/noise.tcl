@@ -495,14 +495,15 @@ proc noise::kick_run {name band amp vctrl settled} {
     set deck [oscillator_deck "* noise: charge kicks and static steps" $band $amp $vctrl $probes $extra]
 
     set start [expr {[dict get [lindex $events 0] time] - 3 * [dict get $settled period]}]
-    set control [list ".control"]
+    # The two signs run side by side, which halves the bench's longest wait.
+    set jobs {}
     foreach sign {1 -1} suffix {plus minus} {
-        lappend control "alterparam kick_sign=$sign" "reset" \
+        set control [list ".control" "alterparam kick_sign=$sign" "reset" \
             "tran 10p $stop $start $max_step" "let vd = v(outp) - v(outn)" \
-            "wrdata ${name}_$suffix.txt vd" "destroy all"
+            "wrdata ${name}_$suffix.txt vd" ".endc" ".end"]
+        lappend jobs ${name}_$suffix "$deck\n[join $control \n]"
     }
-    lappend control ".endc" ".end"
-    bench::ngspice $name "$deck\n[join $control \n]"
+    bench::ngspice_all $jobs
     set plus [bench::read_wrdata [file join $bench::dir ${name}_plus.txt] vd]
     set minus [bench::read_wrdata [file join $bench::dir ${name}_minus.txt] vd]
     return [analyse $events $stop $settled $plus $minus]
