@@ -1212,7 +1212,7 @@ Model bench: at the edge of its time
 With the resistor nodes counted in the noise estimate, ten nodes of the core
 are kicked instead of six, and the two kick runs of about 1 µs at a 5 ps step
 took 12 minutes each. The model bench then took 1781 s at tt on its own
-(helper run of the bias change, schematic), and in a CI run beside the other
+(model bench at tt with the quieter bias cell, schematic), and in a CI run beside the other
 benches it was stopped at 30 minutes at tt, ss and ff before it printed any
 figure. The two signs of the kicks now run side by side in two ngspice
 processes, which leaves the bench's CPU time as it was and cuts its wall time
