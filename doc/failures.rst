@@ -1217,3 +1217,11 @@ benches it was stopped at 30 minutes at tt, ss and ff before it printed any
 figure. The two signs of the kicks now run side by side in two ngspice
 processes, which leaves the bench's CPU time as it was and cuts its wall time
 by about 12 minutes.
+
+The CI run with the two signs side by side (commit d6d5bd0) still stopped the
+model bench at 30 minutes at tt, ss and ff, in the cold starts that follow the
+noise estimate, because its settling and table runs took 8 minutes and the kick
+runs 20 minutes beside the other benches' runs. The cold starts and the three
+corners' kick runs must be made shorter, not only run side by side. Until then
+bandwidth and phase margin stand in the pending list with the figures of the
+last runs that finished.
