@@ -80,7 +80,20 @@ corner.
 Performance
 -----------
 
-PERFORMANCE_TABLE
+The README's results table gives every row of the specification at tt, ss and
+ff, with the run that made each figure. In short, on the schematic:
+
+* The loop locks on transistors at tt and ss, with a phase error of about
+  20 ps over the last ten reference cycles after a 2 ns step, and draws 6.7 mW
+  at tt and 7.8 mW at ss. At ff no amplitude code reaches the detector's threshold, so the
+  calibration ends in cal_err and the loop is not released.
+* The model gives 2.2 to 2.5 MHz of bandwidth and at least 53.7° of margin
+  over the references and band hand-offs at the three corners, and locks from
+  a cold start in 17.9 µs at tt and 19.3 µs at ss.
+* The jitter estimate is 40.4 ps at tt, against 12 ps. The oscillator's own
+  load mirror and inductors carry most of it.
+* The reference spur is −95.7, −72.7 and −69.1 dBc at tt, ss and ff, and the
+  output's duty cycle stays within 49.1 to 52.0 % over 30 mismatch samples.
 
 Model agreement is defined as follows. The loop bench runs the transistor loop
 into lock and applies a 2 ns reference step. The model then runs on the same
@@ -102,7 +115,14 @@ source, and the sum is integrated from 10 kHz to 25 MHz (``model/budget.py``).
 Blocks
 ------
 
-BLOCKS_TABLE
+Each block has its own bench (``signoff sim signoff/arbgyr.toml BENCH --corner
+CORNER``), which prints its figures at the three corners in every CI run. The
+short block benches also ran at four crossings of the corner ranges, and their
+figures are in ``doc/crossings.rst``. The pump current is 41 µA at code 0 with
+at most 2.3 % up/down mismatch, Icp × R stays within 2.2 % of tt at every
+corner and crossing, and the preset from an empty filter takes 0.15 to 0.35 µs.
+The detector's threshold rises with temperature, from 179 mV when cold to
+320 mV when hot.
 
 Area
 ----
@@ -118,4 +138,6 @@ Plots
 
 .. image:: lock_tt.png
 
-PLOTS_TEXT
+Both plots come from the first loop's run at tt and are drawn by
+``scripts/plots.tcl`` from a loop bench folder. They show the first oscillator
+cut and will be drawn again from the present core.

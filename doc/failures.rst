@@ -1225,3 +1225,16 @@ runs 20 minutes beside the other benches' runs. The cold starts and the three
 corners' kick runs must be made shorter, not only run side by side. Until then
 bandwidth and phase margin stand in the pending list with the figures of the
 last runs that finished.
+
+Loop bench: at the edge of its time (open)
+------------------------------------------
+
+In the same CI run the loop bench at ss took 1765 s of its 1800 s, and at tt it
+printed 19.87 ps after the step and 6.68 mW and was then stopped at 30 minutes
+during the comparison with the model, so the run failed on lock_typical. The
+lock transient alone took 20 minutes at tt (2.4 µs of the whole loop at a small
+step). The bench ran in 950 s of CPU on the first two-inductor runs, and takes
+1550 to 1750 s now, with 0.8 µs before the step and 1.6 µs after it. The
+settling run must become shorter before the next CI, by a shorter lock before
+the step once the slice ladder settles (R18) or a coarser step where the
+waveform allows it.
