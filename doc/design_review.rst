@@ -152,8 +152,10 @@ first loop's runs at tt, ss and ff.
      - serious if the fallback is used
      - Only the oscillator and dividers may become behavioural in a fallback.
      - Already handled: the loop bench runs every block on transistors at
-       every corner within its time, and it has no fallback. The model is
-       compared with that run (row model_agreement).
+       every corner and has no fallback, so a run that passes its time fails
+       rather than falling back to the model. The model is compared with that
+       run (row model_agreement). The bench now sits at its 30-minute limit in
+       CI (``doc/failures.rst``).
    * - R13
      - A constant-gm core makes Icp × R ∝ 1/(µCox·R), about × 1.5 at 125 °C
        and × 0.68 at −40 °C, and the corners pair hot with slow, which hides
