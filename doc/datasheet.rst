@@ -81,7 +81,9 @@ Performance
 -----------
 
 The README's results table gives every row of the specification at tt, ss and
-ff, with the run that made each figure. In short, on the schematic:
+ff, with the run that made each figure. In short, from those runs on the
+schematic (loop, spur and buffer benches in CI) and from the model fitted on
+it (model bench, named in that table):
 
 * The loop locks on transistors at tt and ss, with a phase error of about
   20 ps over the last ten reference cycles after a 2 ns step, and draws 6.7 mW
@@ -118,7 +120,8 @@ Blocks
 Each block has its own bench (``signoff sim signoff/arbgyr.toml BENCH --corner
 CORNER``), which prints its figures at the three corners in every CI run. The
 short block benches also ran at four crossings of the corner ranges, and their
-figures are in ``doc/crossings.rst``. The pump current is 41 µA at code 0 with
+figures are in ``doc/crossings.rst``. From the pump, bias and peakdet benches
+on the schematic at the three corners and the crossings: the pump current is 41 µA at code 0 with
 at most 2.3 % up/down mismatch, Icp × R stays within 2.2 % of tt at every
 corner and crossing, and the preset from an empty filter takes 0.15 to 0.35 µs.
 The detector's threshold rises with temperature, from 179 mV when cold to

@@ -1238,3 +1238,12 @@ step). The bench ran in 950 s of CPU on the first two-inductor runs, and takes
 settling run must become shorter before the next CI, by a shorter lock before
 the step once the slice ladder settles (R18) or a coarser step where the
 waveform allows it.
+
+Crossings script: never ran
+---------------------------
+
+``make crossings`` stopped at its first run with "can't read output from
+command: standard output was redirected", because the script opened each
+``signoff sim`` as a pipe for reading and sent its output to a file as well,
+so no crossing had ever run. The script now reads each pipe and writes what it
+reads to the run's log.
