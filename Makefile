@@ -1,6 +1,7 @@
 # arbgyr build, benches and tests
 
 CONFIG  := signoff/arbgyr.toml
+JOBS    ?= 4
 CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 BENCHES := pfd pump bias dac vco peakdet dividers noise spur bands buffer
 
@@ -64,7 +65,7 @@ model-loop:
 	tclsh model/loop_ideal.tcl build/model/loop_ideal
 
 signoff: netlist
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 clean:
 	rm -rf build

@@ -31,7 +31,7 @@ proc tag {reference} {
 
 proc logic_measure {band amp purpose} {
     global vmid
-    return [oscillator::point $band $amp $vmid]
+    return [oscillator::point $band $amp $vmid $purpose]
 }
 
 set vmid [oscillator::start bands "bands: band table, calibration order and band edges"]
@@ -51,41 +51,43 @@ for {set band 0} {$band < 16} {incr band} {
     }
 }
 
+puts "bands: band table done after [format %.0f [bench::elapsed]] s"
+
 # SAFE START-UP CODE
 # Lowest code at which every band starts from the DC point. A band that
-# starts at one code starts at every higher one, so the search halves the
-# codes and tries the weakest bands first.
+# starts at one code starts at every higher one, so the weakest band's own
+# lowest code is found first, and each other band is tried at the code found
+# so far and searched above it only when it fails there.
 set order [lsort -real -index 1 [lmap band [dict keys $table] {list $band [dict get $table $band peak]}]]
 set order [lmap pair $order {lindex $pair 0}]
-proc all_start {amp} {
-    global order table start_amp vmid
-    foreach band $order {
-        if {$amp == $start_amp} {
-            set good [dict get $table $band started]
-        } else {
-            set good [oscillator::starts $band $amp $vmid]
-        }
-        if {!$good} {
-            return 0
-        }
+proc starts_at {band amp} {
+    global table start_amp vmid
+    if {$amp == $start_amp} {
+        return [dict get $table $band started]
     }
-    return 1
+    return [oscillator::starts $band $amp $vmid]
 }
-set low -1
-set high 16
-if {[all_start $start_amp]} {
-    set high $start_amp
-} else {
-    set low $start_amp
-}
-while {$high - $low > 1} {
-    set middle [expr {($low + $high) / 2}]
-    if {[all_start $middle]} {
-        set high $middle
+
+set safe -1
+foreach band $order {
+    if {$safe >= 0 && [starts_at $band $safe]} {
+        continue
+    }
+    set low $safe
+    if {$start_amp > $low && [starts_at $band $start_amp]} {
+        set high $start_amp
     } else {
-        set low $middle
+        set low [expr {max($low, $start_amp)}]
+        if {$low >= 15 || ![starts_at $band 15]} {
+            set safe 16
+            break
+        }
+        set high 15
     }
+    set safe [calibration::lowest_start [list starts_at $band] $low $high]
 }
+set high $safe
+puts "bands: safe start-up code found after [format %.0f [bench::elapsed]] s"
 bench::report safe_start_amp_code $high %d
 
 # CALIBRATION AT EACH REFERENCE
@@ -93,6 +95,7 @@ set outcome [dict create]
 foreach reference $references {
     set name [tag $reference]
     set result [calibration::sequence logic_measure $reference $start_amp]
+    puts "bands: $name MHz calibrated after [format %.0f [bench::elapsed]] s"
     dict set outcome $reference $result
     foreach step [dict get $result steps] {
         lassign $step what band amp value
@@ -132,6 +135,8 @@ for {set band $first} {$band <= $last} {incr band} {
         dict set trimmed $band [calibration::trim logic_measure $band steps]
     }
 }
+
+puts "bands: bands $first to $last trimmed after [format %.0f [bench::elapsed]] s"
 
 # EDGES AND REACH OF THE TRIMMED BANDS
 set edges [dict create]
@@ -243,13 +248,14 @@ foreach entry $oscillator::unsettled {
 
 # POINTS
 # Every point run, for the logic's band tables: frequency, differential peak
-# and amp_ok by band, code and vctrl.
+# and amp_ok by band, code and vctrl, and whether amp_ok was read at a
+# settled decision.
 foreach key [lsort -dictionary [dict keys $oscillator::cache]] {
     lassign $key band amp vc
     set point [dict get $oscillator::cache $key]
-    puts [format "bands: point band %d code %d vctrl %s f_ghz %.6f swing_mv %.1f amp_ok %d settled %d" \
+    puts [format "bands: point band %d code %d vctrl %s f_ghz %.6f swing_mv %.1f amp_ok %d decided %d settled %d" \
         $band $amp $vc [expr {[dict get $point frequency] / 1e9}] [expr {[dict get $point peak] * 1e3}] \
-        [dict get $point ok] [dict get $point settled]]
+        [dict get $point ok] [dict get $point decision] [dict get $point settled]]
 }
 
 # ROW FIGURES

@@ -3,6 +3,7 @@ source [file join [file dirname [info script]] lib measure.tcl]
 source [file join [file dirname [info script]] lib session.tcl]
 source [file join [file dirname [info script]] lib calibration.tcl]
 source [file join [file dirname [info script]] lib oscillator.tcl]
+source [file join [file dirname [info script]] lib tank.tcl]
 
 bench::setup
 set vdd [bench::vdd]
@@ -30,7 +31,7 @@ set oscillator::vectors {{clk_out v(clk_out)} {clk_div v(clk_div)}}
 
 proc logic_measure {band amp purpose} {
     global vmid
-    return [oscillator::point $band $amp $vmid]
+    return [oscillator::point $band $amp $vmid $purpose]
 }
 
 set vmid [oscillator::start buffer "buffer: output duty cycle at 1.0 GHz"]
@@ -52,19 +53,27 @@ if {[dict get $result cal_err]} {
 
 # VCTRL FOR 1.0 GHZ
 # A secant from vmid, then the duty run itself, corrected once more when it
-# lands more than 0.5 % off. The duty run takes 100 steps a cycle.
+# lands more than 0.5 % off. The duty run takes 100 steps a cycle. The
+# coarse points read about 0.3 % low for their step alone, so the secant
+# aims with their readings moved to the duty run's step.
 set f_mid [dict get [oscillator::point $band $amp $vmid] frequency]
 set probe [expr {$f_mid < $target ? $vmid + $probe_offset : $vmid - $probe_offset}]
 set f_probe [dict get [oscillator::point $band $amp $probe] frequency]
 if {$f_mid <= 0 || $f_probe <= 0 || $f_probe == $f_mid} {
     error "buffer: band $band at code $amp gives $f_mid and $f_probe Hz at $vmid and $probe V"
 }
+set coarse_step [oscillator::time_step [expr {1.05 * $f_mid}]]
+set oscillator::steps_per_cycle 50
+set duty_step [oscillator::time_step [expr {2 * $target}]]
+set f_mid [tank::trap_frequency $f_mid $coarse_step $duty_step]
+set f_probe [tank::trap_frequency $f_probe $coarse_step $duty_step]
 set slope [expr {($f_probe - $f_mid) / ($probe - $vmid)}]
 set vctrl [expr {min(1.35, max(0.35, $vmid + ($target - $f_mid) / $slope))}]
 
-set oscillator::first_stop 70e-9
+# The duty run stops at 50 ns once the library finds the tank settled, and
+# runs on to 70 ns otherwise.
+set oscillator::first_stop 50e-9
 set oscillator::limit 70e-9
-set oscillator::steps_per_cycle 50
 for {set attempt 0} {$attempt < 2} {incr attempt} {
     set run [oscillator::run $band $amp $vctrl [expr {2 * $target}]]
     set frequency [dict get $run frequency]

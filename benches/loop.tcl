@@ -1,6 +1,9 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib measure.tcl]
 source [file join [file dirname [info script]] lib blocks.tcl]
+source [file join [file dirname [info script]] lib session.tcl]
+source [file join [file dirname [info script]] lib lockrun.tcl]
+source [file join [file dirname [info script]] lib agreement.tcl]
 
 bench::setup
 set vdd [bench::vdd]
@@ -69,7 +72,7 @@ proc deck_head {title} {
         $title \
         [bench::includes blocks/vco.spice blocks/pll.spice] \
         [bench::kit_cells {inv_1 inv_4}] \
-        ".options method=trap" \
+        ".options method=trap klu" \
         "vsupply vdd 0 $vdd" \
         "vdriver vdrv 0 $vdd"] \n]
 }
@@ -95,7 +98,7 @@ proc kick_nodes {prefix} {
     return "v(${prefix}outp)=[expr {$kick_cm + 0.05}] v(${prefix}outn)=[expr {$kick_cm - 0.05}]"
 }
 
-proc open_loop_deck {} {
+proc open_loop_deck {{control ""}} {
     global vdd tref
     set names {b3 b2 b1 b0 a3 a2 a1 a0}
     set lines [list [deck_head "arbgyr loop bench: open-loop oscillator"] [params_lines $names]]
@@ -112,9 +115,13 @@ proc open_loop_deck {} {
     lappend lines "xbias vdd 0 en ibias iref vmid bias"
     lappend lines "xibias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1"
     lappend lines [code_driver preset preset 1] [code_driver presetb presetb 0]
-    lappend lines "vvc vc_source 0 {vc}"
-    lappend lines "xrvc vc_source vc_hold 0 sky130_fd_pr__res_high_po_0p35 l=3.5"
-    lappend lines "xlpf 0 vctrl vc_hold preset presetb lpf"
+    if {$control eq ""} {
+        lappend lines "vvc vc_source 0 {vc}"
+        lappend lines "xrvc vc_source vc_hold 0 sky130_fd_pr__res_high_po_0p35 l=3.5"
+        lappend lines "xlpf 0 vctrl vc_hold preset presetb lpf"
+    } else {
+        lappend lines "vvc vctrl 0 $control"
+    }
     lappend lines "xvco vdd 0 iref vctrl band3 band2 band1 band0 amp3 amp2 amp1 amp0 outp outn vco"
     lappend lines "xpeak vdd 0 outp outn det_clk amp_ok peakdet"
     lappend lines "xbuf vdd 0 outp outn clk_out clk_div outbuf"
@@ -228,41 +235,40 @@ if {$best_band < 0} {
 bench::report preset_band $best_band %d
 
 # PRESETS: AMPLITUDE
-# Binary search for the lowest code with amp_ok, inside one ngspice session.
-# Code 15 is tried first; if it fails, the search ends at 16 (no code).
-proc trim_amp {name band} {
-    global vdd amp_settle max_step
-    set search [list ".control" "save v(outp) v(outn) v(amp_ok)" \
-        [code_levels b $band] "alterparam vc = [expr {$vdd / 2}]" \
-        "let vdd = $vdd" "let lo = -1" "let hi = 16" "let code = 15" "let tried = 0" \
-        "while hi - lo > 1" \
-        "  if tried > 0" "    let code = floor((lo + hi) / 2)" "  end" \
-        "  let tried = tried + 1"]
-    foreach index {3 2 1 0} {
-        set weight [expr {1 << $index}]
-        lappend search "  let bit = floor(code / $weight) - 2 * floor(code / [expr {2 * $weight}])" \
-            "  let level = vdd * (1 - bit)" "  alterparam a${index}_level = \$&level"
+# Lowest code with amp_ok, one transient a code in one ngspice session. The
+# first trim halves the codes from the middle; a retrim starts at the code the
+# first one found, as a neighbouring band needs about the same.
+proc amp_probe {code} {
+    global vdd amp_settle max_step amp_swings
+    foreach line [split [code_levels a $code] \n] {
+        session::command $line
     }
-    lappend search "  reset" "  tran 10p $amp_settle 0 $max_step" \
-        "  let vd = v(outp) - v(outn)" \
-        "  meas tran ok find v(amp_ok) at=[expr {$amp_settle - 1e-9}]" \
-        "  meas tran swing max vd from=[expr {$amp_settle - 40e-9}] to=$amp_settle" \
-        "  echo \"@amp \$&code \$&ok \$&swing\"" \
-        "  if ok > vdd / 2" "    let hi = code" \
-        "  else" "    let lo = code" "    if code = 15" "      let lo = 16" "    end" "  end" \
-        "  destroy all" "end" "echo \"@fig amp_code \$&hi\"" ".endc" ".end"
-    set output [bench::ngspice $name "[open_loop_deck]\n[join $search \n]"]
-    set amp [expr {int([bench::figure [bench::figures $output] amp_code])}]
+    session::command reset
+    session::command "tran 10p $amp_settle 0 $max_step"
+    session::command "let vd = v(outp) - v(outn)"
+    session::command "meas tran ok find v(amp_ok) at=[expr {$amp_settle - 1e-9}]"
+    session::command "meas tran swing max vd from=[expr {$amp_settle - 40e-9}] to=$amp_settle"
+    set ok [session::value ok]
+    dict set amp_swings $code [session::value swing]
+    session::command "destroy all"
+    return [expr {$ok > $vdd / 2}]
+}
+
+proc trim_amp {name band {guess ""}} {
+    global vdd amp_swings
+    set amp_swings [dict create]
+    session::start $name [open_loop_deck]
+    session::command "save v(outp) v(outn) v(amp_ok)"
+    foreach line [split [code_levels b $band] \n] {
+        session::command $line
+    }
+    session::command "alterparam vc = [expr {$vdd / 2}]"
+    set amp [measure::lowest_passing amp_probe 15 $guess]
+    session::finish
     if {$amp > 15} {
         error "loop: no amplitude code of band $band gives amp_ok"
     }
-    set swing ""
-    foreach line [split $output \n] {
-        if {[regexp {^@amp\s+(\S+)\s+(\S+)\s+(\S+)} $line -> code ok peak] && int($code) == $amp} {
-            set swing $peak
-        }
-    }
-    return [list $amp $swing]
+    return [list $amp [dict get $amp_swings $amp]]
 }
 
 lassign [trim_amp amps $best_band] best_amp amp_peak
@@ -293,7 +299,7 @@ bench::report recount_moves [expr {$best_band - $first_band}] %d
 
 # A move changes the tank's loss, so the amplitude is trimmed again.
 if {$best_band != $first_band} {
-    lassign [trim_amp retrim $best_band] best_amp amp_peak
+    lassign [trim_amp retrim $best_band $best_amp] best_amp amp_peak
 }
 bench::report preset_amp $best_amp %d
 bench::report preset_swing_mv [expr {$amp_peak * 1e3}]
@@ -386,18 +392,18 @@ proc loop_deck {reference pfd_enable vctrl} {
     return [join $lines \n]
 }
 
-# Reference as a PWL: edges every period from the first one, each delayed by
-# the step once it falls after tstep.
-proc reference_pwl {first} {
-    global tref tstep tstop step_delay vdd
+# Reference as a PWL: edges every period from the first one up to stop, each
+# delayed by the step once it falls after step_at.
+proc reference_pwl {first stop step_at} {
+    global tref step_delay vdd
     set edge 100e-12
     set points [list 0 0]
     for {set k 0} {1} {incr k} {
         set rise [expr {$first + $k * $tref}]
-        if {$rise >= $tstep} {
+        if {$rise >= $step_at} {
             set rise [expr {$rise + $step_delay}]
         }
-        if {$rise > $tstop} {
+        if {$rise > $stop} {
             break
         }
         set fall [expr {$rise + $tref / 2}]
@@ -410,95 +416,301 @@ proc reference_pwl {first} {
 # Phase detector held off, one reference edge at 5 ns to time the driver. The
 # tank's frequency in the whole loop corrects the preset once if it is more
 # than 0.002 % off.
-proc align_run {name vctrl} {
-    global vdd max_step
-    set probe "pwl(0 0 5n 0 5.1n $vdd)"
+set probe "pwl(0 0 5n 0 5.1n $vdd)"
+
+proc align_run {name vctrl stop} {
+    global max_step probe
     set control [join [list ".control" "save v(ref_in) v(div_out) v(xpll.outp) v(xpll.outn)" \
-        "tran 10p 80n 0 $max_step" "let vd = v(xpll.outp) - v(xpll.outn)" \
+        "tran 10p $stop 0 $max_step" "let vd = v(xpll.outp) - v(xpll.outn)" \
         "wrdata $name.txt v(ref_in) v(div_out) vd" ".endc" ".end"] \n]
     bench::ngspice $name "[loop_deck $probe 0 $vctrl]\n$control"
     return [bench::read_wrdata [file join $bench::dir $name.txt] {ref div vd}]
 }
 
-set wave [align_run align $preset_vctrl]
+proc first_divider_edge {wave stop} {
+    global vdd
+    foreach t [measure::crossings [dict get $wave time] [dict get $wave div] [expr {$vdd / 2}] rise] {
+        if {$t > 8e-9} {
+            return $t
+        }
+    }
+    error "loop: the divider gave no edge in the first [expr {round($stop * 1e9)}] ns"
+}
+
+set align_stop 80e-9
+set wave [align_run align $preset_vctrl $align_stop]
 set tank [dict create time [dict get $wave time] vd [dict get $wave vd] amp_ok [list 0]]
 lassign [oscillation $tank 40e-9] frequency peak ok
 if {$frequency <= 0} {
     error "loop: the tank does not oscillate in the closed-loop deck"
 }
+set closed_loop_point [list $preset_vctrl $frequency]
 bench::report open_loop_error_pct [expr {($frequency - $ftarget) / $ftarget * 100}]
 if {abs($frequency - $ftarget) > 2e-5 * $ftarget} {
     set preset_vctrl [expr {$preset_vctrl + ($ftarget - $frequency) / $kvco}]
-    set wave [align_run realign $preset_vctrl]
+
+    # The re-aligned run only times the first divider edge after 8 ns, which
+    # comes within one divided period. It stops at 40 ns, and its samples up to
+    # there are those of an 80 ns run.
+    set align_stop 40e-9
+    set wave [align_run realign $preset_vctrl $align_stop]
 }
 bench::report preset_vctrl_v $preset_vctrl
 
 set time [dict get $wave time]
 set driver_delay [expr {[lindex [measure::crossings $time [dict get $wave ref] [expr {$vdd / 2}] rise] 0] - 5.05e-9}]
-set first_div ""
-foreach t [measure::crossings $time [dict get $wave div] [expr {$vdd / 2}] rise] {
-    if {$t > 8e-9} {
-        set first_div $t
-        break
-    }
-}
-if {$first_div eq ""} {
-    error "loop: the divider gave no edge in the first 80 ns"
-}
+set first_div [first_divider_edge $wave $align_stop]
 set first_ref [expr {$first_div - $driver_delay - 50e-12}]
+set divider_phase [lockrun::phase_delay $time [dict get $wave vd] $first_div]
+bench::report divider_phase_ns [expr {$divider_phase * 1e9}]
 
-# Main run
-set control [join [list ".control" "save v(ref_in) v(div_out) v(vctrl) i(vsupply)" \
-    "tran 10p $tstop 0 $max_step" \
-    "wrdata lock.txt v(ref_in) v(div_out) v(vctrl) i(vsupply)" ".endc" ".end"] \n]
-bench::ngspice lock "[loop_deck [reference_pwl $first_ref] 1 $preset_vctrl]\n$control"
-set wave [bench::read_wrdata [file join $bench::dir lock.txt] {ref div vctrl supply}]
-set time [dict get $wave time]
-set reference [measure::crossings $time [dict get $wave ref] [expr {$vdd / 2}] rise]
-set divider [measure::crossings $time [dict get $wave div] [expr {$vdd / 2}] rise]
-
-# Divider edges after the end of the last whole reference cycle have no partner.
-set last_ref [lindex $reference end]
-set paired {}
-foreach t $divider {
-    if {$t <= $last_ref + $tref / 2} {
-        lappend paired $t
+# PHASE ERRORS
+# Each reference edge is paired with its divider edge; divider edges after the
+# end of the last whole reference cycle have no partner. The reference is
+# delayed by the step, so the phase error jumps by minus the step; step_ns is
+# printed as the delay that the loop saw.
+proc lock_errors {wave} {
+    global vdd tref tstep
+    set time [dict get $wave time]
+    set reference [measure::crossings $time [dict get $wave ref] [expr {$vdd / 2}] rise]
+    set divider [measure::crossings $time [dict get $wave div] [expr {$vdd / 2}] rise]
+    set last_ref [lindex $reference end]
+    set paired {}
+    foreach t $divider {
+        if {$t <= $last_ref + $tref / 2} {
+            lappend paired $t
+        }
     }
-}
-set errors [measure::phase_errors $reference $paired]
-
-# FIGURES
-# The reference is delayed by the step, so the phase error jumps by minus the
-# step; step_ns is printed as the delay that the loop saw.
-set before {}
-set after_step {}
-foreach t $reference error $errors {
-    if {$t < $tstep} {
-        lappend before $error
-    } else {
-        lappend after_step $error
+    set errors [measure::phase_errors $reference $paired]
+    set before {}
+    set after {}
+    foreach t $reference error $errors {
+        if {$t < $tstep} {
+            lappend before $error
+        } else {
+            lappend after $error
+        }
     }
+    return [dict create reference $reference errors $errors before $before after $after]
 }
+
+# SETTLING RUN: VARACTOR LOAD
+# The settling run keeps the pump and filter on transistors but not the tank,
+# so the tuning input's capacitance is measured here at the preset and put
+# back on vctrl there as a MIM capacitor. vctrl rises 40 mV over 20 ns and
+# falls back; a 10 um MIM capacitor on the same ramp gives the kit's
+# capacitance per area at this corner.
+set ramp_start 30e-9
+set ramp 20e-9
+set ramp_swing 0.04
+set mim_side 10
+
+proc ramp_source {v0} {
+    global ramp_start ramp ramp_swing
+    return "pwl(0 $v0 $ramp_start $v0 [expr {$ramp_start + $ramp}] [expr {$v0 + $ramp_swing}] [expr {$ramp_start + 2 * $ramp}] $v0)"
+}
+
+set source [ramp_source $preset_vctrl]
+set deck [join [list [open_loop_deck $source] \
+    "vmim mim 0 $source" "xmim mim 0 sky130_fd_pr__cap_mim_m3_1 w=$mim_side l=$mim_side" \
+    ".control" [code_levels b $best_band] [code_levels a $best_amp] "reset" \
+    "save v(outp) v(outn) i(vvc) i(vmim)" "tran 10p [expr {$ramp_start + 2 * $ramp}] 0 $max_step" \
+    "let vd = v(outp) - v(outn)" "let ivaractor = -i(vvc)" "let imim = -i(vmim)" \
+    "wrdata varactor.txt vd ivaractor imim" ".endc" ".end"] \n]
+bench::ngspice varactor $deck
+set ramp_wave [bench::read_wrdata [file join $bench::dir varactor.txt] {vd varactor mim}]
+set varactor_load [lockrun::ramp_capacitance [dict get $ramp_wave time] [dict get $ramp_wave vd] \
+    [dict get $ramp_wave varactor] $ramp_start $ramp $ramp_swing]
+set mim_load [lockrun::ramp_capacitance [dict get $ramp_wave time] [dict get $ramp_wave vd] \
+    [dict get $ramp_wave mim] $ramp_start $ramp $ramp_swing]
+set varactor_side [format %.2f [expr {$mim_side * sqrt($varactor_load / $mim_load)}]]
+bench::report varactor_load_ff [expr {$varactor_load * 1e15}]
+bench::report varactor_mim_side_um $varactor_side
+
+# SETTLING RUN: DECK
+# The oscillator core, its DACs, detector, buffer and dividers give way to the
+# Verilog-A oscillator and XSPICE dividers; bias, phase detector, pump and
+# filter stay transistors with their wire loads. The tuning curve measured
+# above is scaled to pass through the frequency of the closed-loop deck at the
+# first preset.
+set edge_step 2e-12
+set divider_base 100e-12
+set settle_gate 10e-12
+
+proc settling_loads {} {
+    set keep {ibias iref vmid up upb dn dnb vctrl div_out ref_in}
+    set handle [open [bench::path blocks pll.spice]]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach {line name node value} [regexp -all -inline -line {^(cw_\S+)\s+(\S+)\s+vss\s+(\S+)\s*$} $text] {
+        if {$node in $keep} {
+            lappend lines "$name $node 0 $value"
+        }
+    }
+    if {[llength $lines] != [llength $keep]} {
+        error "loop: blocks/pll.spice gives wire loads for [llength $lines] of the [llength $keep] nets the settling run keeps"
+    }
+    return [join $lines \n]
+}
+
+proc settling_deck {reference pfd_enable divider_delay} {
+    global vdd icp_code preset_vctrl curve closed_loop_point amp_peak varactor_side
+    global max_step edge_step settle_gate
+    set lines [list "arbgyr loop bench: settling run" [bench::includes] \
+        [bench::kit_cells {inv_1 inv_2 inv_4}] ".options method=trap klu" \
+        "vsupply vdd 0 $vdd" "vdriver vdrv 0 $vdd"]
+    lappend lines [code_driver en en 1] [code_driver icp1 icp1 [expr {($icp_code >> 1) & 1}]] \
+        [code_driver icp0 icp0 [expr {$icp_code & 1}]]
+    lappend lines [code_driver preset preset 0] [code_driver presetb presetb 1]
+    lappend lines [code_driver pfden pfd_en $pfd_enable]
+    lappend lines [clock_driver ref ref_in $reference]
+
+    lappend lines "* BIAS, PHASE DETECTOR, PUMP AND FILTER"
+    lappend lines "xbias vdd 0 en ibias iref vmid bias"
+    lappend lines "xpfd vdd 0 ref_in div_out pfd_en up upb dn dnb pfd"
+    lappend lines "xcp vdd 0 up upb dn dnb ibias icp1 icp0 vctrl cp"
+    lappend lines "xlpf 0 vctrl vmid preset presetb lpf"
+    lappend lines [settling_loads]
+    lappend lines "xvaractor vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=$varactor_side l=$varactor_side"
+
+    lappend lines "* OSCILLATOR"
+    lassign $closed_loop_point v0 f0
+    set scale [expr {$f0 / [loopmodel::interpolate $curve $v0]}]
+    set points {}
+    foreach {v f} $curve {
+        lappend points [format %.6g $v] [format %.9g [expr {$f * $scale / 1e9}]]
+    }
+    lappend lines "Bftune ftune 0 V = pwl(v(vctrl), [join $points {, }])"
+    lappend lines "vatarget atarget 0 [format %.6g $amp_peak]"
+    lappend lines "Nosc ftune atarget outp outn envelope osc_fai"
+    lappend lines ".model osc_fai osc_fai(fscale=1e9 tau=20n step=$max_step edge_step=$edge_step edge_window=[expr {2 * $max_step}])"
+
+    lappend lines "* DIVIDERS"
+    lappend lines "Aedge \[%vd(outp outn)\] \[osc_clk\] edge_bridge"
+    lappend lines ".model edge_bridge adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)"
+    lappend lines "Adiv2a osc_clk div_2 divide_by_2" "Adiv2b div_2 div_4 divide_by_2" \
+        "Adiv5 div_4 div_5 divide_by_5" "Ainvert div_5 div_5b divider_inverter"
+    # The last stage starts low at count 3, so that the divider's output is
+    # low at the operating point and its first edge comes after 12 oscillator
+    # cycles. From count 0 it starts high and the phase detector's operating
+    # point holds a down pulse that drains the filter.
+    lappend lines ".model divide_by_2 d_fdiv(div_factor=2 high_cycles=1 i_count=1 rise_delay=$settle_gate fall_delay=$settle_gate)"
+    lappend lines ".model divide_by_5 d_fdiv(div_factor=5 high_cycles=2 i_count=3 rise_delay=$divider_delay fall_delay=$divider_delay)"
+    lappend lines ".model divider_inverter d_inverter(rise_delay=$settle_gate fall_delay=$settle_gate)"
+    lappend lines "Abridge \[div_5b\] \[div_drive\] divider_bridge"
+    lappend lines ".model divider_bridge dac_bridge(out_low=0 out_high=$vdd t_rise=100p t_fall=100p)"
+    lappend lines "xdivider div_drive 0 0 vdrv vdrv div_out sky130_fd_sc_hd__inv_2"
+    lappend lines ".ic v(vctrl)=$preset_vctrl v(xlpf.nc1)=$preset_vctrl"
+    return [join $lines \n]
+}
+
+proc settling_control {name stop saves} {
+    global max_step
+    set vectors [join $saves { }]
+    return [join [list ".control" "pre_osdi osc_fai.osdi" "save $vectors" "tran 10p $stop 0 $max_step" \
+        "wrdata $name.txt $vectors" ".endc" ".end"] \n]
+}
+
+loopmodel::build_oscillator $bench::dir
+
+# SETTLING RUN: DIVIDER DELAY
+# The last divider stage takes the delay that puts the divider's edges at the
+# oscillator phase measured in the transistor align run. A whole oscillator
+# period more or less gives the same edges in lock, so the delay is fitted
+# within one period.
+set name settle_align
+set stop 40e-9
+bench::ngspice $name "[settling_deck $probe 0 $divider_base]\n[settling_control $name $stop {v(div_out) v(outp) v(outn)}]"
+set wave [bench::read_wrdata [file join $bench::dir $name.txt] {div outp outn}]
+set vd {}
+foreach p [dict get $wave outp] n [dict get $wave outn] {
+    lappend vd [expr {$p - $n}]
+}
+set model_div [first_divider_edge $wave $stop]
+set model_phase [lockrun::phase_delay [dict get $wave time] $vd $model_div]
+set model_period [expr {1.0 / $ftarget}]
+set shift [expr {fmod($divider_phase - $model_phase + 2 * $model_period, $model_period)}]
+set divider_delay [expr {$divider_base + $shift}]
+set settle_first_ref [expr {$model_div + $shift - $driver_delay - 50e-12}]
+bench::report model_divider_delay_ns [expr {$divider_delay * 1e9}]
+
+# SETTLING RUN
+set name settle
+bench::ngspice $name "[settling_deck [reference_pwl $settle_first_ref $tstop $tstep] 1 $divider_delay]\n[settling_control $name $tstop {v(ref_in) v(div_out) v(vctrl)}]"
+set wave [bench::read_wrdata [file join $bench::dir $name.txt] {ref div vctrl}]
+set settling [lock_errors $wave]
+set before [dict get $settling before]
+set after_step [dict get $settling after]
 set step [expr {[lindex $before end] - [lindex $after_step 0]}]
-set last [measure::last_cycles $errors 10]
 
-set window_stop [lindex $reference end]
-set window_start [lindex [measure::last_cycles $reference 11] 0]
-set power [measure::mean_power $time [dict get $wave supply] $vdd $window_start $window_stop]
-
-bench::report phase_error_ps [expr {[measure::worst_abs $last] * 1e12}]
+bench::report phase_error_ps [expr {[measure::worst_abs [measure::last_cycles [dict get $settling errors] 10]] * 1e12}]
 bench::report prestep_error_ps [expr {[measure::worst_abs [measure::last_cycles $before 10]] * 1e12}]
 bench::report step_ns [expr {$step * 1e9}]
 set index [measure::settled $after_step 100e-12]
 if {$index >= 0} {
-    set settle_edge [lindex $reference [expr {[llength $before] + $index}]]
+    set settle_edge [lindex [dict get $settling reference] [expr {[llength $before] + $index}]]
     bench::report settle_ns [expr {($settle_edge - $tstep) * 1e9}]
 }
 bench::report vctrl_end_v [lindex [dict get $wave vctrl] end]
+
+# TEN CYCLES ON TRANSISTORS
+# The whole transistor loop from the same .ic, its reference a tenth of the
+# step late from the first edge on. The count holds when each divider period
+# is the reference period within half an oscillator period, which a cycle
+# more or less would double.
+set ten_offset [expr {$step_delay / 10}]
+set ten_first [expr {$first_ref + $ten_offset}]
+set ten_last [expr {$ten_first + 10 * $tref}]
+set ten_stop [expr {$ten_last + 3e-9}]
+set control [join [list ".control" \
+    "save v(ref_in) v(div_out) v(vctrl) i(vsupply) v(xpll.outp) v(xpll.outn)" \
+    "tran 10p $ten_stop 0 $max_step" "let vd = v(xpll.outp) - v(xpll.outn)" \
+    "wrdata ten.txt v(ref_in) v(div_out) v(vctrl) i(vsupply) vd" ".endc" ".end"] \n]
+bench::ngspice ten "[loop_deck [reference_pwl $ten_first [expr {$ten_last + $tref / 2}] Inf] 1 $preset_vctrl]\n$control"
+set wave [bench::read_wrdata [file join $bench::dir ten.txt] {ref div vctrl supply vd}]
+set time [dict get $wave time]
+set reference [measure::crossings $time [dict get $wave ref] [expr {$vdd / 2}] rise]
+set divider [measure::crossings $time [dict get $wave div] [expr {$vdd / 2}] rise]
+set oscillator [measure::crossings $time [dict get $wave vd] 0.0 rise]
+
+set count [lockrun::count_check $reference $divider $oscillator $divide [expr {0.5 / $ftarget}]]
+bench::report transistor_reference_edges [dict get $count reference_edges] %d
+bench::report transistor_divider_edges [dict get $count divider_edges] %d
+bench::report transistor_period_error_ps [expr {[dict get $count period_error] * 1e12}]
+bench::report transistor_cycles_min [dict get $count fewest_cycles] %d
+bench::report transistor_cycles_max [dict get $count most_cycles] %d
+bench::report transistor_count_ok [dict get $count ok] %d
+
+set errors [dict get $count errors]
+# vctrl is read at the first reference edge and over the cycle after it,
+# across the first correction. The tank's start moves it before that edge,
+# and the loop's overshoot moves it back later in the run.
+set vctrl_start [measure::interpolate $time [dict get $wave vctrl] [lindex $reference 0]]
+set vctrl_end [measure::average $time [dict get $wave vctrl] [lindex $reference 0] [lindex $reference 1]]
+set correction [lockrun::correction_check $errors $vctrl_start $vctrl_end $kvco [expr {$ten_offset / 2}]]
+bench::report transistor_first_error_ps [expr {[dict get $correction first] * 1e12}]
+bench::report transistor_last_error_ps [expr {[dict get $correction last] * 1e12}]
+bench::report transistor_vctrl_move_mv [expr {[dict get $correction vctrl_move] * 1e3}]
+bench::report transistor_correction_ok [dict get $correction ok] %d
+
+# The first two cycles hold the tank's start from its kick.
+set power [lockrun::cycle_power $time [dict get $wave supply] $vdd $reference 2]
 bench::report power_mw [expr {$power * 1e3}]
 
+puts "loop: settling run, behavioural oscillator and dividers with bias, phase detector, pump and filter on transistors: phase_error_ps prestep_error_ps step_ns settle_ns vctrl_end_v agreement_pct"
+puts "loop: ten-cycle run, every analog block on transistors: transistor_* power_mw"
+set failed {}
+foreach {check result} [list count $count correction $correction] {
+    if {![dict get $result ok]} {
+        lappend failed $check
+    }
+}
+if {[llength $failed]} {
+    error "loop: the ten-cycle transistor run fails its [join $failed { and }] check"
+}
+
 # MODEL AGREEMENT
-source [file join [file dirname [info script]] lib agreement.tcl]
 agreement::report [dict create band $best_band amp $best_amp icp_code $icp_code vctrl $preset_vctrl curve $curve \
     fref $fref step $step before $before after $after_step]
 bench::report_cpu loop

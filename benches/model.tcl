@@ -19,7 +19,7 @@ set tune_run 25e-9
 set amp_run 40e-9               ;# the swing settles more slowly at low codes
 set tune_offsets {-0.4 -0.2 0.2 0.4}
 set cold_stop 30e-6
-set cold_step 10e-12            ;# edge error below 10 ps for the 100 ps test
+set cold_step 20e-12            ;# edge error below 20 ps for the 100 ps test
 set settle_limit 100e-12
 
 set start_code [blocks::logic_reset AMP START]
@@ -91,32 +91,44 @@ set threshold [blocks::threshold threshold [dict get $point frequency] [dict get
 # Tuning over vmid +- 0.4 V at the start code, and the codes that the trim's
 # binary search visits, which give the trimmed code itself.
 set measured [dict create]
-proc measure_band {band} {
+proc measure_bands {bands} {
     global vmid start_code tune_offsets tune_run amp_run measured threshold start_table
+    set tunings [dict create]
+    set codes [dict create]
     set points {}
-    foreach offset $tune_offsets {
-        lappend points [dict create band $band amp $start_code vc [expr {$vmid + $offset}]]
-    }
-    set tuning [dict create]
-    foreach offset $tune_offsets point [noise::sweep tune$band $points $tune_run] {
-        dict set tuning [expr {$vmid + $offset}] [dict get $point frequency]
-    }
-    dict set tuning $vmid [dict get $start_table $band frequency]
-
-    set codes [dict create $start_code [dict get $start_table $band]]
-    set low -1
-    set high 16
-    while {$high - $low > 1} {
-        set code [expr {($low + $high) / 2}]
-        set point [lindex [noise::sweep amp${band}_$code [list [dict create band $band amp $code vc $vmid]] $amp_run] 0]
-        dict set codes $code $point
-        if {[dict get $point peak] >= $threshold} {
-            set high $code
-        } else {
-            set low $code
+    foreach band $bands {
+        foreach offset $tune_offsets {
+            lappend points [dict create band $band amp $start_code vc [expr {$vmid + $offset}]]
         }
     }
-    dict set measured $band [dict create tuning $tuning codes $codes trimmed $high]
+    set results [noise::sweep tune_[join $bands _] $points $tune_run]
+    foreach band $bands {
+        set tuning [dict create]
+        foreach offset $tune_offsets {
+            set results [lassign $results point]
+            dict set tuning [expr {$vmid + $offset}] [dict get $point frequency]
+        }
+        dict set tuning $vmid [dict get $start_table $band frequency]
+        dict set tunings $band $tuning
+        dict set codes $band [dict create $start_code [dict get $start_table $band]]
+    }
+
+    # The bands' searches run in step, one session for each step
+    set searches [fit::trim_start $bands]
+    for {set round 0} {[llength [set next [fit::trim_next $searches]]]} {incr round} {
+        set points {}
+        foreach {band code} $next {
+            lappend points [dict create band $band amp $code vc $vmid]
+        }
+        foreach {band code} $next point [noise::sweep amp_[join $bands _]_$round $points $amp_run] {
+            dict set codes $band $code $point
+            set searches [fit::trim_record $searches $band $code [dict get $point peak] $threshold]
+        }
+    }
+    foreach band $bands {
+        dict set measured $band [dict create tuning [dict get $tunings $band] \
+            codes [dict get $codes $band] trimmed [fit::trimmed $searches $band]]
+    }
 }
 
 # BAND TABLE
@@ -184,9 +196,7 @@ proc write_table {path} {
 set table_path [file join $bench::dir bands.table]
 set missing [candidates [start_frequencies]]
 for {set round 0} {$round < 4 && [llength $missing]} {incr round} {
-    foreach band $missing {
-        measure_band $band
-    }
+    measure_bands $missing
     write_table $table_path
     set table [loopmodel::read_table $table_path]
     set trimmed [dict create]

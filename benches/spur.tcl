@@ -1,6 +1,8 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib measure.tcl]
 source [file join [file dirname [info script]] lib blocks.tcl]
+source [file join [file dirname [info script]] lib session.tcl]
+source [file join [file dirname [info script]] lib tank.tcl]
 
 bench::setup
 set vdd [bench::vdd]
@@ -18,6 +20,13 @@ set kvco_guess 150e6            ;# only places the two tuning points
 set tune_offset 0.08
 set vco_stop 300e-9
 set settle_limit 2e-3           ;# frequency change between the last two 50 ns windows
+set place_tight 2e-4            ;# the same change that ends the vmid point early
+set tune_tight 1e-4             ;# and each tuning point
+set first_check 100e-9
+set check_every 10e-9
+set coarse_stop 50e-9
+set coarse_step 25e-12
+set coarse_margin 0.01          ;# five times the error of a coarse count near the target
 set lead_cycles 3
 set window_cycles 8
 set max_step 14e-12
@@ -69,14 +78,21 @@ proc oscillator_lines {band_lines} {
 proc deck_head {title} {
     global vdd
     return [join [list $title [bench::includes blocks/vco.spice] [bench::kit_cells {inv_1}] \
-        ".options method=trap" "vdd vdd 0 $vdd" [code_driver en en 1]] \n]
+        ".options method=trap klu" "vdd vdd 0 $vdd" [code_driver en en 1]] \n]
 }
 
 # OSCILLATOR RUNS
 # vctrl is the real filter with both preset gates closed onto a bench source,
 # because C2 returns the varactors' second-harmonic current. Every point starts
-# from the operating point, so the frequency is taken once the slice ladder has
-# settled, and a point that is still moving stops the bench.
+# from the operating point, in one ngspice session. A fine point runs until
+# its last two 50 ns windows agree within its tolerance, and its frequency is
+# that of the last window. The slice ladder settles with a time constant of
+# about 50 ns at every corner, so the last window then lies within about half
+# of the tolerance of where it would read at 300 ns. The tuning points set the
+# lock point, where the pump's mean current at tt lies near its null and
+# moves with a fraction of a millivolt, so they are held twenty times tighter
+# than the gate. A point still moving by more than settle_limit at vco_stop
+# stops the bench.
 proc oscillator_deck {} {
     global vmid
     set band_lines {}
@@ -93,61 +109,82 @@ proc oscillator_deck {} {
     lappend lines "xrvc vc_source vc_hold 0 sky130_fd_pr__res_high_po_0p35 l=3.5"
     lappend lines "xlpf 0 vctrl vc_hold preset presetb lpf"
     lappend lines [oscillator_lines $band_lines]
+    lappend lines ".end"
     return [join $lines \n]
 }
 
-# Each point is a band and a control voltage; returns the frequency of each.
-proc oscillator_points {name points} {
-    global vco_stop max_step settle_limit
-    set control [list ".control" "save v(outp) v(outn)"]
-    set index 0
-    foreach point $points {
-        lassign $point band vc
-        lappend control [band_params $band] "alterparam vc = $vc" "reset" \
-            "tran 10p $vco_stop 0 $max_step" "let vd = v(outp) - v(outn)" \
-            "wrdata ${name}_$index.txt vd" "destroy all"
-        incr index
-    }
-    lappend control ".endc" ".end"
-    bench::ngspice $name "[oscillator_deck]\n[join $control \n]"
+proc tank_wave {name} {
+    session::command "let vd = v(outp) - v(outn)"
+    session::command "wrdata $name.txt vd"
+    return [bench::read_wrdata [file join $bench::dir $name.txt] {vd}]
+}
 
-    set result {}
-    set index 0
-    foreach point $points {
-        lassign $point band vc
-        set wave [bench::read_wrdata [file join $bench::dir ${name}_$index.txt] {vd}]
+# Frequency of one point, band and control voltage, run fine to a tolerance
+# or coarse. A coarse point runs coarse_stop at coarse_step and reads its last
+# 20 ns; it only places bands.
+proc oscillator_point {band vc tolerance} {
+    global vco_stop max_step settle_limit first_check check_every
+    global coarse_stop coarse_step points
+    set name point_[llength $points]
+    foreach command [concat [split [band_params $band] \n] [list "alterparam vc = $vc" \
+            reset "destroy all" "delete all"]] {
+        session::command $command
+    }
+    if {$tolerance eq "coarse"} {
+        session::command "tran 10p $coarse_stop 0 $coarse_step"
+        set wave [tank_wave $name]
         set time [dict get $wave time]
-        set vd [dict get $wave vd]
-        set rises [measure::crossings $time $vd 0.0 rise]
-        set late {}
-        set later {}
-        foreach t $rises {
-            if {$t >= $vco_stop - 100e-9 && $t < $vco_stop - 50e-9} {
-                lappend late $t
-            } elseif {$t >= $vco_stop - 50e-9} {
-                lappend later $t
-            }
-        }
-        if {[llength $late] < 10 || [llength $later] < 10} {
+        set frequency [tank::window_frequency $time [dict get $wave vd] \
+            [expr {[lindex $time end] - 20e-9}] [expr {[lindex $time end] * (1 + 1e-12)}]]
+        if {$frequency <= 0} {
             error "spur: band $band does not oscillate at vctrl $vc V"
         }
-        set f_late [expr {([llength $late] - 1) / ([lindex $late end] - [lindex $late 0])}]
-        set f_later [expr {([llength $later] - 1) / ([lindex $later end] - [lindex $later 0])}]
-        if {abs($f_later - $f_late) > $settle_limit * $f_later} {
-            error "spur: band $band at vctrl $vc V still moves from $f_late to $f_later Hz at the end of the run"
-        }
-        lappend result $f_later
-        incr index
+        lappend points [list $band $vc coarse [lindex $time end] $frequency]
+        return $frequency
     }
-    return $result
+
+    set check $first_check
+    session::command "stop when time > $check"
+    session::command "tran 10p $vco_stop 0 $max_step"
+    while {1} {
+        set wave [tank_wave $name]
+        set time [dict get $wave time]
+        set end [lindex $time end]
+        lassign [tank::last_windows $time [dict get $wave vd] 50e-9] earlier later
+        if {[tank::agree $earlier $later $tolerance] || $end >= $vco_stop * (1 - 1e-6)} {
+            break
+        }
+        set check [expr {min($check + $check_every, $vco_stop)}]
+        session::command "delete all"
+        if {$check < $vco_stop} {
+            session::command "stop when time > $check"
+        }
+        session::command resume
+    }
+    if {$earlier <= 0 || $later <= 0} {
+        error "spur: band $band does not oscillate at vctrl $vc V"
+    }
+    if {![tank::agree $earlier $later $settle_limit]} {
+        error "spur: band $band at vctrl $vc V still moves from $earlier to $later Hz at the end of the run"
+    }
+    lappend points [list $band $vc $tolerance $end $later]
+    return $later
 }
 
 # BAND NEAREST THE TARGET AT VMID
 # Two bands place the geometric table, then the predicted band and its
 # neighbour on the far side of the target are counted and the nearer kept.
-lassign [oscillator_points bands [list [list [lindex $probe_bands 0] $vmid] [list [lindex $probe_bands 1] $vmid]]] f_a f_b
+# These counts run coarse, because they only choose between bands a step
+# apart. Two candidates whose distances from the target differ by less than
+# coarse_margin are counted again in full. The kept band is counted in full.
+set points {}
+session::start oscillator [oscillator_deck]
+set coarse [dict create]
+foreach band $probe_bands {
+    dict set coarse $band [oscillator_point $band $vmid coarse]
+}
+lassign [dict values $coarse] f_a f_b
 set guess [measure::nearest_band [lindex $probe_bands 0] $f_a [lindex $probe_bands 1] $f_b $target]
-set measured [dict create [lindex $probe_bands 0] $f_a [lindex $probe_bands 1] $f_b]
 set candidates [list $guess]
 set step [expr {log($f_b / $f_a) / ([lindex $probe_bands 1] - [lindex $probe_bands 0])}]
 set position [expr {[lindex $probe_bands 0] + log($target / $f_a) / $step}]
@@ -155,26 +192,28 @@ set neighbour [expr {$position > $guess ? $guess + 1 : $guess - 1}]
 if {$neighbour >= 0 && $neighbour <= 15} {
     lappend candidates $neighbour
 }
-set points {}
 foreach band $candidates {
-    if {![dict exists $measured $band]} {
-        lappend points [list $band $vmid]
+    if {![dict exists $coarse $band]} {
+        dict set coarse $band [oscillator_point $band $vmid coarse]
     }
 }
-if {[llength $points]} {
-    foreach point $points f [oscillator_points recount $points] {
-        dict set measured [lindex $point 0] $f
+set fine [dict create]
+set band [lindex $candidates 0]
+if {[llength $candidates] == 2} {
+    lassign $candidates first second
+    set band [tank::nearer $first [dict get $coarse $first] $second [dict get $coarse $second] \
+        $target $coarse_margin]
+    if {$band eq ""} {
+        foreach candidate $candidates {
+            dict set fine $candidate [oscillator_point $candidate $vmid $place_tight]
+        }
+        set band [tank::nearer $first [dict get $fine $first] $second [dict get $fine $second] $target 0.0]
     }
 }
-set band -1
-foreach candidate $candidates {
-    set error [expr {abs(log([dict get $measured $candidate] / $target))}]
-    if {$band < 0 || $error < $best} {
-        set band $candidate
-        set best $error
-    }
+if {![dict exists $fine $band]} {
+    dict set fine $band [oscillator_point $band $vmid $place_tight]
 }
-set f_band [dict get $measured $band]
+set f_band [dict get $fine $band]
 
 # LOCK POINT AND GAIN
 # A secant over two points 0.16 V apart around the expected lock point. If the
@@ -184,12 +223,17 @@ for {set attempt 0} {$attempt < 2} {incr attempt} {
     set centre [expr {max(0.35 + $tune_offset, min(1.35 - $tune_offset, $centre))}]
     set v1 [expr {$centre - $tune_offset}]
     set v2 [expr {$centre + $tune_offset}]
-    lassign [oscillator_points tune$attempt [list [list $band $v1] [list $band $v2]]] f1 f2
+    set f1 [oscillator_point $band $v1 $tune_tight]
+    set f2 [oscillator_point $band $v2 $tune_tight]
     lassign [measure::secant_point $v1 $f1 $v2 $f2 $target] lock_vctrl kvco
     if {abs($lock_vctrl - $centre) <= $tune_offset} {
         break
     }
     set centre $lock_vctrl
+}
+session::finish
+foreach point $points {
+    puts "spur: point [join $point { }]"
 }
 if {$lock_vctrl < 0.35 || $lock_vctrl > 1.35} {
     error "spur: band $band locks at vctrl $lock_vctrl V, outside 0.35 to 1.35 V"

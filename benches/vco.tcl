@@ -47,7 +47,7 @@ proc deck {title drivers control} {
     return [subst {* vco: $title
 [bench::includes blocks/vco.spice]
 [bench::kit_cells {inv_1}]
-.options method=trap
+.options method=trap klu
 .param band=4 amp=$table_amp vtune=$vmid
 
 * SUPPLIES

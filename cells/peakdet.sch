@@ -34,12 +34,12 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=pc}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=na}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=nr}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
-T {R1 unit, matches the RT units} 1640 -80 0 0 0.2 0.2 {}
+T {R1 unit, same width as the RT units} 1640 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=R1a W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l17 lab=nr}
 C {lab_pin.sym} 1600 30 0 0 {name=l18 lab=nr1}
 C {lab_pin.sym} 1580 0 0 0 {name=l19 lab=vss}
-T {R1 unit, matches the RT units} 2040 -80 0 0 0.2 0.2 {}
+T {R1 unit, same width as the RT units} 2040 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=R1b W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -30 0 0 {name=l20 lab=nr1}
 C {lab_pin.sym} 2000 30 0 0 {name=l21 lab=vss}
@@ -81,23 +81,23 @@ C {lab_pin.sym} 2020 270 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1980 300 0 0 {name=l44 lab=pc}
 C {lab_pin.sym} 2020 330 0 0 {name=l45 lab=vbt}
 C {lab_pin.sym} 2020 300 0 0 {name=l46 lab=vdd}
-T {RT unit: VT = nVt ln K times RT / R1} 2440 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 300 0 0 {name=RTa W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+T {L 21: RT at 0.84 of R1, so the threshold sits under the top code on the tank's own waveform at every corner} 2440 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 300 0 0 {name=RTa W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 270 0 0 {name=l47 lab=vbt}
 C {lab_pin.sym} 2400 330 0 0 {name=l48 lab=nt1}
 C {lab_pin.sym} 2380 300 0 0 {name=l49 lab=vss}
-T {RT unit: VT = nVt ln K times RT / R1} 40 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RTb W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+T {L 21: RT at 0.84 of R1, so the threshold sits under the top code on the tank's own waveform at every corner} 40 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RTb W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 570 0 0 {name=l50 lab=nt1}
 C {lab_pin.sym} 0 630 0 0 {name=l51 lab=vb}
 C {lab_pin.sym} -20 600 0 0 {name=l52 lab=vss}
-T {mirror image of RT below vb} 440 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 600 0 0 {name=RLa W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+T {L 21: mirror image of RT below vb} 440 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 600 0 0 {name=RLa W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 570 0 0 {name=l53 lab=vb}
 C {lab_pin.sym} 400 630 0 0 {name=l54 lab=nl1}
 C {lab_pin.sym} 380 600 0 0 {name=l55 lab=vss}
-T {mirror image of RT below vb} 840 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=RLb W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+T {L 21: mirror image of RT below vb} 840 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=RLb W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 570 0 0 {name=l56 lab=nl1}
 C {lab_pin.sym} 800 630 0 0 {name=l57 lab=vbl}
 C {lab_pin.sym} 780 600 0 0 {name=l58 lab=vss}

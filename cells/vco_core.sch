@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {W 20: cascode, keeps the gm drain near 0.9 V} 440 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MCASPA L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=n3pa}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=vdd}
+C {lab_pin.sym} 380 0 0 0 {name=l6 lab=vcas}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=n2pa}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
 T {W 64 L 0.15: forward gm, short to keep gate load off the tank} 840 -80 0 0 0.2 0.2 {}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=vdd}
 T {W 10: centre-side cascode, half scale} 40 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MCASPB L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l21 lab=n3pb}
-C {lab_pin.sym} -20 600 0 0 {name=l22 lab=vdd}
+C {lab_pin.sym} -20 600 0 0 {name=l22 lab=vcas}
 C {lab_pin.sym} 20 630 0 0 {name=l23 lab=n2pb}
 C {lab_pin.sym} 20 600 0 0 {name=l24 lab=vss}
 T {W 32: centre-side gm, half scale} 440 520 0 0 0.2 0.2 {}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 420 3000 0 0 {name=l94 lab=vdd}
 T {W 20: cascode, keeps the gm drain near 0.9 V} 840 2920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 3000 0 0 {name=MCASNA L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 2970 0 0 {name=l95 lab=n3na}
-C {lab_pin.sym} 780 3000 0 0 {name=l96 lab=vdd}
+C {lab_pin.sym} 780 3000 0 0 {name=l96 lab=vcas}
 C {lab_pin.sym} 820 3030 0 0 {name=l97 lab=n2na}
 C {lab_pin.sym} 820 3000 0 0 {name=l98 lab=vss}
 T {W 64 L 0.15: forward gm, short to keep gate load off the tank} 1240 2920 0 0 0.2 0.2 {}
@@ -186,7 +186,7 @@ C {lab_pin.sym} 20 3600 0 0 {name=l110 lab=vdd}
 T {W 10: centre-side cascode, half scale} 440 3520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 3600 0 0 {name=MCASNB L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 3570 0 0 {name=l111 lab=n3nb}
-C {lab_pin.sym} 380 3600 0 0 {name=l112 lab=vdd}
+C {lab_pin.sym} 380 3600 0 0 {name=l112 lab=vcas}
 C {lab_pin.sym} 420 3630 0 0 {name=l113 lab=n2nb}
 C {lab_pin.sym} 420 3600 0 0 {name=l114 lab=vss}
 T {W 32: centre-side gm, half scale} 840 3520 0 0 0.2 0.2 {}
@@ -307,6 +307,81 @@ C {lab_pin.sym} 1220 5970 0 0 {name=l185 lab=outn}
 C {lab_pin.sym} 1180 6000 0 0 {name=l186 lab=outp}
 C {lab_pin.sym} 1220 6030 0 0 {name=l187 lab=vss}
 C {lab_pin.sym} 1220 6000 0 0 {name=l188 lab=vss}
+T {W 1.8 L 0.5: half of MBB, band current only, so the correction does not follow the amplitude code} 2440 8320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 8400 0 0 {name=MRBAND L=0.5 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 8370 0 0 {name=l232 lab=replica_bias}
+C {lab_pin.sym} 2380 8400 0 0 {name=l233 lab=vband}
+C {lab_pin.sym} 2420 8430 0 0 {name=l234 lab=vss}
+C {lab_pin.sym} 2420 8400 0 0 {name=l235 lab=vss}
+T {W 20 L 0.3: replica of the load mirror diode} 2840 8320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 8400 0 0 {name=MRDIODE L=0.3 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 8370 0 0 {name=l236 lab=vdd}
+C {lab_pin.sym} 2780 8400 0 0 {name=l237 lab=replica_bias}
+C {lab_pin.sym} 2820 8430 0 0 {name=l238 lab=replica_bias}
+C {lab_pin.sym} 2820 8400 0 0 {name=l239 lab=vdd}
+T {W 16: replica load, a tenth of the band share of MLOADPA} 3240 8320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 8400 0 0 {name=MRLOAD L=0.3 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 8370 0 0 {name=l240 lab=vdd}
+C {lab_pin.sym} 3180 8400 0 0 {name=l241 lab=replica_bias}
+C {lab_pin.sym} 3220 8430 0 0 {name=l242 lab=replica_gyrator}
+C {lab_pin.sym} 3220 8400 0 0 {name=l243 lab=vdd}
+T {W 2: replica cascode, gate at vdd so the replica never sees vcas} 3640 8320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 8400 0 0 {name=MRCAS L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 8370 0 0 {name=l244 lab=replica_gyrator}
+C {lab_pin.sym} 3580 8400 0 0 {name=l245 lab=vdd}
+C {lab_pin.sym} 3620 8430 0 0 {name=l246 lab=replica_drain}
+C {lab_pin.sym} 3620 8400 0 0 {name=l247 lab=vss}
+T {W 6.4 L 0.15: a tenth of MGMPA} 2440 8920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 9000 0 0 {name=MRGM L=0.15 W=6.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 8970 0 0 {name=l248 lab=replica_drain}
+C {lab_pin.sym} 2380 9000 0 0 {name=l249 lab=replica_tank}
+C {lab_pin.sym} 2420 9030 0 0 {name=l250 lab=vss}
+C {lab_pin.sym} 2420 9000 0 0 {name=l251 lab=vss}
+T {W 8: a tenth of MFBPA} 2840 8920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 9000 0 0 {name=MRFB L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 8970 0 0 {name=l252 lab=vdd}
+C {lab_pin.sym} 2780 9000 0 0 {name=l253 lab=replica_gyrator}
+C {lab_pin.sym} 2820 9030 0 0 {name=l254 lab=replica_tank}
+C {lab_pin.sym} 2820 9000 0 0 {name=l255 lab=vss}
+T {W 13 L 0.3: a tenth of MXP, the tank pair at DC} 3240 8920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 9000 0 0 {name=MRPAIR L=0.3 W=13 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 8970 0 0 {name=l256 lab=replica_tank}
+C {lab_pin.sym} 3180 9000 0 0 {name=l257 lab=replica_tank}
+C {lab_pin.sym} 3220 9030 0 0 {name=l258 lab=vss}
+C {lab_pin.sym} 3220 9000 0 0 {name=l259 lab=vss}
+T {W 19: pair current scaled so the excess is nil at tt and positive only at ff} 3640 8920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 9000 0 0 {name=MRSENSE L=0.3 W=19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 8970 0 0 {name=l260 lab=replica_excess}
+C {lab_pin.sym} 3580 9000 0 0 {name=l261 lab=replica_tank}
+C {lab_pin.sym} 3620 9030 0 0 {name=l262 lab=vss}
+C {lab_pin.sym} 3620 9000 0 0 {name=l263 lab=vss}
+T {W 16: copy of the replica gm current} 2440 9520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 9600 0 0 {name=MRGMCOPY L=0.3 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 9570 0 0 {name=l264 lab=vdd}
+C {lab_pin.sym} 2380 9600 0 0 {name=l265 lab=replica_bias}
+C {lab_pin.sym} 2420 9630 0 0 {name=l266 lab=replica_excess}
+C {lab_pin.sym} 2420 9600 0 0 {name=l267 lab=vdd}
+T {W 2 L 1: takes the gm current beyond the pair current} 2840 9520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 9600 0 0 {name=MREXCESS L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 9570 0 0 {name=l268 lab=replica_excess}
+C {lab_pin.sym} 2780 9600 0 0 {name=l269 lab=replica_excess}
+C {lab_pin.sym} 2820 9630 0 0 {name=l270 lab=vss}
+C {lab_pin.sym} 2820 9600 0 0 {name=l271 lab=vss}
+T {W 2 L 1: 1:1 copy of the excess into the cascode gate line} 3240 9520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 9600 0 0 {name=MRPULL L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 9570 0 0 {name=l272 lab=vcas}
+C {lab_pin.sym} 3180 9600 0 0 {name=l273 lab=replica_excess}
+C {lab_pin.sym} 3220 9630 0 0 {name=l274 lab=vss}
+C {lab_pin.sym} 3220 9600 0 0 {name=l275 lab=vss}
+T {58 k: cascode gates 0.45 to 0.6 V under vdd at ff, where a larger drop squeezed the bands} 3640 9520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3600 9600 0 0 {name=RCAS W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3600 9570 0 0 {name=l276 lab=vdd}
+C {lab_pin.sym} 3600 9630 0 0 {name=l277 lab=vcas}
+C {lab_pin.sym} 3580 9600 0 0 {name=l278 lab=vss}
+T {0.8 pF: holds the cascode gates at AC ground} 2440 10120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 10200 0 0 {name=CCAS W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2400 10170 0 0 {name=l279 lab=vcas}
+C {lab_pin.sym} 2400 10230 0 0 {name=l280 lab=vss}
 T {W 50 L 0.3: load mirror diode, 1:4 into the tank-side loads} 1640 5920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 6000 0 0 {name=MPB L=0.3 W=50 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 5970 0 0 {name=l189 lab=vdd}
@@ -325,56 +400,56 @@ C {lab_pin.sym} 420 6570 0 0 {name=l197 lab=pb}
 C {lab_pin.sym} 380 6600 0 0 {name=l198 lab=vamp}
 C {lab_pin.sym} 420 6630 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 420 6600 0 0 {name=l200 lab=vss}
-T {W 18 L 0.5: varactor replica at the slices' current density, its Vsg sets every tap} 840 6520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 6600 0 0 {name=MTREF L=0.5 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 180 L 0.5: varactor replica at the slices' current density, 40 uA so the string can be ten times lower} 840 6520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 6600 0 0 {name=MTREF L=0.5 W=180 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 6570 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 780 6600 0 0 {name=l202 lab=tref}
 C {lab_pin.sym} 820 6630 0 0 {name=l203 lab=tref}
 C {lab_pin.sym} 820 6600 0 0 {name=l204 lab=vdd}
-T {207 k: about 4 uA through the replica, vdd minus its Vsg} 1240 6520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 6600 0 0 {name=RTREF W=0.35 L=197 model=res_high_po spiceprefix=X mult=1}
+T {20.7 k (ten of 207 k in parallel): about 40 uA through the replica, vdd minus its Vsg} 1240 6520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 6600 0 0 {name=RTREF W=0.35 L=197 model=res_high_po spiceprefix=X mult=10}
 C {lab_pin.sym} 1200 6570 0 0 {name=l205 lab=tref}
 C {lab_pin.sym} 1200 6630 0 0 {name=l206 lab=vss}
 C {lab_pin.sym} 1180 6600 0 0 {name=l207 lab=vss}
-T {W 36: copies twice the replica current into the tap string} 1640 6520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 6600 0 0 {name=MTMIR L=0.5 W=36 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 360: copies twice the replica current, about 80 uA, into the tap string} 1640 6520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 6600 0 0 {name=MTMIR L=0.5 W=360 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 6570 0 0 {name=l208 lab=vdd}
 C {lab_pin.sym} 1580 6600 0 0 {name=l209 lab=tref}
 C {lab_pin.sym} 1620 6630 0 0 {name=l210 lab=tap3}
 C {lab_pin.sym} 1620 6600 0 0 {name=l211 lab=vdd}
-T {26 k: tap3 at 1.30 V, 0.2 V above tap2 (tt)} 40 7120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 7200 0 0 {name=RS3 W=0.35 L=24.8 model=res_high_po spiceprefix=X mult=1}
+T {2.6 k (ten of 26 k): tap3 at 1.30 V, 0.2 V above tap2 (tt)} 40 7120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 7200 0 0 {name=RS3 W=0.35 L=24.8 model=res_high_po spiceprefix=X mult=10}
 C {lab_pin.sym} 0 7170 0 0 {name=l212 lab=tap3}
 C {lab_pin.sym} 0 7230 0 0 {name=l213 lab=tap2}
 C {lab_pin.sym} -20 7200 0 0 {name=l214 lab=vss}
-T {26 k: tap2 at 1.10 V} 440 7120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 7200 0 0 {name=RS2 W=0.35 L=24.8 model=res_high_po spiceprefix=X mult=1}
+T {2.6 k (ten of 26 k): tap2 at 1.10 V} 440 7120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 7200 0 0 {name=RS2 W=0.35 L=24.8 model=res_high_po spiceprefix=X mult=10}
 C {lab_pin.sym} 400 7170 0 0 {name=l215 lab=tap2}
 C {lab_pin.sym} 400 7230 0 0 {name=l216 lab=tap1}
 C {lab_pin.sym} 380 7200 0 0 {name=l217 lab=vss}
-T {13 k: tap1 at 0.90 V} 840 7120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 7200 0 0 {name=RS1 W=0.35 L=12.4 model=res_high_po spiceprefix=X mult=1}
+T {1.3 k (ten of 13 k): tap1 at 0.90 V} 840 7120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 7200 0 0 {name=RS1 W=0.35 L=12.4 model=res_high_po spiceprefix=X mult=10}
 C {lab_pin.sym} 800 7170 0 0 {name=l218 lab=tap1}
 C {lab_pin.sym} 800 7230 0 0 {name=l219 lab=tap0}
 C {lab_pin.sym} 780 7200 0 0 {name=l220 lab=vss}
-T {104 k: tap0 at 0.79 V} 1240 7120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 7200 0 0 {name=RS0 W=0.35 L=99 model=res_high_po spiceprefix=X mult=1}
+T {10.4 k (ten of 104 k): tap0 at 0.79 V, the string settles a start-up kick in 150 ns} 1240 7120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 7200 0 0 {name=RS0 W=0.35 L=99 model=res_high_po spiceprefix=X mult=10}
 C {lab_pin.sym} 1200 7170 0 0 {name=l221 lab=tap0}
 C {lab_pin.sym} 1200 7230 0 0 {name=l222 lab=vss}
 C {lab_pin.sym} 1180 7200 0 0 {name=l223 lab=vss}
-T {1.8 pF: holds the tap against slice kicks at start-up and band changes} 1640 7120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 7200 0 0 {name=CD0 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {0.9 pF: holds the tap against slice kicks, halved so that the string settles within 150 ns} 1640 7120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 7200 0 0 {name=CD0 W=21 L=21 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1600 7170 0 0 {name=l224 lab=tap0}
 C {lab_pin.sym} 1600 7230 0 0 {name=l225 lab=vss}
-T {1.8 pF: holds the tap against slice kicks at start-up and band changes} 40 7720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 7800 0 0 {name=CD1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {0.9 pF: holds the tap against slice kicks, halved so that the string settles within 150 ns} 40 7720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 7800 0 0 {name=CD1 W=21 L=21 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 7770 0 0 {name=l226 lab=tap1}
 C {lab_pin.sym} 0 7830 0 0 {name=l227 lab=vss}
-T {1.8 pF: holds the tap against slice kicks at start-up and band changes} 440 7720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 7800 0 0 {name=CD2 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {0.9 pF: holds the tap against slice kicks, halved so that the string settles within 150 ns} 440 7720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 7800 0 0 {name=CD2 W=21 L=21 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 7770 0 0 {name=l228 lab=tap2}
 C {lab_pin.sym} 400 7830 0 0 {name=l229 lab=vss}
-T {1.8 pF: holds the tap against slice kicks at start-up and band changes} 840 7720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 7800 0 0 {name=CD3 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {0.9 pF: holds the tap against slice kicks, halved so that the string settles within 150 ns} 840 7720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 7800 0 0 {name=CD3 W=21 L=21 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 800 7770 0 0 {name=l230 lab=tap3}
 C {lab_pin.sym} 800 7830 0 0 {name=l231 lab=vss}

@@ -82,23 +82,32 @@ Performance
 
 The README's results table gives every row of the specification at tt, ss and
 ff, with the run that made each figure. In short, from those runs on the
-schematic (loop, spur and buffer benches in CI) and from the model fitted on
+schematic (loop, bands, spur and buffer benches) and from the model fitted on
 it (model bench, named in that table):
 
-* The loop locks on transistors at tt and ss, with a phase error of about
-  20 ps over the last ten reference cycles after a 2 ns step, and draws 6.7 mW
-  at tt and 7.8 mW at ss. At ff no amplitude code reaches the detector's threshold, so the
-  calibration ends in cal_err and the loop is not released.
-* The model gives 2.2 to 2.5 MHz of bandwidth and at least 53.7° of margin
-  over the references and band hand-offs at the three corners, and locks from
-  a cold start in 17.9 µs at tt and 19.3 µs at ss.
-* The jitter estimate is 40.4 ps at tt, against 12 ps. The oscillator's own
-  load mirror and inductors carry most of it.
-* The reference spur is −95.7, −72.7 and −69.1 dBc at tt, ss and ff, and the
-  output's duty cycle stays within 49.1 to 52.0 % over 30 mismatch samples.
+* The loop locks at tt, ss and ff with a phase error of 5.0, 12.6 and 14.2 ps
+  over the last ten reference cycles after a 2 ns step, in the loop bench's
+  settling run (oscillator and dividers behavioural, bias, PFD, pump and
+  filter on transistors). Ten reference cycles with every block on
+  transistors show the count and the correction, and the loop draws 6.5, 7.0
+  and 6.2 mW there. The single transistor run before it read 13.4, 6.4 and
+  17.5 ps (commit 6b80b77).
+* The band chain covers 0.80 to 1.25 GHz at the three corners, at least
+  0.827 to 1.197 GHz at every one, and the trim ends at code 10 or below.
+* The model gives 2.27 to 2.98 MHz of bandwidth and at least 53.7° of margin
+  over the references and band hand-offs, and locks from a cold start in
+  18.3, 21.3 and 21.3 µs at tt, ss and ff.
+* The jitter estimate is 42.2, 40.0 and 53.0 ps at tt, ss and ff, against
+  12 ps. The oscillator's own load mirror and inductors carry most of it.
+* The reference spur is −90.9, −72.9 and −66.5 dBc at tt, ss and ff, and the
+  output's duty cycle stays within 49.6 to 51.5 % over 30 mismatch samples.
 
-Model agreement is defined as follows. The loop bench runs the transistor loop
-into lock and applies a 2 ns reference step. The model then runs on the same
+Model agreement is defined as follows. The loop bench's settling run (the
+oscillator and dividers behavioural and fitted at the corner, the bias, phase
+detector, pump and filter on transistors) runs the loop into lock and applies
+a 2 ns reference step. A second run of ten reference cycles with every analog
+block on transistors, started in lock, shows the divider's count and a
+correction of the right sign, and gives the power. The model then runs on the same
 band, amplitude code, pump code, preset and measured step, with its pump,
 filter and phase detector fitted at the same corner. Each run's phase error is
 taken relative to its own mean over the ten reference cycles before the step.
@@ -124,8 +133,10 @@ figures are in ``doc/crossings.rst``. From the pump, bias and peakdet benches
 on the schematic at the three corners and the crossings: the pump current is 41 µA at code 0 with
 at most 2.3 % up/down mismatch, Icp × R stays within 2.2 % of tt at every
 corner and crossing, and the preset from an empty filter takes 0.15 to 0.35 µs.
-The detector's threshold rises with temperature, from 179 mV when cold to
-320 mV when hot.
+The detector's threshold rises with temperature: 163, 199 and 256 mV on a sine
+at ff, tt and ss (peakdet bench, commit 1a3b8e5, schematic). The crossings
+ran before the threshold was lowered to 0.85 of its old value, and gave 179 mV
+when cold to 320 mV when hot.
 
 Area
 ----
@@ -141,6 +152,6 @@ Plots
 
 .. image:: lock_tt.png
 
-Both plots come from the first loop's run at tt and are drawn by
-``scripts/plots.tcl`` from a loop bench folder. They show the first oscillator
-cut and will be drawn again from the present core.
+Both plots come from the loop bench at tt on commit 6b80b77 (the core with
+the cascode replica, schematic) and are drawn by ``scripts/plots.tcl`` from
+that run's folder.

@@ -29,10 +29,11 @@ First round
      - Band table set by vmid frequencies that cover the range at every
        corner with room for layout; divider and buffer count to the top band
        at ff.
-     - bands bench: met at tt. At ss and ff every reference ends in cal_err
-       in the amplitude trim (R16), so the range rows are pending. The top
-       band at ff runs above the 2.2 GHz that the dividers were sized for
-       (pending row vco_band_table). The extracted core is not drawn yet.
+     - bands bench: met at tt, ss and ff, 0.827 to 1.219, 0.802 to 1.197 and
+       0.822 to 1.248 GHz (commit 6b80b77, schematic). The top band at ff
+       runs above the 2.2 GHz that the dividers were sized for, and they count
+       to 2.5 GHz there (pending row vco_band_table). The extracted core is
+       not drawn yet.
    * - R2
      - Loop gain budgeted at vmid, but the lock point can sit 0.25 V away,
        where an unsliced varactor keeps half its gain, so the bandwidth falls
@@ -41,9 +42,9 @@ First round
      - Sliced varactor with taps that follow its own threshold; bandwidth and
        margin judged at the lock point reached.
      - model bench: worst bandwidth over the three references and every
-       hand-off ± one count is 2.52, 2.28 and 2.24 MHz at tt, ss and ff, and
-       the worst margin 54.8°, 53.7° and 57.2° (model fitted on the
-       schematic). Met.
+       hand-off ± one count is 2.52, 2.27 and 2.98 MHz at tt, ss and ff, and
+       the worst margin 54.9°, 53.7° and 54.3° (model fitted on the
+       schematic, commit 664ebd1). Met.
    * - R3
      - One count in a 64-cycle window is 1.56 %, while adjacent bands
        overlapped by 1.2 %, so the chosen band could leave the lock point at
@@ -85,9 +86,11 @@ First round
      - serious
      - Threshold from a replica follower at the tank common mode, offset by a
        current that rises with temperature.
-     - peakdet bench: 193, 234 and 299 mV differential peak at ff, tt and ss,
-       flat against the common mode. The spread under mismatch (pending row
-       peakdet_mismatch) and the tracking of the tank's swing (R16) are open.
+     - peakdet bench: 163, 199 and 256 mV differential peak at ff, tt and ss
+       on a sine, flat against the common mode. On the tank's own waveform
+       at the logic's read time the threshold is 171, 214 and 282 mV, and the
+       spread under mismatch keeps every trim between codes 1 and 10 at ±3
+       sigma (R16).
    * - R8
      - The transistor loop started from an unknown divider state and a preset
        off the lock point, so its initial error was unknown while the model
@@ -96,10 +99,11 @@ First round
      - The loop bench finds its presets on transistors, sets the dividers,
        kicks the tank, runs in lock and applies a 2 ns step; the model gets
        the measured step.
-     - loop bench: the measured step is 2.00 ns at tt and ss. The error
-       before the step is above the 10 ps aimed at, because the slice ladder
-       still drifts after the oscillator starts (R18, pending row
-       vco_ladder_settling).
+     - loop bench: the measured step is 2.00 ns. The error before the step
+       is 9.5 and 9.9 ps at tt and ss, within the 10 ps aimed at, and 19.8 ps
+       at ff (commit 6b80b77, schematic). The ladder no longer drifts (R18),
+       so the rest at ff is the loop's own settling after the preset
+       (pending row loop_prestep_error).
    * - R9
      - Repeating the model bench inside the loop bench and trimming every band
        took 26 to 43 minutes of CI.
@@ -151,11 +155,13 @@ first loop's runs at tt, ss and ff.
        the model, so lock and agreement would judge the model against itself.
      - serious if the fallback is used
      - Only the oscillator and dividers may become behavioural in a fallback.
-     - Already handled: the loop bench runs every block on transistors at
-       every corner and has no fallback, so a run that passes its time fails
-       rather than falling back to the model. The model is compared with that
-       run (row model_agreement). The bench now sits at its 30-minute limit in
-       CI (``doc/failures.rst``).
+     - Adopted after the loop bench passed 30 minutes a corner in CI: its
+       settling run has the oscillator and dividers behavioural and the bias,
+       phase detector, pump and filter on transistors, and ten reference
+       cycles with every block on transistors check the count and the
+       correction's sign. The model is compared with the settling run (row
+       model_agreement), so it is never judged against itself
+       (``doc/failures.rst``, loop bench in two runs).
    * - R13
      - A constant-gm core makes Icp × R ∝ 1/(µCox·R), about × 1.5 at 125 °C
        and × 0.68 at −40 °C, and the corners pair hot with slow, which hides
@@ -181,20 +187,27 @@ first loop's runs at tt, ss and ff.
      - serious
      - Slice taps from a replica of the varactor; lock point within vmid ±
        0.40 V and Kvco within 2:1 over corners and references.
-     - loop bench at ss: locks, phase error 19.3 ps after the step. The bands
-       bench prints the lock point and Kvco at each reference.
+     - loop bench: locks at tt, ss and ff with 13.4, 6.4 and 17.5 ps after
+       the step (commit 6b80b77, schematic, one transistor run), and with
+       5.0, 12.6 and 14.2 ps in the settling run of the two-run bench (CI
+       of commit 3057f62). The bands bench prints the lock
+       point and Kvco at each reference.
    * - R16
      - The amplitude DAC's top code barely reached the detector's threshold at
        ff, and the threshold moved less over corners than the tank's swing.
      - serious
      - Top code at least 1.2 times the threshold on every band that
        calibration can pick, at every corner; trim ends at code 13 or below.
-     - Open: at ff no code reaches the threshold, at ss the bands bench's
-       trim ends at code 15 (pending rows vco_amplitude_ff and
-       bands_cal_err, and the ff rows of lock, lock_time and logic_bench).
-       The cause is the tank pair's share of the gm device's current, which
-       moves 2.7 times from ff to ss. Seven attempts are recorded in
-       ``doc/failures.rst``.
+     - The cause was the tank pair's share of the gm device's current, which
+       moved 2.7 times from ff to ss. A DC replica of one gyrator half now
+       lowers the four cascode gates at ff alone, and the detector's
+       threshold is 0.85 of its old value (attempt 9 in
+       ``doc/failures.rst``). The top code gives 1.38, 1.38 and 1.33 times the
+       threshold on the tank's waveform at ff, tt and ss (scratch runs,
+       schematic), the bands bench trims the chain's bands to codes 4 to 10
+       at ff, 6 to 8 at tt and 2 to 4 at ss, and the loop locks at all three corners (commit 6b80b77,
+       schematic). Open: two of ten mismatch samples at tt pull the cascode
+       gates down (pending row vco_cascode_replica).
    * - R17
      - Preset from an empty filter took 9.8 µs through vmid's 150 kΩ source.
      - serious
@@ -208,8 +221,10 @@ first loop's runs at tt, ss and ff.
      - Ladder decoupled to settle within 300 ns; every count waits 16 cycles;
        the start-up workaround goes.
      - The workaround is gone and the benches start from the DC point. The
-       tap string still creeps back with a time constant near 1 µs (pending
-       row vco_ladder_settling).
+       tap string, scaled down ten times, settles the frequency to 0.01 %
+       within 180, 260 and 100 ns of a start at tt, ss and ff, and within 80 ns
+       of a band change (scratch runs of the vco bench's deck, schematic,
+       doc/failures.rst).
    * - R19
      - The first core had one floating active inductor across the tank.
      - serious
@@ -245,8 +260,10 @@ Third round
      - serious
      - Every band reaches its vmid frequency ± (half a step + 1.6 %) within
        vmid ± 0.40 V at every corner.
-     - bands bench prints each band's reach and the worst margin. Met at tt;
-       at ss and ff the bench stops in the trim (R16).
+     - bands bench prints each band's reach and the worst margin: 4.6, 4.2
+       and 6.2 % beyond what each band needs at tt, ss and ff, with Kvco at
+       the three lock points from 245 to 320 MHz/V, a spread of 1.31 (commit
+       6b80b77, schematic). Met.
    * - R22
      - A filter on the band line adds its resistor's noise and cannot settle
        in 100 ns.

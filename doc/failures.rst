@@ -958,6 +958,110 @@ they are. It still needs its gain set between those two, a check of the
 detector's decision on the tank's own waveform at ff, the replica's mismatch,
 the band tables, and the loop at tt and ff. Not kept.
 
+Oscillator: amplitude at ff, attempt 8
+--------------------------------------
+
+We rebuilt the copy of attempt 7 in the landed core. MRBAND, half of MBB,
+feeds the band current alone into a replica of the load mirror, and a tenth
+of one gyrator half (MRLOAD, MRCAS with its gate at vdd, MRGM, MRFB and MRPAIR
+as the pair's diode) sets the replica's tank level. MRSENSE (W 19) copies the
+pair's current and MRGMCOPY the gm device's. The excess of the second over the
+first is taken by MREXCESS and copied 1:1 by MRPULL into vcas, which hangs from
+vdd on RCAS and carries the four cascode gates and a 0.8 pF capacitor. At the
+same time the detector's RT and RL units went from L 25 to L 21, which puts
+its threshold at 0.85 of its old value at every corner (peakdet bench, sine):
+163.4, 199.3 and 256.2 mV at ff, tt and ss, against 192.9, 234 and 299 mV.
+
+With RCAS at 69 kOhm, vcas sat at 1.37 to 1.15 V on bands 0 to 7 at ff, and
+code 12 gave 208 to 316 mV from 0.835 to 1.006 GHz there, with steps of 3.2 %
+falling to 2.1 %. The top code gave 231 mV on band 0. Band 6 at tt kept 220
+and 296 mV at codes 8 and 15 and 0.924 GHz (vcas 1.796 V), and bands 10 to 12
+at ss kept 342 to 380 mV with vcas at vdd (scratch runs on the vco bench's
+deck, 40 ns, schematic). Without the capacitor on vcas band 6 at ff and code
+12 ran at 0.917 GHz instead of 0.986 GHz, so the cascode gates need it.
+
+The swing at ff was now larger than at tt on the bands that calibration picks
+there, so the trims ended low. The bands bench at ff (commit 1a3b8e5) trimmed
+bands 3 to 10, ended them at codes 0 to 5, and moved bands after each trim,
+and it was stopped at its 30 minutes after 92 points with no figure. The
+loop bench at tt on the same commit kept band 8 after one move, trimmed to
+code 7 with 219.8 mV and preset vctrl to 0.847 V with Kvco 255 MHz/V, and was
+stopped at 30 minutes in its lock transient. Not kept as it stood.
+
+Oscillator: amplitude at ff, attempt 9
+--------------------------------------
+
+RCAS went down to 58 kOhm, and the rest of attempt 8 stayed. At ff vcas sits
+at 1.43, 1.38 and 1.32 V on bands 1, 3 and 5. Codes 8, 12 and 15 give 155,
+189 and 210 mV on band 1, 171, 205 and 226 mV on band 3 and 191, 225 and 246
+mV on band 5, and from code 8 to 12 the frequency rises 3.2, 2.2 and 1.4 %
+on those bands, whose steps are near 4 % (scratch runs on the vco bench's
+deck, 40 ns, schematic). tt and ss are as in attempt 8, because vcas stays
+at vdd at ss and no more than 12 mV below it at tt, on band 12 (operating
+point, scratch run with 69 kOhm).
+
+We measured the detector's decision on the tank's own waveform 320 ns after
+the start, with the strobe running, in the same deck (scratch runs,
+schematic). The threshold is where the rectified level meets the threshold
+node, found between two codes on the band that calibration keeps near
+1.0 GHz. The top code at ff is taken between bands 3 and 5. With the
+threshold's mismatch spread scaled to 9 mV one sigma, ±3 sigma keeps every
+trim between codes 1 and 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, band
+     - Below (amp_ok low)
+     - Above (amp_ok high)
+     - Threshold on the tank
+     - Top code
+     - Top code over threshold
+   * - ff, band 4
+     - code 6, 162 mV
+     - code 10, 198 mV
+     - 171 mV
+     - about 236 mV
+     - 1.38
+   * - tt, band 6
+     - code 6, 195 mV
+     - code 10, 242 mV
+     - 214 mV
+     - 296 mV
+     - 1.38
+   * - ss, band 11
+     - code 2, 275 mV
+     - code 6, 323 mV
+     - 282 mV
+     - 376 mV
+     - 1.33
+
+The bands bench at ff (commit 4cb1c10) was again stopped at its 30 minutes,
+after 118 points and before it printed a figure. Its log shows the whole
+calibration. The trims, read at 60 ns as the bench does, ended at codes 10,
+9, 8, 7, 6 and 5 on bands 2 to 7, the edges of the chain of bands 2 to 7 were
+run, and it stopped in the Kvco points of bands 3, 4 and 6, the final bands
+of the three references. From code 12 down to those codes the frequency moves
+about half a band step.
+
+The loop bench at tt stops at its 30 minutes on this machine, so its lock
+deck, written by the run of attempt 8, was run on its own and read with the
+bench's own measures. It gives 20.7 ps of phase error after the step (19.9 ps
+before this change), 27.7 ps before it, settling to 100 ps in 492 ns and
+6.32 mW (scratch run of the loop bench's deck at tt, schematic, commit
+1a3b8e5, whose RCAS differs only at ff).
+
+The replica's mismatch is not yet covered. In ten mismatch operating points
+at tt (seeds 1 to 10, band 6, scratch runs, schematic), vcas stayed within
+16 mV of vdd in eight and fell to 1.73 V and 1.60 V in the other two, where
+band 12 gave 1.79 V and 1.68 V. At 1.68 V attempt 7 moved band 6 at tt to
+0.873 GHz, so MRSENSE needs a margin over the gm copy at tt, with a larger
+gain to keep ff, before this can be signed off.
+
+Kept. Still open are the replica's margin, a bands bench run that finishes
+at ff, tt and ss, and with it the band tables and the range rows, and the
+loop bench at ff.
+
 Bands bench: amp_ok read before the detector settled
 ----------------------------------------------------
 
@@ -973,6 +1077,20 @@ there. The same runs show that the detector's threshold on the tank's own
 waveform is about 340 mV at ss, against 299 mV for the peakdet bench's sine.
 The tank nodes are far from sines, so the margin of R16 is to be measured on
 the tank, at the logic's read time.
+
+The bench now reads amp_ok, for every point whose amp_ok the trim or the
+chain uses, only once the detector has decided. Such a point runs on past the
+frequency and swing test until the comparator's input margin (held peak less
+threshold, after the preamplifier, averaged over one strobe period) is more
+than four times its change over the last window, or until the logic's read
+time, 16 cycles of 47.5 MHz after the start. A settle whose change shrinks by
+a fifth or more a window can then no longer cross zero before the logic
+reads. With it every reference calibrates at ss: bands 11, 12 and 12 trim to
+code 8, bands 10 to 13 of the chain trim to codes 8 and 9, and the range is
+0.827 to 1.183 GHz with 72.1 % overlap. At tt the trims end at codes 12, 11
+and 10 for the three references, where they ended at 13 and 14 before (bands
+bench at ss and tt, commit 0864f13, schematic). The band tables for the logic
+bench take their threshold only from points read this way.
 
 Loop: lock at ss with the second core
 -------------------------------------
@@ -996,6 +1114,19 @@ of about -20 ps after the step and about -45 ps before it, where the first
 loop read 3.2 ps (loop bench at tt, schematic). The offset follows the lock
 point, now 0.955 V instead of 0.877 V, which points at the pump's up and down
 currents there; it has not been traced further.
+
+With the tap string settled (slice ladder settling, attempt 1) the error
+before the step was still 49.5 ps at tt, so the ladder was not its main cause.
+On the core with the cascode replica it is 9.5 ps at tt and 9.9 ps at ss,
+within the 10 ps, and 19.8 ps at ff (loop bench at tt, ss and ff, commit
+6b80b77, schematic). At ff the error is mostly a static offset. Read
+edge by edge from the ff run's waveform, it moves from -24.1 ps to -19.1 ps
+over the last 340 ns before the step, and from -12.8 ps to -17.5 ps over the
+last 500 ns after it, so both sides close on about -18 ps. With the edges
+aligned the spur bench at ff reads a mean pump current of 19.8 nA (spur bench,
+ff, schematic), which the loop cancels with about 8 ps of skew at 50 uA and
+20 ns. The rest of the offset has not been traced. It stays open as the
+pending row loop_prestep_error.
 
 Output buffer: duty cycle of the oscillator's own waveform
 ----------------------------------------------------------
@@ -1106,6 +1237,77 @@ fix belongs in vco_core: taps driven from a low impedance, so that the string
 settles within the 300 ns that R18 allows after a start. The landed note
 that the frequency settles to 0.1 % in 40 ns came from 40 ns runs, which
 cannot show a 1 µs tail.
+
+Oscillator: slice ladder settling, attempt 1
+--------------------------------------------
+
+The tap string was scaled down ten times. Every string resistor and the
+replica's resistor is now ten of the old ones in parallel (10.4, 1.3, 2.6 and
+2.6 kOhm from tap 0 up, 20.7 kOhm under the replica), the replica and its
+mirror are ten times wider (W 180 and W 360, L 0.5) at the same current
+density, and each tap holds 0.9 pF instead of 1.8 pF. Every ratio is kept, so
+the taps stay where they were. The string's slowest time constant falls from
+about 1 µs to about 50 ns.
+
+We ran the core from its DC point with vctrl held, band 8 and amplitude code
+11 (vctrl 0.917 V at tt, vmid at ss and ff), and a second time with a band
+change from 9 to 8 at 0.3 µs, and compared the frequency of each 20 ns window
+with that of the last 60 ns (scratch runs of the vco bench's deck, schematic,
+2.5 µs at tt, 1.5 µs at ss and ff, and 1.0 µs for the band change at ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tap kick at start
+     - Taps within 1 mV
+     - Frequency within 0.01 % after start
+     - Frequency residue 0.3 µs after start
+     - Frequency within 0.01 % after the band change
+   * - tt
+     - −8.7 mV
+     - 140 ns
+     - 180 ns
+     - 0.0006 %
+     - 40 ns
+   * - ss
+     - −12.5 mV
+     - 180 ns
+     - 260 ns
+     - 0.0032 %
+     - 80 ns
+   * - ff
+     - −2.9 mV
+     - 80 ns
+     - 100 ns
+     - 0.0001 %
+     - 40 ns
+
+At tt the frequency moves less than 0.0001 % per µs from 0.5 to 2.5 µs,
+against 0.027 % per µs at 2.3 µs before. The band change moves the taps by
+0.3 mV at tt and ff and 0.6 mV at ss.
+
+The taps at the DC point are unchanged at tt, 0.7 to 1.1 mV lower at ss and
+1.0 to 1.6 mV higher at ff (operating points, schematic). Band frequencies at
+vmid move +0.008 to +0.014 % at tt (the vco bench's table runs on the new
+core, schematic). The core draws 0.11, 0.10 and 0.12 mA more at tt, ss and
+ff, which is 0.20, 0.17 and 0.23 mW.
+
+The string's own noise is now small. In the noise bench at tt (band 8,
+amplitude code 8, schematic, estimate from device noise) the largest string
+device, the replica, gives −120.7 dBc/Hz at 1 MHz and the string resistors
+−121.6 dBc/Hz or less, against −74.0 dBc/Hz for the whole oscillator. The
+bench was not run on the old string.
+
+The settling does not remove the error before the loop bench's step. The lock
+transient at tt (the loop bench's own deck, run outside the bench because the
+bench stopped at its 30-minute limit during that transient on a loaded
+machine) gives 49.5 ps before the step, 14.3 ps after it, a settling of 512 ns
+to 100 ps and 6.87 mW. Before the step the error falls from −56 to −37 ps over
+the last 12 cycles, and vctrl still rises 2 mV/µs at 0.6 µs, with the core's
+frequency settled by then. The rest of the error therefore comes from the
+loop's own settling after the preset. The filter's zero (30 kOhm and 13.6 pF,
+about 0.4 µs) is the first suspect, and it has not been traced.
 
 Model: loop gain above 3 MHz at the design pump current
 -------------------------------------------------------
@@ -1226,6 +1428,20 @@ corners' kick runs must be made shorter, not only run side by side. Until then
 bandwidth and phase margin stand in the pending list with the figures of the
 last runs that finished.
 
+The two signs now run one after another again, like every other bench's
+ngspice jobs. The settling and kick runs take a 10 ps maximum step instead of
+5 ps, and the cold starts a 20 ps step instead of 10 ps. That is 100 steps a
+cycle for the kicks, half the 200 that we otherwise keep for jitter, so it was
+first checked on the kick decks of commit 6b80b77 at both steps: pn at 1 MHz
+moved by 0.26 dB, the jitter estimate by 0.20 dB and no share by more than 1.7
+points (scratch runs, tt, schematic). At tt the bench
+printed the same bandwidth, phase margin and lock time as before, and jitter
+and pn at 1 MHz moved by less than 0.02 dB (model bench at tt, ss and ff,
+schematic, commit 664ebd1). With six to eight runs on the machine's eight
+cores it still took 1719, 1584 and 1653 s of CPU at tt, ss and ff, 900 to
+1020 s of it in the two kick runs, so the bench remains close to its 30
+minutes.
+
 Loop bench: at the edge of its time (open)
 ------------------------------------------
 
@@ -1247,3 +1463,344 @@ command: standard output was redirected", because the script opened each
 ``signoff sim`` as a pipe for reading and sent its output to a file as well,
 so no crossing had ever run. The script now reads each pipe and writes what it
 reads to the run's log.
+
+Benches: the transient decks on the sparse solver
+-------------------------------------------------
+
+The bands bench at ss with the detector's decision read as above stopped at
+its 30 minutes, with the machine shared by two other runs, after the chain's
+trims. Each ngspice iteration of the oscillator deck (247 BSIM4 devices with
+the bias cell, detector, buffer and divider) took 2.4 ms on the default sparse
+solver and 1.2 ms on KLU, and a 20 ns run took 8.7 s against 4.9 s, with
+waveforms equal to 3 nV (scratch runs of the bands bench's deck at ss, run
+side by side). The oscillator, vco, loop, spur and noise-kick decks now ask
+for KLU. The decks that run ``.noise`` keep the sparse solver, since KLU
+gives no noise result here. The bands bench then finished in 1508 s at ss and
+1706 s at tt beside the other runs, still close to its limit at tt.
+
+
+With KLU the loop bench at tt took 1338 s of CPU instead of 1550 to 1750 s
+and gave the same 19.87 ps after the step (loop bench at tt, commit 0864f13,
+schematic). On the merged core with the cascode replica the benches, run six
+or seven side by side, took 1312, 1584 and 1558 s (bands at tt, ss and ff),
+1563, 1524 and 1700 s (loop at tt, ss and ff) and 1575 s of wall time (model
+at tt, whose two kick runs take 12 minutes each side by side) (commit
+6b80b77, schematic). Every one is still within 10 to 25 % of its 30 minutes,
+so a CI run that starts all of them at once can stop one at its limit. The
+kick runs of the model bench and the 2.4 µs lock transient of the loop bench
+are the largest parts. Keeping only the tank vectors in the kick runs saved 3
+% (scratch run), so it was not kept.
+
+Logic bench: a trim on the threshold
+------------------------------------
+
+On the tables of the merged core (bands bench at tt, ss and ff, commit
+6b80b77) one check of twenty cases misses: at ss and 47.5 MHz the logic trims
+band 10 to code 4 where the check expects code 3. The bands bench's point at
+band 10 and code 3 swung 282.6 mV with amp_ok high, but its frequency had not
+settled by the logic's read time, so the table leaves it out and interpolates
+code 3 between codes 2 and 7, which puts it at 281.4 mV, on the threshold of
+281.4 mV. The model's detector and the check then decide the tie differently.
+The case stays in as a listed miss. The cause is the table, which has no
+settled point near the threshold on that band.
+
+CI: benches stopped at their limit in a clean-clone run (open)
+--------------------------------------------------------------
+
+In a clean-clone CI run of commit 3cca653 on this machine the bands bench
+stopped at its 30 minutes at tt, ss and ff and the model bench at tt, ss and
+ff, while eleven ngspice runs shared eight cores for the first half hour
+(three bands runs, three model runs with their two kick runs each, and the
+buffer's samples). The loop bench started 37 minutes into the run, beside the
+last buffer samples, finished at ss in 1764 s with 6.4 ps after the step and
+5.17 % agreement, and stopped at tt and ff during its lock transient. So that
+run ended in ERROR on lock_typical, power and the range rows, which
+single-bench runs meet at every corner. The benches need a real cut in their own time, not
+a larger limit: the model bench's two kick signs side by side add to the load
+that signoff already spreads over every core, and the loop's 2.4 µs lock
+transient and the bands bench's decision reads are the largest parts.
+
+The same work costs far more CPU when many runs share the machine. The model
+bench's 10 ps kick deck took 314 s with about four runs on the machine and
+514 s with seven or eight (scratch runs of the model bench's deck, commit
+664ebd1). An untouched copy of the bands bench at tt took 1711 s beside six
+other runs against 1312 s in the runs of commit 6b80b77, and the loop's lock
+transient, about 850 s by a 0.1 µs cut run alone, took 1130 to 1185 s under
+load. lscpu shows one 8 MiB cache for the eight cores. We have not traced the
+cause further. By the kick deck's figures, eight runs at a time do only about
+a fifth more work per second than four, while each run takes 1.6 times as
+long.
+
+The benches now run their own ngspice jobs one after another (the model
+bench's two kick signs included), the loop bench's trims ask for fewer
+transients, the bands bench checks for settling every 10 ns, and ``.ci/run``
+runs ``signoff run`` with four runs at a time. The loop bench printed the
+same figures as before at tt and ss (commit eda222a, schematic). The bands
+bench kept every band, code, count and amp_ok decision at tt, ss and ff, with
+frequencies within 0.04 % and the lock-point vctrl within 2.2 mV (commits
+2354312 and c0eef4d, schematic). The model bench at tt kept its bandwidth,
+phase margin and lock time, with jitter within 0.02 dB (commit 664ebd1,
+schematic).
+
+That was still not enough. In a clean-clone CI run of commit be67b67 with four
+runs at a time, the bands bench took 1398 s at tt and 1659 s at ff and was
+stopped at ss about 20 s before its end, in the last lock point. The model
+bench took 1596 s at tt and 1678 s at ss and was stopped at ff in its second
+cold start. An earlier CI run of the same commit the same morning, stopped by
+hand, was about 1.35 times slower again at the same four runs at a time, so
+the machine's speed itself varies by that much. Each of these benches needs
+about half its present time before CI can hold its rows at every corner, and
+until then the range rows, bandwidth, phase margin and lock time stand in the
+pending list with the figures of the runs that finished.
+
+The loop bench fared no better in that run. It started 76 minutes in, beside
+the logic bench and the last buffer samples, and its preparation took 502 s at
+tt against 308 s in the single-bench run of the same code. At tt its lock run
+printed 13.36 ps after the step and 6.52 mW, and the bench was stopped at 30
+minutes while it built the logic for the comparison with the model, about a
+minute before its end. At ss it finished in 1734 s (6.35 ps, 5.17 %), and at
+ff it was stopped in its lock run. So that CI run fails on lock_typical and
+power, met rows, as well as on lock and model_agreement. The specification's
+answer for a closed loop that takes over 30 minutes a corner is two runs in
+its place, the settling run with the oscillator and dividers behavioural and
+ten reference cycles on transistors started in lock. That split, with the PFD,
+pump and filter kept on transistors in the settling run (R12), is the next
+change to the loop bench.
+
+The largest parts are known. Every bands point starts the oscillator from its
+DC point, so each pays for the start-up and for the detector charging from
+zero, where the logic changes a code on a running tank. The model bench's kick
+runs (about 750 s of its 1600 s) kick every phase in two runs of opposite
+sign, and the loop bench's lock transient is 2.4 µs of the whole loop. The
+next cut is points that follow one another on a running oscillator, and kicks
+read from a single run, each with its own tests.
+
+The landing CI of commit d298bda, on its own machine, finished the spec part
+in 4741 s at four runs at a time with every bench at every corner run to its
+end. It met the range, bandwidth, phase margin, lock time, lock and agreement
+rows there, so their pending rows failed as rows under which nothing fails.
+It then ran the planted faults, which rerun the model and spur benches at all
+three corners and the logic bench once, and the whole CI passed its 7200 s
+before they ended. The cut therefore has to cover the fault runs as well, in
+which the model and spur benches count a second time.
+
+Bands bench: points above vmid ran with too long a time step (open)
+--------------------------------------------------------------------
+
+Each point takes its time step from the band's last measured frequency with
+5 % to spare. The edge and reach points of a band run in rising vctrl, so the
+point at vmid + 0.4 V took its step from the point at vmid − 0.4 V, whose
+frequency is about 20 % lower, and ran at 42 to 44 steps a cycle instead of 50
+(bands bench at tt, ss and ff, commit 6b80b77, schematic). By the trapezoidal
+rule's phase error the frequency there reads about 0.05 % lower than at 50
+steps a cycle, which is a few hundredths of a point of reach_up_pct. The step
+should come from the band's highest frequency measured so far.
+
+Oscillator bench: band 0 at ss too slow for the table count (open)
+-------------------------------------------------------------------
+
+The vco bench at ss on the core with the cascode replica stops with an
+ngspice measure error in its band table (vco bench at ss, commit 1599da3,
+schematic). Band 0 at 0.35 V runs near 0.54 GHz there, and the table's count
+wants seven cycles between the first crossing after 27 ns and the end of its
+40 ns run, which needs at least 0.55 GHz. The count window must follow the
+band's frequency. The vco bench carries no row, and the bands bench covers
+range and reach at ss, but the span and reach table of the vco bench has no
+ss figure on this core until the window is fixed.
+
+Spur bench: the figure at tt follows the lock point
+---------------------------------------------------
+
+At tt the pump's mean current in lock lies near its null, so the spur there
+moves with a fraction of a millivolt of the lock point. When the spur bench's
+tuning points first stopped once their last two 50 ns windows agreed within
+2e-4, the lock point came out 0.42 mV below that of the 300 ns runs (0.8560
+against 0.8564 V), with Kvco within 0.05 %. The lock run, whose deck differed
+only in its starting vctrl, then read a mean pump current of 0.884 nA against
+0.83 nA and a spur of −90.59 dBc against −91.15 dBc (spur bench at tt, commit
+ccf949e, against the clean-clone CI run of be67b67, schematic). That is about
+0.13 nA and 1.3 dB a millivolt.
+
+The tuning points now stop at 1e-4, twenty times inside the bench's 0.2 %
+gate, and the vmid point, which only places them, at 2e-4. The lock point
+then came within 0.1 mV, the mean current within 3.5 % and the spur within
+0.21 dB (spur bench at tt, commit 9de7f08, schematic). The row itself has
+some 58 dB to spare, so this is a matter of the bench's repeatability, not of
+the design.
+
+Model bench: kick runs read from one run alone (open)
+------------------------------------------------------
+
+The two kick runs take about 1010 s of the model bench's 1720 s of CPU at tt
+(model bench at tt, commit 664ebd1, schematic). We checked offline, on the
+waveforms of the runs of commit 664ebd1 at tt, ss and ff, whether one run
+alone gives the same ISF and static sensitivities. Each kick's phase step was
+fitted from the crossings before and after it in that run, with a local half
+period, a falling-edge offset and a step as unknowns. Each static
+sensitivity came from the local period inside and before its step window. The
+two-run analysis reproduced the bench's budget exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - pn at 1 MHz (dBc/Hz)
+     - jitter (ps)
+     - fai share (pct)
+     - fai_mirror share (pct)
+   * - tt
+     - both
+     - −73.45
+     - 42.2
+     - 39.96
+     - 40.96
+   * - tt
+     - plus
+     - −74.08
+     - 38.8
+     - 32.05
+     - 48.86
+   * - tt
+     - minus
+     - −74.57
+     - 37.03
+     - 26.78
+     - 52.02
+   * - ss
+     - both
+     - −74.97
+     - 40.01
+     - 53.13
+     - 33.74
+   * - ss
+     - plus
+     - −75.97
+     - 35.22
+     - 38.65
+     - 50.01
+   * - ss
+     - minus
+     - −76.03
+     - 34.85
+     - 51.82
+     - 37.24
+   * - ff
+     - both
+     - −69.93
+     - 53.04
+     - 20.76
+     - 61.38
+   * - ff
+     - plus
+     - −70.21
+     - 51.1
+     - 14.64
+     - 66.97
+   * - ff
+     - minus
+     - −70.31
+     - 50.53
+     - 16.13
+     - 65.36
+
+Either run alone moves the jitter by 0.3 to 1.2 dB and the shares by up to 16
+points, so the bench keeps both runs. Most of the change comes from the ISF,
+whose points differ from the two-run values by 15 to 25 % rms. The errors of
+the plus and minus runs agree in sign (correlation 0.86), so they come from
+the single-run fit and not from the kick's sign. A fit with a period taken
+over a longer stretch than the 1.75 cycles on each side of a kick has not
+been tried.
+
+Loop bench: over 30 minutes a corner in CI, now two runs
+---------------------------------------------------------
+
+In the clean-clone CI run of commit be67b67, with four runs at a time, the loop
+bench was stopped at 30 minutes at tt (1770 s) and at ff. Its lock transient
+is 2.4 µs of the whole loop on transistors, 1127 s of CPU at tt on a quiet
+machine (commit eda222a). The bench now uses the two runs that the
+specification's sign-off section provides for a closed loop that takes over
+30 minutes a corner. The preparation is unchanged.
+
+- The settling run is the lock run's deck, with the same reference and step,
+  presets, ``.ic`` and drivers. The oscillator core, its DACs, the detector,
+  the buffer and the dividers give way to the Verilog-A oscillator on the
+  tuning curve measured at this corner and XSPICE dividers. Bias, phase
+  detector, pump and filter stay transistors with their wire loads. The last
+  divider stage's delay puts the divider edges at the tank phase of the
+  transistor align run. The divider drives the phase detector through a
+  dac_bridge and a kit inverter. The varactor input's capacitance, measured
+  on a ramp at the preset, stands on vctrl as a MIM capacitor sized from a
+  reference MIM capacitor on the same ramp. phase_error_ps, prestep_error_ps,
+  step_ns, settle_ns, vctrl_end_v and agreement_pct come from this run.
+- The ten-cycle run is the whole transistor loop from the same ``.ic`` for ten
+  reference cycles, each reference edge a tenth of the step late. It checks
+  the count (one divider edge per reference edge, each divider period within
+  half a tank period of the reference period, 20 tank cycles in each) and the
+  correction (the phase error at the last edge is less than half of that at
+  the first and has moved towards zero), and gives power_mw over its last
+  eight cycles. A failed check stops the bench.
+
+Two hazards came up on the way. An adc_bridge switches at the first time point
+past a crossing, so the oscillator model now bounds its steps ahead of each
+rising crossing down to 2 ps. A d_fdiv starting at count 0 is high at the
+operating point, which left the phase detector with a down pulse that drained
+the filter before the first reference edge; the last stage starts at count 3.
+
+All figures are from the schematic.
+
+====== ================================== ========= ======== ========= ======== =======
+Corner Run                                Phase     Prestep  Agreement Power    CPU
+                                          error, ps error,ps %         mW       s
+====== ================================== ========= ======== ========= ======== =======
+tt     single run, commit eda222a          13.36     9.48     6.20      6.518    1495
+tt     two runs, commit 521b6ee            4.97      10.03    5.53      6.513    852
+ss     single run, CI of be67b67           6.35      --       5.17      7.04     1734
+ss     two runs, commit 521b6ee            12.64     8.26     5.88      7.031    826
+ff     single run, commit 6b80b77          17.5      19.8     5.2       --       --
+ff     two runs, commit e699fc9            14.24     17.91    --        6.161    --
+====== ================================== ========= ======== ========= ======== =======
+
+The settling run alone takes about 300 s of CPU, so a corner takes about
+850 s, above the 700 s aimed at. The ten-cycle run at tt started at −198.6 ps
+and ended at 61.9 ps, with vctrl 6.9 mV lower across the first pulse.
+
+The correction check first also asked that vctrl, read at the first reference
+edge and averaged over the cycle after it, move the way that shrinks the
+error. At ff the ten-cycle run corrected the error from −198.8 ps to −0.5 ps
+while that reading rose 1.8 mV, so the bench stopped before its agreement
+figure (loop bench at ff, commit e699fc9, schematic). The reading is not the
+correction's charge: it carries the pump pulse across the 30 kΩ filter
+resistor, about 12 mV averaged over a cycle for a 200 ps pulse at 41 µA, and
+the tank's start-up from its kick, which the power window skips for two
+cycles. The check now judges the phase error alone, which is what the loop
+corrects, and prints vctrl's move as a figure. The preset leaves the open
+loop within 0.002 % of the target, about 4 ps of drift over the ten cycles,
+so the error cannot close by 100 ps without the loop.
+
+
+Bands bench: the ss trim of band 10 sits on the threshold (open)
+-----------------------------------------------------------------
+
+Two points of the bands bench at ss, among them band 10 at amplitude code 3,
+hold a detector margin that never settles by the bench's 357 ns limit. A
+trial that checked for settling every 5 ns instead of 10 ns flipped that
+point's amp_ok from 1 to 0, so the logic's trim at 47.5 MHz ended at code 4
+instead of 3 and band 10's edges moved by about 1 % (bands bench at ss, trial
+commit 7193d61, schematic, reverted). The same point is the logic bench's
+listed miss. The bench's decision there rests on a margin of a few millivolts
+that the run has not settled, so the point needs a longer or a differently
+judged read before the tables can be trusted at ss.
+
+Bands bench: at the floor of its method
+---------------------------------------
+
+We measured where the bands bench spends its time at tt: trims with their
+amp_ok reads 42 % of the simulated time, edges and reach 21 %, the band table
+16 %, start-up checks 14 % and the Kvco points 7 % (bands bench at tt, commit
+a138785, schematic). No point repeats, resets and operating points cost about
+0.1 s each, and the time steps already average 52 steps a cycle against 52.5
+aimed at. A vctrl step on a running tank settles with the filter's preset
+path in about 70 ns, slower than a 50 ns start from DC, and `.options bypass`
+moved the frequency by 0.19 %. Neither was adopted. The bench stays at about
+4.8 µs of simulated time at tt and 6 µs at ss.

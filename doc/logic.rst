@@ -377,7 +377,7 @@ reset test (``signoff sim signoff/arbgyr.toml reset``, Icarus), run on
      - 20
      - logic_cases, at least 5, met
    * - logic.failures
-     - 6 failed checks in 6 cases
+     - 1 failed check in 1 case
      - logic_bench, at most 0, not met
    * - reset.unknown_outputs
      - 0
@@ -386,13 +386,16 @@ reset test (``signoff sim signoff/arbgyr.toml reset``, Icarus), run on
      - 0
      -
    * - logic bench CPU time
-     - 385 s
+     - 408 s
      -
 
-The six cases that miss are the cold starts at ss and ff, where the trim ends
-at code 15 without amp_ok (band 10 to 12 at ss, band 0 and 1 at ff) and the
-logic sets cal_err, as it must. The cause is in the oscillator and the
-detector (R16), and the cases stay in as misses until the tables of a core
-that meets R16 replace these. On a copy with the band search stepping the
+The tables come from the bands bench at tt, ss and ff on commit 6b80b77, and
+every cold start calibrates and locks within 21.4 µs of reset. One check misses. At
+ss and 47.5 MHz the logic trims band 10 to code 4, while the check expects
+code 3, the lowest code whose swing in the table reaches the threshold. There
+the swing at code 3 lies on the threshold to within 0.1 mV, because the bands
+bench's point at code 3 had not settled in frequency by the logic's read time,
+so the table leaves it out and interpolates between codes 2 and 7. The case
+stays in as a listed miss. On a copy with the band search stepping the
 wrong way (``tests/faults/band_search_direction.patch``), 17 of the 20 cases
 failed in a run on the first core's tables, every tt cold start among them.

@@ -573,6 +573,19 @@ proc loopmodel::build {dir} {
     close $handle
 }
 
+# Compiles the oscillator alone into a run folder, for a deck of transistors
+# that holds the Verilog-A oscillator without the logic.
+proc loopmodel::build_oscillator {dir} {
+    variable root
+    file mkdir $dir
+    if {[catch {exec openvaf [file join $root model osc_fai.va] -o [file join $dir osc_fai.osdi] 2>@1} message]} {
+        error "loopmodel: openvaf failed: $message"
+    }
+    if {![file exists [file join $dir osc_fai.osdi]]} {
+        error "loopmodel: openvaf wrote no osc_fai.osdi"
+    }
+}
+
 # The steps of ngspice's vlnggen script, which here stops before it links the
 # shared library.
 proc loopmodel::build_verilator {dir sources} {

@@ -24,8 +24,8 @@ proc bandstable::read_log {path} {
         if {![string match "bands: point *" $line]} {
             continue
         }
-        set pattern {^bands: point band (\d+) code (\d+) vctrl (\S+) f_ghz (\S+) swing_mv (\S+) amp_ok ([01]) settled ([01])\s*$}
-        if {![regexp $pattern $line -> band code vctrl ghz mv ok settled]} {
+        set pattern {^bands: point band (\d+) code (\d+) vctrl (\S+) f_ghz (\S+) swing_mv (\S+) amp_ok ([01]) decided ([01]) settled ([01])\s*$}
+        if {![regexp $pattern $line -> band code vctrl ghz mv ok decided settled]} {
             error "bands_table: $path line $number: cannot read '$line'"
         }
         foreach value [list $vctrl $ghz $mv] {
@@ -40,7 +40,7 @@ proc bandstable::read_log {path} {
         if {[dict exists $log points $key]} {
             error "bands_table: $path line $number: band $band code $code at $vctrl V given twice"
         }
-        dict set log points $key [dict create ghz $ghz mv $mv ok $ok settled $settled]
+        dict set log points $key [dict create ghz $ghz mv $mv ok $ok decided $decided settled $settled]
     }
     foreach name {vmid_v start_amp_code} {
         if {![dict exists $log $name]} {
@@ -92,13 +92,15 @@ proc bandstable::nearest {band bands} {
 }
 
 # Threshold that puts the fewest settled points on the wrong side of amp_ok,
-# midway between the two swings around it. Returns the threshold, the count
+# midway between the two swings around it. Only points whose amp_ok the bench
+# read at a settled decision count, since a point run for its count alone
+# stops before the detector has decided. Returns the threshold, the count
 # of points that disagree with it, and whether it lies between passing and
 # failing points or only above or below all of them.
 proc bandstable::threshold {log} {
     set points {}
     dict for {key point} [dict get $log points] {
-        if {[dict get $point settled] && [dict get $point ghz] > 0} {
+        if {[dict get $point settled] && [dict get $point decided] && [dict get $point ghz] > 0} {
             lappend points [list [dict get $point mv] [dict get $point ok]]
         }
     }
@@ -113,7 +115,7 @@ proc bandstable::threshold {log} {
         }
     }
     if {[llength $points] == 0} {
-        error "bands_table: no settled point gives the threshold"
+        error "bands_table: no settled point with a decided amp_ok gives the threshold"
     }
 
     # With amp_ok the same at every point only a bound is known. The table

@@ -57,7 +57,7 @@ test bands_table-1.4 {threshold with the fewest points on the wrong side, in eit
         set k 0
         foreach pair $order {
             lassign $pair mv ok
-            dict set log points [list 0 [incr k] 0.9] [dict create ghz 1.0 mv $mv ok $ok settled 1]
+            dict set log points [list 0 [incr k] 0.9] [dict create ghz 1.0 mv $mv ok $ok decided 1 settled 1]
         }
         lappend forward [bandstable::threshold $log]
     }
@@ -88,7 +88,7 @@ test bands_table-1.5 {amp_ok the same at every point gives a bound, in either or
         foreach order {{100 200} {200 100}} {
             set points [dict create]
             foreach mv $order code {1 2} {
-                dict set points [list 0 $code 0.9] [dict create ghz 1.0 mv $mv ok $ok settled 1]
+                dict set points [list 0 $code 0.9] [dict create ghz 1.0 mv $mv ok $ok decided 1 settled 1]
             }
             lappend result [bandstable::threshold [dict create vmid_v 0.9 start_amp_code 12 points $points]]
         }
@@ -96,9 +96,24 @@ test bands_table-1.5 {amp_ok the same at every point gives a bound, in either or
     set result
 } -result {{201.0 0 above} {201.0 0 above} {99.0 0 below} {99.0 0 below}}
 
-test bands_table-2.5 {no settled point} -body {
+test bands_table-1.6 {a point read before the decision is left out, in either order} -body {
+    set result {}
+    foreach order {{{100 0 1} {120 1 1} {200 0 0}} {{200 0 0} {120 1 1} {100 0 1}}} {
+        set points [dict create]
+        set code 0
+        foreach point $order {
+            lassign $point mv ok decided
+            dict set points [list 0 [incr code] 0.9] [dict create ghz 1.0 mv $mv ok $ok decided $decided settled 1]
+        }
+        lappend result [bandstable::threshold [dict create vmid_v 0.9 start_amp_code 12 points $points]]
+    }
+    set result
+} -result {{110.0 0 between} {110.0 0 between}}
+
+test bands_table-2.5 {no point both settled and decided} -body {
     bandstable::threshold [dict create vmid_v 0.9 start_amp_code 12 points [dict create \
-        {0 1 0.9} {ghz 1.0 mv 100 ok 1 settled 0}]]
-} -returnCodes error -match glob -result {*no settled point gives the threshold*}
+        {0 1 0.9} {ghz 1.0 mv 100 ok 1 decided 1 settled 0} \
+        {0 2 0.9} {ghz 1.0 mv 120 ok 1 decided 0 settled 1}]]
+} -returnCodes error -match glob -result {*no settled point with a decided amp_ok*}
 
 cleanupTests

@@ -281,4 +281,46 @@ test lock-2.1 {points out of order} -body {
     calibration::lock_point {{0.9 1.0} {0.5 0.93}} 0.95
 } -returnCodes error -match glob -result {*not in rising vctrl*}
 
+# A tank that starts from the given code up, counting the codes tried
+proc starts_from {first code} {
+    lappend ::tried $code
+    return [expr {$code >= $first}]
+}
+
+test start-1.1 {a tank that starts at every code takes one try} -body {
+    set ::tried {}
+    list [calibration::lowest_start {starts_from 0} -1 12] $::tried
+} -result {0 0}
+
+test start-1.2 {one above the bottom takes two tries} -body {
+    set ::tried {}
+    list [calibration::lowest_start {starts_from 1} -1 12] $::tried
+} -result {1 {0 1}}
+
+test start-1.3 {a higher code is found by halving above the two tries} -body {
+    set ::tried {}
+    list [calibration::lowest_start {starts_from 7} -1 12] $::tried
+} -result {7 {0 1 6 9 7}}
+
+test start-1.4 {every code from the bound up is found} -body {
+    lmap first {4 5 6 9 11 12} {calibration::lowest_start [list starts_from $first] 3 12}
+} -result {4 5 6 9 11 12}
+
+test start-1.5 {nothing is tried when only the top code is left} -body {
+    set ::tried {}
+    list [calibration::lowest_start {starts_from 0} 11 12] $::tried
+} -result {12 {}}
+
+test start-2.1 {a garbled lower bound} -body {
+    calibration::lowest_start {starts_from 0} x 12
+} -returnCodes error -match glob -result {*lower bound must be a code*}
+
+test start-2.2 {an upper bound at or below the lower one} -body {
+    calibration::lowest_start {starts_from 0} 5 5
+} -returnCodes error -match glob -result {*not above the lower bound*}
+
+test start-2.3 {an upper bound past the top code} -body {
+    calibration::lowest_start {starts_from 0} -1 16
+} -returnCodes error -match glob -result {*upper bound must be a code*}
+
 cleanupTests

@@ -179,4 +179,49 @@ test phase-1.4 {edges out of order fail} -body {
     fit::phase_errors {0 20e-9 10e-9} {0 20e-9}
 } -returnCodes error -match glob -result {*do not rise*}
 
+# AMPLITUDE TRIM SEARCH
+# Swing rising 20 mV a code from 100 mV, against a 205 mV threshold: the
+# lowest code at or above it is 6, reached through codes 7, 3, 5 and 6.
+proc run_trim {bands swing} {
+    set searches [fit::trim_start $bands]
+    set visited {}
+    while {[llength [set next [fit::trim_next $searches]]]} {
+        foreach {band code} $next {
+            lappend visited $band $code
+            set searches [fit::trim_record $searches $band $code [{*}$swing $band $code] 0.205]
+        }
+    }
+    return [list $visited [lmap band $bands {fit::trimmed $searches $band}]]
+}
+proc rising {band code} {expr {0.1 + 0.02 * $code}}
+proc two_bands {band code} {expr {$band == 8 ? 0.1 + 0.02 * $code : 0.02 * $code}}
+
+test trim-1.1 {the search visits the calibration's codes and ends on the lowest code above the threshold} -body {
+    run_trim 8 rising
+} -result {{8 7 8 3 8 5 8 6} 6}
+
+test trim-1.2 {bands searched in step keep their own results in either order} -body {
+    list [lindex [run_trim {8 9} two_bands] 1] [lindex [run_trim {9 8} two_bands] 1]
+} -result {{6 11} {11 6}}
+
+test trim-1.3 {a swing that never reaches the threshold ends at 16} -body {
+    lindex [run_trim 8 {apply {{band code} {expr {0.01}}}}] 1
+} -result 16
+
+test trim-1.4 {a missing peak fails} -body {
+    fit::trim_record [fit::trim_start 8] 8 7 "" 0.205
+} -returnCodes error -match glob -result {*not a swing}
+
+test trim-1.5 {a garbled peak fails} -body {
+    fit::trim_record [fit::trim_start 8] 8 7 0.2x 0.205
+} -returnCodes error -match glob -result {*not a swing}
+
+test trim-1.6 {a code out of turn fails} -body {
+    fit::trim_record [fit::trim_start 8] 8 3 0.3 0.205
+} -returnCodes error -match glob -result {*not the next step*}
+
+test trim-1.7 {an unfinished search has no trimmed code} -body {
+    fit::trimmed [fit::trim_record [fit::trim_start 8] 8 7 0.3 0.205] 8
+} -returnCodes error -match glob -result {*has not ended}
+
 cleanupTests

@@ -17,7 +17,7 @@ test table-1.1 {a corner table from the bands bench} -body {
     set table [loopmodel::read_table [file join $cases bands_tt.table]]
     list [dict get $table corner] [dict get $table vmid] [dict get $table threshold_mv] \
         [dict size [dict get $table freq]] [string range [dict get $table source] 0 10]
-} -result {tt 0.8904 280.2 16 {bands bench}}
+} -result {tt 0.8904 215.1 16 {bands bench}}
 
 test table-1.2 {frequency interpolated over vctrl, scaled by the amplitude ratio} -body {
     set table [loopmodel::read_table [file join $cases table_small.table]]

@@ -61,4 +61,145 @@ test code-1.1 {code bits reach the drivers inverted, most significant first} -bo
     oscillator::code_commands b 5
 } -result {{alterparam b3_level = 1.8} {alterparam b2_level = 0.0} {alterparam b1_level = 1.8} {alterparam b0_level = 0.0}}
 
+# Detector waves over 60 ns: the margin apk - athr is a ramp of the given
+# slope (V/s) from its value at time zero, with a 20 ns strobe ripple.
+proc detector {margin slope {ripple 0.0}} {
+    set times {}
+    set peaks {}
+    set thresholds {}
+    for {set k 0} {$k <= 600} {incr k} {
+        set t [expr {$k * 0.1e-9}]
+        lappend times $t
+        lappend peaks [expr {1.0 + $margin + $slope * $t + $ripple * sin(2 * acos(-1) * $t / 20e-9)}]
+        lappend thresholds 1.0
+    }
+    return [dict create time $times apk $peaks athr $thresholds]
+}
+
+test margins-1.1 {window means of a ramp, earlier first} -body {
+    lmap value [oscillator::margins [detector 0.010 1e5] 60e-9] {format %.4f $value}
+} -result {0.0130 0.0150}
+
+test margins-1.2 {the strobe ripple falls out of the means} -body {
+    lmap value [oscillator::margins [detector -0.004 0.0 0.02] 60e-9] {format %.4f $value}
+} -result {-0.0040 -0.0040}
+
+test margins-2.1 {a wave without the threshold fails} -body {
+    oscillator::margins [dict remove [detector 0.01 0.0] athr] 60e-9
+} -returnCodes error -match glob -result {*no athr*}
+
+test margins-2.2 {a run shorter than two windows fails} -body {
+    oscillator::margins [detector 0.01 0.0] 30e-9
+} -returnCodes error -match glob -result {*two windows*}
+
+test margins-2.3 {a garbled sample fails} -body {
+    set wave [detector 0.01 0.0]
+    dict set wave athr [lreplace [dict get $wave athr] 5 5 nan]
+    oscillator::margins $wave 60e-9
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test decision-1.1 {a margin five times its last change has settled} -body {
+    oscillator::decision_settled 0.010 0.0125
+} -result 1
+
+test decision-1.2 {a margin three times its last change has not} -body {
+    oscillator::decision_settled 0.008 0.012
+} -result 0
+
+test decision-1.3 {falling margins, settled and not} -body {
+    list [oscillator::decision_settled 0.0120 0.0105] [oscillator::decision_settled 0.012 0.008]
+} -result {1 0}
+
+test decision-1.4 {negative margins, both orders} -body {
+    list [oscillator::decision_settled -0.010 -0.0125] [oscillator::decision_settled -0.012 -0.008]
+} -result {1 0}
+
+test decision-1.5 {a margin that changed sign has not settled} -body {
+    oscillator::decision_settled -0.002 0.003
+} -result 0
+
+test decision-2.1 {a garbled margin fails} -body {
+    oscillator::decision_settled 0.01 abc
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# A point's wave over 60 ns in 10 ps steps: a tank of the given peak at a
+# frequency that moves by chirp (Hz/s) from 1 GHz, and a detector margin that
+# ramps by slope (V/s) from its value at time zero.
+proc point_wave {peak chirp margin slope {rate 0.0}} {
+    set times {}
+    set values {}
+    set peaks {}
+    set thresholds {}
+    set phase 0.0
+    for {set k 0} {$k <= 6000} {incr k} {
+        set t [expr {$k * 10e-12}]
+        set phase [expr {$phase + 2 * acos(-1) * (1e9 + $chirp * $t) * 10e-12}]
+        lappend times $t
+        lappend values [expr {$peak * exp($rate * $t) * sin($phase + 0.3)}]
+        lappend peaks [expr {1.0 + $margin + $slope * $t}]
+        lappend thresholds 1.0
+    }
+    return [dict create time $times vd $values apk $peaks athr $thresholds]
+}
+
+proc judged {wave decision} {
+    set result [oscillator::judge $wave 60e-9 $decision]
+    return [list [format %.4f [expr {[dict get $result frequency] / 1e9}]] \
+        [format %.3f [dict get $result peak]] [dict get $result dead] [dict get $result settled]]
+}
+
+test judge-1.1 {a steady 1 GHz tank of 150 mV has settled} -body {
+    judged [point_wave 0.15 0.0 0.01 0.0] 0
+} -result {1.0000 0.150 0 1}
+
+test judge-1.2 {a tank 0.2 % faster in its last window has not settled} -body {
+    judged [point_wave 0.15 1e14 0.01 0.0] 0
+} -result {1.0050 0.150 0 0}
+
+test judge-1.3 {a tank 0.2 % slower in its last window has not settled} -body {
+    judged [point_wave 0.15 -1e14 0.01 0.0] 0
+} -result {0.9950 0.150 0 0}
+
+test judge-1.4 {a settled tank with a detector still moving has not decided} -body {
+    list [lindex [judged [point_wave 0.15 0.0 0.01 -2e5] 1] 3] [lindex [judged [point_wave 0.15 0.0 0.01 -2e5] 0] 3]
+} -result {0 1}
+
+test judge-1.5 {a settled tank with a steady detector has decided, either sign} -body {
+    list [lindex [judged [point_wave 0.15 0.0 0.01 0.0] 1] 3] [lindex [judged [point_wave 0.15 0.0 -0.01 0.0] 1] 3]
+} -result {1 1}
+
+test judge-1.6 {a kick that dies away is dead and settled, whatever its crossings} -body {
+    judged [point_wave 0.2 0.0 0.01 0.0 -1e8] 0
+} -result {1.0000 0.004 1 1}
+
+test recent-1.1 {the recent wave starts at the last sample before its start} -body {
+    set wave [oscillator::recent [dict create time {0 1 2 3 4} vd {5 6 7 8 9}] 2.5]
+    list [dict get $wave time] [dict get $wave vd]
+} -result {{2 3 4} {7 8 9}}
+
+test recent-1.2 {a start before the first sample keeps the whole wave} -body {
+    dict get [oscillator::recent [dict create time {1 2 3} vd {4 5 6}] 0.5] time
+} -result {1 2 3}
+
+test recent-1.3 {the judgement of the recent wave is that of the whole wave} -body {
+    set wave [point_wave 0.15 5e13 0.01 -1e5]
+    expr {[oscillator::judge $wave 60e-9 1] eq [oscillator::judge [oscillator::recent $wave [expr {60e-9 - 2 * 20e-9}]] 60e-9 1]}
+} -result 1
+
+test recent-2.1 {a garbled start fails} -body {
+    oscillator::recent [dict create time {0 1 2} vd {0 1 2}] abc
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test judge-2.1 {a wave without the tank voltage fails} -body {
+    oscillator::judge [dict remove [point_wave 0.15 0.0 0.01 0.0] vd] 60e-9 0
+} -returnCodes error -match glob -result {*key "vd" not known*}
+
+test judge-2.2 {a garbled end time fails} -body {
+    oscillator::judge [point_wave 0.15 0.0 0.01 0.0] abc 0
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test point-2.1 {a point asked for an unknown purpose fails} -body {
+    oscillator::point 3 8 0.9 swing
+} -returnCodes error -match glob -result {*count or level*}
+
 cleanupTests

@@ -253,9 +253,14 @@ proc bench::report {name value {format %.4g}} {
     flush stdout
 }
 
+# Wall time since the bench started, s
+proc bench::elapsed {} {
+    variable started
+    return [expr {([clock milliseconds] - $started) / 1000.0}]
+}
+
 proc bench::report_cpu {prefix} {
     variable cpu
-    variable started
     report ${prefix}_cpu_s $cpu %.1f
-    report ${prefix}_wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f
+    report ${prefix}_wall_s [elapsed] %.1f
 }

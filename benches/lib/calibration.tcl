@@ -209,6 +209,39 @@ proc calibration::sequence {measure reference start} {
         reason [join $reasons {, }] steps $steps]
 }
 
+# START-UP CODE
+# starts is a command prefix called with an amplitude code that tells whether
+# the tank starts there. It must start at high, and a tank that starts at one
+# code starts at every higher one. The two codes just above low are tried
+# first, because the safe code has lain at the bottom of the range or one
+# above it at every corner run, and the rest is halved.
+
+proc calibration::lowest_start {starts low high} {
+    variable codes
+    if {![string is entier -strict $low] || $low < -1 || $low >= $codes - 1} {
+        error "calibration: lower bound must be a code from -1 to [expr {$codes - 2}], got '$low'"
+    }
+    check_code "upper bound" $high
+    if {$high <= $low} {
+        error "calibration: upper bound $high is not above the lower bound $low"
+    }
+    for {set tries 0} {$tries < 2 && $high - $low > 1} {incr tries} {
+        if {[{*}$starts [expr {$low + 1}]]} {
+            return [expr {$low + 1}]
+        }
+        incr low
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$starts $middle]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
+}
+
 # BAND FIGURES
 # edges is a dict from band to {low high}: the band's frequencies at the two
 # ends of the pump's range.

@@ -287,3 +287,56 @@ proc fit::settled_at {reference divider limit} {
     }
     return [lindex $reference [expr {$last + 1}]]
 }
+
+# AMPLITUDE TRIM SEARCH
+# The binary search of the calibration over codes 0 to 15, for several bands
+# in step. A search is a dict of band to {low high}, open while they differ
+# by more than one. The trimmed code is high.
+
+proc fit::trim_start {bands} {
+    set searches [dict create]
+    foreach band $bands {
+        dict set searches $band [list -1 16]
+    }
+    return $searches
+}
+
+# Band and code of every open search
+proc fit::trim_next {searches} {
+    set result {}
+    dict for {band bounds} $searches {
+        lassign $bounds low high
+        if {$high - $low > 1} {
+            lappend result $band [expr {($low + $high) / 2}]
+        }
+    }
+    return $result
+}
+
+proc fit::trim_record {searches band code peak threshold} {
+    if {![dict exists $searches $band]} {
+        error "fit: no trim search on band $band"
+    }
+    check_positive "the detector threshold" $threshold
+    if {![string is double -strict $peak] || $peak < 0 || $peak == Inf} {
+        error "fit: the peak of band $band at code $code is '$peak', not a swing"
+    }
+    lassign [dict get $searches $band] low high
+    if {$high - $low <= 1 || $code != ($low + $high) / 2} {
+        error "fit: code $code is not the next step of the search on band $band"
+    }
+    if {$peak >= $threshold} {
+        set high $code
+    } else {
+        set low $code
+    }
+    dict set searches $band [list $low $high]
+    return $searches
+}
+
+proc fit::trimmed {searches band} {
+    if {[llength [trim_next [dict create $band [dict get $searches $band]]]]} {
+        error "fit: the trim search on band $band has not ended"
+    }
+    return [lindex [dict get $searches $band] 1]
+}

@@ -400,3 +400,56 @@ proc measure::lock_point {volts freqs target} {
     }
     error "measure: the tuning curve ([lindex $freqs 0] to [lindex $freqs end]) does not rise through $target"
 }
+
+# SEARCH
+
+# Lowest code from 0 to top that passes, where a code passes if every code
+# above it does. probe is a command prefix called with a code that returns a
+# boolean. Without a guess the range is halved from the middle code. With one,
+# the search starts there and moves one code, one code, then 2, 4 and so on
+# until it has seen a pass and a fail, then halves between them. Returns
+# top + 1 when no code passes.
+proc measure::lowest_passing {probe top {guess ""}} {
+    check_integer "top code" $top
+    set low -1
+    set high [expr {$top + 1}]
+    if {$guess eq ""} {
+        set code [expr {$top / 2}]
+    } else {
+        check_integer "first guess" $guess
+        if {$guess > $top} {
+            error "measure: first guess $guess is above the top code $top"
+        }
+        set code $guess
+    }
+
+    set step 1
+    set moves 0
+    set passed 0
+    set failed 0
+    while {$high - $low > 1} {
+        set result [{*}$probe $code]
+        if {![string is boolean -strict $result]} {
+            error "measure: the probe of code $code gave '$result', not a pass or a fail"
+        }
+        if {$result} {
+            set high $code
+            set passed 1
+        } else {
+            set low $code
+            set failed 1
+        }
+        if {$guess eq "" || ($passed && $failed)} {
+            set code [expr {($low + $high) / 2}]
+        } elseif {$passed} {
+            set code [expr {max($low + 1, $high - $step)}]
+        } else {
+            set code [expr {min($high - 1, $low + $step)}]
+        }
+        incr moves
+        if {$moves >= 2} {
+            set step [expr {2 * $step}]
+        }
+    }
+    return $high
+}

@@ -27,7 +27,10 @@ namespace eval noise {
     variable step_levels {vctrl 2e-3 vband 5e-5 vamp 1e-4}   ;# V
     variable static_current 2e-8   ;# A into a static node
     variable bias_points 16
-    variable max_step 5e-12
+    # 100 steps a cycle rather than 200: both kick runs and the settling run
+    # share the step, so its phase error cancels in their difference, and 5 ps
+    # moved pn at 1 MHz by 0.3 dB at tt.
+    variable max_step 10e-12
 
     variable core {}
 }
@@ -288,7 +291,7 @@ proc noise::oscillator_deck {title band amp vctrl probes extra} {
     variable inputs
     set vdd [bench::vdd]
     set lines [list $title [bench::includes] ".include [dict get $core cells]" \
-        [bench::kit_cells {inv_1}] ".options method=trap" \
+        [bench::kit_cells {inv_1}] ".options method=trap klu" \
         "vsupply vdd 0 $vdd" "vdriver vdrv 0 $vdd" ".param band=$band amp=$amp vc=$vctrl"]
 
     # Codes through kit inverters, so alterparam on band and amp moves every bit
@@ -495,15 +498,12 @@ proc noise::kick_run {name band amp vctrl settled} {
     set deck [oscillator_deck "* noise: charge kicks and static steps" $band $amp $vctrl $probes $extra]
 
     set start [expr {[dict get [lindex $events 0] time] - 3 * [dict get $settled period]}]
-    # The two signs run side by side, which halves the bench's longest wait.
-    set jobs {}
     foreach sign {1 -1} suffix {plus minus} {
         set control [list ".control" "alterparam kick_sign=$sign" "reset" \
             "tran 10p $stop $start $max_step" "let vd = v(outp) - v(outn)" \
             "wrdata ${name}_$suffix.txt vd" ".endc" ".end"]
-        lappend jobs ${name}_$suffix "$deck\n[join $control \n]"
+        bench::ngspice ${name}_$suffix "$deck\n[join $control \n]"
     }
-    bench::ngspice_all $jobs
     set plus [bench::read_wrdata [file join $bench::dir ${name}_plus.txt] vd]
     set minus [bench::read_wrdata [file join $bench::dir ${name}_minus.txt] vd]
     return [analyse $events $stop $settled $plus $minus]
@@ -702,7 +702,11 @@ proc noise::bias_deck {name band amp vctrl sensitivity} {
     }
     set deck [oscillator_deck "* noise: bias and DAC lines" $band $amp $vctrl {} $extra]
     set deck [regsub -line {^\.ic .*$} $deck ""]
-    set deck [string map {".options method=trap" ".options method=trap sparse"} $deck]
+    set sparse [string map {".options method=trap klu" ".options method=trap sparse"} $deck]
+    if {$sparse eq $deck} {
+        error "noise: the oscillator deck has no KLU options line to turn into the sparse solver"
+    }
+    set deck $sparse
     set control [list ".control" "noise v($previous) vinput dec 10 1e3 1e9 1" "setplot noise1" \
         "set filetype=ascii" "write $name.raw" ".endc" ".end"]
     bench::ngspice $name "$deck\n[join $control \n]"

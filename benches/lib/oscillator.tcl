@@ -5,11 +5,12 @@ namespace eval oscillator {
     variable det_period 20e-9
     variable steps_per_cycle 50
     variable window 20e-9           ;# two of these must agree
-    variable first_stop 60e-9
-    variable extend 40e-9
+    variable first_stop 50e-9
+    variable extend 10e-9           ;# settle checks this far apart
     variable limit 357e-9           ;# 16 cycles at 47.5 MHz and one window
     variable frequency_tolerance 1e-3
     variable peak_tolerance 0.02
+    variable margin_ratio 4.0       ;# detector margin against its last change
     variable robust 0.05            ;# differential peak of a live tank, V
     variable start_stop 40e-9
     variable start_window 10e-9
@@ -47,7 +48,7 @@ proc oscillator::deck {title} {
     set vdd [bench::vdd]
     set lines [list "* $title" \
         [bench::includes blocks/vco.spice] [bench::kit_cells {inv_1 inv_4}] \
-        ".options method=trap noinit" ".param vc=[expr {$vdd / 2}]"]
+        ".options method=trap noinit klu" ".param vc=[expr {$vdd / 2}]"]
     foreach code {b a} port {band amp} {
         foreach index {3 2 1 0} {
             lappend lines ".param ${code}${index}_level=$vdd" [param_driver $code$index $port$index]
@@ -112,8 +113,8 @@ proc oscillator::prepare {band amp vc} {
 proc oscillator::write_wave {name} {
     variable vectors
     session::command "let vd = v(outp) - v(outn)"
-    set names [concat {vd amp_ok} [lmap vector $vectors {lindex $vector 0}]]
-    set probes [concat {vd v(amp_ok)} [lmap vector $vectors {lindex $vector 1}]]
+    set names [concat {vd amp_ok apk athr} [lmap vector $vectors {lindex $vector 0}]]
+    set probes [concat {vd v(amp_ok) v(xpeak.apk) v(xpeak.athr)} [lmap vector $vectors {lindex $vector 1}]]
     session::command "wrdata $name.txt [join $probes { }]"
     set wave [bench::read_wrdata [file join $bench::dir $name.txt] $names]
     file delete [file join $bench::dir $name.txt]
@@ -151,19 +152,98 @@ proc oscillator::started {wave} {
     return [expr {$rises >= 2 && $peak >= $robust && $peak >= 0.9 * $earlier}]
 }
 
+# DETECTOR DECISION
+# Mean of the comparator's input margin (held peak less threshold, after the
+# preamplifier) over the last two windows, earlier first. A window is one
+# strobe period, so the strobe's ripple falls out of both means.
+proc oscillator::margins {wave end} {
+    variable window
+    foreach name {time apk athr} {
+        if {![dict exists $wave $name]} {
+            error "oscillator: the wave has no $name"
+        }
+    }
+    set times [dict get $wave time]
+    measure::check_samples $times [dict get $wave apk]
+    measure::check_samples $times [dict get $wave athr]
+    set margin [lmap peak [dict get $wave apk] threshold [dict get $wave athr] {
+        expr {$peak - $threshold}
+    }]
+    set middle [expr {$end - $window}]
+    set start [expr {$end - 2 * $window}]
+    if {$start < [lindex $times 0] || $end > [lindex $times end]} {
+        error "oscillator: the wave does not hold two windows before [format %g $end] s"
+    }
+    return [list [measure::average $times $margin $start $middle] \
+        [measure::average $times $margin $middle $end]]
+}
+
+# The logic reads amp_ok 16 reference cycles after a code change. A point
+# read earlier counts only when the margin is more than margin_ratio times
+# its change over the last window, so that a settle whose change shrinks by a
+# fifth or more each window can't cross zero before the logic reads.
+proc oscillator::decision_settled {earlier later} {
+    variable margin_ratio
+    measure::check_numbers "detector margin" [list $earlier $later]
+    return [expr {abs($later) > $margin_ratio * abs($later - $earlier)}]
+}
+
 # RUNS
 
+# Figures of the last window of a wave that ends at end, and whether the
+# point has settled there: two windows agree in frequency and swing, and
+# for a point whose amp_ok is used (decision 1) the detector's decision has
+# settled too. A tank below the robust swing or without a frequency is dead,
+# and a dead tank has settled once its swing has halved in a window.
+proc oscillator::judge {wave end decision} {
+    variable window
+    variable frequency_tolerance
+    variable peak_tolerance
+    variable robust
+    measure::check_numbers "end of the wave" [list $end]
+    lassign [window_figures $wave [expr {$end - $window}] $end] frequency peak
+    lassign [window_figures $wave [expr {$end - 2 * $window}] [expr {$end - $window}]] earlier earlier_peak
+    set dead [expr {$peak < $robust || $frequency == 0.0}]
+    if {$dead} {
+        set settled [expr {$peak < 0.5 * $earlier_peak}]
+    } else {
+        set settled [expr {$earlier > 0
+            && abs($frequency - $earlier) <= $frequency_tolerance * $frequency
+            && abs($peak - $earlier_peak) <= $peak_tolerance * $peak}]
+        if {$settled && $decision} {
+            set settled [decision_settled {*}[margins $wave $end]]
+        }
+    }
+    return [dict create frequency $frequency peak $peak dead $dead settled $settled]
+}
+
+# The samples of a wave from the last one at or before from, so that the
+# settle checks of a long run read only its last two windows
+proc oscillator::recent {wave from} {
+    set times [dict get $wave time]
+    measure::check_numbers "start of the recent wave" [list $from]
+    set first [lsearch -sorted -real -bisect $times $from]
+    if {$first <= 0} {
+        return $wave
+    }
+    dict for {name values} $wave {
+        dict set wave $name [lrange $values $first end]
+    }
+    return $wave
+}
+
 # One point from the DC operating point. The transient stops after
-# first_stop and goes on by extend until two windows agree in frequency and
-# swing, or until limit. A dead tank gives a frequency of zero.
-proc oscillator::run {band amp vc expected} {
+# first_stop and goes on by extend until the point has settled, or until
+# limit. A dead tank gives a frequency of zero.
+#
+# The checks sit 10 ns apart, so that a point stops within 10 ns of meeting
+# its settle test. Both windows stay 20 ns long, one strobe period each,
+# whatever the end time.
+proc oscillator::run {band amp vc expected {decision 0}} {
     variable window
     variable first_stop
     variable extend
     variable limit
-    variable frequency_tolerance
-    variable peak_tolerance
-    variable robust
     variable runs
     variable extensions
     variable longest
@@ -179,16 +259,8 @@ proc oscillator::run {band amp vc expected} {
     while {1} {
         set wave [write_wave point]
         set end [lindex [dict get $wave time] end]
-        lassign [window_figures $wave [expr {$end - $window}] $end] frequency peak
-        lassign [window_figures $wave [expr {$end - 2 * $window}] [expr {$end - $window}]] earlier earlier_peak
-        set dead [expr {$peak < $robust || $frequency == 0.0}]
-        if {$dead} {
-            set settled [expr {$peak < 0.5 * $earlier_peak}]
-        } else {
-            set settled [expr {$earlier > 0
-                && abs($frequency - $earlier) <= $frequency_tolerance * $frequency
-                && abs($peak - $earlier_peak) <= $peak_tolerance * $peak}]
-        }
+        set judged [judge [recent $wave [expr {$end - 2 * $window}]] $end $decision]
+        dict with judged {}
         if {$settled || $end >= $limit * (1 - 1e-6)} {
             break
         }
@@ -213,17 +285,23 @@ proc oscillator::run {band amp vc expected} {
 }
 
 # Points are kept by band, code and vctrl, so that repeated counts and the
-# figures share runs. Each band's last frequency, with 5 % to spare, sets
-# its next time step.
-proc oscillator::point {band amp vc} {
+# figures share runs. A point first run for its frequency alone runs again
+# when its amp_ok is wanted. Each band's last frequency, with 5 % to spare,
+# sets its next time step.
+proc oscillator::point {band amp vc {purpose count}} {
     variable cache
     variable guess
+    if {$purpose ni {count level}} {
+        error "oscillator: purpose must be count or level, not $purpose"
+    }
+    set decision [expr {$purpose eq "level"}]
     set key [list $band $amp [format %.4f $vc]]
-    if {![dict exists $cache $key]} {
+    if {![dict exists $cache $key] || ($decision && ![dict get $cache $key decision])} {
         if {![dict exists $guess $band]} {
             error "oscillator: no frequency guess for band $band"
         }
-        set result [run $band $amp $vc [expr {1.05 * [dict get $guess $band]}]]
+        set result [run $band $amp $vc [expr {1.05 * [dict get $guess $band]}] $decision]
+        dict set result decision $decision
         dict unset result wave
         dict set cache $key $result
         if {[dict get $result frequency] > 0} {

@@ -16,25 +16,25 @@ arbgyr is a 1.0 GHz integer-N charge-pump PLL for SKY130 at 1.8 V ± 5 %, from �
 
 ## Results
 
-All figures are from the schematic (xschem netlists with junction areas and estimated wire loads), or from the behavioural model fitted on it where the row says model. Nothing comes from an extracted layout yet. Unless a figure names another run, it comes from the CI run of 2026-12-22 on commit d6d5bd0 (`.ci/run` in a clean clone, `signoff run signoff/arbgyr.toml`). In that run the model bench and the bands bench at tt stopped at their 30-minute limit beside the other benches, so their figures come from the last runs that finished, named in the table. The loop bench at tt printed its phase error and power and was then stopped at its 30-minute limit during the comparison with the model, so that CI run failed on lock_typical, although the figure meets the row.
+All figures are from the schematic (xschem netlists with junction areas and estimated wire loads), or from the behavioural model fitted on it where the row says model. Nothing comes from an extracted layout yet. Every figure below comes from the clean-clone CI run of commit 3057f62 on this machine (`signoff run -j 4`), unless the row names another run.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| lock_typical, lock: phase error over the last ten reference cycles after a 2 ns step | ≤ 100 ps | 19.9 ps | 19.3 ps | stops in the trim | loop bench, transistors, CI |
-| model_agreement | ≤ 20 % | no figure | 5.8 % | no figure | loop bench against the model, CI |
-| power, power_stretch | ≤ 14 mW (10 mW) | 6.68 mW | 7.77 mW | no figure | loop bench, CI |
-| range_low, range_high | ≤ 0.95 GHz, ≥ 1.05 GHz | 0.821, 1.195 GHz | cal_err | cal_err | bands bench; tt from a first CI attempt on commit 5a27207, stopped by hand after this bench had finished; ss and ff CI |
-| band_overlap | ≥ 10 % | 78.6 % | cal_err | cal_err | as above |
-| bandwidth | 1.0 to 3.0 MHz | 2.52 MHz | 2.28 MHz | 2.24 MHz | model bench; tt with the present bias cell, ss and ff on the earlier one |
-| phase_margin | ≥ 50° | 54.8° | 53.7° | 57.2° | as above |
-| lock_time | ≤ 25 µs | 17.9 µs | 19.3 µs | cal_err, no lock | model bench with the logic, as above |
-| jitter (estimate) | ≤ 12 ps | 40.4 ps | 53.7 ps | 113.5 ps | model bench, estimate from device noise; tt with the present bias cell, ss and ff on the earlier one |
-| reference_spur | ≤ −33 dBc | −95.7 dBc | −72.7 dBc | −69.1 dBc | spur bench at 47.5 MHz, CI |
-| duty_cycle, 30 mismatch samples | 47 to 53 % | 49.1 to 52.0 % | | | buffer bench, CI |
-| logic_bench, logic_cases | 0 failures, ≥ 5 cases | 6 failures in 20 cases | | | logic bench (model on the bands bench tables), CI |
-| reset_test | 0 unknown outputs | 0 | | | reset test in Icarus, CI |
+| lock_typical, lock: phase error over the last ten reference cycles after a 2 ns step | ≤ 100 ps | 4.97 ps | 12.6 ps | 14.2 ps | loop bench, settling run (oscillator and dividers behavioural, bias, PFD, pump and filter on transistors); a ten-cycle run on transistors shows the count and the correction |
+| model_agreement | ≤ 20 % | 5.5 % | 5.9 % | 4.6 % | loop bench, the model against the settling run |
+| power, power_stretch | ≤ 14 mW (10 mW) | 6.51 mW | 7.03 mW | 6.16 mW | loop bench, ten-cycle run on transistors |
+| range_low, range_high | ≤ 0.95 GHz, ≥ 1.05 GHz | 0.827, 1.219 GHz | 0.802, 1.197 GHz | 0.822, 1.248 GHz | bands bench |
+| band_overlap | ≥ 10 % | 74.4 % | 72.9 % | 83.2 % | bands bench |
+| bandwidth | 1.0 to 3.0 MHz | 2.52 MHz | 2.27 MHz | 2.98 MHz | model bench |
+| phase_margin | ≥ 50° | 54.9° | 53.7° | 54.3° | model bench |
+| lock_time | ≤ 25 µs | 18.3 µs | 21.3 µs | 21.3 µs | model bench with the logic |
+| jitter (estimate) | ≤ 12 ps | 42.2 ps | 40.0 ps | 53.0 ps | model bench, estimate from device noise |
+| reference_spur | ≤ −33 dBc | −90.9 dBc | −72.9 dBc | −66.5 dBc | spur bench at 47.5 MHz |
+| duty_cycle, 30 mismatch samples | 47 to 53 % | 49.55 to 51.46 % | | | buffer bench |
+| logic_bench, logic_cases | 0 failures, ≥ 5 cases | 1 failure in 20 cases | | | logic bench (model on the bands bench tables of commit 6b80b77) |
+| reset_test | 0 unknown outputs | 0 | | | reset test in Icarus |
 
-The figures that are not met, and the cases that fail, stand in `signoff/pending` with their reasons and attempts. The ss and ff cold starts end in cal_err because no amplitude code reaches the detector's threshold there (finding R16 in `doc/design_review.rst`), which also stops the loop bench at ff. The block benches also ran at four crossings of the corner ranges (`doc/crossings.rst`).
+The figures that are not met, and the cases that fail, stand in `signoff/pending` with their reasons and attempts. Jitter is the main one: the oscillator's noise estimate is about 18 dB above what the budget needs. CI must end within two hours. Earlier CI runs stopped the bands, model and loop benches at their 30 minutes, or ran out of time in the planted faults, which rerun the model and spur benches at every corner. The loop bench now uses the two runs that the specification allows for a closed loop over 30 minutes a corner (about 730 s of CPU a corner in place of about 1750 s), and the spur bench and the buffer's duty run stop once their points have settled. In the CI run of commit 3057f62 the spec part took 3906 s and the planted faults 2956 s, 6890 s in all on this machine, which is close to the two hours; the bands bench took 1162 to 1403 s of CPU a corner and the model bench 1237 to 1358 s, which the failure notes "CI: benches stopped at their limit in a clean-clone run" and "Model bench: kick runs read from one run alone" follow. The block benches also ran at four crossings of the corner ranges (`doc/crossings.rst`).
 
 Every other row of the specification stands in `signoff/pending` with its reason, and CI prints that list at the end of each run. The datasheet (`doc/datasheet.rst`) has the ports and the block figures, `doc/logic.rst` the logic, its registers and the behavioural loop, `doc/design_review.rst` the review findings and the runs that cover them, and `doc/failures.rst` every design failure met so far.
 
@@ -58,7 +58,7 @@ The project needs ngspice 45, xschem, Tcl 8.6 with tcllib, GNU make, Icarus Veri
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages it uses (make, tcl8.6, time, gnuplot-nox, g++) and the two Python packages, checks that ngspice, xschem, signoff, Icarus, Verilator, Yosys, OpenVAF and the PDK are present, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` last. It works with an empty HOME.
+`.ci/run` installs the Debian packages it uses (make, tcl8.6, time, gnuplot-nox, g++) and the two Python packages, checks that ngspice, xschem, signoff, Icarus, Verilator, Yosys, OpenVAF and the PDK are present, runs `make test`, runs `signoff run` on each configuration in `signoff/` with at most four runs at a time (eight runs at once share one cache and each takes about 1.6 times as long), and prints `signoff/pending` last. It works with an empty HOME.
 
 ## Layout of the repository
 
