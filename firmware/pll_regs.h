@@ -19,7 +19,7 @@
 /* STATUS: Calibration and lock status (ro) */
 #define PLL_STATUS_ADDR            0x1u
 #define PLL_STATUS_RESET           0x20u
-/* four back-to-back 32-cycle windows with |D| <= 1 */
+/* six back-to-back 32-cycle windows with |D| <= 1 */
 #define PLL_STATUS_LOCK_SHIFT      0u
 #define PLL_STATUS_LOCK_MASK       0x01u
 /* |D| reached 2 after release, held until the next calibration */

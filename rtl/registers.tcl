@@ -7,7 +7,7 @@ register CTRL 0x0 rw "Calibration control" {
 }
 
 register STATUS 0x1 ro "Calibration and lock status" {
-    field LOCK     0 1 0 "four back-to-back 32-cycle windows with |D| <= 1"
+    field LOCK     0 1 0 "six back-to-back 32-cycle windows with |D| <= 1"
     field LOL      1 1 0 "|D| reached 2 after release, held until the next calibration"
     field CAL_DONE 2 1 0 "calibration finished"
     field CAL_ERR  3 1 0 "final count outside the reach of LOCKCFG, or amp_ok low at the final codes"
