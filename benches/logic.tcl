@@ -24,13 +24,16 @@ proc field_reset {register field} {
 set reach [field_reset LOCKCFG REACH]
 set start_code [field_reset AMP START]
 
-foreach name {tt ss ff gap weak pull top bottom flat} {
+set misses [logiccheck::read_misses [bench::path benches logic_misses.txt]]
+
+foreach name {tt ss ff gap weak pull top bottom flat zero} {
     set tables($name) [loopmodel::read_table [bench::path tests cases bands_$name.table]]
 }
 
 # CHECKS
 
 set failures {}
+set listed_misses {}
 set case_failures {}
 
 proc check {condition message} {
@@ -42,7 +45,8 @@ proc check {condition message} {
 
 # A calibration that succeeds: released at cal_done with the lowest good
 # amplitude code, a band no more than one count farther from the target than
-# the nearest band, the final count within reach, and lock in time.
+# the nearest band, the final count within reach, and lock in time. The band
+# checks run under cal_err too, so a wrong band is never hidden behind it.
 proc calibrated {result table fref tstop {band_expected ""}} {
     global reach lock_limit_s phase_limit_s
     set start [logiccheck::reset_end $result]
@@ -51,23 +55,37 @@ proc calibrated {result table fref tstop {band_expected ""}} {
     if {$done eq ""} {
         return
     }
-    if {[loopmodel::first_edge $result cal_err 1 $start] ne ""} {
-        lassign [logiccheck::codes $result [expr {$done + 1e-9}]] band amp
-        set reason [expr {$amp ne "x" && [logiccheck::lowest_ok $table $band] > 15 ? "no amplitude code reaches the threshold on band $band" : "count out of reach on band $band"}]
-        check 0 "cal_err rose ($reason)"
-        return [list $band $amp $done]
-    }
-    set released [loopmodel::first_edge $result preset 0 $start]
-    check {$released ne "" && abs($released - $done) < 1e-9} "preset not released with cal_done"
-    set enabled [loopmodel::first_edge $result pfd_en 1 $start]
-    check {$enabled ne "" && abs($enabled - $done) < 1e-9} "pfd_en not raised with cal_done"
-
     lassign [logiccheck::codes $result [expr {$done + 1e-9}]] band amp
     check {$band ne "x" && $amp ne "x"} "codes unknown at cal_done"
     if {$band eq "x" || $amp eq "x"} {
         return
     }
-    check {$amp == [logiccheck::lowest_ok $table $band]} "amplitude code $amp, the lowest with amp_ok on band $band is [logiccheck::lowest_ok $table $band]"
+
+    # Release, or cal_err with the logic's own amp_ok as its reason
+    set failed [expr {[loopmodel::first_edge $result cal_err 1 $start] ne ""}]
+    set lowest [logiccheck::lowest_ok $table $band]
+    if {$failed} {
+        switch -- [loopmodel::value_at $result amp_ok [expr {$done + 1e-9}]] {
+            0 { set reason "amp_ok low at amplitude code $amp on band $band" }
+            1 { set reason "count out of reach on band $band" }
+            default { set reason "amp_ok unknown on band $band" }
+        }
+        check 0 "cal_err rose ($reason)"
+        check {[loopmodel::first_edge $result preset 0 $start] eq ""} "preset released with cal_err"
+        check {[loopmodel::first_edge $result pfd_en 1 $start] eq ""} "pfd_en raised with cal_err"
+        check {[loopmodel::first_edge $result lock 1 $start] eq ""} "lock rose with cal_err"
+        if {$lowest <= 15} {
+            check {$amp == $lowest} "amplitude code $amp, the lowest with amp_ok on band $band is $lowest"
+        }
+    } else {
+        set released [loopmodel::first_edge $result preset 0 $start]
+        check {$released ne "" && abs($released - $done) < 1e-9} "preset not released with cal_done"
+        set enabled [loopmodel::first_edge $result pfd_en 1 $start]
+        check {$enabled ne "" && abs($enabled - $done) < 1e-9} "pfd_en not raised with cal_done"
+        check {$amp == $lowest} "amplitude code $amp, the lowest with amp_ok on band $band is $lowest"
+    }
+
+    # Band against the table
     set distance [logiccheck::trimmed_distance $table $band $fref]
     set nearest Inf
     for {set other 0} {$other < 16} {incr other} {
@@ -77,6 +95,9 @@ proc calibrated {result table fref tstop {band_expected ""}} {
     check {$distance <= $reach + 1} [format "band %d is %.2f counts from the target, beyond the reach of %d" $band $distance $reach]
     if {$band_expected ne ""} {
         check {$band == $band_expected} "band $band where $band_expected was expected"
+    }
+    if {$failed} {
+        return [list $band $amp $done]
     }
 
     set locked [loopmodel::first_edge $result lock 1 $done]
@@ -111,7 +132,7 @@ proc refused {result} {
 set results {}
 
 proc run_case {name table fref tstop events body} {
-    global tmax failures case_failures results
+    global tmax failures case_failures results misses listed_misses
     set case_failures {}
     set before $bench::cpu
     set params [dict create table $table fref_hz $fref tstop_s $tstop tmax_s $tmax events $events]
@@ -119,13 +140,30 @@ proc run_case {name table fref tstop events body} {
         error "logic: case $name did not run: $result"
     }
     set summary [uplevel 1 [list apply [list {result table fref tstop} $body] $result $table $fref $tstop]]
-    foreach message $case_failures {
+    set sorted [logiccheck::sort_failures $misses $name $case_failures]
+    foreach message [dict get $sorted counted] {
         lappend failures "$name: $message"
     }
-    set verdict [expr {[llength $case_failures] ? "FAIL" : "pass"}]
+    set listed [dict get $sorted listed]
+    if {$listed ne ""} {
+        lappend listed_misses "$name: $listed"
+    }
+    if {[llength [dict get $sorted counted]]} {
+        set verdict FAIL
+    } elseif {$listed ne ""} {
+        set verdict miss
+    } else {
+        set verdict pass
+    }
     puts [format "case %-22s %s  %s  (%.0f s)" $name $verdict $summary [expr {$bench::cpu - $before}]]
-    foreach message $case_failures {
+    foreach message [dict get $sorted counted] {
         puts "    $message"
+    }
+    if {$listed ne ""} {
+        puts "    listed miss: $listed"
+    }
+    if {[dict get $sorted passed] ne ""} {
+        puts "    listed miss passed: $name: [dict get $sorted passed]"
     }
     flush stdout
     lappend results $name
@@ -187,6 +225,12 @@ run_case below_band_0 $tables(bottom) 47.5e6 20e-6 {} {
     set values [refused $result]
     check {[lindex $values 0] == 0} "band [lindex $values 0] where band 0 was expected"
     describe $values
+}
+
+# Band 0 just above the target: every search count is high, and band 0 is
+# found only by counting it as well
+run_case band_0_counted $tables(zero) 47.5e6 26e-6 {} {
+    describe [calibrated $result $table $fref $tstop 0]
 }
 
 # A gap that no band reaches
@@ -293,9 +337,17 @@ run_case manual_registers $tables(tt) 50e6 10e-6 $manual_events {
 }
 
 # FIGURES
+set unknown [logiccheck::unknown_cases $misses $results]
+if {[llength $unknown]} {
+    error "logic: listed misses name cases that the bench does not run: [join $unknown {, }]"
+}
 foreach message $failures {
     puts "failed: $message"
 }
+foreach message $listed_misses {
+    puts "listed miss: $message"
+}
 bench::report cases [llength $results]
 bench::report failures [llength $failures]
+bench::report listed_misses [llength $listed_misses]
 bench::report_cpu logic

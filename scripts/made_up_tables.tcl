@@ -87,3 +87,9 @@ table bottom "band 0 sits 2.1 % above 0.95 GHz at the start code and the trim ra
 # frequency can never be reached.
 table flat "every band holds its vmid frequency over vctrl, 8 % apart" \
     base_ghz [expr {0.99 / pow(1.08, 8)}] step 1.08 gain 0
+
+# BAND 0 JUST ABOVE THE TARGET
+# Fast-corner bands 4 % apart with band 0 0.8 % above 0.95 GHz, so every
+# search count at 47.5 MHz is high and only a count of band 0 itself finds it.
+table zero "band 0 sits 0.8 % above 0.95 GHz with bands 4 % apart, and code 11 reaches the 172 mV threshold" \
+    base_ghz 0.958 step 1.04 threshold_mv 172 swing_mv 88 swing_step_mv 8

@@ -102,4 +102,73 @@ test reset-2.1 {rst_n never released} -body {
     logiccheck::reset_end $result
 } -returnCodes error -match glob -result {*rst_n never rose*}
 
+# LISTED MISSES
+
+set misses [logiccheck::read_misses [file join $cases logic_misses_good.txt]]
+set amplitude_miss {amplitude code 4, the lowest with amp_ok on band 10 is 3}
+
+test misses-1.1 {a known list} -body {
+    set rows {}
+    foreach miss $misses {
+        lappend rows [dict get $miss case] [dict get $miss check] [dict get $miss reason] [dict get $miss line]
+    }
+    set rows
+} -result {ss_47.5MHz {amplitude code 4, the lowest with amp_ok on band 10 is 3} {swing on the threshold} 3 ff_47.5MHz {cal_err rose (amp_ok low at amplitude code 15 on band 0)} {no code reaches the threshold} 4}
+
+test misses-1.2 {the listed check is kept out, every other failure of the case counts} -body {
+    set first [logiccheck::sort_failures $misses ss_47.5MHz [list $amplitude_miss {lock never rose}]]
+    set second [logiccheck::sort_failures $misses ss_47.5MHz [list {lock never rose} $amplitude_miss]]
+    list [dict get $first counted] [dict get $first listed] [dict get $first passed] \
+         [dict get $second counted] [dict get $second listed] [dict get $second passed]
+} -result {{{lock never rose}} {amplitude code 4, the lowest with amp_ok on band 10 is 3} {} {{lock never rose}} {amplitude code 4, the lowest with amp_ok on band 10 is 3} {}}
+
+test misses-1.3 {a check that differs only in the band counts} -body {
+    set sorted [logiccheck::sort_failures $misses ss_47.5MHz {{amplitude code 4, the lowest with amp_ok on band 11 is 3}}]
+    list [dict get $sorted counted] [dict get $sorted listed] [dict get $sorted passed]
+} -result {{{amplitude code 4, the lowest with amp_ok on band 11 is 3}} {} {amplitude code 4, the lowest with amp_ok on band 10 is 3}}
+
+test misses-1.4 {the listed check in another case counts} -body {
+    set sorted [logiccheck::sort_failures $misses ss_50MHz [list $amplitude_miss]]
+    list [dict get $sorted counted] [dict get $sorted listed] [dict get $sorted passed]
+} -result {{{amplitude code 4, the lowest with amp_ok on band 10 is 3}} {} {}}
+
+test misses-1.5 {a listed case that passes reports its check} -body {
+    set sorted [logiccheck::sort_failures $misses ff_47.5MHz {}]
+    list [dict get $sorted counted] [dict get $sorted listed] [dict get $sorted passed]
+} -result {{} {} {cal_err rose (amp_ok low at amplitude code 15 on band 0)}}
+
+test misses-1.6 {the listed check failing twice is kept out once} -body {
+    dict get [logiccheck::sort_failures $misses ss_47.5MHz [list $amplitude_miss $amplitude_miss]] counted
+} -result {{amplitude code 4, the lowest with amp_ok on band 10 is 3}}
+
+test misses-1.7 {listed cases that the bench did not run} -body {
+    list [logiccheck::unknown_cases $misses {tt_50MHz ss_47.5MHz ff_47.5MHz}] \
+         [logiccheck::unknown_cases $misses {tt_50MHz ss_47.5MHz}] \
+         [logiccheck::unknown_cases $misses {}]
+} -result {{} ff_47.5MHz {ss_47.5MHz ff_47.5MHz}}
+
+test misses-2.1 {a garbled line} -body {
+    logiccheck::read_misses [file join $cases logic_misses_garbled.txt]
+} -returnCodes error -match glob -result {*line 2 is not a case, a check and a reason*}
+
+test misses-2.2 {a line without its reason} -body {
+    logiccheck::read_misses [file join $cases logic_misses_two_fields.txt]
+} -returnCodes error -match glob -result {*line 1 is not a case, a check and a reason*}
+
+test misses-2.3 {an empty reason} -body {
+    logiccheck::read_misses [file join $cases logic_misses_empty_reason.txt]
+} -returnCodes error -match glob -result {*line 1 has an empty field*}
+
+test misses-2.4 {a case listed twice} -body {
+    logiccheck::read_misses [file join $cases logic_misses_twice.txt]
+} -returnCodes error -match glob -result {*line 2 lists case ss_47.5MHz a second time*}
+
+test misses-2.5 {a missing list} -body {
+    logiccheck::read_misses [file join $cases logic_misses_none.txt]
+} -returnCodes error -match glob -result {*no list of misses*}
+
+test misses-3.1 {the bench's own list reads} -body {
+    llength [logiccheck::read_misses [file join $root benches logic_misses.txt]]
+} -match regexp -result {^[0-9]+$}
+
 cleanupTests

@@ -89,3 +89,75 @@ proc logiccheck::net_slip {result from to} {
     }
     return $slip
 }
+
+# LISTED MISSES
+
+# The listed misses of a file with one Tcl list a line: the case, the exact
+# text of the one check expected to fail, and the reason. Blank lines and
+# lines starting with # are skipped.
+proc logiccheck::read_misses {path} {
+    if {[catch {open $path} handle]} {
+        error "logiccheck: no list of misses: $handle"
+    }
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set misses {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 3} {
+            error "logiccheck: $path line $number is not a case, a check and a reason: $line"
+        }
+        lassign $line case check reason
+        foreach field [list $case $check $reason] {
+            if {[string trim $field] eq ""} {
+                error "logiccheck: $path line $number has an empty field: $line"
+            }
+        }
+        foreach miss $misses {
+            if {[dict get $miss case] eq $case} {
+                error "logiccheck: $path line $number lists case $case a second time"
+            }
+        }
+        lappend misses [dict create case $case check $check reason $reason line $number]
+    }
+    return $misses
+}
+
+# A case's failed checks split into those that count and the listed one, and
+# the listed check if it did not fail
+proc logiccheck::sort_failures {misses case messages} {
+    set listed {}
+    foreach miss $misses {
+        if {[dict get $miss case] eq $case} {
+            set listed [dict get $miss check]
+        }
+    }
+    set counted {}
+    set matched {}
+    foreach message $messages {
+        if {$listed ne "" && $message eq $listed && $matched eq ""} {
+            set matched $message
+        } else {
+            lappend counted $message
+        }
+    }
+    set passed [expr {$listed ne "" && $matched eq "" ? $listed : ""}]
+    return [dict create counted $counted listed $matched passed $passed]
+}
+
+# Listed cases that the bench did not run
+proc logiccheck::unknown_cases {misses cases} {
+    set unknown {}
+    foreach miss $misses {
+        if {[dict get $miss case] ni $cases} {
+            lappend unknown [dict get $miss case]
+        }
+    }
+    return $unknown
+}
