@@ -4,6 +4,7 @@ source [bench::path model loop.tcl]
 source [bench::path benches lib logic_checks.tcl]
 
 set bench::dir [bench::need_env SIGNOFF_DIR]
+set misses [logiccheck::read_misses [bench::path benches logic_misses.txt]]
 loopmodel::build $bench::dir
 
 # SETTINGS
@@ -23,8 +24,6 @@ proc field_reset {register field} {
 }
 set reach [field_reset LOCKCFG REACH]
 set start_code [field_reset AMP START]
-
-set misses [logiccheck::read_misses [bench::path benches logic_misses.txt]]
 
 foreach name {tt ss ff gap weak pull top bottom flat zero} {
     set tables($name) [loopmodel::read_table [bench::path tests cases bands_$name.table]]
