@@ -1804,3 +1804,37 @@ aimed at. A vctrl step on a running tank settles with the filter's preset
 path in about 70 ns, slower than a 50 ns start from DC, and `.options bypass`
 moved the frequency by 0.19 %. Neither was adopted. The bench stays at about
 4.8 µs of simulated time at tt and 6 µs at ss.
+
+Logic bench: a miss at one case could hide a logic failure
+----------------------------------------------------------
+
+The logic bench judged a case that raised cal_err by its cal_err alone and
+returned before any band check, and the reason it printed came from the band
+table. The code-0 count of the band search (R5) was to be judged by the cold
+start on the fast corner's table at 47.5 MHz. Where no trim reaches amp_ok that
+case can only fail, so as a listed miss it would have hidden a search that
+never counts band 0. On the present tables it ends on band 3 and never reaches
+band 0 at all. The band checks now run before a case returns on cal_err, the
+reason comes from the logic's own amp_ok, and a listed miss names its case and
+the exact text of the one check expected to fail (``benches/logic_misses.txt``).
+The new case band_0_counted runs the made-up table ``bands_zero.table`` (band 0
+0.8 % above 0.95 GHz, bands 4 % apart) at 47.5 MHz, so every search count is
+high and band 0 is found only by counting it.
+
+With R5's fix reverted once on a copy (the ZERO step removed from the search
+in ``rtl/pll_ctrl.sv``, not committed), the bench failed 3 checks in 2 cases
+and kept its one listed miss (logic bench, commit c594682 with the revert,
+model):
+
+* band_0_counted: ``band 1 is 3.12 counts from the target, the nearest band
+  0.54`` and ``band 1 where 0 was expected``. Band 1 counted 67, within the
+  reach of 3, so the loop locked on band 1 without cal_err.
+* below_band_0: ``band 1 where band 0 was expected``.
+
+On a copy with ``tests/faults/band_search_direction.patch`` applied (it
+applies to the present ``rtl/pll_ctrl.sv`` unchanged), the bench failed 49
+checks in 17 of 21 cases, every tt cold start among them, with no listed miss
+(logic bench, commit c594682 with the patch, model). The tt cold starts ended
+on bands 1 and 2 with ``cal_err rose (count out of reach on band 2)`` at
+47.5 MHz and the same on band 1 at 50 and 52.5 MHz, and the band and reach
+checks failed beside it.
