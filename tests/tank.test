@@ -176,4 +176,67 @@ test trap-2.3 {a negative frequency} -body {
     tank::trap_frequency -1e9 3e-11 1e-11
 } -returnCodes error -match glob -result {*positive frequency*}
 
+# CARRIED STATE
+
+test carried-1.1 {nodes that match a pattern, in their order} -body {
+    tank::carried {vdd outp xvco.xcore.g1p xband.n1 outn xpeak.apk} {outp outn xvco.xcore.* xpeak.*}
+} -result {outp xvco.xcore.g1p outn xpeak.apk}
+
+test carried-2.1 {no node matches} -body {
+    tank::carried {vdd vctrl} {outp xpeak.*}
+} -returnCodes error -match glob -result {*no node matches*}
+
+test nodes-1.1 {node voltages from a display, currents left out} -body {
+    tank::voltage_nodes "Here are the vectors currently active:\n\n    outp                : voltage, real, 1 long\n    vsupply#branch      : current, real, 1 long\n    xpeak.apk           : voltage, real, 1 long \[default scale\]\n"
+} -result {outp xpeak.apk}
+
+test nodes-2.1 {a display without voltages} -body {
+    tank::voltage_nodes "Here are the vectors currently active:\n"
+} -returnCodes error -match glob -result {*no node voltage*}
+
+test deck-1.1 {one parameter and one initial condition a node, before .end} -body {
+    tank::ic_deck "* title\nr1 a 0 1k\n.end" {a xpeak.apk}
+} -result "* title\nr1 a 0 1k\n.param tank_ic_0=0\n.ic v(a)=\{tank_ic_0\}\n.param tank_ic_1=0\n.ic v(xpeak.apk)=\{tank_ic_1\}\n.end"
+
+test deck-2.1 {a deck without .end} -body {
+    tank::ic_deck "* title\nr1 a 0 1k\n" {a}
+} -returnCodes error -match glob -result {*does not finish with .end*}
+
+test deck-2.2 {lines after .end} -body {
+    tank::ic_deck "* title\n.end\nr1 a 0 1k" {a}
+} -returnCodes error -match glob -result {*does not finish with .end*}
+
+test deck-2.3 {no node} -body {
+    tank::ic_deck "* title\n.end" {}
+} -returnCodes error -match glob -result {*no node*}
+
+test aligned-1.1 {the last whole strobe period} -body {
+    list [relative 40e-9 [tank::aligned 50e-9 20e-9] 1e-12] [relative 20e-9 [tank::aligned 30e-9 20e-9] 1e-12] \
+        [relative 60e-9 [tank::aligned 79e-9 20e-9] 1e-12]
+} -result {ok ok ok}
+
+test aligned-1.2 {an end a rounding error short of a period counts as that period} -body {
+    relative 40e-9 [tank::aligned [expr {40e-9 * (1 - 1e-12)}] 20e-9] 1e-12
+} -result ok
+
+test aligned-2.1 {a run shorter than one period} -body {
+    tank::aligned 15e-9 20e-9
+} -returnCodes error -match glob -result {*no whole period*}
+
+test aligned-2.2 {a garbled end} -body {
+    tank::aligned 40e-9x 20e-9
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test printed-1.1 {values in the order asked, whatever the order printed} -body {
+    tank::printed "v(b)\[12\] = 1.250000000000000e+00\nv(a)\[12\] = -2.5e-03\n" {v(a)[12] v(b)[12]}
+} -result {-2.5e-03 1.250000000000000e+00}
+
+test printed-2.1 {a value missing} -body {
+    tank::printed "v(a)\[12\] = 1.0\n" {v(a)[12] v(b)[12]}
+} -returnCodes error -match glob -result {*no value for v(b)\[12\]*}
+
+test printed-2.2 {a garbled value} -body {
+    tank::printed "v(a)\[12\] = 1.0x\n" {v(a)[12]}
+} -returnCodes error -match glob -result {*not a finite number*}
+
 cleanupTests

@@ -78,3 +78,123 @@ proc tank::trap_frequency {frequency from_step to_step} {
     set tank [expr {tan($pi * $frequency * $from_step) / ($pi * $from_step)}]
     return [expr {atan($pi * $tank * $to_step) / ($pi * $to_step)}]
 }
+
+# CARRIED STATE
+# A point may start from the node voltages that an earlier run of the same
+# ngspice session held, as initial conditions. The codes, vctrl and their
+# drivers are left to the operating point at the new settings, so that a
+# point starts as the logic leaves the block when it changes a code on a
+# running tank.
+
+# Nodes that match any of the glob patterns, in their given order
+proc tank::carried {nodes patterns} {
+    set kept {}
+    foreach node $nodes {
+        foreach pattern $patterns {
+            if {[string match $pattern $node]} {
+                lappend kept $node
+                break
+            }
+        }
+    }
+    if {[llength $kept] == 0} {
+        error "tank: no node matches [join $patterns {, }]"
+    }
+    return $kept
+}
+
+# Node names from ngspice's display of a plot
+proc tank::voltage_nodes {display} {
+    set nodes {}
+    foreach line [split $display \n] {
+        if {[regexp {^\s+(\S+)\s+:\s+voltage,} $line -> node]} {
+            lappend nodes $node
+        }
+    }
+    if {[llength $nodes] == 0} {
+        error "tank: the display lists no node voltage"
+    }
+    return $nodes
+}
+
+# The deck with one parameter and one initial condition for each node,
+# placed before its last .end
+proc tank::ic_deck {deck nodes} {
+    set end [string last "\n.end" $deck]
+    if {$end < 0 || [string trim [string range $deck [expr {$end + 5}] end]] ne ""} {
+        error "tank: the deck does not finish with .end"
+    }
+    if {[llength $nodes] == 0} {
+        error "tank: no node to start from a state"
+    }
+    set lines {}
+    set index 0
+    foreach node $nodes {
+        lappend lines ".param tank_ic_$index=0" ".ic v($node)={tank_ic_$index}"
+        incr index
+    }
+    return "[string range $deck 0 $end][join $lines \n]\n.end"
+}
+
+# Last multiple of period at or before end. The state is taken there so that
+# the strobe of the next run meets it in the same phase.
+proc tank::aligned {end period} {
+    measure::check_numbers "end and period" [list $end $period]
+    if {$period <= 0} {
+        error "tank: period must be positive, got $period"
+    }
+    set count [expr {floor($end / $period * (1 + 1e-9))}]
+    if {$count < 1} {
+        error "tank: a run ending at $end s holds no whole period of $period s"
+    }
+    return [expr {$count * $period}]
+}
+
+# Values of the expressions, in order, from ngspice's print of them
+proc tank::printed {output expressions} {
+    set found [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            dict set found $name $value
+        }
+    }
+    set values {}
+    foreach expression $expressions {
+        if {![dict exists $found $expression]} {
+            error "tank: ngspice printed no value for $expression"
+        }
+        set value [dict get $found $expression]
+        measure::check_numbers $expression [list $value]
+        lappend values $value
+    }
+    return $values
+}
+
+# Node voltages of the current plot at its last sample at or before time
+proc tank::state {nodes time} {
+    session::command "wrdata tank_time.txt time"
+    set path [file join $bench::dir tank_time.txt]
+    set times [dict get [bench::read_wrdata $path {copy}] time]
+    file delete $path
+    set index [lsearch -sorted -real -bisect $times $time]
+    if {$index < 0} {
+        error "tank: the plot starts after $time s"
+    }
+    set values {}
+    for {set first 0} {$first < [llength $nodes]} {incr first 25} {
+        set expressions [lmap node [lrange $nodes $first [expr {$first + 24}]] {
+            format {v(%s)[%d]} $node $index
+        }]
+        lappend values {*}[printed [session::command "print [join $expressions { }]"] $expressions]
+    }
+    return $values
+}
+
+# Sets the initial conditions of a deck made by ic_deck
+proc tank::carry {values} {
+    set index 0
+    foreach value $values {
+        session::command "alterparam tank_ic_$index = $value"
+        incr index
+    }
+}
