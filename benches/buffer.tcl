@@ -55,7 +55,7 @@ proc carry_state {} {
     tank::carry $state
 }
 
-# A band not measured yet takes its time step from the nearest band measured,
+# A band not measured yet takes its time step from the band measured last,
 # so that every point runs near 30 steps a cycle.
 proc update_guesses {band frequency} {
     global measured band_ratio

@@ -1804,3 +1804,68 @@ aimed at. A vctrl step on a running tank settles with the filter's preset
 path in about 70 ns, slower than a 50 ns start from DC, and `.options bypass`
 moved the frequency by 0.19 %. Neither was adopted. The bench stays at about
 4.8 µs of simulated time at tt and 6 µs at ss.
+
+Buffer bench: time of a mismatch sample and trims read before the detector settles
+-----------------------------------------------------------------------------------
+
+The buffer bench took 45 to 85 s of CPU a mismatch sample in CI, and 66 to
+91 s for samples 1 to 6 on a loaded machine (buffer bench, tt, commit
+43d8651, schematic). Every point started from the DC operating point. In
+sample 1 the four band-search counts took about 5 s each, because the first
+guess of 1.5 GHz ran them at 47 steps a cycle, the four trims and the probe
+4 to 6 s each, and the duty run 18 s for 50 ns at 100 steps a cycle.
+
+The tank's own start-up costs little. From the DC operating point and the
+10 fC kick it reaches its full swing within 5 ns. What settles slowly is the
+detector: its held peak and threshold start from the no-swing state and take
+40 to 60 ns, so a trim read at 50 ns leans towards amp_ok low. In sample 1
+band 8 at code 9 read low at 50 ns with a margin of +12 mV, while the margin
+settles at -12 mV and amp_ok high from 60 ns on (scratch run to 340 ns from
+DC, schematic). Band 8 at code 5 in sample 4 settles high as well, at
+-1.4 mV. The trims therefore came out one to three codes above what the
+logic reads after its 16 reference cycles.
+
+We now start only the first point of a sample from the DC operating point,
+at the logic's reset codes, as the block starts on silicon, and the bench
+stops when the tank has not started there. Every later point starts from the
+node voltages that the tank, detector, buffer and divider held in the last
+run of the same ngspice session, at its last whole strobe period, so the
+strobe meets them in the same phase. The codes, their drivers, the DACs, the
+bias and the filter come from the operating point at the new settings. The
+state goes in as initial conditions of a second copy of the deck in the same
+session, which draws the same mismatch (the tank's DC offset agrees to 15
+digits). After a change of band, code or vctrl the tank settles in about
+5 ns, so a count reads two 10 ns windows from 25 ns on. A detector decision
+keeps its 50 ns run, so that amp_ok holds the strobe at 45 ns. A 40 ns run
+holds only the strobe at 25 ns, which in sample 2 read band 8 at code 3 high
+just before its margin crossed to +32 mV. The duty run starts from the
+probe's state and runs 35 ns, and every duty run of the 30 samples settled
+there in one attempt.
+
+At the same codes and vctrl (sample 1, band 8, code 7, 0.8551 V) the duty
+reads 50.322 % from a 50 ns run from DC, 50.322 % from a 100 ns run from DC
+and 50.314 % from the 35 ns run from the probe's state (scratch runs,
+schematic). The first six samples against the earlier bench are below. The
+trims now end one to four codes lower, and four of these six samples move a
+band after the trim where two did before.
+
+====== ============= ============= ========= ========= ======= =======
+Sample Band, code    Band, code    Duty, %   Duty, %   CPU, s  CPU, s
+       43d8651       872d73c       43d8651   872d73c   43d8651 872d73c
+====== ============= ============= ========= ========= ======= =======
+1      8, 10         8, 8          50.28     50.31     66.4    38.4
+2      8, 7          7, 6          50.43     50.35     70.4    60.9
+3      7, 7          7, 6          51.02     51.01     87.3    60.3
+4      8, 7          8, 5          50.14     50.08     74.4    47.3
+5      8, 8          8, 6          49.93     49.88     91.0    57.6
+6      8, 7          8, 6          51.01     51.00     69.4    60.3
+====== ============= ============= ========= ========= ======= =======
+
+Over the 30 samples the duty is 49.52 to 51.44 % against 49.55 to 51.46 %
+in the last CI, and a sample takes 38 to 83 s of CPU, 1581 s in all
+(buffer bench, tt, commit 872d73c, schematic). A sample without a band move
+takes 38 to 50 s, and one of the 12 with a move takes 58 to 83 s. This is still above the 30 s a
+sample aimed at. The four 50 ns trims of each band take about 45 % of a
+sample and the duty run about 25 %, and neither can be shortened by a
+better start, because a trim waits for its strobe and the duty run for its
+30 cycles. It stays open as the pending row buffer_bench_time.
