@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib settling.tcl]
 
 bench::setup
 set vdd [bench::vdd]
@@ -14,8 +15,11 @@ set divide 20
 set count_error 0.016           ;# one count in a 64-cycle window
 set layout_factor 0.9           ;# frequency kept for the extracted core
 set fine_step 0.1
-set settle_tolerance 1e-3
-set settle_window 20e-9
+set settle_tolerance 1e-4
+set settle_cycles 20
+set steps_per_cycle 50
+set count_cycles 7              ;# cycles counted after 26 ns
+set top_guess 1.6e9             ;# Hz, first step of the band table
 
 set edges [list 0.35 [expr {$vmid - $window}] $vmid [expr {$vmid + $window}] 1.35]
 set fine {}
@@ -91,12 +95,17 @@ $control
 }]
 }
 
-# One transient at the present codes, 50 steps a cycle at 1.4 GHz. It prints
-# frequency, differential peak, common mode and power, and measures frequency
-# only once the tank is alive, so that no measure can fail.
+# One transient at the present codes, with its step for 50 steps a cycle of
+# the frequency in the shell variable fguess (Hz). It prints frequency,
+# differential peak, common mode and power, and measures frequency only once
+# the tank is alive, so that no measure can fail. A point whose own period
+# asks for a finer step, or for a longer run to hold its count of cycles
+# after 26 ns, runs again with that step and length.
 set point {
 reset
-tran 14p 40n
+let tstep = 1 / (STEPS * $fguess)
+set tstep = "$&tstep"
+tran $tstep 40n
 let vd = v(outp) - v(outn)
 let vs = (v(outp) + v(outn)) / 2
 meas tran early_max max vd from=24n to=32n
@@ -108,33 +117,70 @@ meas tran supply_avg avg i(vsup_vco) from=32n to=40n
 let swing_early = (early_max - early_min) / 2
 let swing = (late_max - late_min) / 2
 let swing_mv = swing * 1e3
-let cm_v = cm_avg
 let power_mw = supply_avg * VDD * 1e3
 let alive = 0
-let f_ghz = 0
 if swing_mv >= ROBUST
   if swing >= 0.95 * swing_early
     let alive = 1
   end
 end
+set alive = "$&alive"
+set swing = "$&swing_mv"
+set power = "$&power_mw"
+set cm = "$&cm_avg"
+set f_ghz = "0"
 if alive > 0
   meas tran t_first when vd=0 rise=1 td=26n
-  meas tran t_last when vd=0 rise=8 td=26n
-  let f_ghz = 7 / (t_last - t_first) / 1e9
+  meas tran t_second when vd=0 rise=2 td=26n
+  let period = t_second - t_first
+  let stop = t_first + (CYCLES + 1) * period
+  let fine = period / STEPS
+  let rerun = 0
+  if stop > 40e-9
+    let rerun = 1
+  end
+  if fine < 0.999 * tstep
+    let rerun = 1
+  end
+  if stop < 40e-9
+    let stop = 40e-9
+  end
+  if fine > tstep
+    let fine = tstep
+  end
+  set rerun = "$&rerun"
+  if rerun > 0
+    set fine = "$&fine"
+    set stop = "$&stop"
+    tran $fine $stop
+    let vd = v(outp) - v(outn)
+  end
+  meas tran t_first when vd=0 rise=1 td=26n
+  meas tran t_last when vd=0 rise=LAST_RISE td=26n
+  let f = CYCLES / (t_last - t_first)
+  let f_ghz = f / 1e9
+  set f_ghz = "$&f_ghz"
+  set fguess = "$&f"
+  echo "@fig TAG_rerun $rerun"
 end
-echo "@fig TAG_f $&f_ghz"
-echo "@fig TAG_alive $&alive"
-echo "@fig TAG_swing $&swing_mv"
-echo "@fig TAG_power $&power_mw"
-echo "@fig TAG_cm $&cm_v"
+echo "@fig TAG_f $f_ghz"
+echo "@fig TAG_alive $alive"
+echo "@fig TAG_swing $swing"
+echo "@fig TAG_power $power"
+echo "@fig TAG_cm $cm"
+destroy all
 }
-set point [string map [list VDD $vdd ROBUST $robust_mv] $point]
+set point [string map [list VDD $vdd ROBUST $robust_mv STEPS $steps_per_cycle CYCLES $count_cycles \
+    LAST_RISE [expr {$count_cycles + 1}]] $point]
 
 proc sweep {name steps} {
     global point
     set control {}
     foreach {settings tag} $steps {
-        append control $settings \n [string map [list TAG $tag] $point]
+        append control $settings \n
+        if {$tag ne ""} {
+            append control [string map [list TAG $tag] $point]
+        }
     }
     set output [bench::ngspice $name [deck $name [code_drivers] $control]]
     return [bench::figures $output]
@@ -145,11 +191,27 @@ proc figure {figures tag what} {
 }
 
 # BAND TABLE
-# Every band at vmid, at vmid +- the window and at the band edges.
+# Every band at vmid, at vmid +- the window and at the band edges. The bands
+# run from the top down and each from its top edge down, so that every point
+# takes its first step from a faster one: the band above at the top edge, or
+# the point before.
 set steps {}
-for {set b 0} {$b < 16} {incr b} {
-    foreach v $edges index {0 1 2 3 4} {
-        lappend steps "alterparam band = $b\nalterparam vtune = $v" b${b}v$index
+for {set b 15} {$b >= 0} {incr b -1} {
+    if {$b == 15} {
+        set first "set fguess = $top_guess"
+    } else {
+        set first {set fguess = "$ftop"}
+    }
+    foreach index {4 3 2 1 0} {
+        set v [lindex $edges $index]
+        set settings "alterparam band = $b\nalterparam vtune = $v"
+        if {$index == 4} {
+            set settings "$first\n$settings"
+        }
+        lappend steps $settings b${b}v$index
+        if {$index == 4} {
+            lappend steps {set ftop = "$fguess"} {}
+        }
     }
 }
 set table [sweep table $steps]
@@ -254,15 +316,27 @@ set near [lsort -integer [lrange [lsort -command {apply {{a b} {
 }}} $tuned] 0 1]]
 bench::report bands_tuned [llength $tuned] %d
 
+# Each point takes its first step from the table's frequency at the next
+# edge above it, or 5 % above the top edge past it.
+proc guess {b v} {
+    global edges f
+    foreach edge $edges index {0 1 2 3 4} {
+        if {$edge >= $v - 1e-6} {
+            return [expr {$f($b,$index) * 1e9}]
+        }
+    }
+    return [expr {$f($b,4) * 1.05e9}]
+}
+
 set steps {}
 foreach b $tuned {
     foreach v $fine index [lsearch -all $fine *] {
-        lappend steps "alterparam band = $b\nalterparam amp = $table_amp\nalterparam vtune = $v" t${b}v$index
+        lappend steps "set fguess = [guess $b [expr {$v + 1e-3}]]\nalterparam band = $b\nalterparam amp = $table_amp\nalterparam vtune = $v" t${b}v$index
     }
 }
 foreach b $near {
     for {set a 0} {$a < 16} {incr a} {
-        lappend steps "alterparam band = $b\nalterparam amp = $a\nalterparam vtune = $vmid" a${a}b$b
+        lappend steps "set fguess = [guess $b [expr {$vmid + 1e-3}]]\nalterparam band = $b\nalterparam amp = $a\nalterparam vtune = $vmid" a${a}b$b
     }
 }
 set curves [sweep curves $steps]
@@ -345,58 +419,40 @@ foreach b $near {
 
 # SETTLING
 # A start from the DC operating point, and a band change of four codes onto
-# the band nearest 1.0 GHz; the frequency of each 20 ns window against the
-# mean of the last three.
+# the band nearest 1.0 GHz once a start has had its 300 ns. Each window counts
+# settle_cycles cycles and is compared with the mean of the last three.
 set target_band [lindex $near 0]
 set from_band [expr {$target_band < 8 ? $target_band + 4 : $target_band - 4}]
-set change 200e-9
+set change 300e-9
 set stop 500e-9
 
-proc window_frequencies {wave from} {
-    global settle_window
-    set time [dict get $wave time]
-    set edges [measure::crossings $time [dict get $wave vd] 0.0 rise]
-    set result {}
-    for {set start $from} {$start + $settle_window <= [lindex $time end] + 1e-12} {set start [expr {$start + $settle_window}]} {
-        set inside {}
-        foreach t $edges {
-            if {$t >= $start && $t < $start + $settle_window} {
-                lappend inside $t
-            }
-        }
-        if {[llength $inside] < 3} {
-            lappend result [list [expr {$start + $settle_window}] 0.0]
-        } else {
-            lappend result [list [expr {$start + $settle_window}] \
-                [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]]
-        }
-    }
-    return $result
+proc settle_figures {file event} {
+    global settle_cycles settle_tolerance
+    set wave [bench::read_wrdata [file join $bench::dir $file] {vd}]
+    set edges [measure::crossings [dict get $wave time] [dict get $wave vd] 0.0 rise]
+    set windows [settling::windows $edges $event $settle_cycles]
+    lassign [settling::time $windows $event $settle_tolerance] settle final
+    return [list [expr {$settle * 1e9}] $final]
 }
 
-proc settle_ns {windows from} {
-    global settle_tolerance
-    set last [lrange $windows end-2 end]
-    set final [expr {([lindex $last 0 1] + [lindex $last 1 1] + [lindex $last 2 1]) / 3.0}]
-    set errors {}
-    foreach item $windows {
-        lappend errors [expr {[lindex $item 1] / $final - 1}]
+proc settle_step {args} {
+    global f steps_per_cycle
+    set fastest 0.0
+    foreach b $args {
+        set fastest [expr {max($fastest, $f($b,3))}]
     }
-    set index [measure::settled $errors $settle_tolerance]
-    if {$index < 0} {
-        error "vco: the frequency never settles within [expr {$settle_tolerance * 100}] %"
-    }
-    return [list [expr {([lindex $windows $index 0] - $from) * 1e9}] $final]
+    return [format %.4g [expr {1.0 / ($steps_per_cycle * $fastest * 1e9)}]]
 }
 
-set control "alterparam band = $target_band\nalterparam vtune = $vmid\nreset\ntran 14p $stop\nlet vd = v(outp) - v(outn)\nwrdata start.txt vd\n"
+set step [settle_step $target_band]
+set control "alterparam band = $target_band\nalterparam vtune = $vmid\nreset\ntran $step $stop\nlet vd = v(outp) - v(outn)\nwrdata start.txt vd\n"
 bench::ngspice start [deck start [code_drivers] $control]
-set wave [bench::read_wrdata [file join $bench::dir start.txt] {vd}]
-lassign [settle_ns [window_frequencies $wave 0.0] 0.0] settle final
+lassign [settle_figures start.txt 0.0] settle final
+bench::report settle_band_start $target_band %d
 bench::report settle_start_ns $settle
 bench::report settle_start_f_ghz [expr {$final / 1e9}]
 
-# The band bits step at 200 ns with 50 ps edges.
+# The band bits step at the change with 50 ps edges.
 set drivers {}
 foreach bit {0 1 2 3} {
     set before [expr {($from_band >> $bit) & 1 ? 0 : $vdd}]
@@ -406,12 +462,14 @@ foreach bit {0 1 2 3} {
 }
 set amp_drivers [lsearch -all -inline -glob [split [code_drivers] \n] *amp*]
 append drivers [join $amp_drivers \n]
-set control "alterparam vtune = $vmid\nreset\ntran 14p $stop\nlet vd = v(outp) - v(outn)\nwrdata change.txt vd\n"
+set step [settle_step $target_band $from_band]
+set control "alterparam vtune = $vmid\nreset\ntran $step $stop\nlet vd = v(outp) - v(outn)\nwrdata change.txt vd\n"
 bench::ngspice change [deck change $drivers $control]
-set wave [bench::read_wrdata [file join $bench::dir change.txt] {vd}]
-lassign [settle_ns [window_frequencies $wave $change] $change] settle final
+lassign [settle_figures change.txt $change] settle final
 bench::report settle_band_from $from_band %d
 bench::report settle_band_to $target_band %d
 bench::report settle_band_ns $settle
+bench::report settle_band_f_ghz [expr {$final / 1e9}]
+puts "vco: settling to within [expr {$settle_tolerance * 100}] % in windows of $settle_cycles cycles, against 300 ns: settle_start_ns settle_band_ns"
 
 bench::report_cpu vco
