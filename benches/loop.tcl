@@ -17,6 +17,9 @@ set tstep 0.8e-6
 set tstop 2.4e-6
 set step_delay 2e-9
 set max_step 20e-12
+set settle_below 50e-12
+set settle_hold 10              ;# reference cycles below settle_below
+set check_cycles 5
 
 # The pump runs at the code that the logic leaves in ICP.
 set icp_code [blocks::logic_reset ICP CODE]
@@ -636,15 +639,45 @@ set settle_first_ref [expr {$model_div + $shift - $driver_delay - 50e-12}]
 bench::report model_divider_delay_ns [expr {$divider_delay * 1e9}]
 
 # SETTLING RUN
+# The run pauses at mid-cycle every check_cycles reference cycles from
+# settle_hold cycles after the step, and ends once the error has stayed below
+# settle_below for settle_hold cycles, or at tstop. Its figures are read up to
+# that cycle whichever pause found it, so they do not depend on the checks.
 set name settle
-bench::ngspice $name "[settling_deck [reference_pwl $settle_first_ref $tstop $tstep] 1 $divider_delay]\n[settling_control $name $tstop {v(ref_in) v(div_out) v(vctrl)}]"
-set wave [bench::read_wrdata [file join $bench::dir $name.txt] {ref div vctrl}]
-set settling [lock_errors $wave]
+set deck [settling_deck [reference_pwl $settle_first_ref $tstop $tstep] 1 $divider_delay]
+session::start $name "$deck\n.control\npre_osdi osc_fai.osdi\n.endc\n.end"
+session::command "save v(ref_in) v(div_out) v(vctrl)"
+set cycles_before [expr {int(ceil(($tstep - $settle_first_ref) / $tref))}]
+set check [expr {$settle_first_ref + $step_delay + ($cycles_before + $settle_hold + 0.5) * $tref}]
+session::command "stop when time > $check"
+session::command "tran 10p $tstop 0 $max_step"
+set pauses 0
+while {1} {
+    session::command "wrdata $name.txt v(ref_in) v(div_out) v(vctrl)"
+    set wave [bench::read_wrdata [file join $bench::dir $name.txt] {ref div vctrl}]
+    set end [lindex [dict get $wave time] end]
+    set settling [lock_errors $wave]
+    set held [lockrun::held_errors [dict get $settling after] $settle_below $settle_hold]
+    if {[dict get $held held] || $end >= $tstop * (1 - 1e-6)} {
+        break
+    }
+    set check [expr {$check + $check_cycles * $tref}]
+    session::command "delete all"
+    if {$check < $tstop} {
+        session::command "stop when time > $check"
+    }
+    session::command resume
+    incr pauses
+}
+session::finish
 set before [dict get $settling before]
-set after_step [dict get $settling after]
+set after_step [dict get $held errors]
 set step [expr {[lindex $before end] - [lindex $after_step 0]}]
+bench::report settle_run_end_ns [expr {($end - $tstep) * 1e9}]
+bench::report settle_run_held [dict get $held held] %d
+bench::report settle_run_cycles_after [llength $after_step] %d
 
-bench::report phase_error_ps [expr {[measure::worst_abs [measure::last_cycles [dict get $settling errors] 10]] * 1e12}]
+bench::report phase_error_ps [expr {[measure::worst_abs [measure::last_cycles [concat $before $after_step] 10]] * 1e12}]
 bench::report prestep_error_ps [expr {[measure::worst_abs [measure::last_cycles $before 10]] * 1e12}]
 bench::report step_ns [expr {$step * 1e9}]
 set index [measure::settled $after_step 100e-12]

@@ -424,7 +424,8 @@ foreach b $near {
 set target_band [lindex $near 0]
 set from_band [expr {$target_band < 8 ? $target_band + 4 : $target_band - 4}]
 set change 300e-9
-set stop 500e-9
+set start_stop 500e-9
+set change_stop 800e-9
 
 proc settle_figures {file event} {
     global settle_cycles settle_tolerance
@@ -445,7 +446,7 @@ proc settle_step {args} {
 }
 
 set step [settle_step $target_band]
-set control "alterparam band = $target_band\nalterparam vtune = $vmid\nreset\ntran $step $stop\nlet vd = v(outp) - v(outn)\nwrdata start.txt vd\n"
+set control "alterparam band = $target_band\nalterparam vtune = $vmid\nreset\ntran $step $start_stop\nlet vd = v(outp) - v(outn)\nwrdata start.txt vd\n"
 bench::ngspice start [deck start [code_drivers] $control]
 lassign [settle_figures start.txt 0.0] settle final
 bench::report settle_band_start $target_band %d
@@ -463,7 +464,7 @@ foreach bit {0 1 2 3} {
 set amp_drivers [lsearch -all -inline -glob [split [code_drivers] \n] *amp*]
 append drivers [join $amp_drivers \n]
 set step [settle_step $target_band $from_band]
-set control "alterparam vtune = $vmid\nreset\ntran $step $stop\nlet vd = v(outp) - v(outn)\nwrdata change.txt vd\n"
+set control "alterparam vtune = $vmid\nreset\ntran $step $change_stop\nlet vd = v(outp) - v(outn)\nwrdata change.txt vd\n"
 bench::ngspice change [deck change $drivers $control]
 lassign [settle_figures change.txt $change] settle final
 bench::report settle_band_from $from_band %d

@@ -250,4 +250,48 @@ test power-1.4 {a garbled current fails} -body {
     lockrun::cycle_power $times $current 1.8 [reference_edges] 2
 } -returnCodes error -match glob -result {*not a finite number*}
 
+# A settling tail that falls below 50 ps at its fifth error, then a flat run.
+proc tail_errors {} {
+    list -2e-9 -300e-12 120e-12 -80e-12 60e-12 45e-12 -30e-12 20e-12 -10e-12 5e-12 2e-12 1e-12
+}
+
+test held-1.1 {the errors end hold cycles after the first below the threshold} -body {
+    dict get [lockrun::held_errors [tail_errors] 50e-12 3] errors
+} -result {-2e-9 -300e-12 120e-12 -80e-12 60e-12 45e-12 -30e-12 20e-12}
+
+test held-1.2 {a tail not yet held long enough is kept whole and not held} -body {
+    set result [lockrun::held_errors [tail_errors] 50e-12 8]
+    list [dict get $result held] [llength [dict get $result errors]]
+} -result {0 12}
+
+test held-1.3 {an error back above the threshold restarts the count, in both signs} -body {
+    set result {}
+    foreach sign {-1 1} {
+        set short [lockrun::held_errors [list 10e-12 [expr {$sign * 60e-12}] 10e-12 10e-12] 50e-12 3]
+        set long [lockrun::held_errors [list 10e-12 [expr {$sign * 60e-12}] 10e-12 10e-12 10e-12] 50e-12 3]
+        lappend result [dict get $short held] [dict get $long held] [llength [dict get $long errors]]
+    }
+    set result
+} -result {0 1 5 0 1 5}
+
+test held-1.4 {a last error above the threshold is not held} -body {
+    dict get [lockrun::held_errors {10e-12 10e-12 10e-12 -70e-12} 50e-12 2] held
+} -result 0
+
+test held-1.5 {twice the threshold holds earlier} -body {
+    llength [dict get [lockrun::held_errors [tail_errors] 100e-12 3] errors]
+} -result 6
+
+test held-1.6 {a garbled error fails} -body {
+    lockrun::held_errors {10e-12 x 10e-12} 50e-12 2
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test held-1.7 {no error after the step fails} -body {
+    lockrun::held_errors {} 50e-12 2
+} -returnCodes error -match glob -result {*no phase error*}
+
+test held-1.8 {a zero hold fails} -body {
+    lockrun::held_errors [tail_errors] 50e-12 0
+} -returnCodes error -match glob -result {*at least 1*}
+
 cleanupTests

@@ -150,3 +150,24 @@ proc lockrun::cycle_power {times current vdd reference skip} {
     }
     return [measure::mean_power $times $current $vdd [lindex $reference $skip] [lindex $reference end]]
 }
+
+# SETTLING RUN END
+
+# Phase errors after the step, cut hold cycles after the first of the last
+# run of errors below threshold in magnitude. A list whose last hold errors
+# are not all below it is returned whole, and the run must go on.
+proc lockrun::held_errors {errors threshold hold} {
+    measure::check_integer hold $hold 1
+    measure::check_numbers threshold [list $threshold]
+    if {$threshold <= 0} {
+        error "lockrun: the settling threshold $threshold is not positive"
+    }
+    if {[llength $errors] == 0} {
+        error "lockrun: no phase error after the step"
+    }
+    set index [measure::settled $errors $threshold]
+    if {$index < 0 || [llength $errors] - $index < $hold} {
+        return [dict create held 0 errors $errors]
+    }
+    return [dict create held 1 errors [lrange $errors 0 [expr {$index + $hold - 1}]]]
+}
