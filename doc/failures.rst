@@ -1804,3 +1804,126 @@ aimed at. A vctrl step on a running tank settles with the filter's preset
 path in about 70 ns, slower than a 50 ns start from DC, and `.options bypass`
 moved the frequency by 0.19 %. Neither was adopted. The bench stays at about
 4.8 µs of simulated time at tt and 6 µs at ss.
+
+Vco bench: count window too short for the slowest band
+-------------------------------------------------------
+
+At ss the vco bench stopped on a failed measure in its band table. Band 0 at
+0.35 V runs at 0.531 GHz there, and the count of seven cycles from the first
+rising crossing after 26 ns needs up to eight periods (15 ns), which ends
+past the 40 ns run. Every table and curve point now times its own period
+from its first two crossings after 26 ns and runs again, long enough for
+seven cycles and one to spare, when they do not fit. The same point also
+runs again when its own period asks for a finer step than it had, so that
+every count is taken at 50 steps a cycle or more.
+
+Each point takes its first step from a faster one, never from a fixed value.
+The table runs from band 15 down and each band from its top edge down, so a
+point starts from the band above at the top edge or from the point before.
+The curves start from the table's frequency at the next edge above the
+point. At ss ten table points ran again for their count (bands 0 to 4 at the
+two lowest edges), at tt and ff none, and no curve point ran again. The fixed
+14 ps step had given the top band at ff (1.592 GHz) only 45 steps a cycle.
+
+At ss the table took 337 to 363 s of CPU against 433 s with the fixed step
+(vco bench at ss, commits 1d260fc, 8c55106 and 43d8651, schematic), and the
+table at tt reads the same span and reach as before to the printed digits.
+
+Vco bench: settling of the slice ladder
+---------------------------------------
+
+The vco bench shows the ladder's settling on its own deck. It starts the
+band nearest 1.0 GHz from the DC operating point, and in a second run starts
+the band four codes away and switches to the first at 300 ns through the
+kit inverters with 50 ps edges. Each window counts 20 rising crossings of the
+differential output, and the settling time is the end of the first window
+from which every window stays within 0.01 % of the mean of the last three.
+The start runs for 500 ns and the band change for 800 ns. At 500 ns the ss
+change had not yet flattened, so its last windows were not a fair reference
+and the bench stopped on it.
+
+All figures are from the schematic at vmid and amplitude code 8.
+
+====== ================= ========== ============ ========== =========
+Corner Runs              Start band Start, ns    Change     Change,
+                                                 bands      ns
+====== ================= ========== ============ ========== =========
+tt     commit 8c55106    7          164.5        11 to 7    125.1
+ss     commit 8c55106    11         225.9        7 to 11    144.5
+ff     commit 8c55106    4          139.9        8 to 4     245.9
+====== ================= ========== ============ ========== =========
+
+Every corner settles within 300 ns. The start closes on its final frequency
+with a time constant of about 45 ns at tt, 55 ns at ss and 35 ns at ff, and
+is within 0.001 % by 350 ns. After a band change of four codes the window
+from 20 to 40 ns after the change lies 0.04 % above the final frequency at
+tt and 0.06 % below it at ss, and both close with a time constant of about
+40 ns.
+
+At ff the same window lies 2.9 % below the final frequency, and the change
+takes 245.9 ns, which leaves 54 ns of margin. The ladder is not the cause.
+Its taps settle within 20 ns of the change, while the cascode replica's gate
+(vcas) moves from 1.234 V on band 8 to 1.350 V on band 4 with a time
+constant of about 35 ns, and the tank's peak falls from 232 to 181 mV with it
+(scratch run of the bench's change deck at ff, schematic). At tt vcas stays
+within 2 mV of vdd on both bands. A band change at ff therefore waits on the
+replica's own loop, which holds vcas on a 0.8 pF MIM capacitor, so a slower
+replica would cost the 300 ns at ff first.
+
+At tt the change run ends 0.054 % above the start run on the same band
+(0.96128 against 0.96076 GHz), while vcas, the taps, vctrl, vband and vamp
+agree to 10 µV at the end of both runs (scratch runs of the two decks,
+schematic). The change run takes its step from the faster of its two bands
+(16.0 ps against 19.0 ps), and the trapezoidal rule reads a frequency lower
+at coarser steps (row bands_time_step), which accounts for the difference.
+At ss the two runs share their step and agree within 0.001 %.
+
+Loop bench: settling run ends once the error has held below 50 ps
+-----------------------------------------------------------------
+
+The settling run went on for 1.6 µs after the step at every corner, though
+at tt the error stays below 50 ps from 760 ns after it (loop bench at tt,
+commit 43d8651, schematic). The run now pauses at mid-cycle every five
+reference cycles, from ten cycles after the step, and ends when the last ten
+errors after the step lie below 50 ps, or at 1.6 µs. Its figures are read up
+to exactly ten cycles after the error fell below 50 ps, whichever pause found
+it, so they do not depend on the checks.
+
+At tt the run ended 1.02 µs after the step instead of 1.6 µs, and the
+settling run took 153 s of CPU instead of 185 s, with eight pauses that each
+write and read the waveform (loop bench at tt, commits 43d8651 and 8c55106,
+schematic). The bench took 505 s against 483 s, because the machine was more
+loaded during the second run and the preset runs alone took 44 s more.
+phase_error_ps, the worst of the last ten cycles, now reads the settled tail
+at 47.9 ps against 5.0 ps at 1.6 µs, against the 100 ps of lock_typical and
+lock. Agreement stays at 5.53 %, since its worst cycle comes early.
+
+The run before the step is unchanged, so prestep_error_ps still reads
+10.03 ps at tt.
+
+Loop bench: static phase offset at ff (open)
+--------------------------------------------
+
+Before the step the settling run at ff reads -17.6 to -16.1 ps over its last
+ten cycles, still closing by about 0.17 ps a cycle (loop bench at ff, commit
+8c55106, schematic). We reran its deck to 0.8 µs with the pump's output
+current and the phase detector's outputs saved, and read each cycle at
+half the supply (scratch run, ff, schematic, behavioural oscillator and
+dividers).
+
+- The pump's charge between pulses is below 0.005 fC a cycle, so leakage
+  plays no part at -40 °C.
+- The up pulse lasts 183 ps and the down pulse 195 ps when the pump's charge
+  over the cycle is close to zero (-0.03 to -0.16 fC). The pump's DC currents
+  differ by only 0.8 % at 1.0 V (50.37 against 49.97 µA, the model's pump
+  sweep at ff), which is worth 1.5 ps. The other 10 ps come from the pump's
+  switching, which gives about 0.5 fC more on an up pulse than on a down pulse
+  of the same width.
+- The down pulse starts 122 ps after the divider edge and the up pulse 118 ps
+  after the reference edge, so the detector's divider path is 4 ps slower.
+- The loop has not finished settling, which leaves 1 to 2 ps.
+
+The offset is therefore mostly the pump's switching charge and the
+detector's path mismatch, not the ladder and not leakage. The spur bench's
+19.8 nA with the edges aligned (8 ps at 50 µA and 20 ns) covers part of the
+switching charge. No circuit was changed.
