@@ -1889,17 +1889,29 @@ errors after the step lie below 50 ps, or at 1.6 µs. Its figures are read up
 to exactly ten cycles after the error fell below 50 ps, whichever pause found
 it, so they do not depend on the checks.
 
-At tt the run ended 1.02 µs after the step instead of 1.6 µs, and the
-settling run took 153 s of CPU instead of 185 s, with eight pauses that each
-write and read the waveform (loop bench at tt, commits 43d8651 and 8c55106,
-schematic). The bench took 505 s against 483 s, because the machine was more
-loaded during the second run and the preset runs alone took 44 s more.
-phase_error_ps, the worst of the last ten cycles, now reads the settled tail
-at 47.9 ps against 5.0 ps at 1.6 µs, against the 100 ps of lock_typical and
-lock. Agreement stays at 5.53 %, since its worst cycle comes early.
+At tt the settling run took 153 s of CPU instead of 185 s, with eight
+pauses that each write and read the waveform (loop bench at tt, commits
+43d8651 and 8c55106, schematic). The bench took 505 s against 483 s, because
+the machine was more loaded during the second run and the preset runs alone
+took 44 s more.
 
-The run before the step is unchanged, so prestep_error_ps still reads
-10.03 ps at tt.
+All figures are from the schematic on commit 8c55106.
+
+====== ========= ======== ======== ========= ========= ======
+Corner Run end   Phase    Prestep  Agreement Settling  Bench
+       after     error,   error,   %         run CPU,  CPU,
+       step, ns  ps       ps                 s         s
+====== ========= ======== ======== ========= ========= ======
+tt     1024      47.92    10.03    5.53      153       505
+ss     1124      48.57    8.26     5.88      145       427
+ff     824       48.17    17.91    4.56      133       446
+====== ========= ======== ======== ========= ========= ======
+
+phase_error_ps, the worst of the last ten cycles, now reads the settled tail
+just below 50 ps instead of 5.0 ps at tt after 1.6 µs, against the 100 ps
+of lock_typical and lock. Agreement is unchanged to the printed digits at tt
+and ss, since its worst cycle comes early. The run before the step is
+unchanged, so prestep_error_ps reads as before.
 
 Loop bench: static phase offset at ff (open)
 --------------------------------------------
