@@ -22,6 +22,8 @@ set package [bench::path rtl pll_regs_pkg.sv]
 if {[file exists $package]} {
     set start_amp [calibration::read_package $package]
 }
+set settle_cycles [calibration::read_settle [bench::path rtl pll_ctrl.sv]]
+bench::report settle_cycles $settle_cycles %d
 bench::report start_amp_code $start_amp %d
 bench::report reach_counts $calibration::reach %d
 
@@ -29,11 +31,32 @@ proc tag {reference} {
     return [string map {. p} [format %g [expr {$reference / 1e6}]]]
 }
 
+# amp_ok as the logic at the reference under calibration reads it
 proc logic_measure {band amp purpose} {
-    global vmid
-    return [oscillator::point $band $amp $vmid $purpose]
+    global vmid reference
+    set point [oscillator::point $band $amp $vmid $purpose]
+    if {$purpose eq "level"} {
+        dict set point ok [dict get $point reads $reference]
+    }
+    return $point
 }
 
+# Reference whose target lies nearest a band's vmid frequency
+proc nearest_reference {band} {
+    global references table
+    set frequency [dict get $table $band frequency]
+    set best ""
+    foreach candidate $references {
+        set distance [expr {abs($calibration::divide * $candidate - $frequency)}]
+        if {$best eq "" || $distance < $nearest} {
+            set best $candidate
+            set nearest $distance
+        }
+    }
+    return $best
+}
+
+oscillator::read_at $references $settle_cycles
 set vmid [oscillator::start bands "bands: band table, calibration order and band edges"]
 bench::report vmid_v $vmid
 
@@ -132,6 +155,7 @@ foreach reference $references {
 for {set band $first} {$band <= $last} {incr band} {
     if {![dict exists $trimmed $band]} {
         set steps {}
+        set reference [nearest_reference $band]
         dict set trimmed $band [calibration::trim logic_measure $band steps]
     }
 }
@@ -151,18 +175,21 @@ for {set band $first} {$band <= $last} {incr band} {
     }
     dict set edges $band [list $f($band,low) $f($band,high)]
 }
+puts "bands: edges done after [format %.0f [bench::elapsed]] s"
 
 # A band whose trimmed code leaves amp_ok low ends in cal_err, so the loop
 # can never use it and it is left out of the chain.
 set usable [dict create]
 dict for {band pair} $edges {
     set amp [dict get $trimmed $band]
+    set reference [nearest_reference $band]
     if {[dict get [calibration::point logic_measure $band $amp level] ok]} {
         dict set usable $band $pair
     } else {
         puts "bands: band $band ends its trim at code $amp with amp_ok low, left out of the chain"
     }
 }
+puts "bands: trimmed codes read after [format %.0f [bench::elapsed]] s"
 bench::report failed_trims [expr {[dict size $edges] - [dict size $usable]}] %d
 
 set worst_reach ""
@@ -230,6 +257,7 @@ if {[llength $gains] == [llength $references]} {
     bench::report kvco_ratio [expr {[tcl::mathfunc::max {*}$gains] / [tcl::mathfunc::min {*}$gains]}]
 }
 
+puts "bands: lock points done after [format %.0f [bench::elapsed]] s"
 session::finish
 
 # BAND TABLE
@@ -244,6 +272,25 @@ bench::report unsettled_points [llength $oscillator::unsettled] %d
 foreach entry $oscillator::unsettled {
     lassign $entry band amp vc
     puts "bands: band $band code $amp at $vc V had not settled when the logic would count"
+}
+
+# RUNS
+# Each transient in run order with its simulated and wall time, and for a
+# point whose amp_ok is used, how it ended and amp_ok at each read time
+foreach entry $oscillator::history {
+    lassign $entry band amp vc decision end wall
+    set line [format "bands: run band %d code %d vctrl %.4f end_ns %.1f wall_s %.1f" $band $amp $vc [expr {$end * 1e9}] $wall]
+    set key [list $band $amp [format %.4f $vc]]
+    if {$decision && [dict exists $oscillator::cache $key] && [dict get $oscillator::cache $key decision]} {
+        set point [dict get $oscillator::cache $key]
+        append line " ended [dict get $point ended]"
+        dict for {reference ok} [dict get $point reads] {
+            append line " amp_ok_[tag $reference] $ok"
+        }
+    } elseif {$decision < 0} {
+        append line " start check"
+    }
+    puts $line
 }
 
 # POINTS

@@ -54,6 +54,22 @@ test package-2.2 {a missing package} -body {
     calibration::read_package [file join $root tests cases no_such_pkg.sv]
 } -returnCodes error -match glob -result {*no_such_pkg.sv*}
 
+test settle-1.1 {the logic's settle wait from its source} -body {
+    calibration::read_settle [file join $root tests cases ctrl_settle_good.sv]
+} -result 12
+
+test settle-1.2 {the project's own logic waits 16 cycles} -body {
+    calibration::read_settle [file join $root rtl pll_ctrl.sv]
+} -result 16
+
+test settle-2.1 {a settle wait that is not a number} -body {
+    calibration::read_settle [file join $root tests cases ctrl_settle_missing.sv]
+} -returnCodes error -match glob -result {*has no SETTLE_CYCLES*}
+
+test settle-2.2 {a missing logic source} -body {
+    calibration::read_settle [file join $root tests cases no_such_ctrl.sv]
+} -returnCodes error -match glob -result {*no_such_ctrl.sv*}
+
 # COUNTS
 
 test count-1.1 {target frequency gives the target count} -body {

@@ -203,3 +203,112 @@ test point-2.1 {a point asked for an unknown purpose fails} -body {
 } -returnCodes error -match glob -result {*count or level*}
 
 cleanupTests
+
+# LOGIC'S READ TIMES
+# The strobe and read settings are saved and put back around each test.
+
+proc with_reads {references cycles script} {
+    set saved [list $oscillator::reads $oscillator::limit]
+    set ::env(SIGNOFF_VDD) 1.8
+    oscillator::read_at $references $cycles
+    set status [catch {uplevel 1 $script} result]
+    lassign $saved oscillator::reads oscillator::limit
+    return -code $status $result
+}
+
+# amp_ok over 350 ns in 0.1 ns steps, high between the given times
+proc latch_wave {rise {fall 1.0} {stop 350e-9}} {
+    set times {}
+    set levels {}
+    for {set k 0} {$k * 0.1e-9 <= $stop * (1 + 1e-9)} {incr k} {
+        set t [expr {$k * 0.1e-9}]
+        lappend times $t
+        lappend levels [expr {$t >= $rise && $t < $fall ? 1.8 : 0.0}]
+    }
+    return [dict create time $times amp_ok $levels]
+}
+
+test reads-1.1 {sixteen cycles of each reference, a flop's delay later} -body {
+    with_reads {47.5e6 52.5e6} 16 {
+        list [format %.3f [expr {[dict get $oscillator::reads 47.5e6] * 1e9}]] \
+            [format %.3f [expr {[dict get $oscillator::reads 52.5e6] * 1e9}]] \
+            [format %.3f [expr {$oscillator::limit * 1e9}]]
+    }
+} -result {336.859 304.779 341.859}
+
+test reads-1.2 {regular strobes end a strobe period before the first read} -body {
+    with_reads {50e6 47.5e6} 16 {
+        set edges [lmap t [oscillator::strobes] {format %.4f [expr {$t * 1e9}]}]
+        list [lindex $edges 0] [lindex $edges end-2] [lrange $edges end-1 end] [llength $edges]
+    }
+} -result {5.0173 285.0173 {320.0173 336.8594} 17}
+
+test reads-1.3 {the strobe source holds the read strobes narrower than the regular ones} -body {
+    with_reads {50e6} 16 {
+        set text [oscillator::strobe_source 1.8]
+        regexp {pwl\((.*)\)} $text -> values
+        set values [split $values]
+        list [lindex $values 2] [lrange $values end-7 end]
+    }
+} -result {5.0173e-09 {3.200173e-07 0 3.201143e-07 1.8 3.269203e-07 1.8 3.270173e-07 0}}
+
+test reads-1.4 {without read times the strobe is the regular pulse} -body {
+    set saved $oscillator::reads
+    set oscillator::reads [dict create]
+    set text [oscillator::strobe_source 1.8]
+    set oscillator::reads $saved
+    set text
+} -result {vdet det_src 0 pulse(0 1.8 5.0173n 97p 97p 9.903e-9 20e-9)}
+
+test reads-2.1 {a garbled reference fails} -body {
+    with_reads {50e6 abc} 16 {}
+} -returnCodes error -match glob -result {*reference must be a positive number*}
+
+test latched-1.1 {amp_ok rising at 100 ns is read high from the strobe at 105 ns on} -body {
+    with_reads {47.5e6} 16 {
+        set levels [oscillator::latched [latch_wave 100e-9 1.0 200e-9]]
+        list [llength $levels] [lsearch $levels 1] [lsort -unique [lrange $levels 5 end]]
+    }
+} -result {10 5 1}
+
+test risen-1.1 {risen once high at two strobes, not after one} -body {
+    with_reads {47.5e6} 16 {
+        list [oscillator::risen [latch_wave 100e-9 1.0 112e-9]] [oscillator::risen [latch_wave 100e-9 1.0 132e-9]]
+    }
+} -result {0 1}
+
+test risen-1.2 {high at the strobe before last but low at the last is not risen} -body {
+    with_reads {47.5e6} 16 {
+        list [oscillator::risen [latch_wave 80e-9 120e-9 132e-9]] [oscillator::risen [latch_wave 120e-9 1.0 132e-9]]
+    }
+} -result {0 0}
+
+test decisions-1.1 {each reference reads the latch at its own time, in either order} -body {
+    with_reads {52.5e6 47.5e6 50e6} 16 {
+        set wave [latch_wave 315e-9 1.0 342e-9]
+        set first [oscillator::decisions $wave]
+        oscillator::read_at {47.5e6 50e6 52.5e6} 16
+        set second [oscillator::decisions $wave]
+        list [dict get $first 52.5e6] [dict get $first 50e6] [dict get $first 47.5e6] \
+            [dict get $second 52.5e6] [dict get $second 50e6] [dict get $second 47.5e6]
+    }
+} -result {0 1 1 0 1 1}
+
+test decisions-1.2 {a wave that ends before a read time gives no read} -body {
+    with_reads {47.5e6 52.5e6} 16 {
+        dict keys [oscillator::decisions [latch_wave 100e-9 1.0 320e-9]]
+    }
+} -result 52.5e6
+
+test decisions-2.1 {a wave without amp_ok fails} -body {
+    with_reads {47.5e6} 16 {
+        oscillator::decisions [dict remove [latch_wave 100e-9] amp_ok]
+    }
+} -returnCodes error -match glob -result {*amp_ok*}
+
+test ending-1.1 {how a point ended} -body {
+    with_reads {47.5e6} 16 {
+        list [oscillator::ending 0 1 60e-9] [oscillator::ending 1 1 100e-9] \
+            [oscillator::ending 1 0 90e-9] [oscillator::ending 1 0 $oscillator::limit]
+    }
+} -result {count margin risen read}

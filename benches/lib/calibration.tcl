@@ -43,6 +43,21 @@ proc calibration::read_package {path} {
     return $start
 }
 
+# Reference cycles that the logic waits after a code change before it
+# strobes the detector
+proc calibration::read_settle {path} {
+    if {![file exists $path]} {
+        error "calibration: no logic source $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp {localparam\s+int\s+SETTLE_CYCLES\s*=\s*(\d+)\s*;} $text -> cycles] || $cycles < 1} {
+        error "calibration: $path has no SETTLE_CYCLES"
+    }
+    return $cycles
+}
+
 # COUNTS
 
 # Whole divider periods in one count window. A reading of the logic is this

@@ -21,6 +21,11 @@ namespace eval oscillator {
     variable extensions 0
     variable longest 0.0
     variable unsettled {}
+    variable history {}             ;# band, code, vctrl, purpose (1 level, 0 count, -1 start), end, wall s
+    variable strobe_first 5.0173e-9
+    variable strobe_high 7e-9       ;# width of a read strobe
+    variable latch_time 5e-9        ;# amp_ok read this long after a strobe
+    variable reads [dict create]    ;# reference to the logic's read time
 }
 
 # DECK
@@ -54,14 +59,13 @@ proc oscillator::deck {title} {
             lappend lines ".param ${code}${index}_level=$vdd" [param_driver $code$index $port$index]
         }
     }
-    set half [expr {$det_period / 2}]
     lappend lines \
         "vsupply vdd 0 $vdd" \
         "vdriver vdrv 0 $vdd" \
         [fixed_driver en en 1] \
         [fixed_driver preset preset 1] \
         [fixed_driver presetb presetb 0] \
-        "vdet det_src 0 pulse(0 $vdd 5.0173n 97p 97p [expr {$half - 97e-12}] $det_period)" \
+        [strobe_source $vdd] \
         "xdet_a det_src 0 0 vdrv vdrv det_mid sky130_fd_sc_hd__inv_1" \
         "xdet_b det_mid 0 0 vdrv vdrv det_clk sky130_fd_sc_hd__inv_4" \
         "xbias vdd 0 en ibias iref vmid bias" \
@@ -81,6 +85,103 @@ proc oscillator::deck {title} {
         "ikick outp outn pulse(0 50u 0.2173n 20p 20p 200p 1)" \
         ".end"
     return [join $lines \n]
+}
+
+# DETECTOR STROBE
+# The logic strobes the detector once, SETTLE_CYCLES reference cycles after a
+# code change, and keeps what the latch holds then. The deck strobes every
+# det_period until shortly before the first of these read times, so that a
+# point can end once amp_ok has risen, and then once at each reference's own
+# read time. A flop's delay (strobe_first's odd part) follows each time.
+
+proc oscillator::read_at {references cycles} {
+    variable reads
+    variable limit
+    variable strobe_first
+    variable latch_time
+    set offset [expr {$strobe_first - 5e-9}]
+    set reads [dict create]
+    foreach reference $references {
+        calibration::check_positive reference $reference
+        dict set reads $reference [expr {$cycles / double($reference) + $offset}]
+    }
+    set limit [expr {[tcl::mathfunc::max {*}[dict values $reads]] + $latch_time}]
+    return $reads
+}
+
+# Rising edges of the strobe: regular ones, then the read times in order
+proc oscillator::strobes {} {
+    variable det_period
+    variable strobe_first
+    variable reads
+    variable limit
+    set edges {}
+    set last $limit
+    if {[dict size $reads] > 0} {
+        set last [expr {[tcl::mathfunc::min {*}[dict values $reads]] - $det_period}]
+    }
+    for {set k 0} {$strobe_first + $k * $det_period <= $last} {incr k} {
+        lappend edges [expr {$strobe_first + $k * $det_period}]
+    }
+    return [concat $edges [lsort -real [dict values $reads]]]
+}
+
+proc oscillator::strobe_source {vdd} {
+    variable det_period
+    variable strobe_high
+    variable reads
+    set edge 97e-12
+    if {[dict size $reads] == 0} {
+        return "vdet det_src 0 pulse(0 $vdd 5.0173n 97p 97p [expr {$det_period / 2 - $edge}] $det_period)"
+    }
+    set regular [expr {[llength [strobes]] - [dict size $reads]}]
+    set points {0 0}
+    foreach rise [strobes] {
+        set high [expr {[incr regular -1] >= 0 ? $det_period / 2 : $strobe_high}]
+        lappend points [format %.8g $rise] 0 [format %.8g [expr {$rise + $edge}]] $vdd \
+            [format %.8g [expr {$rise + $high - $edge}]] $vdd [format %.8g [expr {$rise + $high}]] 0
+    }
+    return "vdet det_src 0 pwl([join $points { }])"
+}
+
+# amp_ok as the latch holds it latch_time after each strobe that the wave has
+# passed, in strobe order
+proc oscillator::latched {wave} {
+    variable latch_time
+    set times [dict get $wave time]
+    set values [dict get $wave amp_ok]
+    set end [lindex $times end]
+    set levels {}
+    foreach rise [strobes] {
+        set t [expr {$rise + $latch_time}]
+        if {$t > $end} {
+            break
+        }
+        lappend levels [expr {[measure::interpolate $times $values $t] > [bench::vdd] / 2}]
+    }
+    return $levels
+}
+
+# A point may end once amp_ok has risen and held over two strobes.
+proc oscillator::risen {wave} {
+    set levels [latched $wave]
+    return [expr {[llength $levels] >= 2 && [lindex $levels end] && [lindex $levels end-1]}]
+}
+
+# amp_ok at each reference's read time that the wave has reached
+proc oscillator::decisions {wave} {
+    variable reads
+    variable latch_time
+    set times [dict get $wave time]
+    set result [dict create]
+    dict for {reference read} $reads {
+        set t [expr {$read + $latch_time}]
+        if {$t <= [lindex $times end] * (1 + 1e-9)} {
+            dict set result $reference \
+                [expr {[measure::interpolate $times [dict get $wave amp_ok] $t] > [bench::vdd] / 2}]
+        }
+    }
+    return $result
 }
 
 # SESSION
@@ -205,16 +306,18 @@ proc oscillator::judge {wave end decision} {
     lassign [window_figures $wave [expr {$end - 2 * $window}] [expr {$end - $window}]] earlier earlier_peak
     set dead [expr {$peak < $robust || $frequency == 0.0}]
     if {$dead} {
-        set settled [expr {$peak < 0.5 * $earlier_peak}]
+        set steady [expr {$peak < 0.5 * $earlier_peak}]
+        set settled $steady
     } else {
-        set settled [expr {$earlier > 0
+        set steady [expr {$earlier > 0
             && abs($frequency - $earlier) <= $frequency_tolerance * $frequency
             && abs($peak - $earlier_peak) <= $peak_tolerance * $peak}]
+        set settled $steady
         if {$settled && $decision} {
             set settled [decision_settled {*}[margins $wave $end]]
         }
     }
-    return [dict create frequency $frequency peak $peak dead $dead settled $settled]
+    return [dict create frequency $frequency peak $peak dead $dead steady $steady settled $settled]
 }
 
 # The samples of a wave from the last one at or before from, so that the
@@ -234,7 +337,10 @@ proc oscillator::recent {wave from} {
 
 # One point from the DC operating point. The transient stops after
 # first_stop and goes on by extend until the point has settled, or until
-# limit. A dead tank gives a frequency of zero.
+# limit. A dead tank gives a frequency of zero. A point whose amp_ok is used
+# also ends once its frequency and swing have settled and amp_ok has risen
+# and held; one that neither rises nor decides runs to the logic's last read
+# time and gives amp_ok as each reference's read finds it (reads).
 #
 # The checks sit 10 ns apart, so that a point stops within 10 ns of meeting
 # its settle test. Both windows stay 20 ns long, one strobe period each,
@@ -248,6 +354,8 @@ proc oscillator::run {band amp vc expected {decision 0}} {
     variable extensions
     variable longest
     variable unsettled
+    variable history
+    set wall [clock milliseconds]
     prepare $band $amp $vc
     set step [time_step $expected]
     set stop [expr {min($first_stop, $limit)}]
@@ -264,6 +372,9 @@ proc oscillator::run {band amp vc expected {decision 0}} {
         if {$settled || $end >= $limit * (1 - 1e-6)} {
             break
         }
+        if {$decision && $steady && [risen $wave]} {
+            break
+        }
         set stop [expr {min($end + $extend, $limit)}]
         session::command "delete all"
         if {$stop < $limit} {
@@ -273,15 +384,37 @@ proc oscillator::run {band amp vc expected {decision 0}} {
         incr extensions
     }
     set longest [expr {max($longest, $end)}]
-    if {!$settled} {
+    lappend history [list $band $amp $vc $decision $end [expr {([clock milliseconds] - $wall) / 1000.0}]]
+    if {!$steady} {
         lappend unsettled [list $band $amp $vc]
     }
     if {$dead} {
         set frequency 0.0
     }
     set ok [expr {[lindex [dict get $wave amp_ok] end] > [bench::vdd] / 2}]
-    return [dict create frequency $frequency peak $peak ok $ok settled $settled end $end \
-        started [started $wave] wave $wave]
+    set found [decisions $wave]
+    set reads [dict create]
+    foreach reference [dict keys $oscillator::reads] {
+        dict set reads $reference [expr {[dict exists $found $reference] ? [dict get $found $reference] : $ok}]
+    }
+    if {[dict size $found] > 0} {
+        set ok [dict get $found [lindex [lsort -real [dict keys $found]] 0]]
+    }
+    return [dict create frequency $frequency peak $peak ok $ok reads $reads settled $steady \
+        ended [ending $decision $settled $end] end $end started [started $wave] wave $wave]
+}
+
+# How a point ended: count (frequency and swing settled), margin (detector
+# decided), risen (amp_ok held high) or read (at the logic's read time)
+proc oscillator::ending {decision settled end} {
+    variable limit
+    if {!$decision} {
+        return count
+    }
+    if {$end >= $limit * (1 - 1e-6)} {
+        return read
+    }
+    return [expr {$settled ? "margin" : "risen"}]
 }
 
 # Points are kept by band, code and vctrl, so that repeated counts and the
@@ -314,8 +447,12 @@ proc oscillator::point {band amp vc {purpose count}} {
 proc oscillator::starts {band amp vc} {
     variable start_stop
     variable guess
+    variable history
+    set wall [clock milliseconds]
     prepare $band $amp $vc
     set step [time_step [expr {1.05 * [dict get $guess $band]}]]
     session::command "tran $step $start_stop 0 $step"
-    return [started [write_wave start]]
+    set result [started [write_wave start]]
+    lappend history [list $band $amp $vc -1 $start_stop [expr {([clock milliseconds] - $wall) / 1000.0}]]
+    return $result
 }
