@@ -312,3 +312,18 @@ test ending-1.1 {how a point ended} -body {
             [oscillator::ending 1 0 90e-9] [oscillator::ending 1 0 $oscillator::limit]
     }
 } -result {count margin risen read}
+
+test regular-1.1 {early ends stop half a strobe period before the first read} -body {
+    with_reads {47.5e6 52.5e6} 16 {
+        format %.3f [expr {[oscillator::regular_until] * 1e9}]
+    }
+} -result 294.779
+
+test regular-1.2 {without read times a point may end up to its limit} -body {
+    set saved [list $oscillator::reads $oscillator::limit]
+    set oscillator::reads [dict create]
+    set oscillator::limit 50e-9
+    set result [oscillator::regular_until]
+    lassign $saved oscillator::reads oscillator::limit
+    set result
+} -result 50e-9

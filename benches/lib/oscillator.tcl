@@ -144,6 +144,18 @@ proc oscillator::strobe_source {vdd} {
     return "vdet det_src 0 pwl([join $points { }])"
 }
 
+# Last end time at which both margin windows lie under regular strobes, so
+# that a point may still end before the logic's read times
+proc oscillator::regular_until {} {
+    variable reads
+    variable limit
+    variable det_period
+    if {[dict size $reads] == 0} {
+        return $limit
+    }
+    return [expr {[tcl::mathfunc::min {*}[dict values $reads]] - $det_period / 2}]
+}
+
 # amp_ok as the latch holds it latch_time after each strobe that the wave has
 # passed, in strobe order
 proc oscillator::latched {wave} {
@@ -369,10 +381,13 @@ proc oscillator::run {band amp vc expected {decision 0}} {
         set end [lindex [dict get $wave time] end]
         set judged [judge [recent $wave [expr {$end - 2 * $window}]] $end $decision]
         dict with judged {}
-        if {$settled || $end >= $limit * (1 - 1e-6)} {
+        if {$end >= $limit * (1 - 1e-6)} {
             break
         }
-        if {$decision && $steady && [risen $wave]} {
+        if {$settled && (!$decision || $end <= [regular_until])} {
+            break
+        }
+        if {$decision && $steady && $end <= [regular_until] && [risen $wave]} {
             break
         }
         set stop [expr {min($end + $extend, $limit)}]
