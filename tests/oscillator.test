@@ -202,7 +202,6 @@ test point-2.1 {a point asked for an unknown purpose fails} -body {
     oscillator::point 3 8 0.9 swing
 } -returnCodes error -match glob -result {*count or level*}
 
-cleanupTests
 
 # LOGIC'S READ TIMES
 # The strobe and read settings are saved and put back around each test.
@@ -327,3 +326,5 @@ test regular-1.2 {without read times a point may end up to its limit} -body {
     lassign $saved oscillator::reads oscillator::limit
     set result
 } -result 50e-9
+
+cleanupTests
