@@ -277,6 +277,20 @@ foreach entry $oscillator::unsettled {
 # RUNS
 # Each transient in run order with its simulated and wall time, and for a
 # point whose amp_ok is used, how it ended and amp_ok at each read time
+set endings [dict create margin 0 risen 0 read 0]
+set split_reads 0
+dict for {key point} $oscillator::cache {
+    if {[dict get $point decision]} {
+        dict incr endings [dict get $point ended]
+        if {[llength [lsort -unique [dict values [dict get $point reads]]]] > 1} {
+            incr split_reads
+        }
+    }
+}
+dict for {how count} $endings {
+    bench::report level_points_$how $count %d
+}
+bench::report level_points_split_reads $split_reads %d
 foreach entry $oscillator::history {
     lassign $entry band amp vc decision end wall
     set line [format "bands: run band %d code %d vctrl %.4f end_ns %.1f wall_s %.1f" $band $amp $vc [expr {$end * 1e9}] $wall]

@@ -327,4 +327,51 @@ test regular-1.2 {without read times a point may end up to its limit} -body {
     set result
 } -result 50e-9
 
+# EXPECTED FREQUENCY
+# Band 5 run at 0.5 and 0.9 V, with two codes at 0.9 V; band 6 only guessed.
+
+proc with_points {script} {
+    set saved [list $oscillator::cache $oscillator::guess]
+    set oscillator::cache [dict create]
+    foreach {key frequency} {{5 12 0.5000} 0.90e9 {5 12 0.9000} 1.00e9 {5 4 0.9000} 1.02e9 {4 12 1.3000} 2.0e9 {5 8 1.1000} 0.0} {
+        dict set oscillator::cache $key [dict create frequency $frequency]
+    }
+    set oscillator::guess [dict create 5 0.7e9 6 0.95e9]
+    set status [catch {uplevel 1 $script} result]
+    lassign $saved oscillator::cache oscillator::guess
+    return -code $status $result
+}
+
+proc ghz {value} {
+    format %.4f [expr {$value / 1e9}]
+}
+
+test expected-1.1 {inside the points run, along the line between the highest at each vctrl} -body {
+    with_points {ghz [oscillator::expected 5 0.7]}
+} -result 0.9600
+
+test expected-1.2 {above them, extrapolated along the top two} -body {
+    with_points {ghz [oscillator::expected 5 1.3]}
+} -result 1.1400
+
+test expected-1.3 {below them, the lowest vctrl's frequency} -body {
+    with_points {list [ghz [oscillator::expected 5 0.35]] [ghz [oscillator::expected 5 0.5]]}
+} -result {0.9000 0.9000}
+
+test expected-1.4 {a dead point and other bands play no part, a band with none takes its guess} -body {
+    with_points {list [ghz [oscillator::expected 5 0.9]] [ghz [oscillator::expected 6 0.9]]}
+} -result {1.0200 0.9500}
+
+test expected-1.5 {a band run at one vctrl only keeps that frequency either side} -body {
+    with_points {list [ghz [oscillator::expected 4 0.35]] [ghz [oscillator::expected 4 1.35]]}
+} -result {2.0000 2.0000}
+
+test expected-2.1 {a band with neither points nor a guess fails} -body {
+    with_points {oscillator::expected 7 0.9}
+} -returnCodes error -match glob -result {*no frequency guess for band 7*}
+
+test expected-2.2 {a garbled vctrl fails} -body {
+    with_points {oscillator::expected 5 abc}
+} -returnCodes error -match glob -result {*vctrl*}
+
 cleanupTests

@@ -432,10 +432,55 @@ proc oscillator::ending {decision settled end} {
     return [expr {$settled ? "margin" : "risen"}]
 }
 
+# Frequency expected of a band at vctrl from its points run so far, the
+# highest over codes at each vctrl: interpolated inside them, extrapolated
+# along the top two above them, and the lowest one's below them. A band with
+# no point yet takes its guess.
+proc oscillator::expected {band vc} {
+    variable cache
+    variable guess
+    measure::check_numbers vctrl [list $vc]
+    set highest [dict create]
+    dict for {key result} $cache {
+        lassign $key other amp volts
+        set frequency [dict get $result frequency]
+        if {$other != $band || $frequency <= 0} {
+            continue
+        }
+        if {![dict exists $highest $volts] || $frequency > [dict get $highest $volts]} {
+            dict set highest $volts $frequency
+        }
+    }
+    if {[dict size $highest] == 0} {
+        if {![dict exists $guess $band]} {
+            error "oscillator: no frequency guess for band $band"
+        }
+        return [dict get $guess $band]
+    }
+    set volts [lsort -real [dict keys $highest]]
+    set f_first [dict get $highest [lindex $volts 0]]
+    if {$vc <= [lindex $volts 0]} {
+        return $f_first
+    }
+    set index [lsearch -sorted -real -bisect $volts $vc]
+    if {$index == [llength $volts] - 1} {
+        if {$index == 0} {
+            return $f_first
+        }
+        incr index -1
+    }
+    set v1 [lindex $volts $index]
+    set v2 [lindex $volts [expr {$index + 1}]]
+    set f1 [dict get $highest $v1]
+    set f2 [dict get $highest $v2]
+    set line [expr {$f1 + ($f2 - $f1) * ($vc - $v1) / ($v2 - $v1)}]
+    return [expr {$vc > $v2 ? max($f2, $line) : $line}]
+}
+
 # Points are kept by band, code and vctrl, so that repeated counts and the
 # figures share runs. A point first run for its frequency alone runs again
-# when its amp_ok is wanted. Each band's last frequency, with 5 % to spare,
-# sets its next time step.
+# when its amp_ok is wanted. The frequency expected there, with 5 % to
+# spare, sets the time step.
 proc oscillator::point {band amp vc {purpose count}} {
     variable cache
     variable guess
@@ -445,10 +490,7 @@ proc oscillator::point {band amp vc {purpose count}} {
     set decision [expr {$purpose eq "level"}]
     set key [list $band $amp [format %.4f $vc]]
     if {![dict exists $cache $key] || ($decision && ![dict get $cache $key decision])} {
-        if {![dict exists $guess $band]} {
-            error "oscillator: no frequency guess for band $band"
-        }
-        set result [run $band $amp $vc [expr {1.05 * [dict get $guess $band]}] $decision]
+        set result [run $band $amp $vc [expr {1.05 * [expected $band $vc]}] $decision]
         dict set result decision $decision
         dict unset result wave
         dict set cache $key $result
