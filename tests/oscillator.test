@@ -270,17 +270,55 @@ test latched-1.1 {amp_ok rising at 100 ns is read high from the strobe at 105 ns
     }
 } -result {10 5 1}
 
-test risen-1.1 {risen once high at two strobes, not after one} -body {
+test held-1.1 {amp_ok held high over two and three strobes, not over four} -body {
     with_reads {47.5e6} 16 {
-        list [oscillator::risen [latch_wave 100e-9 1.0 112e-9]] [oscillator::risen [latch_wave 100e-9 1.0 132e-9]]
+        set wave [latch_wave 100e-9 1.0 152e-9]
+        list [oscillator::held $wave 2] [oscillator::held $wave 3] [oscillator::held $wave 4]
     }
-} -result {0 1}
+} -result {1 1 -1}
 
-test risen-1.2 {high at the strobe before last but low at the last is not risen} -body {
+test held-1.2 {a latch that toggles holds nothing, a low one holds 0} -body {
     with_reads {47.5e6} 16 {
-        list [oscillator::risen [latch_wave 80e-9 120e-9 132e-9]] [oscillator::risen [latch_wave 120e-9 1.0 132e-9]]
+        list [oscillator::held [latch_wave 80e-9 120e-9 132e-9] 2] [oscillator::held [latch_wave 200e-9 1.0 132e-9] 2]
+    }
+} -result {-1 0}
+
+test held-2.1 {a wave without amp_ok fails} -body {
+    with_reads {47.5e6} 16 {
+        oscillator::held [dict remove [latch_wave 100e-9] amp_ok] 2
+    }
+} -returnCodes error -match glob -result {*amp_ok*}
+
+# A detector wave over 60 ns with a steady margin and amp_ok high between the
+# given times
+proc decided_wave {margin rise {fall 1.0}} {
+    set wave [detector $margin 0.0]
+    dict set wave amp_ok [lmap t [dict get $wave time] {expr {$t >= $rise && $t < $fall ? 1.8 : 0.0}}]
+    return $wave
+}
+
+test early-1.1 {a settled margin ends a point once the latch agrees over two strobes, either sign} -body {
+    with_reads {47.5e6} 16 {
+        list [oscillator::decided_early [decided_wave 0.01 1.0] 60e-9 1] \
+            [oscillator::decided_early [decided_wave -0.01 30e-9] 60e-9 1] \
+            [oscillator::decided_early [decided_wave -0.01 50e-9] 60e-9 1]
+    }
+} -result {1 1 0}
+
+test early-1.2 {a latch against the margin's sign does not end a point} -body {
+    with_reads {47.5e6} 16 {
+        list [oscillator::decided_early [decided_wave 0.01 30e-9] 60e-9 1] \
+            [oscillator::decided_early [decided_wave -0.01 1.0] 60e-9 1]
     }
 } -result {0 0}
+
+test early-1.3 {risen amp_ok ends an unsettled margin only after three strobes on the passing side} -body {
+    with_reads {47.5e6} 16 {
+        list [oscillator::decided_early [decided_wave -0.01 10e-9] 60e-9 0] \
+            [oscillator::decided_early [decided_wave -0.01 30e-9] 60e-9 0] \
+            [oscillator::decided_early [decided_wave 0.01 10e-9] 60e-9 0]
+    }
+} -result {1 0 0}
 
 test decisions-1.1 {each reference reads the latch at its own time, in either order} -body {
     with_reads {52.5e6 47.5e6 50e6} 16 {

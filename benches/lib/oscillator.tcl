@@ -174,10 +174,33 @@ proc oscillator::latched {wave} {
     return $levels
 }
 
-# A point may end once amp_ok has risen and held over two strobes.
-proc oscillator::risen {wave} {
+# The level that amp_ok held at the last count strobes, or -1 where it
+# changed or fewer strobes have passed
+proc oscillator::held {wave count} {
     set levels [latched $wave]
-    return [expr {[llength $levels] >= 2 && [lindex $levels end] && [lindex $levels end-1]}]
+    if {[llength $levels] < $count} {
+        return -1
+    }
+    set last [lrange $levels end-[expr {$count - 1}] end]
+    if {[llength [lsort -unique $last]] != 1} {
+        return -1
+    }
+    return [lindex $last 0]
+}
+
+# Whether a point whose amp_ok is used may end before the logic's read
+# times. A point on the threshold toggles the latch from strobe to strobe
+# while its mean margin sits within the strobe ripple, so an early end needs
+# the latch to agree with the margin's sign: over two strobes where the
+# margin has settled, or over three for amp_ok that has risen. The margin is
+# negative where the held peak passes the threshold.
+proc oscillator::decided_early {wave end settled} {
+    lassign [margins $wave $end] earlier later
+    set high [expr {$later < 0}]
+    if {$settled && [held $wave 2] == $high} {
+        return 1
+    }
+    return [expr {$high && [held $wave 3] == 1}]
 }
 
 # amp_ok at each reference's read time that the wave has reached
@@ -350,8 +373,8 @@ proc oscillator::recent {wave from} {
 # One point from the DC operating point. The transient stops after
 # first_stop and goes on by extend until the point has settled, or until
 # limit. A dead tank gives a frequency of zero. A point whose amp_ok is used
-# also ends once its frequency and swing have settled and amp_ok has risen
-# and held; one that neither rises nor decides runs to the logic's last read
+# ends once its frequency and swing have settled and its decision is final
+# (decided_early); one that never gets there runs to the logic's last read
 # time and gives amp_ok as each reference's read finds it (reads).
 #
 # The checks sit 10 ns apart, so that a point stops within 10 ns of meeting
@@ -384,10 +407,10 @@ proc oscillator::run {band amp vc expected {decision 0}} {
         if {$end >= $limit * (1 - 1e-6)} {
             break
         }
-        if {$settled && (!$decision || $end <= [regular_until])} {
+        if {!$decision && $settled} {
             break
         }
-        if {$decision && $steady && $end <= [regular_until] && [risen $wave]} {
+        if {$decision && $steady && $end <= [regular_until] && [decided_early $wave $end $settled]} {
             break
         }
         set stop [expr {min($end + $extend, $limit)}]
