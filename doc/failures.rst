@@ -1804,3 +1804,136 @@ aimed at. A vctrl step on a running tank settles with the filter's preset
 path in about 70 ns, slower than a 50 ns start from DC, and `.options bypass`
 moved the frequency by 0.19 %. Neither was adopted. The bench stays at about
 4.8 µs of simulated time at tt and 6 µs at ss.
+
+Bands bench: amp_ok read before the logic reads it
+--------------------------------------------------
+
+The logic strobes the detector once, SETTLE_CYCLES (16) reference cycles
+after a code change, and keeps what the latch holds then: 304.8, 320.0 and
+336.8 ns at 52.5, 50 and 47.5 MHz. The bands bench strobed every 20 ns from
+5 ns on and read the latch at the end of a point, which came once the
+detector margin was four times its last change, or at 357 ns. So its reads
+were neither at the logic's times nor, past 300 ns, at any one reference's.
+
+The deck now strobes every 20 ns up to 275 ns and then once at each
+reference's read time, 17 ps after the edge for the flop's delay, and the
+settle wait is read from the logic's source. A point whose amp_ok is used
+runs to 341.9 ns, where each reference reads the latch at its own time,
+unless its decision is final earlier (next note). The cache keeps the three
+reads, and each trim takes the read of the reference it calibrates for; a
+band trimmed only for the range takes the reference whose target lies
+nearest its vmid frequency. The table lines keep the 47.5 MHz read.
+
+Scratch runs of single points to 345 ns show what the detector does after a
+start from DC (schematic, bench deck with the strobe every 20 ns). The margin
+at the comparator settles with one pole of about 20 ns once the tank has
+settled, each 20 ns window moving about 0.35 of the one before. At tt five
+low points just under their band's trim (bands 6 to 10, codes 5 to 7) held
+margins of 2.4 to 14.4 mV from 130 ns to 330 ns within 0.2 mV, and at ss
+three (band 9 code 3, bands 10 and 11 code 2) moved from 11.3 to 22.6 mV at
+120 ns to 10.1 to 21.4 mV at 320 ns, so each read low throughout.
+A code change on a running tank settles no slower. On band 11 at ss, code 7
+changed to code 2 at 100 ns (``alter`` on the code drivers during the
+transient) dropped amp_ok 50 to 70 ns later, and the margin reached the
+10.4 mV of a start from DC by 250 ns, so the logic's read finds the same as
+the bench's start from DC there.
+
+Bands bench: points on the detector threshold
+---------------------------------------------
+
+Some points swing within a few tenths of a millivolt of the threshold at the
+held peak, and there the latch toggles from strobe to strobe while the mean
+margin sits inside the strobe ripple (a few millivolts at the comparator).
+At ss band 10 code 3 (282.6 mV) and band 12 code 2 (282.5 mV) are such
+points, and at ff band 2 code 9 and band 4 code 7 (172 mV). The margin test
+alone ended band 2 code 9 at ff at 100 ns and band 4 code 7 at 120 ns with
+the latch low, while their mean margins lay on the passing side and the
+latch of band 2 code 9 read high at 130 and 330 ns (bands bench at ff,
+commit 53abdc3, and scratch runs of both points to 345 ns, schematic).
+
+A point now ends before the logic's read times only when the latch agrees
+with the margin's sign, over two strobes once the margin test has passed, or
+over three for amp_ok that has risen with the margin on the passing side.
+Every other point runs to the reads. Such a point is decided by the
+comparator at a margin it cannot resolve, as on silicon, where noise decides
+it, so the bench gives the logic's read in a noiseless run and counts the
+points whose three reads differ (``level_points_split_reads``). In the runs
+of commit 468e804 (schematic):
+
+* At ss band 10 code 3 and band 12 code 2 read low at 47.5 MHz and high at 50
+  and 52.5 MHz. The 47.5 MHz trim of band 10 ends at code 4, the code the
+  logic bench's model trimmed to on the earlier tables, and the 52.5 MHz trim
+  of band 12 keeps code 2 where the earlier bench kept code 3. Band 12's
+  edges rise by 0.9 % and the overlap of bands 11 and 12 is 69.8 %, where
+  the smallest overlap was 72.9 % (bands 12 and 13) before.
+* At ff band 2 code 9 ended with the latch high and band 4 code 7 read high
+  at all three read times, so those bands trim to codes 9 and 7 instead of 10
+  and 8, and the low end of the range moves from 0.822 to 0.816 GHz.
+* At tt no point lies on the threshold, and every trim is as before.
+
+The earlier figures are from the bench at ss on commit 43d8651 with timing
+lines added and at ff on commit 53abdc3. This settles the open note on band
+10's ss trim sitting on the threshold. The band tables print the 47.5 MHz
+read, so at ss their threshold (284.8 mV) lies above both points.
+
+Bands bench: time step from the expected frequency
+--------------------------------------------------
+
+Each point now takes its time step from the frequency expected at its vctrl,
+interpolated between the band's points run so far (the highest over codes at
+each vctrl) and extrapolated along the top two above them, with the 5 % to
+spare as before. The points at vmid + 0.4 V and 1.35 V now run at 52.5 to
+55.9 steps a cycle at tt, ss and ff, where they ran at 42 to 44 (bands bench,
+commit 53abdc3, schematic, steps worked out from each point's expected
+frequency and measured frequency). This closes the open note on points above
+vmid.
+
+Bands bench: CPU a corner over its budget (open)
+------------------------------------------------
+
+The bands bench took 702.6, 841.3 and 841.5 s of CPU at tt, ss and ff
+(commit 468e804, schematic, the three corners side by side on a machine
+loaded with about ten runs), against its budget of 8 minutes a corner. The
+run at ss before the changes above took 857.8 s (commit 43d8651 with timing
+lines added), so reading amp_ok as the logic does costs about what ending on
+a risen amp_ok saves. The transients of the run at tt add up as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Runs
+     - Transient
+     - Share
+   * - band table at vmid
+     - 16
+     - 0.80 µs
+     - 16 %
+   * - start-up checks
+     - 17
+     - 0.68 µs
+     - 14 %
+   * - amp_ok points of the trims
+     - 20
+     - 2.06 µs
+     - 42 %
+   * - edges and reach
+     - 20
+     - 1.01 µs
+     - 21 %
+   * - lock points
+     - 6
+     - 0.35 µs
+     - 7 %
+
+In all that is 4.9 µs at tt, 6.1 µs at ss and 5.4 µs at ff, about 0.14 s of
+CPU a nanosecond, so 8 minutes holds about 3.4 µs. Each part sits at a floor
+set by the circuit. A point from DC has settled once two 20 ns windows agree
+within 0.1 % (a sixteenth of a count) at 50 ns at tt and 60 to 70 ns at ss,
+and its frequency still drifts by about 0.1 % over the next 250 ns. An
+amp_ok decision needs 80 to 130 ns, because the comparator margin settles
+with a pole of about 20 ns after the tank, and a point on the threshold runs
+to 342 ns. A code change on a running tank saves nothing: on band 11 at ss
+the two-window test passed 70 ns after the change and the margin test 110 ns
+after it (scratch run, schematic). No cut was found that keeps every band,
+reference, trim and case and brings the bench to 8 minutes.
