@@ -91,8 +91,9 @@ proc oscillator::deck {title} {
 # The logic strobes the detector once, SETTLE_CYCLES reference cycles after a
 # code change, and keeps what the latch holds then. The deck strobes every
 # det_period until shortly before the first of these read times, so that a
-# point can end once amp_ok has risen, and then once at each reference's own
-# read time. A flop's delay (strobe_first's odd part) follows each time.
+# point whose decision is final can end early, and then once at each
+# reference's own read time. A flop's delay (strobe_first's odd part)
+# follows each time.
 
 proc oscillator::read_at {references cycles} {
     variable reads
