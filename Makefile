@@ -1,7 +1,7 @@
 # arbgyr build, benches and tests
 
 CONFIG  := signoff/arbgyr.toml
-JOBS    ?= 4
+JOBS    ?= $(shell nproc)
 CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 BENCHES := pfd pump bias dac vco peakdet dividers noise spur bands buffer
 

@@ -388,7 +388,7 @@ Results
 
 Logic bench (``signoff sim signoff/arbgyr.toml logic``, no corner, behavioural
 model on the band tables from the bands bench at tt, ss and ff, commit
-c594682) and reset test (``signoff sim signoff/arbgyr.toml reset``, Icarus,
+f4c1e2a) and reset test (``signoff sim signoff/arbgyr.toml reset``, Icarus,
 commit c6dffd2):
 
 .. list-table::
@@ -404,7 +404,7 @@ commit c6dffd2):
      - 0
      - logic_bench, at most 0, met
    * - logic.listed_misses
-     - 1 (ss_47.5MHz)
+     - 0
      -
    * - reset.unknown_outputs
      - 0
@@ -413,17 +413,15 @@ commit c6dffd2):
      - 0
      -
    * - logic bench CPU time
-     - 378 s
+     - 347 s
      -
 
-The tables come from the bands bench at tt, ss and ff on commit 6b80b77, and
-every cold start calibrates and locks within 21.4 µs of reset. The one listed
-miss is at ss and 47.5 MHz, where the logic trims band 10 to code 4 while the
-check expects code 3, the lowest code whose swing in the table reaches the
-threshold. There the swing at code 3 lies on the threshold to within 0.1 mV,
-because the bands bench's point at code 3 had not settled in frequency by the
-logic's read time, so the table leaves it out and interpolates between codes
-2 and 7.
+The tables come from the bands bench at tt, ss and ff on commit 468e804, and
+every cold start calibrates and locks within 21.5 µs of reset. The list of
+misses is empty. Its last entry, ss at 47.5 MHz, where the earlier ss table
+put band 10's swing at code 3 on the threshold, passed on these tables (band
+10 trimmed to code 4, as the bands bench's own read gives at 47.5 MHz) and
+was taken off the list.
 
 Two copies of the logic were run once and not committed (commit c594682, model).
 With R5's code-0 count removed from the search, 3 checks failed in the cases
