@@ -388,7 +388,7 @@ Results
 
 Logic bench (``signoff sim signoff/arbgyr.toml logic``, no corner, behavioural
 model on the band tables from the bands bench at tt, ss and ff, commit
-f4c1e2a) and reset test (``signoff sim signoff/arbgyr.toml reset``, Icarus,
+f462132) and reset test (``signoff sim signoff/arbgyr.toml reset``, Icarus,
 commit c6dffd2):
 
 .. list-table::
