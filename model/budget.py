@@ -286,6 +286,19 @@ def dbc(level):
 
 # BUDGET
 
+def write_spectra(path, grid, closed, name, every=40):
+    """Closed-loop L(f) of each source at the worst lock point, in dBc/Hz."""
+    groups = list(closed)
+    total = sum(closed.values())
+    with open(path, "w") as handle:
+        handle.write(f"# worst lock point {name}, estimate from device noise\n")
+        handle.write("offset_hz total " + " ".join(groups) + "\n")
+        for k in range(0, len(grid), every):
+            levels = [total[k]] + [closed[group][k] for group in groups]
+            handle.write(f"{grid[k]:.6e} " + " ".join(f"{10 * math.log10(max(level, 1e-300)):.3f}"
+                                                     for level in levels) + "\n")
+
+
 def budget(folder):
     folder = Path(folder)
     inputs = read_inputs(folder / "inputs.txt")
@@ -364,6 +377,7 @@ def budget(folder):
 
     jitter, name, closed = worst
     figures["jitter_ps"] = jitter * 1e12
+    write_spectra(folder / "spectra.txt", grid, closed, name)
     for group, level in closed.items():
         share = grid_jitter(grid, level, carrier) ** 2 / jitter ** 2
         figures[f"jitter_share_{group}_pct"] = 100 * share

@@ -1,22 +1,96 @@
 #!/usr/bin/env tclsh
-# Plots of a loop bench run: lock transient and band table.
+# Plots of a loop bench run (lock transient and band table) or of a noise
+# bench run (phase noise by source).
 #
-# Usage: tclsh scripts/plots.tcl RUN_FOLDER OUT_FOLDER
-# RUN_FOLDER is a loop bench folder of signoff, for example
-# build/signoff/arbgyr.sim.loop/spec/loop/tt. gnuplot draws the PNG files.
+# Usage: tclsh scripts/plots.tcl RUN_FOLDER OUT_FOLDER [RUN_NAME]
+# RUN_FOLDER is a loop or noise bench folder of signoff, for example
+# build/signoff/arbgyr.sim.loop/spec/loop/tt, and RUN_NAME names the run in
+# the noise plot's title. gnuplot draws the PNG files.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib bench.tcl]
 source [file join $root benches lib measure.tcl]
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh scripts/plots.tcl RUN_FOLDER OUT_FOLDER"
+if {[llength $argv] < 2 || [llength $argv] > 3} {
+    puts stderr "usage: tclsh scripts/plots.tcl RUN_FOLDER OUT_FOLDER \[RUN_NAME\]"
     exit 2
 }
-lassign $argv run out
+lassign $argv run out name
 file mkdir $out
 set work [file join $root build plots]
 file mkdir $work
+
+# PHASE NOISE BY SOURCE
+# The noise bench's budget writes each source's closed-loop spectrum at the
+# worst lock point.
+set spectra [file join $run budget spectra.txt]
+if {[file exists $spectra]} {
+    set handle [open $spectra]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {![regexp {^# worst lock point (\S+),} [lindex $lines 0] -> worst]} {
+        puts stderr "plots: $spectra does not name its lock point"
+        exit 1
+    }
+    set columns [lindex $lines 1]
+    if {[lrange $columns 0 1] ne {offset_hz total} || [llength $columns] < 3} {
+        puts stderr "plots: $spectra has no column header"
+        exit 1
+    }
+    set data [file join $work spectra.dat]
+    set handle [open $data w]
+    set count 0
+    foreach line [lrange $lines 2 end] {
+        if {[llength $line] != [llength $columns]} {
+            close $handle
+            puts stderr "plots: $spectra has a row of [llength $line] fields, expected [llength $columns]"
+            exit 1
+        }
+        foreach field $line {
+            if {![string is double -strict $field]} {
+                close $handle
+                puts stderr "plots: $spectra holds '$field' where a number belongs"
+                exit 1
+            }
+        }
+        puts $handle $line
+        incr count
+    }
+    close $handle
+    if {$count < 10} {
+        puts stderr "plots: $spectra holds $count offsets"
+        exit 1
+    }
+    set corner [file tail [file normalize $run]]
+    if {$name eq ""} {
+        set name "noise bench, $corner"
+    }
+    set curves {}
+    set index 0
+    foreach column $columns {
+        incr index
+        if {$index == 1} continue
+        set width [expr {$column eq "total" ? 2.5 : 1.2}]
+        lappend curves "'$data' using 1:$index with lines lw $width title '[string map {_ { }} $column]'"
+    }
+    set script [file join $work noise.gp]
+    set handle [open $script w]
+    puts $handle "set terminal pngcairo size 720,480 font ',10'
+set output '[file join $out phase_noise_$corner.png]'
+set title 'Phase noise by source at $worst, estimate from device noise ($name)'
+set logscale x
+set format x '10^{%L}'
+set xlabel 'offset (Hz)'
+set ylabel 'L(f) (dBc/Hz)'
+set yrange \[-180:*\]
+set grid
+set key outside right
+plot [join $curves {, }]"
+    close $handle
+    exec gnuplot $script
+    puts "plots: [file join $out phase_noise_$corner.png]"
+    exit 0
+}
 
 # LOCK TRANSIENT
 set wave [bench::read_wrdata [file join $run lock.txt] {ref div vctrl supply}]

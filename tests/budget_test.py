@@ -157,6 +157,35 @@ class Worst(unittest.TestCase):
         self.assertAlmostEqual(shares, 100, delta=0.5)
 
 
+class Spectra(unittest.TestCase):
+    def test_total_is_the_sum_of_the_sources_at_the_worst_point(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_folder(folder, ["fast 50e6 55e-6 280e6", "slow 50e6 55e-6 70e6"])
+            budget.budget(folder)
+            lines = (Path(folder) / "spectra.txt").read_text().splitlines()
+        self.assertIn("slow", lines[0])
+        header = lines[1].split()
+        self.assertEqual(header[:2], ["offset_hz", "total"])
+        self.assertIn("pair", header)
+        rows = [[float(field) for field in line.split()] for line in lines[2:]]
+        self.assertGreater(len(rows), 50)
+        self.assertAlmostEqual(rows[0][0], 1e4, delta=1)
+        for row in rows:
+            power = sum(10 ** (level / 10) for level in row[2:])
+            self.assertAlmostEqual(10 * math.log10(power), row[1], delta=0.01)
+
+    def test_total_integrates_to_the_jitter(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_folder(folder, ["ref500 50e6 55e-6 140e6"])
+            figures, *_ = budget.budget(folder)
+            lines = (Path(folder) / "spectra.txt").read_text().splitlines()
+        rows = np.array([[float(field) for field in line.split()[:2]] for line in lines[2:]])
+        level = 10 ** (rows[:, 1] / 10)
+        power = np.trapezoid(level * rows[:, 0], x=np.log(rows[:, 0]))
+        jitter = math.sqrt(2 * power) / (2 * math.pi * CARRIER) * 1e12
+        self.assertAlmostEqual(jitter / figures["jitter_ps"], 1, delta=0.05)
+
+
 class Loop(unittest.TestCase):
     def test_crossover_moves_with_the_gain(self):
         # above the zero the gain falls as 1/f^2, so four times the gain

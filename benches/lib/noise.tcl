@@ -31,6 +31,7 @@ namespace eval noise {
     # share the step, so its phase error cancels in their difference, and 5 ps
     # moved pn at 1 MHz by 0.3 dB at tt.
     variable max_step 10e-12
+    variable step_points 50        ;# steps a cycle in the static step runs
 
     variable core {}
 }
@@ -408,11 +409,12 @@ proc noise::settle_run {name band amp vctrl} {
         peak $peak points $points swing $swing]
 }
 
-# KICK RUNS
-# One session runs the same deck twice, with every kick and static step of
-# one sign and then the other. The difference of the two runs' zero
-# crossings is the response, free of even-order terms and of the slow drift
-# they share.
+# KICK AND STEP RUNS
+# One deck runs twice, with every kick or static step of one sign and then
+# the other. The difference of the two runs' zero crossings is the response,
+# free of even-order terms and of the slow drift they share. The kicks run at
+# max_step; the static steps, which only move the frequency, run in their own
+# pair at step_points steps a cycle.
 
 proc noise::pwl {points} {
     set text {}
@@ -422,7 +424,9 @@ proc noise::pwl {points} {
     return "pwl(0 0 [join $text { }])"
 }
 
-proc noise::schedule {settled} {
+# Events of one kind (kick or step) from two cycles after the settling run's
+# reference, and the time the run stops
+proc noise::schedule {settled kind} {
     variable kicked
     variable phases
     variable spacing
@@ -432,33 +436,35 @@ proc noise::schedule {settled} {
     set period [dict get $settled period]
     set t [expr {[dict get $settled reference] + 2 * $period}]
     set events {}
-    # Phases step by the golden ratio, so that they still cover the cycle
-    # evenly when the frequency drifts during the run.
-    set golden [expr {(sqrt(5.0) - 1) / 2}]
-    foreach node $kicked {
-        for {set k 0} {$k < $phases} {incr k} {
-            set x [expr {fmod(0.5 / $phases + $k * $golden, 1.0)}]
-            lappend events [dict create kind kick node $node time [expr {$t + $x * $period}]]
-            set t [expr {$t + $spacing * $period}]
+    if {$kind eq "kick"} {
+        # Phases step by the golden ratio, so that they still cover the cycle
+        # evenly when the frequency drifts during the run.
+        set golden [expr {(sqrt(5.0) - 1) / 2}]
+        foreach node $kicked {
+            for {set k 0} {$k < $phases} {incr k} {
+                set x [expr {fmod(0.5 / $phases + $k * $golden, 1.0)}]
+                lappend events [dict create kind kick node $node time [expr {$t + $x * $period}]]
+                set t [expr {$t + $spacing * $period}]
+            }
         }
-    }
-    foreach node [concat vctrl $inputs $static] {
-        set t [expr {$t + $window / 2}]
-        lappend events [dict create kind step node $node time $t stop [expr {$t + $window}]]
-        set t [expr {$t + $window}]
+    } elseif {$kind eq "step"} {
+        foreach node [concat vctrl $inputs $static] {
+            set t [expr {$t + $window / 2}]
+            lappend events [dict create kind step node $node time $t stop [expr {$t + $window}]]
+            set t [expr {$t + $window}]
+        }
+    } else {
+        error "noise: no event kind '$kind'"
     }
     return [list $events [expr {$t + $spacing * $period}]]
 }
 
 # Successive kicks alternate in sign, so the two runs do not drift apart.
-proc noise::kick_run {name band amp vctrl settled} {
-    variable kicked
-    variable static
+proc noise::signed_runs {name band amp vctrl settled kind step} {
     variable inputs
     variable kick_charge
     variable kick_width
-    variable max_step
-    lassign [schedule $settled] events stop
+    lassign [schedule $settled $kind] events stop
 
     set waves [dict create]
     set edge 20e-12
@@ -483,30 +489,41 @@ proc noise::kick_run {name band amp vctrl settled} {
         }
     }
     set extra {".param kick_sign=1"}
+    set probes [dict create]
     dict for {node points} $waves {
         lappend extra "vwave_$node wave_$node 0 [pwl $points]"
         if {$node eq "vctrl" || $node in $inputs} {
             lappend extra "esign_$node sign_$node 0 wave_$node 0 {kick_sign}"
+            dict set probes $node signed
         } else {
             lappend extra "gkick_$node 0 [top_node $node] wave_$node 0 {kick_sign}"
         }
-    }
-    set probes [dict create]
-    foreach node [concat vctrl $inputs] {
-        dict set probes $node signed
     }
     set deck [oscillator_deck "* noise: charge kicks and static steps" $band $amp $vctrl $probes $extra]
 
     set start [expr {[dict get [lindex $events 0] time] - 3 * [dict get $settled period]}]
     foreach sign {1 -1} suffix {plus minus} {
         set control [list ".control" "alterparam kick_sign=$sign" "reset" \
-            "tran 10p $stop $start $max_step" "let vd = v(outp) - v(outn)" \
+            "tran 10p $stop $start $step" "let vd = v(outp) - v(outn)" \
             "wrdata ${name}_$suffix.txt vd" ".endc" ".end"]
         bench::ngspice ${name}_$suffix "$deck\n[join $control \n]"
     }
     set plus [bench::read_wrdata [file join $bench::dir ${name}_plus.txt] vd]
     set minus [bench::read_wrdata [file join $bench::dir ${name}_minus.txt] vd]
     return [analyse $events $stop $settled $plus $minus]
+}
+
+# ISF of every kicked node, as a dict of node to {phase isf ...}
+proc noise::kick_run {name band amp vctrl settled} {
+    variable max_step
+    return [lindex [signed_runs $name $band $amp $vctrl $settled kick $max_step] 0]
+}
+
+# Static sensitivity of vctrl, the DAC lines and every static node (Hz/V or Hz/A)
+proc noise::step_run {name band amp vctrl settled} {
+    variable step_points
+    set step [expr {[dict get $settled period] / $step_points}]
+    return [lindex [signed_runs $name $band $amp $vctrl $settled step $step] 1]
 }
 
 proc noise::step_level {node} {
@@ -750,7 +767,7 @@ proc noise::group_of {device} {
     return fai_mirror
 }
 
-# isf and sensitivity come from kick_run, loops is a list of
+# isf comes from kick_run, sensitivity from step_run, loops is a list of
 # {name fref icp kvco}, and filter a dict of r, c1 and c2.
 proc noise::write_budget {folder settled isf sensitivity table loops filter duty} {
     variable mirror
