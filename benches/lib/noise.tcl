@@ -32,6 +32,7 @@ namespace eval noise {
     # moved pn at 1 MHz by 0.3 dB at tt.
     variable max_step 10e-12
     variable step_points 50        ;# steps a cycle in the static step runs
+    variable sweep_step 20e-12
 
     variable core {}
 }
@@ -848,15 +849,17 @@ proc noise::run_budget {folder} {
 # OSCILLATOR SWEEP
 # One session runs every point (a dict of band, amp and vc) with alterparam
 # and reset. Frequency and differential peak come from the last 10 ns; a
-# point that does not oscillate gives a frequency of zero.
+# point that does not oscillate gives a frequency of zero. The step is 50 a
+# cycle at 1 GHz, where 14 ps moved neither the trims nor the loop figures.
 proc noise::sweep {name points duration} {
+    variable sweep_step
     set control [list ".control"]
     set index 0
     foreach point $points {
         dict for {key value} $point {
             lappend control "alterparam $key=$value"
         }
-        lappend control "reset" "tran 10p $duration [expr {$duration - 10e-9}] 14p" \
+        lappend control "reset" "tran 10p $duration [expr {$duration - 10e-9}] $sweep_step" \
             "let vd = v(outp) - v(outn)" "let cm = (v(outp) + v(outn)) / 2" \
             "wrdata ${name}_$index.txt vd cm" "destroy all"
         incr index
