@@ -11,7 +11,7 @@ bench::setup
 noise::setup
 
 # SETTINGS
-set cold_stop 30e-6
+set cold_stops {22e-6 30e-6}   ;# a start not proven locked by the first runs again to the second
 set cold_step 20e-12            ;# edge error below 20 ps for the 100 ps test
 set settle_limit 100e-12
 
@@ -49,7 +49,7 @@ set model [dict create table $table r_ohm [dict get $filter r] c1_f [dict get $f
     c2_f [dict get $filter c2] vmid_v $vmid preset_ohm [dict get $filter preset] \
     icp_ua $icp_ua pump_up $pump_up pump_dn $pump_dn \
     pfd_reset_s [expr {max(10e-12, [dict get $pfd pulse] - 20e-12)}] \
-    tstop_s $cold_stop tmax_s $cold_step]
+    tmax_s $cold_step]
 
 set starts [list lock475 47.5e6 lock525 52.5e6]
 set slowest ""
@@ -65,11 +65,14 @@ if {$slowest ne ""} {
 }
 set lock_time 0.0
 foreach {name fref} $starts {
-    set result [loopmodel::run $bench::dir $name [dict merge $model [dict create fref_hz $fref]]]
-    set start [logiccheck::reset_end $result]
-    set flag [loopmodel::first_edge $result lock 1 $start]
-    set settled_at [fit::settled_at [lrange [loopmodel::edges $result ref 1] 0 end-1] \
-        [loopmodel::edges $result div 1] $settle_limit]
+    foreach cold_stop $cold_stops {
+        set result [loopmodel::run $bench::dir $name [dict merge $model [dict create fref_hz $fref tstop_s $cold_stop]]]
+        set start [logiccheck::reset_end $result]
+        set flag [loopmodel::first_edge $result lock 1 $start]
+        set settled_at [fit::settled_at [lrange [loopmodel::edges $result ref 1] 0 end-1] \
+            [loopmodel::edges $result div 1] $settle_limit]
+        if {$flag ne "" && $settled_at ne ""} break
+    }
     foreach signal {cal_err lol} {
         if {[loopmodel::first_edge $result $signal 1 $start] ne ""} {
             puts stderr "model: $signal rose in the cold start at [expr {$fref / 1e6}] MHz"
@@ -81,6 +84,7 @@ foreach {name fref} $starts {
     } else {
         set time [expr {max($flag, $settled_at) - $start}]
     }
+    bench::report ${name}_stop_us [expr {$cold_stop * 1e6}]
     lassign [logiccheck::codes $result [expr {$cold_stop - 1e-9}]] band amp
     bench::report ${name}_band $band %s
     bench::report ${name}_amp $amp %s

@@ -31,7 +31,9 @@ namespace eval noise {
     # share the step, so its phase error cancels in their difference, and 5 ps
     # moved pn at 1 MHz by 0.3 dB at tt.
     variable max_step 10e-12
-    variable step_points 50        ;# steps a cycle in the static step runs
+    # The static steps read a few ppm of frequency. At 50 steps a cycle their
+    # plus and minus runs part by more than that, so they keep 100.
+    variable step_points 100       ;# steps a cycle in the static step runs
     variable sweep_step 20e-12
 
     variable core {}
@@ -413,9 +415,8 @@ proc noise::settle_run {name band amp vctrl} {
 # KICK AND STEP RUNS
 # One deck runs twice, with every kick or static step of one sign and then
 # the other. The difference of the two runs' zero crossings is the response,
-# free of even-order terms and of the slow drift they share. The kicks run at
-# max_step; the static steps, which only move the frequency, run in their own
-# pair at step_points steps a cycle.
+# free of even-order terms and of the slow drift they share. The static steps
+# run in their own pair, at step_points steps a cycle.
 
 proc noise::pwl {points} {
     set text {}
