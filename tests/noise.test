@@ -133,6 +133,12 @@ test schedule-1.2 {steps only, vctrl and the DAC lines first} -body {
     lmap event $events {dict get $event node}
 } -result {vctrl vband vamp tref}
 
+test schedule-1.5 {steps start after the lead, kicks at once} -body {
+    set kick [dict get [lindex [lindex [noise::schedule $settled kick] 0] 0] time]
+    set step [dict get [lindex [lindex [noise::schedule $settled step] 0] 0] time]
+    list [expr {$kick < 23e-9}] [expr {round(($step - 22e-9) * 1e9)}]
+} -result [list 1 [expr {round($noise::step_lead * 1e9 + 5)}]]
+
 test schedule-1.3 {steps last their window} -body {
     lassign [noise::schedule $settled step] events stop
     set event [lindex $events 0]

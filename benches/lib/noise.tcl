@@ -34,6 +34,10 @@ namespace eval noise {
     # The static steps read a few ppm of frequency. At 50 steps a cycle their
     # plus and minus runs part by more than that, so they keep 100.
     variable step_points 100       ;# steps a cycle in the static step runs
+    # The cascode replica and the band line settle for some hundred ns after
+    # the settling run ends, and a step read before that moved vband's
+    # sensitivity by a third, so the steps start later.
+    variable step_lead 300e-9
     variable sweep_step 20e-12
 
     variable core {}
@@ -435,6 +439,7 @@ proc noise::schedule {settled kind} {
     variable static
     variable inputs
     variable window
+    variable step_lead
     set period [dict get $settled period]
     set t [expr {[dict get $settled reference] + 2 * $period}]
     set events {}
@@ -450,6 +455,7 @@ proc noise::schedule {settled kind} {
             }
         }
     } elseif {$kind eq "step"} {
+        set t [expr {$t + $step_lead}]
         foreach node [concat vctrl $inputs $static] {
             set t [expr {$t + $window / 2}]
             lappend events [dict create kind step node $node time $t stop [expr {$t + $window}]]
