@@ -1804,3 +1804,112 @@ aimed at. A vctrl step on a running tank settles with the filter's preset
 path in about 70 ns, slower than a 50 ns start from DC, and `.options bypass`
 moved the frequency by 0.19 %. Neither was adopted. The bench stays at about
 4.8 µs of simulated time at tt and 6 µs at ss.
+
+Noise bench: kicks three cycles apart read the ISF low
+-------------------------------------------------------
+
+The kicks lie four cycles apart, and each kick's phase step is read from the
+two cycles before the next one. Before cutting the spacing we kicked one node
+(outp) 20 times at four and at three cycles on the same operating point (band
+8, amplitude code 8, vmid, noise bench at tt in a scratch copy of commit
+87bb137, schematic). At three cycles the next kick can fall two cycles after
+the last, so its reading window starts while the tank still recovers.
+
+=============================== ============ =============
+Figure                          4 cycles     3 cycles
+=============================== ============ =============
+ISF at phase 0.26 (rad/C)       −1.025e14    −0.992e14
+ISF at phase 0.34 (rad/C)       −0.853e14    −0.814e14
+ISF at phase 0.42 (rad/C)       −0.463e14    −0.408e14
+rms difference, share of rms    --           8.4 %
+CPU of the two runs (s)         44.2         40.5
+=============================== ============ =============
+
+Three cycles read the main lobe 3 to 12 % low, which is about 4 % of jitter,
+to save at most a quarter of the kick runs (8 % here, where the common start
+weighs most). The spacing stays at four cycles.
+
+Model bench: where its time went
+--------------------------------
+
+The model bench took 884.5 s of CPU at tt (commit 43d8651, schematic), of
+which the two kick runs were 447.9 s, the amplitude trims 118.7 s, the tuning
+runs 86.4 s, the vmid table 55.0 s and the three cold starts 134.6 s. The
+kicks moved to the noise bench. Two changes then shortened the rest.
+
+- The oscillator sweeps run at 20 ps, 50 steps a cycle at 1 GHz, instead of
+  14 ps. Every trimmed code stayed, the worst bandwidth moved from 2.519 to
+  2.508 MHz, the worst margin from 54.86 to 54.92° and the lock time from
+  18.26 to 18.28 µs (model bench at tt, commits 87bb137 and e0e46bb).
+- A cold start ends at 22 µs once the lock flag has risen and the phase error
+  has stayed inside 100 ps for ten reference cycles, and runs again to 30 µs
+  otherwise. The lock times at tt, 17.87, 16.16 and 18.28 µs, are those of
+  the 30 µs runs. Note that lol and cal_err are watched only over the shorter
+  run.
+
+The bench now takes 271.7, 231.2 and 294.4 s at tt, ss and ff (commit
+031ff75). The trims and the tuning runs still take about half of it.
+
+Noise bench: static steps at 50 steps a cycle (open)
+----------------------------------------------------
+
+The static steps left the kick runs for their own pair of runs. At 50 steps a
+cycle the jitter at tt rose from 42.2 to 49.7 ps on the same kicks and lock
+point. A static step of 20 nA moves the frequency by a few ppm, so over the
+10 ns window the two runs part by well under a picosecond, and at 20 ps the
+solver's own difference between the plus and minus runs is of that order.
+The runs went back to 100 steps a cycle. The steps also moved from about
+850 ns into the run, behind the kicks, to right after the settling run, and
+there vband's sensitivity read 1.53 GHz/V against 2.27, because the cascode
+replica and the band line still creep. The steps now start 300 ns after the
+settling run. All figures are estimates at tt from the schematic, band 8,
+amplitude code 6, on the same kicks.
+
+================================ ========= ========= ========= =========
+Figure                           In kick   Own runs, Own runs, Own runs,
+                                 runs      20 ps     10 ps     10 ps,
+                                                               300 ns on
+================================ ========= ========= ========= =========
+vband (GHz/V)                    2.27      2.62      1.53      2.62
+vcas (THz/A)                     3.17      2.15      3.47      3.72
+tref (THz/A)                     0.44      0.97      0.61      0.42
+pb (THz/A)                       −7.77     −6.68     −7.94     −7.66
+jitter at tt (ps)                42.2      49.7      41.0      44.6
+Run (commit)                     43d8651   87bb137   031ff75   f01c624
+================================ ========= ========= ========= =========
+
+Among the runs at 10 ps the large sensitivities (pb, vamp, vcas) agree within
+about 17 %, while the small ones and vband scatter by factors of two or more,
+and six to nine slow nodes still move in the last third of their 10 ns window.
+The estimate therefore carries about ±4 ps from the static steps alone. A
+longer window on the slow nodes would settle them, at about 65 s of CPU for
+each further 10 ns on every static node.
+
+Noise bench: jitter against the model bench's figures
+-----------------------------------------------------
+
+The noise bench runs the model bench's calibration, kicks at the 50 MHz
+case's band, trimmed code and lock point, and keeps the worst of the reached
+cases, as the model bench did. The model bench on the carried-over work still
+gives 42.2 ps at tt (commit 43d8651), its figure in CI, so the step from the
+third attempt's 40.4 ps came with the design changes between them and not
+from the bench. The noise bench reads 44.6 ps at tt (commit f01c624). Its
+kicks are those of the model bench, and the lock point lies 4 mV higher
+because the oscillator sweeps now run at 20 ps. The 2.4 ps come from the
+static steps' own runs (the section above), mostly through vband, as the band
+DAC's share rose from 8.1 to 9.7 % and the bias cell's from 6.8 to 8.5 %.
+That is inside the ±4 ps that the static steps carry.
+
+====== ===== ===== =================== ====== ======== ====== ====== ======
+Corner Band  Code  Worst case          Jitter pn 1 MHz FAI    FAI    CPU
+                                       ps     dBc/Hz   %      mirror s
+                                                              %
+====== ===== ===== =================== ====== ======== ====== ====== ======
+tt     8     6     ``handoff6_7_-1``   44.61  −72.95   42.6   33.4   713.7
+ss     11    3     ``handoff11_12_-1`` 41.48  −74.65   54.3   26.1   685.9
+ff     4     7     ``handoff3_3_-1``   52.21  −70.06   25.2   56.6   743.3
+====== ===== ===== =================== ====== ======== ====== ====== ======
+
+The worst case is the lowest count of a hand-off at every corner (noise bench,
+commit f01c624). Every figure is an estimate from device noise and the
+measured sensitivities, on the schematic.

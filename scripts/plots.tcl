@@ -65,21 +65,25 @@ if {[file exists $spectra]} {
     if {$name eq ""} {
         set name "noise bench, $corner"
     }
+    set colours {black #1f77b4 #ff7f0e #2ca02c #d62728 #9467bd #8c564b #e377c2 #7f7f7f #bcbd22 #17becf}
     set curves {}
     set index 0
     foreach column $columns {
         incr index
         if {$index == 1} continue
         set width [expr {$column eq "total" ? 2.5 : 1.2}]
-        lappend curves "'$data' using 1:$index with lines lw $width title '[string map {_ { }} $column]'"
+        set colour [lindex $colours [expr {($index - 2) % [llength $colours]}]]
+        lappend curves "'$data' using 1:$index with lines lw $width lc rgb '$colour' title '[string map {_ { }} $column]'"
     }
     set script [file join $work noise.gp]
     set handle [open $script w]
     puts $handle "set terminal pngcairo size 720,480 font ',10'
 set output '[file join $out phase_noise_$corner.png]'
-set title 'Phase noise by source at $worst, estimate from device noise ($name)'
+set termoption noenhanced
+set title \"Phase noise by source, estimate from device noise, closed loop at $worst\\n$name\"
 set logscale x
-set format x '10^{%L}'
+set xrange \[1e4:2.5e7\]
+set format x '%.0e'
 set xlabel 'offset (Hz)'
 set ylabel 'L(f) (dBc/Hz)'
 set yrange \[-180:*\]

@@ -34,9 +34,9 @@ namespace eval noise {
     # The static steps read a few ppm of frequency. At 50 steps a cycle their
     # plus and minus runs part by more than that, so they keep 100.
     variable step_points 100       ;# steps a cycle in the static step runs
-    # The cascode replica and the band line settle for some hundred ns after
-    # the settling run ends, and a step read before that moved vband's
-    # sensitivity by a third, so the steps start later.
+    # The replica and the band line still creep after the settling run. A
+    # step read right after it moved vband's sensitivity by a third, so the
+    # steps start later.
     variable step_lead 300e-9
     variable sweep_step 20e-12
 
