@@ -35,9 +35,9 @@ namespace eval noise {
     # plus and minus runs part by more than that, so they keep 100.
     variable step_points 100       ;# steps a cycle in the static step runs
     # The replica and the band line still creep after the settling run. A
-    # step read right after it moved vband's sensitivity by a third, so the
-    # steps start later.
-    variable step_lead 300e-9
+    # step read right after it moved vband's sensitivity by a third, and one
+    # 300 ns later still by 15 %, so the steps start 600 ns later.
+    variable step_lead 600e-9
     variable sweep_step 20e-12
 
     variable core {}
