@@ -1850,8 +1850,8 @@ kicks moved to the noise bench. Two changes then shortened the rest.
 The bench now takes 271.7, 231.2 and 294.4 s at tt, ss and ff (commit
 031ff75). The trims and the tuning runs still take about half of it.
 
-Noise bench: static steps at 50 steps a cycle (open)
-----------------------------------------------------
+Noise bench: static steps at 50 steps a cycle
+---------------------------------------------
 
 The static steps left the kick runs for their own pair of runs. At 50 steps a
 cycle the jitter at tt rose from 42.2 to 49.7 ps on the same kicks and lock
@@ -1861,29 +1861,32 @@ solver's own difference between the plus and minus runs is of that order.
 The runs went back to 100 steps a cycle. The steps also moved from about
 850 ns into the run, behind the kicks, to right after the settling run, and
 there vband's sensitivity read 1.53 GHz/V against 2.27, because the cascode
-replica and the band line still creep. The steps now start 300 ns after the
-settling run. All figures are estimates at tt from the schematic, band 8,
-amplitude code 6, on the same kicks.
+replica and the band line still creep. After a lead of 300 ns it read 2.62
+and after 600 ns 2.26, so the steps now start 600 ns after the settling run.
+All figures are estimates at tt from the schematic, band 8, amplitude code 6,
+on the same kicks.
 
-================================ ========= ========= ========= =========
-Figure                           In kick   Own runs, Own runs, Own runs,
-                                 runs      20 ps     10 ps     10 ps,
-                                                               300 ns on
-================================ ========= ========= ========= =========
-vband (GHz/V)                    2.27      2.62      1.53      2.62
-vcas (THz/A)                     3.17      2.15      3.47      3.72
-tref (THz/A)                     0.44      0.97      0.61      0.42
-pb (THz/A)                       −7.77     −6.68     −7.94     −7.66
-jitter at tt (ps)                42.2      49.7      41.0      44.6
-Run (commit)                     43d8651   87bb137   031ff75   f01c624
-================================ ========= ========= ========= =========
+========================= ======= ======= ======= ======= =======
+Figure                    In kick Own,    Own,    Own,    Own,
+                          runs    20 ps   10 ps   10 ps,  10 ps,
+                                                  300 ns  600 ns
+========================= ======= ======= ======= ======= =======
+vband (GHz/V)             2.27    2.62    1.53    2.62    2.26
+vamp (GHz/V)              −0.510  −0.400  −0.513  −0.498  −0.545
+vcas (THz/A)              3.17    2.15    3.47    3.72    3.15
+pb (THz/A)                −7.77   −6.68   −7.94   −7.66   −8.06
+tref (THz/A)              0.44    0.97    0.61    0.42    0.26
+jitter at tt (ps)         42.2    49.7    41.0    44.6    41.7
+CPU of the bench (s)      884.5   715.0   707.9   713.7   786.3
+Run (commit)              43d8651 87bb137 031ff75 f01c624 1d37f43
+========================= ======= ======= ======= ======= =======
 
-Among the runs at 10 ps the large sensitivities (pb, vamp, vcas) agree within
-about 17 %, while the small ones and vband scatter by factors of two or more,
-and six to nine slow nodes still move in the last third of their 10 ns window.
-The estimate therefore carries about ±4 ps from the static steps alone. A
-longer window on the slow nodes would settle them, at about 65 s of CPU for
-each further 10 ns on every static node.
+With the 600 ns lead the large sensitivities come back within 6 % of the
+values read behind the kicks, and the jitter within 0.5 ps. The small
+sensitivities (tref, the replica and tap nodes) still scatter by factors of
+two, and nine slow nodes still move in the last third of their 10 ns window,
+so their sensitivities read low (open). A longer window on the slow nodes would settle them, at about 65 s of
+CPU for each further 10 ns on every static node.
 
 Noise bench: jitter against the model bench's figures
 -----------------------------------------------------
@@ -1893,23 +1896,23 @@ case's band, trimmed code and lock point, and keeps the worst of the reached
 cases, as the model bench did. The model bench on the carried-over work still
 gives 42.2 ps at tt (commit 43d8651), its figure in CI, so the step from the
 third attempt's 40.4 ps came with the design changes between them and not
-from the bench. The noise bench reads 44.6 ps at tt (commit f01c624). Its
+from the bench. The noise bench reads 41.7 ps at tt (commit 1d37f43). Its
 kicks are those of the model bench, and the lock point lies 4 mV higher
-because the oscillator sweeps now run at 20 ps. The 2.4 ps come from the
-static steps' own runs (the section above), mostly through vband, as the band
-DAC's share rose from 8.1 to 9.7 % and the bias cell's from 6.8 to 8.5 %.
-That is inside the ±4 ps that the static steps carry.
+because the oscillator sweeps now run at 20 ps. The 0.5 ps come from the
+static steps' own runs (the section above): the band DAC's share is 8.2 %
+against 8.1 %, the inductors' 41.2 % against 42.8 % and their load mirror's
+37.0 % against 35.8 %.
 
 ====== ===== ===== =================== ====== ======== ====== ====== ======
 Corner Band  Code  Worst case          Jitter pn 1 MHz FAI    FAI    CPU
                                        ps     dBc/Hz   %      mirror s
                                                               %
 ====== ===== ===== =================== ====== ======== ====== ====== ======
-tt     8     6     ``handoff6_7_-1``   44.61  −72.95   42.6   33.4   713.7
-ss     11    3     ``handoff11_12_-1`` 41.48  −74.65   54.3   26.1   685.9
-ff     4     7     ``handoff3_3_-1``   52.21  −70.06   25.2   56.6   743.3
+tt     8     6     ``handoff6_7_-1``   41.70  −73.59   41.2   37.0   786.3
+ss     11    3     ``handoff11_12_-1`` 42.30  −74.49   52.7   23.8   768.4
+ff     4     7     ``handoff3_3_-1``   52.52  −70.01   24.9   55.8   836.6
 ====== ===== ===== =================== ====== ======== ====== ====== ======
 
 The worst case is the lowest count of a hand-off at every corner (noise bench,
-commit f01c624). Every figure is an estimate from device noise and the
+commit 1d37f43). Every figure is an estimate from device noise and the
 measured sensitivities, on the schematic.
