@@ -1847,8 +1847,9 @@ kicks moved to the noise bench. Two changes then shortened the rest.
   the 30 µs runs. Note that lol and cal_err are watched only over the shorter
   run.
 
-The bench now takes 271.7, 231.2 and 294.4 s at tt, ss and ff (commit
-031ff75). The trims and the tuning runs still take about half of it.
+The bench now takes 272.8, 239.9 and 298.7 s at tt, ss and ff (commit
+4812092), with the figures of commit 031ff75. The trims and the tuning runs
+still take about half of it, and ff leaves little room under 300 s.
 
 Noise bench: static steps at 50 steps a cycle
 ---------------------------------------------
