@@ -2171,3 +2171,116 @@ to 342 ns. A code change on a running tank saves nothing: on band 11 at ss
 the two-window test passed 70 ns after the change and the margin test 110 ns
 after it (scratch run, schematic). No cut was found that keeps every band,
 reference, trim and case and brings the bench to 8 minutes.
+
+Noise bench: kicks three cycles apart read the ISF low
+-------------------------------------------------------
+
+The kicks lie four cycles apart, and each kick's phase step is read from the
+two cycles before the next one. Before cutting the spacing we kicked one node
+(outp) 20 times at four and at three cycles on the same operating point (band
+8, amplitude code 8, vmid, noise bench at tt in a scratch copy of commit
+87bb137, schematic). At three cycles the next kick can fall two cycles after
+the last, so its reading window starts while the tank still recovers.
+
+=============================== ============ =============
+Figure                          4 cycles     3 cycles
+=============================== ============ =============
+ISF at phase 0.26 (rad/C)       −1.025e14    −0.992e14
+ISF at phase 0.34 (rad/C)       −0.853e14    −0.814e14
+ISF at phase 0.42 (rad/C)       −0.463e14    −0.408e14
+rms difference, share of rms    --           8.4 %
+CPU of the two runs (s)         44.2         40.5
+=============================== ============ =============
+
+Three cycles read the main lobe 3 to 12 % low, which is about 4 % of jitter,
+to save at most a quarter of the kick runs (8 % here, where the common start
+weighs most). The spacing stays at four cycles.
+
+Model bench: where its time went
+--------------------------------
+
+The model bench took 884.5 s of CPU at tt (commit 43d8651, schematic), of
+which the two kick runs were 447.9 s, the amplitude trims 118.7 s, the tuning
+runs 86.4 s, the vmid table 55.0 s and the three cold starts 134.6 s. The
+kicks moved to the noise bench. Two changes then shortened the rest.
+
+- The oscillator sweeps run at 20 ps, 50 steps a cycle at 1 GHz, instead of
+  14 ps. Every trimmed code stayed, the worst bandwidth moved from 2.519 to
+  2.508 MHz, the worst margin from 54.86 to 54.92° and the lock time from
+  18.26 to 18.28 µs (model bench at tt, commits 87bb137 and e0e46bb).
+- A cold start ends at 22 µs once the lock flag has risen and the phase error
+  has stayed inside 100 ps for ten reference cycles, and runs again to 30 µs
+  otherwise. The lock times at tt, 17.87, 16.16 and 18.28 µs, are those of
+  the 30 µs runs. Note that lol and cal_err are watched only over the shorter
+  run.
+
+The bench now takes 272.8, 239.9 and 298.7 s at tt, ss and ff (commit
+4812092), with the figures of commit 031ff75. The trims and the tuning runs
+still take about half of it, and ff leaves little room under 300 s.
+
+Noise bench: static steps at 50 steps a cycle
+---------------------------------------------
+
+The static steps left the kick runs for their own pair of runs. At 50 steps a
+cycle the jitter at tt rose from 42.2 to 49.7 ps on the same kicks and lock
+point. A static step of 20 nA moves the frequency by a few ppm, so over the
+10 ns window the two runs part by well under a picosecond, and at 20 ps the
+solver's own difference between the plus and minus runs is of that order.
+The runs went back to 100 steps a cycle. The steps also moved from about
+850 ns into the run, behind the kicks, to right after the settling run, and
+there vband's sensitivity read 1.53 GHz/V against 2.27, because the cascode
+replica and the band line still creep. After a lead of 300 ns it read 2.62
+and after 600 ns 2.26, so the steps now start 600 ns after the settling run.
+All figures are estimates at tt from the schematic, band 8, amplitude code 6,
+on the same kicks.
+
+========================= ======= ======= ======= ======= =======
+Figure                    In kick Own,    Own,    Own,    Own,
+                          runs    20 ps   10 ps   10 ps,  10 ps,
+                                                  300 ns  600 ns
+========================= ======= ======= ======= ======= =======
+vband (GHz/V)             2.27    2.62    1.53    2.62    2.26
+vamp (GHz/V)              −0.510  −0.400  −0.513  −0.498  −0.545
+vcas (THz/A)              3.17    2.15    3.47    3.72    3.15
+pb (THz/A)                −7.77   −6.68   −7.94   −7.66   −8.06
+tref (THz/A)              0.44    0.97    0.61    0.42    0.26
+jitter at tt (ps)         42.2    49.7    41.0    44.6    41.7
+CPU of the bench (s)      884.5   715.0   707.9   713.7   786.3
+Run (commit)              43d8651 87bb137 031ff75 f01c624 1d37f43
+========================= ======= ======= ======= ======= =======
+
+With the 600 ns lead the large sensitivities come back within 6 % of the
+values read behind the kicks, and the jitter within 0.5 ps. The small
+sensitivities (tref, the replica and tap nodes) still scatter by factors of
+two, and nine slow nodes still move in the last third of their 10 ns window,
+so their sensitivities read low (open). A longer window on the slow nodes would settle them, at about 65 s of
+CPU for each further 10 ns on every static node.
+
+Noise bench: jitter against the model bench's figures
+-----------------------------------------------------
+
+The noise bench runs the model bench's calibration, kicks at the 50 MHz
+case's band, trimmed code and lock point, and keeps the worst of the reached
+cases, as the model bench did. The model bench on the carried-over work still
+gives 42.2 ps at tt (commit 43d8651), its figure in CI, so the step from the
+third attempt's 40.4 ps came with the design changes between them and not
+from the bench. The noise bench reads 41.7 ps at tt (commit 1d37f43). Its
+kicks are those of the model bench, and the lock point lies 4 mV higher
+because the oscillator sweeps now run at 20 ps. The 0.5 ps come from the
+static steps' own runs (the section above): the band DAC's share is 8.2 %
+against 8.1 %, the inductors' 41.2 % against 42.8 % and their load mirror's
+37.0 % against 35.8 %.
+
+====== ===== ===== =================== ====== ======== ====== ====== ======
+Corner Band  Code  Worst case          Jitter pn 1 MHz FAI    FAI    CPU
+                                       ps     dBc/Hz   %      mirror s
+                                                              %
+====== ===== ===== =================== ====== ======== ====== ====== ======
+tt     8     6     ``handoff6_7_-1``   41.70  −73.59   41.2   37.0   786.3
+ss     11    3     ``handoff11_12_-1`` 42.30  −74.49   52.7   23.8   768.4
+ff     4     7     ``handoff3_3_-1``   52.52  −70.01   24.9   55.8   836.6
+====== ===== ===== =================== ====== ======== ====== ====== ======
+
+The worst case is the lowest count of a hand-off at every corner (noise bench,
+commit 1d37f43). Every figure is an estimate from device noise and the
+measured sensitivities, on the schematic.
