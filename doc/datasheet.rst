@@ -127,7 +127,9 @@ Blocks
 ------
 
 Each block has its own bench (``signoff sim signoff/arbgyr.toml BENCH --corner
-CORNER``), which prints its figures at the three corners in every CI run. The
+CORNER``, or ``make benches`` at tt). CI runs only the benches that carry a
+row of the specification, so the block benches' figures come from the runs
+named here. The
 short block benches also ran at four crossings of the corner ranges, and their
 figures are in ``doc/crossings.rst``. From the pump, bias and peakdet benches
 on the schematic at the three corners and the crossings: the pump current is 41 µA at code 0 with
@@ -155,3 +157,10 @@ Plots
 Both plots come from the loop bench at tt on commit 6b80b77 (the core with
 the cascode replica, schematic) and are drawn by ``scripts/plots.tcl`` from
 that run's folder.
+
+.. image:: phase_noise_tt.png
+
+The phase noise by source is an estimate from device noise and the measured
+sensitivities, at the worst case of the noise bench at tt (the hand-off
+between bands 6 and 7, one count low) on commit 1d37f43, schematic. It is
+drawn by ``scripts/plots.tcl`` from that run's folder.

@@ -222,9 +222,10 @@ first loop's runs at tt, ss and ff.
        the start-up workaround goes.
      - The workaround is gone and the benches start from the DC point. The
        tap string, scaled down ten times, settles the frequency to 0.01 %
-       within 180, 260 and 100 ns of a start at tt, ss and ff, and within 80 ns
-       of a band change (scratch runs of the vco bench's deck, schematic,
-       doc/failures.rst).
+       within 165, 226 and 140 ns of a start at tt, ss and ff, and within
+       125, 145 and 246 ns of a four-code band change (vco bench at tt, ss
+       and ff, commit 8c55106, schematic). Met. At ff the band change is set
+       by the cascode replica's gate, not by the taps.
    * - R19
      - The first core had one floating active inductor across the tank.
      - serious
@@ -277,8 +278,10 @@ Third round
      - The loop bench settled only 1.2 µs after the step, so a locked loop at
        low gain could read above 100 ps.
      - serious
-     - 1.6 µs after the step.
-     - Fixed in the loop bench.
+     - Up to 1.6 µs after the step; the settling run may end ten reference
+       cycles after the error has held below 50 ps.
+     - loop bench: the settling run ends 1024, 1124 and 824 ns after the step
+       at tt, ss and ff (commit 8c55106, schematic).
    * - R24
      - Found here, in the logic bench: with the oscillator held 1.2 % low,
        four windows let lock rise for one window before lol for about half of
@@ -293,3 +296,101 @@ Third round
      - moderate
      - Second preset gate on the C1 node.
      - Already in the first filter (bias bench preset time).
+
+Fourth round
+------------
+
+The corners work ran past CI's time, so the fourth round reviewed the
+benches against CI as a whole. R24 is listed above; its register description
+still said four windows and now says six.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Bench and status
+   * - R25
+     - Each bench was sized against its own 30-minute limit and never against
+       CI as a whole, so the model, bands and loop benches stopped at their
+       limits beside each other and CI ran past two hours.
+     - serious
+     - A budget of 40 minutes on 8 cores and 200 CPU-minutes in all, a CPU
+       budget for each bench, each limit at least twice the bench's CPU, and
+       shortening by physics only.
+     - README CI table (clean-clone CI run). The bands and buffer benches are
+       still over their own budgets (pending rows bands_bench_time and
+       buffer_bench_time).
+   * - R26
+     - The jitter estimate sat in the model bench, so the filter fault reran
+       the kick runs at three corners.
+     - serious
+     - Jitter moves to bench noise; the model bench keeps fits, margins and
+       cold starts.
+     - noise bench prints jitter_ps; model bench 273 to 299 s of CPU a corner
+       (commit 4812092, schematic); lpf_short_resistor reruns the short bench
+       alone.
+   * - R27
+     - The bands bench read amp_ok about 60 ns after a code change, while the
+       logic reads it 16 reference cycles later.
+     - serious
+     - The bench reads amp_ok at each reference's own read time, and a point
+       ends early only when its frequency and swing have settled and the
+       latch agrees with the detector margin.
+     - bands bench at tt, ss and ff (commit 468e804, schematic): the ss trims
+       end at codes 2 to 4 and no reference ends in cal_err. Met.
+   * - R28
+     - The logic bench counted the ss and ff cold starts that the core could
+       not calibrate as failures, so the band-search fault could not be
+       judged.
+     - serious
+     - Listed misses by case and exact check text, kept out of
+       logic.failures and printed as logic.listed_misses.
+     - logic bench, 21 cases, 0 failures, no listed miss on the tables of
+       commit 468e804; band_search_direction judged by signoff run.
+   * - R29
+     - With the loop's rows last, its three corners started 13.5 minutes into
+       the run, and the whole took about 45 minutes on 8 cores.
+     - serious
+     - Rows ordered longest bench first; the budget stated as a sum of
+       phases.
+     - README CI table.
+   * - R30
+     - The first budget summed to 278 CPU-minutes, about 156 minutes on
+       2 cores.
+     - serious
+     - Every fault rerun counted in the 200 CPU-minutes; faults listed longest
+       rerun first; 4 cores named as the smallest machine for CI.
+     - README CI table, CPU column.
+   * - R31
+     - The old noise bench judged jitter at vmid and amplitude code 8 with one
+       Kvco, away from the calibrated lock point.
+     - serious
+     - The noise bench runs the model bench's calibration itself, kicks at
+       the 50 MHz case's band, trimmed code and lock point, and keeps the
+       worst of every reached case's loop.
+     - noise bench at tt: 41.7 ps against the model bench's 42.2 ps on the
+       same design (commit 1d37f43, schematic, estimate). The row is still
+       missed (pending row jitter).
+   * - R32
+     - With R5's fix reverted, only a listed case exercised the code-0 count,
+       and cal_err returned before any band check.
+     - serious
+     - Band checks before the cal_err return; an unlisted case on a made-up
+       table whose band 0 reaches the threshold.
+     - logic bench case band_0_counted. With R5 reverted on a copy, 3 checks
+       failed in band_0_counted and below_band_0 (commit c594682, model).
+   * - R33
+     - The loop bench's shorter budget rested on a shorter run before the
+       step, while the slice ladder still crept for about 1 µs.
+     - serious
+     - Ladder settled first; the time before the step is shortened only once
+       the error before it reads below 10 ps.
+     - The ladder settles (R18). The error before the step reads 10.03, 8.26
+       and 17.91 ps at tt, ss and ff (loop bench, commit 8c55106), so the time
+       before the step stays and the loop bench keeps its 60-minute limit
+       (pending row loop_prestep_error). The settling run ends ten cycles
+       after the error has held below 50 ps (R23).
