@@ -85,22 +85,24 @@ ff, with the run that made each figure. In short, from those runs on the
 schematic (loop, bands, spur and buffer benches) and from the model fitted on
 it (model bench, named in that table):
 
-* The loop locks at tt, ss and ff with a phase error of 5.0, 12.6 and 14.2 ps
-  over the last ten reference cycles after a 2 ns step, in the loop bench's
-  settling run (oscillator and dividers behavioural, bias, PFD, pump and
-  filter on transistors). Ten reference cycles with every block on
-  transistors show the count and the correction, and the loop draws 6.5, 7.0
-  and 6.2 mW there. The single transistor run before it read 13.4, 6.4 and
-  17.5 ps (commit 6b80b77).
+* The loop locks at tt, ss and ff. In the loop bench's settling run
+  (oscillator and dividers behavioural, bias, PFD, pump and filter on
+  transistors) the phase error over the last ten reference cycles reads 47.9,
+  48.6 and 48.2 ps, because the run ends ten cycles after the error has held
+  below 50 ps. Ten reference cycles with every block on transistors show the
+  count and the correction, and the loop draws 6.5, 7.0 and 6.2 mW there.
 * The band chain covers 0.80 to 1.25 GHz at the three corners, at least
-  0.827 to 1.197 GHz at every one, and the trim ends at code 10 or below.
-* The model gives 2.27 to 2.98 MHz of bandwidth and at least 53.7° of margin
+  0.827 to 1.197 GHz at every one, with amp_ok read at the logic's own read
+  time, and the trim ends at code 9 or below.
+* The model gives 2.27 to 2.96 MHz of bandwidth and at least 53.8° of margin
   over the references and band hand-offs, and locks from a cold start in
   18.3, 21.3 and 21.3 µs at tt, ss and ff.
-* The jitter estimate is 42.2, 40.0 and 53.0 ps at tt, ss and ff, against
-  12 ps. The oscillator's own load mirror and inductors carry most of it.
+* The jitter estimate is 41.7, 42.3 and 52.5 ps at tt, ss and ff, against
+  12 ps. The oscillator's inductors and their load mirror carry most of it.
 * The reference spur is −90.9, −72.9 and −66.5 dBc at tt, ss and ff, and the
-  output's duty cycle stays within 49.6 to 51.5 % over 30 mismatch samples.
+  output's duty cycle stays within 49.5 to 51.5 % over 30 mismatch samples.
+
+These figures come from the clean-clone CI run of commit 6f0bfd2.
 
 Model agreement is defined as follows. The loop bench's settling run (the
 oscillator and dividers behavioural and fitted at the corner, the bias, phase
@@ -115,13 +117,17 @@ The two are compared cycle by cycle from the first reference edge after the
 step, over the transistor run's cycles, and the largest difference is given as
 a share of the measured step.
 
-Jitter is an estimate. The noise bench takes each core device's noise from
+Jitter is an estimate. The noise bench runs the model bench's calibration at
+the corner, settles the oscillator at the 50 MHz case's band, trimmed code and
+lock point, and takes each core device's noise from
 ``.noise`` runs at 16 points of a cycle and weights it by the impulse
 sensitivity function measured with charge kicks on the tank and gyrator nodes.
 The bias lines (vband, vamp, the load mirror node) enter through the measured
 sensitivity of the frequency to each. The pump, the filter resistor and a
 reference at −150 dBc/Hz are added, the loop fitted at that corner shapes each
 source, and the sum is integrated from 10 kHz to 25 MHz (``model/budget.py``).
+The loop of every reference and band hand-off that calibration reaches shapes
+the noise in turn, and the worst case is given.
 
 Blocks
 ------

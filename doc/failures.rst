@@ -2284,3 +2284,31 @@ ff     4     7     ``handoff3_3_-1``   52.52  −70.01   24.9   55.8   836.6
 The worst case is the lowest count of a hand-off at every corner (noise bench,
 commit 1d37f43). Every figure is an estimate from device noise and the
 measured sensitivities, on the schematic.
+
+CI: the clean-clone run within its budget
+-----------------------------------------
+
+The landed CI ran past two hours when every bench ran beside the others,
+because the model, bands and loop benches had each been sized against their
+own 30-minute limits. The jitter estimate now runs in the noise bench, the
+model bench keeps the fits, margins and cold starts (273 to 300 s a corner),
+the loop bench's settling run ends ten cycles after its error has held below
+50 ps, the bands bench reads amp_ok at the logic's read time and ends a point
+early only when it has settled, and each buffer sample starts every point but
+the first from the state its last run left. ``.ci/run`` now runs one
+``signoff run`` job a core.
+
+The clean-clone run of commit 6f0bfd2 (8 cores, empty HOME) passed with
+SIGNOFF OPEN in 33 min 8 s and 186.7 CPU-minutes, all three planted faults
+caught, every bench well inside its limit. The bands bench (648 to 757 s a
+corner against 480 s) and the buffer bench (38.5 to 70.3 s a sample against
+30 s) are still over their own budgets and stay open as the pending rows
+bands_bench_time and buffer_bench_time.
+
+This settles the open notes "Loop bench: at the edge of its time", "CI:
+benches stopped at their limit in a clean-clone run" and "Model bench: kick
+runs read from one run alone" (the kicks no longer run in the model bench).
+"Bands bench: points above vmid ran with too long a time step" and "Bands
+bench: the ss trim of band 10 sits on the threshold" are settled by the bands
+bench notes above, and "Oscillator bench: band 0 at ss too slow for the table
+count" by the vco bench's count window from each point's own period.

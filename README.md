@@ -16,25 +16,25 @@ arbgyr is a 1.0 GHz integer-N charge-pump PLL for SKY130 at 1.8 V ± 5 %, from �
 
 ## Results
 
-All figures are from the schematic (xschem netlists with junction areas and estimated wire loads), or from the behavioural model fitted on it where the row says model. Nothing comes from an extracted layout yet. Every figure below comes from the clean-clone CI run of commit 3057f62 on this machine (`signoff run -j 4`), unless the row names another run.
+All figures are from the schematic (xschem netlists with junction areas and estimated wire loads), or from the behavioural model fitted on it where the row says model. Nothing comes from an extracted layout yet. Every figure below comes from the clean-clone CI run of commit 6f0bfd2 on this machine (`.ci/run`, `signoff run -j 8`), unless the row names another run.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| lock_typical, lock: phase error over the last ten reference cycles after a 2 ns step | ≤ 100 ps | 4.97 ps | 12.6 ps | 14.2 ps | loop bench, settling run (oscillator and dividers behavioural, bias, PFD, pump and filter on transistors); a ten-cycle run on transistors shows the count and the correction |
+| lock_typical, lock: phase error over the last ten reference cycles after a 2 ns step | ≤ 100 ps | 47.9 ps | 48.6 ps | 48.2 ps | loop bench, settling run (oscillator and dividers behavioural, bias, PFD, pump and filter on transistors), which ends ten cycles after the error has held below 50 ps; a ten-cycle run on transistors shows the count and the correction |
 | model_agreement | ≤ 20 % | 5.5 % | 5.9 % | 4.6 % | loop bench, the model against the settling run |
 | power, power_stretch | ≤ 14 mW (10 mW) | 6.51 mW | 7.03 mW | 6.16 mW | loop bench, ten-cycle run on transistors |
-| range_low, range_high | ≤ 0.95 GHz, ≥ 1.05 GHz | 0.827, 1.219 GHz | 0.802, 1.197 GHz | 0.822, 1.248 GHz | bands bench |
-| band_overlap | ≥ 10 % | 74.4 % | 72.9 % | 83.2 % | bands bench |
-| bandwidth | 1.0 to 3.0 MHz | 2.52 MHz | 2.27 MHz | 2.98 MHz | model bench |
-| phase_margin | ≥ 50° | 54.9° | 53.7° | 54.3° | model bench |
+| range_low, range_high | ≤ 0.95 GHz, ≥ 1.05 GHz | 0.827, 1.219 GHz | 0.802, 1.197 GHz | 0.816, 1.248 GHz | bands bench, amp_ok read at the logic's read time |
+| band_overlap | ≥ 10 % | 74.4 % | 69.8 % | 83.2 % | bands bench |
+| bandwidth | 1.0 to 3.0 MHz | 2.51 MHz | 2.27 MHz | 2.96 MHz | model bench, worst of the references and band hand-offs |
+| phase_margin | ≥ 50° | 54.9° | 53.8° | 54.4° | model bench, worst of the references and band hand-offs |
 | lock_time | ≤ 25 µs | 18.3 µs | 21.3 µs | 21.3 µs | model bench with the logic |
-| jitter (estimate) | ≤ 12 ps | 42.2 ps | 40.0 ps | 53.0 ps | model bench, estimate from device noise |
+| jitter (estimate) | ≤ 12 ps | 41.7 ps | 42.3 ps | 52.5 ps | noise bench, estimate from device noise at the calibrated 50 MHz lock point, worst over every reached reference and hand-off |
 | reference_spur | ≤ −33 dBc | −90.9 dBc | −72.9 dBc | −66.5 dBc | spur bench at 47.5 MHz |
-| duty_cycle, 30 mismatch samples | 47 to 53 % | 49.55 to 51.46 % | | | buffer bench |
-| logic_bench, logic_cases | 0 failures, ≥ 5 cases | 1 failure in 20 cases | | | logic bench (model on the bands bench tables of commit 6b80b77) |
+| duty_cycle, 30 mismatch samples | 47 to 53 % | 49.52 to 51.45 % | | | buffer bench |
+| logic_bench, logic_cases | 0 failures, ≥ 5 cases | 0 failures in 21 cases, no listed miss | | | logic bench (model on the bands bench tables of commit 468e804) |
 | reset_test | 0 unknown outputs | 0 | | | reset test in Icarus |
 
-The figures that are not met, and the cases that fail, stand in `signoff/pending` with their reasons and attempts. Jitter is the main one: the oscillator's noise estimate is about 18 dB above what the budget needs. CI must end within two hours. Earlier CI runs stopped the bands, model and loop benches at their 30 minutes, or ran out of time in the planted faults, which rerun the model and spur benches at every corner. The loop bench now uses the two runs that the specification allows for a closed loop over 30 minutes a corner (about 730 s of CPU a corner in place of about 1750 s), and the spur bench and the buffer's duty run stop once their points have settled. In the CI run of commit 3057f62 the spec part took 3906 s and the planted faults 2956 s, 6890 s in all on this machine, which is close to the two hours; the bands bench took 1162 to 1403 s of CPU a corner and the model bench 1237 to 1358 s, which the failure notes "CI: benches stopped at their limit in a clean-clone run" and "Model bench: kick runs read from one run alone" follow. The block benches also ran at four crossings of the corner ranges (`doc/crossings.rst`).
+The figures that are not met stand in `signoff/pending` with their reasons and attempts. Jitter is the main one: the oscillator's noise estimate is about 18 dB above what the budget needs. The three planted faults are each caught in that run: the band search stepping the wrong way fails the logic bench with 49 checks, the pump's replica amplifier with its inputs swapped puts the reference spur at 0 dBc at tt and ss, and the filter resistor at a tenth of its length leaves 9.0 to 13.1° of phase margin.
 
 Every other row of the specification stands in `signoff/pending` with its reason, and CI prints that list at the end of each run. The datasheet (`doc/datasheet.rst`) has the ports and the block figures, `doc/logic.rst` the logic, its registers and the behavioural loop, `doc/design_review.rst` the review findings and the runs that cover them, and `doc/failures.rst` every design failure met so far.
 
@@ -58,7 +58,23 @@ The project needs ngspice 45, xschem, Tcl 8.6 with tcllib, GNU make, Icarus Veri
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages it uses (make, tcl8.6, time, gnuplot-nox, g++) and the two Python packages, checks that ngspice, xschem, signoff, Icarus, Verilator, Yosys, OpenVAF and the PDK are present, runs `make test`, runs `signoff run` on each configuration in `signoff/` with at most four runs at a time (eight runs at once share one cache and each takes about 1.6 times as long), and prints `signoff/pending` last. It works with an empty HOME.
+`.ci/run` installs the Debian packages it uses (make, tcl8.6, time, gnuplot-nox, g++) and the two Python packages, checks that ngspice, xschem, signoff, Icarus, Verilator, Yosys, OpenVAF and the PDK are present, runs `make test`, runs `signoff run` on each configuration in `signoff/` with one run a core, and prints `signoff/pending` last. It works with an empty HOME.
+
+CI is sized to land within 40 minutes on 8 cores and within 200 CPU-minutes in all, fault reruns included, so that a machine with 4 cores, the smallest that CI is sized for, still ends well inside CI's two hours. `signoff run` starts the benches in the order of the rows, longest bench first, and runs the planted faults last, each rerunning its row at every corner. Each bench's limit (`minutes`) is at least twice the CPU it took in the last full run.
+
+The clean-clone run of commit 6f0bfd2 on this machine (8 cores, empty HOME, `.ci/run` under `/usr/bin/time`) passed with SIGNOFF OPEN in 33 min 8 s of wall time against the specification's aim of 30 minutes, and took 11 204 s of CPU (186.7 CPU-minutes, user and system). Its spec check took 1435 s and its faults check 534 s. On 4 cores the same work would take roughly 50 to 60 minutes; that machine was not tried.
+
+| Bench | CPU at tt | CPU at ss | CPU at ff | Budget a corner | `minutes` |
+|---|---|---|---|---|---|
+| loop | 423 s | 437 s | 474 s | 15 min | 60 |
+| noise | 830 s | 767 s | 841 s | 16 min | 28 |
+| bands | 648 s | 738 s | 757 s | 8 min | 29 |
+| model | 280 s | 255 s | 300 s | 5 min | 10 |
+| spur | 178 s | 157 s | 140 s | 4 min | 20 |
+| buffer, 30 samples at tt | 38.5 to 70.3 s a sample, 1544 s in all | | | 30 s a sample | 4 a sample |
+| logic (no corner) | 327 s | | | 5 min | 13 |
+
+The bands bench and the buffer bench are over their budgets (pending rows bands_bench_time and buffer_bench_time), which the other benches' margins cover. The loop bench keeps a 60-minute limit until the phase error before its step reads below 10 ps at every corner (pending row loop_prestep_error).
 
 ## Layout of the repository
 
