@@ -67,9 +67,9 @@ The clean-clone run of commit 6f0bfd2 on this machine (8 cores, empty HOME, `.ci
 | Bench | CPU at tt | CPU at ss | CPU at ff | Budget a corner | `minutes` |
 |---|---|---|---|---|---|
 | loop | 423 s | 437 s | 474 s | 15 min | 60 |
-| noise | 830 s | 767 s | 841 s | 16 min | 28 |
+| noise | 830 s | 767 s | 841 s | 16 min | 29 |
 | bands | 648 s | 738 s | 757 s | 8 min | 29 |
-| model | 280 s | 255 s | 300 s | 5 min | 10 |
+| model | 280 s | 255 s | 300 s | 5 min | 11 |
 | spur | 178 s | 157 s | 140 s | 4 min | 20 |
 | buffer, 30 samples at tt | 38.5 to 70.3 s a sample, 1544 s in all | | | 30 s a sample | 4 a sample |
 | logic (no corner) | 327 s | | | 5 min | 13 |
