@@ -406,8 +406,8 @@ C {lab_pin.sym} 820 6570 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 780 6600 0 0 {name=l202 lab=tref}
 C {lab_pin.sym} 820 6630 0 0 {name=l203 lab=tref}
 C {lab_pin.sym} 820 6600 0 0 {name=l204 lab=vdd}
-T {20.7 k (ten of 207 k in parallel): about 40 uA through the replica, vdd minus its Vsg} 1240 6520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 6600 0 0 {name=RTREF W=0.35 L=197 model=res_high_po spiceprefix=X mult=10}
+T {19.7 k, one body: about 40 uA through the replica, vdd minus its Vsg. W 1.41 so the ladder bodies share one width and keep the tap ratios against the replica} 1240 6520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 6600 0 0 {name=RTREF W=1.41 L=84.32 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 6570 0 0 {name=l205 lab=tref}
 C {lab_pin.sym} 1200 6630 0 0 {name=l206 lab=vss}
 C {lab_pin.sym} 1180 6600 0 0 {name=l207 lab=vss}
@@ -417,23 +417,23 @@ C {lab_pin.sym} 1620 6570 0 0 {name=l208 lab=vdd}
 C {lab_pin.sym} 1580 6600 0 0 {name=l209 lab=tref}
 C {lab_pin.sym} 1620 6630 0 0 {name=l210 lab=tap3}
 C {lab_pin.sym} 1620 6600 0 0 {name=l211 lab=vdd}
-T {2.6 k (ten of 26 k): tap3 at 1.30 V, 0.2 V above tap2 (tt)} 40 7120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 7200 0 0 {name=RS3 W=0.35 L=24.8 model=res_high_po spiceprefix=X mult=10}
+T {2.56 k, W 1.41 like the string: tap3 at 1.30 V, 0.2 V above tap2 (tt)} 40 7120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 7200 0 0 {name=RS3 W=1.41 L=9.93 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 7170 0 0 {name=l212 lab=tap3}
 C {lab_pin.sym} 0 7230 0 0 {name=l213 lab=tap2}
 C {lab_pin.sym} -20 7200 0 0 {name=l214 lab=vss}
-T {2.6 k (ten of 26 k): tap2 at 1.10 V} 440 7120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 7200 0 0 {name=RS2 W=0.35 L=24.8 model=res_high_po spiceprefix=X mult=10}
+T {2.56 k: tap2 at 1.10 V} 440 7120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 7200 0 0 {name=RS2 W=1.41 L=9.93 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 7170 0 0 {name=l215 lab=tap2}
 C {lab_pin.sym} 400 7230 0 0 {name=l216 lab=tap1}
 C {lab_pin.sym} 380 7200 0 0 {name=l217 lab=vss}
-T {1.3 k (ten of 13 k): tap1 at 0.90 V} 840 7120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 7200 0 0 {name=RS1 W=0.35 L=12.4 model=res_high_po spiceprefix=X mult=10}
+T {1.33 k: tap1 at 0.90 V} 840 7120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 7200 0 0 {name=RS1 W=1.41 L=4.57 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 7170 0 0 {name=l218 lab=tap1}
 C {lab_pin.sym} 800 7230 0 0 {name=l219 lab=tap0}
 C {lab_pin.sym} 780 7200 0 0 {name=l220 lab=vss}
-T {10.4 k (ten of 104 k): tap0 at 0.79 V, the string settles a start-up kick in 150 ns} 1240 7120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 7200 0 0 {name=RS0 W=0.35 L=99 model=res_high_po spiceprefix=X mult=10}
+T {9.95 k: tap0 at 0.79 V, the string settles a start-up kick in 150 ns} 1240 7120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 7200 0 0 {name=RS0 W=1.41 L=41.98 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 7170 0 0 {name=l221 lab=tap0}
 C {lab_pin.sym} 1200 7230 0 0 {name=l222 lab=vss}
 C {lab_pin.sym} 1180 7200 0 0 {name=l223 lab=vss}
