@@ -4,8 +4,10 @@ CONFIG  := signoff/arbgyr.toml
 JOBS    ?= $(shell nproc)
 CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 BENCHES := pfd pump bias dac vco peakdet dividers noise spur bands buffer
+LOOP_CORNERS := tt ss ff
+LOOP_RUNS := $(addprefix loop-transistors-,$(LOOP_CORNERS))
 
-.PHONY: all netlist test loop model benches crossings model-loop signoff clean registers rtl-check logic reset $(addprefix bench-,$(BENCHES))
+.PHONY: all netlist test loop loop-transistors model benches crossings model-loop signoff clean registers rtl-check logic reset $(addprefix bench-,$(BENCHES)) $(LOOP_RUNS)
 
 all: netlist
 
@@ -45,6 +47,20 @@ reset:
 # Closed loop on transistors at the typical corner
 loop: netlist
 	signoff sim $(CONFIG) loop --corner tt
+
+# The settling run with every analog block on transistors at tt, ss and ff,
+# three at a time, outside CI; figures in build/loop-transistors/summary.txt.
+# A corner that stops is recorded with its exit status and the others go on.
+loop-transistors: netlist
+	$(MAKE) -j3 $(LOOP_RUNS)
+	tclsh scripts/loop_transistors.tcl build/loop-transistors $(LOOP_CORNERS)
+
+$(LOOP_RUNS): loop-transistors-%:
+	mkdir -p build/loop-transistors
+	rm -rf build/loop-transistors/$* build/loop-transistors/$*.status
+	status=0; /usr/bin/time -f "@cpu %U %S" -o build/loop-transistors/$*.time \
+	    signoff sim $(CONFIG) loop_transistors --corner $* --out build/loop-transistors/$* \
+	    > build/loop-transistors/$*.log 2>&1 || status=$$?; echo $$status > build/loop-transistors/$*.status
 
 # Fitted model, noise budget and cold starts at the typical corner
 model: netlist
