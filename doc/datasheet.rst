@@ -129,6 +129,65 @@ source, and the sum is integrated from 10 kHz to 25 MHz (``model/budget.py``).
 The loop of every reference and band hand-off that calibration reaches shapes
 the noise in turn, and the worst case is given.
 
+Whole loop on transistors
+-------------------------
+
+The loop also runs into lock and through the 2 ns step with every analog
+block on transistors, outside CI (``make loop-transistors``, bench
+``loop_transistors``). The presets, the ``.ic`` on the divider states and the
+filter, the tank's kick and the alignment of the first reference edge are
+those of the loop bench. One transient then runs to 2.4 µs with the step at
+0.8 µs. The phase error is the worst of the last ten reference cycles, the
+pre-step error the worst of the ten before the step, and the settle time runs
+from the step to the reference edge after which the error stays below 100 ps.
+Agreement is that of the model on this run, as defined above, and power is
+the mean over the last ten reference cycles. The divider gave 20 tank cycles
+in each of the 119 divider periods at every corner.
+
+The runs were made on commit 486f0ff (schematic), one corner a core, and none
+failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase error
+     - Pre-step error
+     - Step
+     - Settle
+     - Agreement
+     - Power
+     - CPU
+   * - tt
+     - 13.36 ps
+     - 9.43 ps
+     - 2.001 ns
+     - 532 ns
+     - 6.21 %
+     - 6.52 mW
+     - 660 s
+   * - ss
+     - 6.25 ps
+     - 11.34 ps
+     - 2.000 ns
+     - 532 ns
+     - 5.18 %
+     - 7.03 mW
+     - 632 s
+   * - ff
+     - 17.52 ps
+     - 19.30 ps
+     - 1.999 ns
+     - 434 ns
+     - 5.17 %
+     - 6.17 mW
+     - 723 s
+
+CPU is the bench's own, of which the 2.4 µs transient took 429 to 489 s.
+Before the step the error sits at −11 ps at ss and −19 ps at ff and drifts by
+about −0.8 ps a cycle at tt, so the pre-step error misses 10 ps at ss and ff
+here too.
+
 Blocks
 ------
 
