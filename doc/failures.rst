@@ -2320,10 +2320,11 @@ With every analog block on transistors the error before the step reads
 9.43, 11.34 and 19.30 ps at tt, ss and ff against 10 ps (bench
 loop_transistors, commit 486f0ff, schematic). Over the fifteen cycles before
 the step it is flat at −10.8 to −11.3 ps at ss and −19.8 to −18.8 ps at ff,
-so these are static offsets and not settling. At ff this is the offset of
-the settling run (pump switching charge and the detector's path mismatch,
-note above). At ss the settling run read 8.26 ps, so the tank, the buffer or
-the dividers on transistors add about 3 ps there, which we have not traced.
+so these are static offsets and not settling. At ff this is the offset that
+the settling run shows (17.91 ps), from the pump's switching charge and the
+detector's path mismatch ("Loop bench: static phase offset at ff"). At ss the
+settling run read 8.26 ps (commit 521b6ee), so about 3 ps more comes with the
+oscillator and dividers on transistors, which we have not traced.
 At tt the error falls steadily by about 0.8 ps a cycle through the step and
 is still moving at 2.4 µs, so the loop's slow tail sets that figure. No
 circuit was changed, and the pending row loop_prestep_error stays open.
