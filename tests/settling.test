@@ -98,4 +98,73 @@ test time-1.10 {a tolerance of zero fails} -body {
     settling::time [settling::windows [edges 0.0 50e-9 1] 0.0 20] 0.0 0
 } -returnCodes error -match glob -result {*not positive*}
 
+# PROGRESS
+# The number of windows still to run is what settling::time needs, and once
+# it reads zero settling::time passes on the same windows.
+
+test progress-1.1 {a run that has settled needs no more windows and agrees with time} -body {
+    set windows [settling::windows [edges 0.0 50e-9 1] 0.0 20]
+    set verdict [settling::progress $windows 1e-4]
+    lassign [settling::time $windows 0.0 1e-4] settled final
+    list [dict get $verdict more] [expr {[lindex $windows [dict get $verdict index] 0] == $settled}] \
+        [expr {[dict get $verdict final] == $final}]
+} -result {0 1 1}
+
+test progress-1.2 {a run cut just after it settles asks for the windows it lacks} -body {
+    set windows [settling::windows [edges 0.0 50e-9 1] 0.0 20]
+    set index [dict get [settling::progress $windows 1e-4] index]
+    set short [lrange $windows 0 [expr {$index + 3}]]
+    set verdict [settling::progress $short 1e-4]
+    list [dict get $verdict more] [catch {settling::time $short 0.0 1e-4}] \
+        [catch {settling::time [lrange $windows 0 [expr {$index + 5}]] 0.0 1e-4}]
+} -result {2 1 0}
+
+test progress-1.3 {fewer than six windows ask for the rest of six} -body {
+    dict get [settling::progress [settling::windows [edges 0.0 50e-9 1 100] 0.0 20] 1e-4] more
+} -result 2
+
+test progress-1.4 {a last window off the final asks for three more, from above or below} -body {
+    set windows [settling::windows [edges 0.0 50e-9 1] 0.0 20]
+    set results {}
+    foreach factor {1.001 0.999} {
+        set changed $windows
+        lset changed end 1 [expr {[lindex $windows end 1] * $factor}]
+        set verdict [settling::progress $changed 1e-4]
+        lappend results [dict get $verdict more] [dict get $verdict index]
+    }
+    set results
+} -result {3 -1 3 -1}
+
+test progress-1.5 {a start from above needs as many windows as one from below} -body {
+    set below [settling::windows [edges 0.0 50e-9 1] 0.0 20]
+    set above [settling::windows [edges 0.0 50e-9 -1] 0.0 20]
+    expr {[dict get [settling::progress $below 1e-4] index] - [dict get [settling::progress $above 1e-4] index]}
+} -match within -result {0 1}
+
+test progress-1.6 {twice the time constant needs about twice the windows} -body {
+    set fast [dict get [settling::progress [settling::windows [edges 0.0 50e-9 1] 0.0 20] 1e-4] index]
+    set slow [dict get [settling::progress [settling::windows [edges 0.0 100e-9 1 900] 0.0 20] 1e-4] index]
+    expr {double($slow) / $fast}
+} -match within -result {2.0 0.15}
+
+test progress-2.1 {a garbled window fails} -body {
+    set windows [settling::windows [edges 0.0 50e-9 1] 0.0 20]
+    lset windows 3 1 1e9x
+    settling::progress $windows 1e-4
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test progress-2.2 {a window without its frequency fails} -body {
+    set windows [settling::windows [edges 0.0 50e-9 1] 0.0 20]
+    lset windows 2 {1e-7}
+    settling::progress $windows 1e-4
+} -returnCodes error -match glob -result {*not {end frequency}*}
+
+test progress-2.3 {a negative tolerance fails} -body {
+    settling::progress [settling::windows [edges 0.0 50e-9 1] 0.0 20] -1e-4
+} -returnCodes error -match glob -result {*not positive*}
+
+test progress-2.4 {no window at all asks for six} -body {
+    dict get [settling::progress {} 1e-4] more
+} -result 6
+
 cleanupTests

@@ -23,18 +23,24 @@ proc settling::windows {edges from count} {
     return $result
 }
 
-# Time from the event to the end of the first window after which every window
-# stays within tolerance of the mean of the last three, and that mean. The
-# last three are the reference, so the settled part must hold at least three
-# windows before them, or the run was too short to tell.
-proc settling::time {windows event tolerance} {
-    measure::check_numbers event [list $event]
+# Windows still to run before settling::time can judge a run, the first
+# settled window and the final frequency (the mean of the last three). A run
+# whose last window lies outside tolerance of that mean needs three more, so
+# that the reference is made anew.
+proc settling::progress {windows tolerance} {
     measure::check_numbers tolerance [list $tolerance]
     if {$tolerance <= 0} {
         error "settling: tolerance $tolerance is not positive"
     }
-    if {[llength $windows] < 6} {
-        error "settling: [llength $windows] windows, at least six needed"
+    foreach item $windows {
+        if {[llength $item] != 2} {
+            error "settling: window '$item' is not {end frequency}"
+        }
+        measure::check_numbers "window" $item
+    }
+    set count [llength $windows]
+    if {$count < 6} {
+        return [dict create more [expr {6 - $count}] index -1 final 0.0]
     }
     set sum 0.0
     foreach item [lrange $windows end-2 end] {
@@ -44,19 +50,31 @@ proc settling::time {windows event tolerance} {
     if {$final <= 0} {
         error "settling: the last three windows give no frequency"
     }
-    set errors {}
-    foreach item $windows {
-        if {[llength $item] != 2} {
-            error "settling: window '$item' is not {end frequency}"
-        }
-        lappend errors [expr {[lindex $item 1] / $final - 1}]
-    }
+    set errors [lmap item $windows {expr {[lindex $item 1] / $final - 1}}]
     set index [measure::settled $errors $tolerance]
+    if {$index < 0} {
+        return [dict create more 3 index -1 final $final]
+    }
+    return [dict create more [expr {max(0, $index - ($count - 6))}] index $index final $final]
+}
+
+# Time from the event to the end of the first window after which every window
+# stays within tolerance of the mean of the last three, and that mean. The
+# last three are the reference, so the settled part must hold at least three
+# windows before them, or the run was too short to tell.
+proc settling::time {windows event tolerance} {
+    measure::check_numbers event [list $event]
+    set verdict [progress $windows $tolerance]
+    set count [llength $windows]
+    if {$count < 6} {
+        error "settling: $count windows, at least six needed"
+    }
+    set index [dict get $verdict index]
     if {$index < 0} {
         error "settling: the last window lies outside [expr {$tolerance * 100}] % of the final frequency"
     }
-    if {$index > [llength $windows] - 6} {
-        error "settling: the frequency settles only in the last [expr {[llength $windows] - $index}] windows, too close to the end of the run"
+    if {[dict get $verdict more] > 0} {
+        error "settling: the frequency settles only in the last [expr {$count - $index}] windows, too close to the end of the run"
     }
-    return [list [expr {[lindex $windows $index 0] - $event}] $final]
+    return [list [expr {[lindex $windows $index 0] - $event}] [dict get $verdict final]]
 }
