@@ -21,7 +21,7 @@ set settle_limit 400e-9         ;# a start may take up to 300 ns
 set first_settle {100e-9 200e-9} ;# guesses for band 0, at the low end and after the step
 set robust 0.05                 ;# differential peak of a live tank, V
 set first_guess 1.2e9           ;# above band 0 at its top end at every corner, sets its step
-set spare 1.01
+set spare 1.02
 
 # DESIGN CURRENTS
 # Each iref copy in the DACs (W 2 L 1) carries 10 uA. The band DAC feeds four
