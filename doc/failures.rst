@@ -2320,14 +2320,15 @@ The first core bench scaled the band current by (16 + 60) / 16 when band3 is
 high, taking MW3's 60 added fingers against MD3's 16. They add to MA3's 64,
 so the gain is (64 + 60) / 64 on top of MA3's four copies, and band 8 ran at
 760 µA in place of 310 µA. Its tank ran at 1.55 to 1.85 GHz, above band 15,
-which the bench took for a band until the frequencies jumped there. The bench
-now lists each stage's diode, copy and weight fingers as the schematic has
-them, and its 16 design currents (160 to 553 µA) match the run of the real
-DACs below.
+and that jump from band 7 showed the slip. The bench now lists each stage's diode, copy and weight fingers as the schematic has
+them, and its 16 design currents (160 to 553 µA) match the real DACs within
+the shortfall below.
 
-The real DACs, on the bias cell and loaded by the core's gates, deliver 96 %
-of the design current at code 0 and 94 % at code 15 at tt, 96 to 91 % at ss
-and 98 to 96 % at ff, so vband sits 4 to 13 mV (tt) and up to 25 mV (ss)
+We checked the design currents against an operating point of the bias cell
+and both DACs driving the core, at every code and corner (a scratch run on
+the schematics of commit 09f2e47, outside the benches). The real DACs
+deliver 96 % of the design current at code 0 and 94 % at code 15 at tt, 96 to
+91 % at ss and 98 to 96 % at ff, so vband sits 4 to 13 mV (tt) and up to 25 mV (ss)
 below what the core bench's kit diode gives. The amplitude DAC at code 15
 gives 74.6 µA at tt and 75.4 µA at ff against 75 µA, but 63.6 µA at ss. The
 core bench holds the design currents, and the bands bench judges the trimmed
