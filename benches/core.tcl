@@ -152,11 +152,12 @@ proc write_wave {} {
 }
 
 # Looks at the run, paused where the caller expects it to have settled, and
-# runs it on until the windows after the event have settled. Each look past the
-# first comes as many windows later as settling::progress asks for, at the
-# frequency measured so far. Returns the final frequency, the settle time
-# and the differential peak of the last three windows.
-proc settle {band vc event} {
+# runs it on until the windows after the event have settled. Each look past
+# the first comes as many windows later as settling::progress asks for, at
+# the frequency measured so far, and a tank that has not grown to a robust
+# swing is looked at again seven windows later. Returns the final frequency,
+# the settle time and the differential peak of the last three windows.
+proc settle {band vc event window} {
     global window_cycles tolerance settle_limit robust
     set looks 0
     while {1} {
@@ -172,22 +173,26 @@ proc settle {band vc event} {
             set windows [settling::windows $edges $event $window_cycles]
         }
         if {[llength $windows] > 0} {
-            set from [expr {$end - $window_cycles / [lindex $windows end 1]}]
-            lassign [calibration::oscillation $times $values $from $end] - peak
+            set window [expr {$window_cycles / [lindex $windows end 1]}]
+            lassign [calibration::oscillation $times $values [expr {$end - $window}] $end] - peak
         }
+        set latest [expr {$event + $settle_limit + 6 * $window}]
+        set last_look [expr {$end >= $latest * (1 - 1e-6)}]
         if {[llength $windows] < 2 || $peak < $robust} {
-            error "core: band $band does not oscillate at vctrl $vc V ([format %.1f [expr {$peak * 1e3}]] mV differential peak at [format %.1f [expr {$end * 1e9}]] ns)"
+            if {$last_look} {
+                error "core: band $band does not oscillate at vctrl $vc V ([format %.1f [expr {$peak * 1e3}]] mV differential peak at [format %.1f [expr {$end * 1e9}]] ns)"
+            }
+            set more 7
+        } else {
+            set more [dict get [settling::progress $windows $tolerance] more]
+            if {$more == 0} {
+                break
+            }
+            if {$last_look} {
+                error "core: band $band at vctrl $vc V has not settled to [expr {$tolerance * 100}] % by [format %.1f [expr {$end * 1e9}]] ns"
+            }
         }
-        set verdict [settling::progress $windows $tolerance]
-        if {[dict get $verdict more] == 0} {
-            break
-        }
-        set frequency [lindex $windows end 1]
-        set latest [expr {$event + $settle_limit + 6 * $window_cycles / $frequency}]
-        if {$end >= $latest * (1 - 1e-6)} {
-            error "core: band $band at vctrl $vc V has not settled to [expr {$tolerance * 100}] % by [format %.1f [expr {$end * 1e9}]] ns"
-        }
-        pause_at [expr {min($latest, $end + [dict get $verdict more] * $window_cycles / $frequency)}]
+        pause_at [expr {min($latest, $end + $more * $window)}]
         session::command resume
     }
     lassign [settling::time $windows $event $tolerance] settled final
@@ -218,13 +223,13 @@ proc band_run {band expected guesses} {
     set longest [expr {2 * ($settle_limit + 40 * $window)}]
     pause_at [expr {$low_guess + 7 * $window}]
     session::command "tran $step [format %.6g $longest] 0 $step"
-    set low [settle $band $edge_low 0.0]
+    set low [settle $band $edge_low 0.0 $window]
 
     set event [dict get $low end]
     session::command "alter vvc dc = $edge_high"
     pause_at [expr {$event + $high_guess + 7 * $window}]
     session::command resume
-    set high [settle $band $edge_high $event]
+    set high [settle $band $edge_high $event $window]
     return [list $step $low $high]
 }
 
