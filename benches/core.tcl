@@ -3,6 +3,7 @@ source [file join [file dirname [info script]] lib measure.tcl]
 source [file join [file dirname [info script]] lib session.tcl]
 source [file join [file dirname [info script]] lib calibration.tcl]
 source [file join [file dirname [info script]] lib settling.tcl]
+source [file join [file dirname [info script]] lib tank.tcl]
 
 bench::setup
 set vdd [bench::vdd]
@@ -263,10 +264,18 @@ for {set band 0} {$band < 16} {incr band} {
     }
     lappend previous $f_high
     set guesses [list [dict get $low settled] [dict get $high settled]]
-    dict set edges $band [list [dict get $low frequency] $f_high]
+
+    # A band whose step came from a guess ran finer than its neighbours, so
+    # each reading is brought to the step that its own top frequency sets,
+    # and adjacent bands compare alike.
+    set nominal [expr {1.0 / ($steps_per_cycle * $spare * $f_high)}]
+    set f_low [tank::trap_frequency [dict get $low frequency] $step $nominal]
+    set f_high [tank::trap_frequency $f_high $step $nominal]
+    dict set edges $band [list $f_low $f_high]
     bench::report band${band}_current_ua [expr {[band_current $band] * 1e6}]
     bench::report band${band}_vband_v [session::value "v(vband)\[0\]"]
-    bench::report band${band}_low_ghz [expr {[dict get $low frequency] / 1e9}]
+    bench::report band${band}_steps_per_cycle [expr {1.0 / ($step * $f_high)}]
+    bench::report band${band}_low_ghz [expr {$f_low / 1e9}]
     bench::report band${band}_high_ghz [expr {$f_high / 1e9}]
     bench::report band${band}_low_settle_ns [expr {[dict get $low settled] * 1e9}]
     bench::report band${band}_high_settle_ns [expr {[dict get $high settled] * 1e9}]
