@@ -2328,3 +2328,24 @@ oscillator and dividers on transistors, which we have not traced.
 At tt the error falls steadily by about 0.8 ps a cycle through the step and
 is still moving at 2.4 µs, so the loop's slow tail sets that figure. No
 circuit was changed, and the pending row loop_prestep_error stays open.
+
+Core bench: band current of bit 3 taken against the wrong diode
+----------------------------------------------------------------
+
+The first core bench scaled the band current by (16 + 60) / 16 when band3 is
+high, taking MW3's 60 added fingers against MD3's 16. They add to MA3's 64,
+so the gain is (64 + 60) / 64 on top of MA3's four copies, and band 8 ran at
+760 µA in place of 310 µA. Its tank ran at 1.55 to 1.85 GHz, above band 15,
+and that jump from band 7 showed the slip. The bench now lists each stage's diode, copy and weight fingers as the schematic has
+them, and its 16 design currents (160 to 553 µA) match the real DACs within
+the shortfall below.
+
+We checked the design currents against an operating point of the bias cell
+and both DACs driving the core, at every code and corner (a scratch run on
+the schematics of commit 09f2e47, outside the benches). The real DACs
+deliver 96 % of the design current at code 0 and 94 % at code 15 at tt, 96 to
+91 % at ss and 98 to 96 % at ff, so vband sits 4 to 13 mV (tt) and up to 25 mV (ss)
+below what the core bench's kit diode gives. The amplitude DAC at code 15
+gives 74.6 µA at tt and 75.4 µA at ff against 75 µA, but 63.6 µA at ss. The
+core bench holds the design currents, and the bands bench judges the trimmed
+range with the real DACs.
