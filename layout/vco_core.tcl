@@ -993,15 +993,19 @@ mcon_strip [expr {$ring_left + 0.4}] [expr {$ring_top - 0.085}] [expr {$ring_rig
 mcon_strip [expr {$ring_left + 0.4}] [expr {$ring_bottom - 0.085}] [expr {$ring_right - 0.4}] [expr {$ring_bottom + 0.085}]
 via 1 $ring_left [track_y $ring_channel vss] vss
 
-# PORTS
+# PORTS AND NET NAMES
+# Inner nets are labelled too, so that extracted netlists keep the
+# schematic's names.
 set index 0
-foreach port $ports {
-    set c [lindex [dict get $spans $port] 0]
-    lassign [dict get $interval($c) $port] a
-    set ty [track_y $c $port]
+foreach net [concat $ports [lsort [dict keys $spans]]] {
+    if {$net in $ports && [incr seen($net)] > 1} continue
+    if {$net ni $ports && [info exists seen($net)]} continue
+    set c [lindex [dict get $spans $net] 0]
+    lassign [dict get $interval($c) $net] a
+    set ty [track_y $c $net]
     boxum [expr {$a - 0.2}] [expr {$ty - 0.2}] [expr {$a + 0.2}] [expr {$ty + 0.2}]
-    label $port c metal2
-    port make [incr index]
+    label $net c metal2
+    if {$net in $ports} {port make [incr index]}
 }
 
 # CHECK
@@ -1029,6 +1033,24 @@ foreach inst $placed {
     set cell [dict get $instances $inst]
     puts $file [format "%-12s %-8s %8.3f %8.3f %7.3f %7.3f" $inst [dict get $cell kind] \
         [dict get $cell x] [dict get $cell y] [dict get $cell width] [dict get $cell height]]
+}
+close $file
+
+# Drawn wire of each net, m2 to m4, in um along each piece
+foreach shape $shapes {
+    lassign $shape layer x1 y1 x2 y2 net
+    set long [expr {max($x2 - $x1, $y2 - $y1)}]
+    if {$long < 1.0 || [expr {min($x2 - $x1, $y2 - $y1)}] > 1.0} continue
+    set key $net,$layer
+    set wire($key) [expr {[info exists wire($key)] ? $wire($key) + $long : $long}]
+}
+set file [open vco_core.wires w]
+foreach net [lsort [dict keys $spans]] {
+    set line [format %-16s $net]
+    foreach layer {metal2 metal3 metal4} {
+        append line [format " %s %7.1f" $layer [expr {[info exists wire($net,$layer)] ? $wire($net,$layer) : 0}]]
+    }
+    puts $file $line
 }
 close $file
 
