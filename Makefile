@@ -5,18 +5,35 @@ JOBS    ?= $(shell nproc)
 CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 BENCHES := pfd pump bias dac vco peakdet dividers noise spur bands buffer
 
-.PHONY: all netlist test loop model benches crossings model-loop signoff clean registers rtl-check logic reset $(addprefix bench-,$(BENCHES))
+.PHONY: all netlist layout test loop model benches crossings model-loop signoff clean registers rtl-check logic reset $(addprefix bench-,$(BENCHES))
 
-all: netlist
+all: netlist layout
 
 netlist: $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
 build/cells/%.spice: cells/%.sch scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $*
 
+# Drawn oscillator core and its merged extraction. Magic exits 0 after a
+# script error, so each step removes its output first and checks it after.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vco_core.merged.spice
+
+build/layout/vco_core.gds: layout/vco_core.tcl
+	@mkdir -p build
+	rm -f $@
+	$(MAGIC) layout/vco_core.tcl </dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout.log; echo "layout: $@ was not written"; exit 1; }
+
+build/layout/vco_core.merged.spice: build/layout/vco_core.gds layout/extract.tcl
+	rm -f $@
+	$(MAGIC) layout/extract.tcl </dev/null > build/extract.log 2>&1 || { tail -20 build/extract.log; exit 1; }
+	@test -s $@ || { tail -20 build/extract.log; echo "layout: $@ was not written"; exit 1; }
+
 # Unit tests of the measurement code, then every cell netlists and the
 # configuration reads.
-test: netlist rtl-check
+test: netlist rtl-check layout
 	tclsh tests/all.tcl
 	python3 tests/budget_test.py
 	signoff validate $(CONFIG)
