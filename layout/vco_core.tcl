@@ -98,13 +98,17 @@ set rows {
              RB0N 1 MV0N 3.89 RB1N 1 MV1N 3.89 RB2N 1 MV2N 3.89 RB3N 1 MV3N}}
     {couple {CC3P 3 CC2P 3 CC1P 3 CC0P 3 CC0N 3 CC1N 3 CC2N 3 CC3N}}
     {loads  {MLOADPB 0 MLOADPA 2 MPB 2 MLOADNA 0 MLOADNB}}
-    {gyro   {MNRPA.1 2 MNRPB 2 MNRPA.2 2 MCASPB 2 MFBPB 1 MCASPA 1 MFBPA 1 MGMPA 2
-             MXP.1 1 MXN.1 1 MXN.2 1 MXP.2 2
-             MGMNA 1 MFBNA 1 MCASNA 1 MFBNB 2 MCASNB 2 MNRNA.2 2 MNRNB 2 MNRNA.1}}
-    {bias   {MGMPB 1 MSINKP 1 MTAILPA.1 2 MTAILPB 2 MTAILPA.2 2 MBB 2 MBA 2 MRBAND 2
-             MRCAS 2 MRGM 2 MRFB 2 MRPAIR 2 MRSENSE 2 MREXCESS 2 MRPULL 2
-             MRDIODE 1.4 MRLOAD 1.4 MRGMCOPY 2 MTAILNA.2 2 MTAILNB 2 MTAILNA.1 1 MSINKN 1 MGMNB}}
-    {bottom {CDEGP 2 CCAS 2 CDEGN 2 RCAS/r}}
+    {gyro   {DUMMY.MNRPB 1 MNRPA.1 2 MNRPB 2 MNRPA.2 1 DUMMY.MNRPB 2 MCASPB 2 MFBPB 1
+             MCASPA 1 MFBPA 1 MGMPA 2
+             DUMMY.MXP 1 MXP.1 1 MXN.1 1 MXN.2 1 MXP.2 1 DUMMY.MXP 2
+             MGMNA 1 MFBNA 1 MCASNA 1 MFBNB 2 MCASNB 2
+             DUMMY.MNRNB 1 MNRNA.2 2 MNRNB 2 MNRNA.1 1 DUMMY.MNRNB}}
+    {bias   {MGMPB 1 MSINKP 1 DUMMY.MTAILPB 1 MTAILPA.1 2 MTAILPB 2 MTAILPA.2 1 DUMMY.MTAILPB 2
+             MBB 2 MBA 2 MRBAND 2 MRCAS 2 MRGM 2 MRFB 2 MRPAIR 2 MRSENSE 2 MREXCESS 2 MRPULL 2
+             MRDIODE 1.4 MRLOAD 1.4 MRGMCOPY 2
+             DUMMY.MTAILNB 1 MTAILNA.2 2 MTAILNB 2 MTAILNA.1 1 DUMMY.MTAILNB 1 MSINKN 1 MGMNB}}
+    {bottom {CDEGP 2 CCAS 2 CDEGN}}
+    {flat   {RCAS/r}}
 }
 
 # Ports in the schematic's order
@@ -303,7 +307,7 @@ foreach device $devices {
             for {set k 1} {$k <= $parts} {incr k} {
                 set inst [expr {$parts > 1 ? "$name.$k" : $name}]
                 set cell [generate [string map {. _} $inst] $model \
-                    w $finger l $length nf $per_part topc 1 botc 0 guard 1]
+                    w $finger l $length nf $per_part topc 1 botc 0 guard 1 viadrn 100 viasrc 0]
                 dict set cell nets $nets
                 dict set instances $inst $cell
             }
@@ -330,7 +334,7 @@ foreach device $devices {
 proc dummy {device} {
     lassign [dict get $::mos $device] model finger length nets
     set name ${device}_dummy[incr ::dummy_count]
-    set cell [generate $name $model w $finger l $length nf 1 topc 1 botc 0 guard 1]
+    set cell [generate $name $model w $finger l $length nf 1 topc 1 botc 0 guard 1 viadrn 100 viasrc 0]
     dict set cell nets [lrepeat 4 [lindex $nets 3]]
     dict set ::instances $name $cell
     return $name
@@ -368,33 +372,40 @@ proc mos_pins {inst} {
     set sides [lsort -real -index 0 $sides]
     set sides [list [lindex $sides 0] [lindex $sides end]]
 
-    # Source and drain bars across the stripes, the body on the source's
+    # Source and drain bars across the stripes, the body on the source's.
+    # Only the source stripes carry m1 (the kit's drain side, every other
+    # stripe from the left); a drain stripe is bare li with one mcon under
+    # its bar, which takes the m1 beside m1 off the drain node.
+    set metal {}
+    foreach r [rects $geometry viali] {
+        lassign $r x1 y1 x2 y2
+        if {$y2 - $y1 > 0.5} {lappend metal [expr {($x1 + $x2) / 2 - $ox}]}
+    }
     set bars [dict create]
     set k 0
     foreach stripe $stripes {
-        set net [expr {$k % 2 ? $d : $s}]
-        dict lappend bars $net [list stripe [lindex $stripe 0]]
+        set x [lindex $stripe 0]
+        set covered 0
+        foreach m $metal {
+            if {abs($m - $x) < 0.05} {set covered 1}
+        }
+        if {$covered != ($k % 2 == 0)} {error "$inst: stripe $k has the wrong metal"}
+        dict lappend bars [expr {$k % 2 ? "d" : "s"}] [list [expr {$covered ? "stripe" : "li"}] $x]
         incr k
     }
-    if {$b in [dict keys $bars]} {
+    if {$b in [list $s $d]} {
         foreach side $sides {
             lassign $side x1 - x2
-            dict lappend bars $b [list ring [expr {($x1 + $x2) / 2}]]
+            dict lappend bars [expr {$b eq $s ? "s" : "d"}] [list ring [expr {($x1 + $x2) / 2}]]
         }
         dict set ::ties $inst $sides
     }
-    set diffusion [dict keys $bars]
-    set count [llength $diffusion]
-    set bar_list {}
-    set k 0
-    foreach net $diffusion {
-        incr k
-        set y [expr {$count == 1 ? ($sy1 + $sy2) / 2 : $sy1 + 0.25 + ($k - 1) * ($sy2 - $sy1 - 0.5) / ($count - 1)}]
-        lappend bar_list [list $net $y [dict get $bars $net]]
+    if {($sy2 - $sy1) / 2 - 0.25 < $::bar_h + 0.15} {
+        error "$inst: fingers too short for two bars"
     }
-    if {$count > 1 && ($sy2 - $sy1 - 0.5) / ($count - 1) < $::bar_h + 0.15} {
-        error "$inst: fingers too short for $count bars"
-    }
+    set bar_list [list \
+        [list $s [expr {$sy1 + 0.25}] [dict get $bars s]] \
+        [list $d [expr {($sy1 + $sy2) / 2}] [dict get $bars d]]]
 
     # Gate bars through vias on the top and bottom contact rows
     set top {}
@@ -876,6 +887,9 @@ foreach bar $bars {
     wire metal2 $bar_h [expr {$s0 + 0.15}] $y [expr {$s1 - 0.15}] $y $net
     foreach v $vias {
         lassign $v kind x
+        if {$kind eq "li"} {
+            mcon_strip [expr {$x0 + $x - 0.085}] [expr {$y - 0.085}] [expr {$x0 + $x + 0.085}] [expr {$y + 0.085}]
+        }
         via 1 [expr {$x0 + $x}] $y $net
     }
 }
@@ -917,29 +931,29 @@ foreach pin $pins {
             wire metal2 $bar_h [expr {min($pad, $x) - 0.2}] $y [expr {max($pad, $x) + 0.2}] $y $net
             via 2 $x $y $net
         }
-        top {
-            lassign [dict get $cell plates] m1 m2 m3 m4
-            set channel [lindex [dict get $pin channels] 0]
-            if {[track_y $channel $net] < $y0 + $m2} {
-                set high [expr {$y0 + [dict get $pin low]}]
+        top - bottom {
+            # A plate is left from its edge towards each channel; no stub
+            # crosses the cap.
+            lassign [dict get $cell plates] m1 m2 m3 m4 c1 c2 c3 c4
+            if {[dict get $pin kind] eq "top"} {
+                set layer metal4
+                set edges [list [expr {$y0 + $c2}] [expr {$y0 + $c4}]]
             } else {
-                set low [expr {$y0 + [dict get $pin high]}]
+                set edges [list [expr {$y0 + $m2}] [expr {$y0 + $m4}]]
             }
             foreach c [dict get $pin channels] {
                 set ty [track_y $c $net]
-                via 3 $x $ty $net
-                wire metal3 $stub_w $x [expr {$ty - 0.35}] $x [expr {$ty + 0.35}] $net
+                if {$layer eq "metal4"} {
+                    via 3 $x $ty $net
+                    wire metal3 $stub_w $x [expr {$ty - 0.35}] $x [expr {$ty + 0.35}] $net
+                }
+                set edge [lindex $edges [expr {$ty > [lindex $edges 1]}]]
+                wire $layer $stub_w $x $edge $x $ty $net
             }
-            set layer metal4
+            set layer ""
         }
-        bottom {
-            lassign [dict get $cell plates] m1 m2 m3 m4
-            set channel [lindex [dict get $pin channels] 0]
-            if {[track_y $channel $net] < $y0 + $m2} {
-                set high [expr {$y0 + $m2}]
-            } else {
-                set low [expr {$y0 + $m4}]
-            }
+    }
+    if {[dict get $pin kind] eq "bottom"} {
             record metal3 [expr {[dict get $cell x] + $m1}] [expr {$y0 + $m2}] \
                 [expr {[dict get $cell x] + $m3}] [expr {$y0 + $m4}] $net
             foreach r [rects $::cells([dict get $cell def]) metal4] {
@@ -950,9 +964,8 @@ foreach pin $pins {
                         [expr {[dict get $cell x] + $c - $ox}] [expr {$y0 + $d - $oy}] $net
                 }
             }
-        }
     }
-    wire $layer $stub_w $x $low $x $high $net
+    if {$layer ne ""} {wire $layer $stub_w $x $low $x $high $net}
 }
 foreach pin $pins {
     if {[dict get $pin kind] eq "top"} {
