@@ -2312,3 +2312,40 @@ runs read from one run alone" (the kicks no longer run in the model bench).
 bench: the ss trim of band 10 sits on the threshold" are settled by the bands
 bench notes above, and "Oscillator bench: band 0 at ss too slow for the table
 count" by the vco bench's count window from each point's own period.
+
+Core layout: gyrator nodes loaded four times the floorplan estimate
+-------------------------------------------------------------------
+
+Before drawing we estimated 16 fF of wire on n3pa and n3na from the floorplan.
+The first extraction of the drawn core (commit c59274c) gave 82 and 80 fF, of
+which 34 fF was MLOADPA's drain stripes beside its source stripes in local
+interconnect and metal 1. Every drain stripe is now bare local interconnect
+with one contact under its bar, and only the source stripes carry metal 1;
+that brought n3pa to 65 fF and outp from 79 to 59 fF (commit 3212d0a). What is
+left is about 10 % of frequency on a 250 to 300 fF gyrator node, most of the
+14 % margin of the top band at ss, so the bands bench at ss must run on the
+extracted core before the band table is trusted.
+
+Core layout: snaked resistors extract short
+-------------------------------------------
+
+Magic extracts a snaked res_high_po shorter than the sum of its segments, by
+a fixed amount at each bend: RTREF came out 82.73 µm for 84.32 µm and LVS
+failed by more than 1 %. The layout script now extracts a trial of each
+snaked resistor first and lengthens its segments by the shortfall (RTREF and
+RS0 now match).
+
+Core layout: the kit's 0.35 µm snake fails DRC at its bends
+-----------------------------------------------------------
+
+RCAS drawn as a four-segment snake of the 0.35 µm res_high_po broke poly.9
+and P+poly.1a at every bend in Magic's rules. RCAS is now one straight body,
+turned flat in a row of its own.
+
+Core layout: Magic returns 0 after a script error
+-------------------------------------------------
+
+``magic -dnull -noconsole`` prints an error in its script and exits with 0, so
+a broken layout script would have left the last good GDS in place. Each
+``make layout`` step now removes its output before it runs and fails when the
+output is missing.

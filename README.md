@@ -42,7 +42,8 @@ Every other row of the specification stands in `signoff/pending` with its reason
 
 | Command | What it does |
 |---|---|
-| `make test` | netlists the cells, checks the logic in Icarus, Verilator and Yosys, runs the tests of the measurement code, the model and the budget, and reads the sign-off configuration |
+| `make test` | netlists the cells, draws the oscillator core, checks the logic in Icarus, Verilator and Yosys, runs the tests of the measurement code, the model and the budget, and reads the sign-off configuration |
+| `make layout` | draws the oscillator core in Magic and writes its GDS and merged extraction under `build/layout` (`doc/layout.rst`) |
 | `make loop` | runs the closed loop on transistors at the typical corner |
 | `make model` | fits the model at the typical corner and runs its cold starts and jitter budget |
 | `make logic`, `make reset` | the logic bench around the behavioural loop, and the reset test in Icarus |
@@ -84,6 +85,7 @@ The bands bench and the buffer bench are over their budgets (pending rows bands_
 | `blocks/` | hand-written SPICE above the cells: `vco.spice` (core and DACs), `pll.spice` (the whole loop) |
 | `rtl/` | `pll_ctrl` and the register description, with the generated package |
 | `firmware/` | the generated register header |
+| `layout/` | the oscillator core's Magic layout script, its merged extraction and its plot |
 | `benches/` | Tcl benches that write and run plain ngspice decks, and their library |
 | `model/` | the behavioural loop (Verilog-A oscillator, XSPICE blocks, the logic through d_cosim) and the jitter budget |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
