@@ -55,11 +55,11 @@ A single bench runs as `signoff sim signoff/arbgyr.toml BENCH --corner tt`.
 
 ## Tools
 
-The project needs ngspice 45, xschem, Tcl 8.6 with tcllib, GNU make, Icarus Verilog, Verilator, Yosys with read_slang, OpenVAF, g++, Python 3 with NumPy and SciPy (for the jitter budget only), the SKY130 PDK under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off command. `signoff run signoff/arbgyr.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, xschem, Magic 8.3 with netgen and KLayout (the core's layout, its checks and its plot), Tcl 8.6 with tcllib, GNU make, Icarus Verilog, Verilator, Yosys with read_slang, OpenVAF, g++, Python 3 with NumPy and SciPy (for the jitter budget only), the SKY130 PDK under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off command. `signoff run signoff/arbgyr.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages it uses (make, tcl8.6, time, gnuplot-nox, g++) and the two Python packages, checks that ngspice, xschem, signoff, Icarus, Verilator, Yosys, OpenVAF and the PDK are present, runs `make test`, runs `signoff run` on each configuration in `signoff/` with one run a core, and prints `signoff/pending` last. It works with an empty HOME.
+`.ci/run` installs the Debian packages it uses (make, tcl8.6, time, gnuplot-nox, g++) and the two Python packages, checks that ngspice, xschem, signoff, Icarus, Verilator, Yosys, OpenVAF, Magic, netgen, KLayout and the PDK are present, runs `make test`, runs `signoff run` on each configuration in `signoff/` with one run a core, and prints `signoff/pending` last. It works with an empty HOME.
 
 CI is sized to land within 40 minutes on 8 cores and within 200 CPU-minutes in all, fault reruns included, so that a machine with 4 cores, the smallest that CI is sized for, still ends well inside CI's two hours. `signoff run` starts the benches in the order of the rows, longest bench first, and runs the planted faults last, each rerunning its row at every corner. Each bench's limit (`minutes`) is at least twice the CPU it took in the last full run.
 
