@@ -199,7 +199,8 @@ proc mcon_strip {x1 y1 x2 y2} {
     kit_draw sky130::mcon_draw vert
 }
 
-# Rectangles of a generated cell, by layer, in um of the cell's own frame
+# Rectangles of a generated cell, by layer, in um of the cell's own frame;
+# the kit's .mag files count in 5 nm units (magscale 1 2)
 proc read_cell {def} {
     set layers [dict create]
     set layer ""
@@ -271,6 +272,8 @@ tech unlock *
 set shapes {}
 set parked 0
 
+# One kit cell, parked clear of the core until it is placed; the
+# generator's w is the width of one finger
 proc generate {name kind args} {
     set park [expr {500 + 150 * [incr ::parked]}]
     box values ${park}um 0 ${park}um 0
@@ -342,9 +345,8 @@ proc dummy {device} {
 set dummy_count 0
 
 # PINS
-# Each pin is {net x y_low y_high vias}, in um from the cell's lower left;
-# the m3 stub at x covers y_low..y_high and runs on to its channels, with
-# vias given as {level y}. A resistor pin also carries the side it must leave.
+# Bars of a transistor, each {net y vias} in um from the cell's lower left,
+# with vias as {stripe|li|ring|gate x}
 proc mos_pins {inst} {
     set cell [dict get $::instances $inst]
     set geometry $::cells([dict get $cell def])
