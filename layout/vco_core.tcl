@@ -88,7 +88,7 @@ set devices {
 
 # FLOORPLAN
 # Rows from the top. A name with .k is part k of a split device, /r turns a
-# resistor flat; DUMMY.n draws a shorted dummy of that device's finger; a
+# resistor flat, /m flips a capacitor left to right; DUMMY.n draws a shorted dummy of that device's finger; a
 # number is a gap in um.
 # The two halves mirror about x = 0, the P side on the left.
 set rows {
@@ -96,7 +96,7 @@ set rows {
     {ladder {RS0 1 RS1 1 RS2 1 RS3 1 RTREF 2 MTREF 0 MTMIR.1 0 MTMIR.2}}
     {slices {MV3P 1 RB3P 3.89 MV2P 1 RB2P 3.89 MV1P 1 RB1P 3.89 MV0P 1 RB0P 3.89
              RB0N 1 MV0N 3.89 RB1N 1 MV1N 3.89 RB2N 1 MV2N 3.89 RB3N 1 MV3N}}
-    {couple {CC3P 3 CC2P 3 CC1P 3 CC0P 3 CC0N 3 CC1N 3 CC2N 3 CC3N}}
+    {couple {CC3P 3 CC2P 3 CC1P 3 CC0P 3 CC0N/m 3 CC1N/m 3 CC2N/m 3 CC3N/m}}
     {loads  {MLOADPB 0 MLOADPA 2 MPB 2 MLOADNA 0 MLOADNB}}
     {gyro   {DUMMY.MNRPB 1 MNRPA.1 2 MNRPB 2 MNRPA.2 1 DUMMY.MNRPB 2 MCASPB 2 MFBPB 1
              MCASPA 1 MFBPA 1 MGMPA 2
@@ -107,9 +107,13 @@ set rows {
              MBB 2 MBA 2 MRBAND 2 MRCAS 2 MRGM 2 MRFB 2 MRPAIR 2 MRSENSE 2 MREXCESS 2 MRPULL 2
              MRDIODE 1.4 MRLOAD 1.4 MRGMCOPY 2
              DUMMY.MTAILNB 1 MTAILNA.2 2 MTAILNB 2 MTAILNA.1 1 DUMMY.MTAILNB 1 MSINKN 1 MGMNB}}
-    {bottom {CDEGP 2 CCAS 2 CDEGN}}
+    {bottom {CDEGP 2 CCAS 2 CDEGN/m}}
     {flat   {RCAS/r}}
 }
+
+# Nets of the P side and their N-side images, given the same tracks
+set mirrored {n3pa n3na n3pb n3nb n2pa n2na n2pb n2nb outp outn vcenp vcenn
+    tpa tna tpb tnb g0p g0n g1p g1n g2p g2n g3p g3n}
 
 # Ports in the schematic's order
 set ports {vdd vss vctrl outp outn vband vamp}
@@ -133,6 +137,12 @@ file mkdir $out
 cd $out
 
 # HELPERS
+proc twin {net} {
+    set k [lsearch -exact $::mirrored $net]
+    if {$k < 0} {return ""}
+    return [lindex $::mirrored [expr {$k ^ 1}]]
+}
+
 proc ongrid {v} {
     return [expr {round($v / $::grid) * $::grid}]
 }
@@ -477,8 +487,24 @@ proc mim_geometry {inst} {
         set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
     }
     lassign [lindex [rects $geometry mimcapcontact] 0] c1 c2 c3 c4
-    return [list [expr {$x1 - $ox}] [expr {$y1 - $oy}] [expr {$x2 - $ox}] [expr {$y2 - $oy}] \
+    set plates [list [expr {$x1 - $ox}] [expr {$y1 - $oy}] [expr {$x2 - $ox}] [expr {$y2 - $oy}] \
         [expr {$c1 - $ox}] [expr {$c2 - $oy}] [expr {$c3 - $ox}] [expr {$c4 - $oy}]]
+    if {[dict exists $cell flipped]} {
+        lassign $plates m1 m2 m3 m4 c1 c2 c3 c4
+        set w [dict get $cell width]
+        set plates [list [expr {$w - $m3}] $m2 [expr {$w - $m1}] $m4 [expr {$w - $c3}] $c2 [expr {$w - $c1}] $c4]
+    }
+    return $plates
+}
+
+# A MIM capacitor flipped left to right, for the N side of a mirrored row
+proc flip {inst} {
+    set cell [dict get $::instances $inst]
+    select cell [dict get $cell name]
+    sideways
+    select clear
+    dict set cell flipped 1
+    dict set ::instances $inst $cell
 }
 
 # Stub places of a row between lo and hi
@@ -502,6 +528,64 @@ proc nearest_point {row x lo hi} {
     return $best
 }
 
+# A row whose items mirror in width about its middle is drawn as a mirror
+# image: the left half keeps its places, moved left by whole stub places if
+# it reaches past the middle, and the right half is its reflection.
+proc item_width {item} {
+    if {[string is double -strict $item]} {return $item}
+    return [dict get $::instances $item width]
+}
+
+proc symmetric {resolved} {
+    set count [llength $resolved]
+    for {set k 0} {$k < $count / 2} {incr k} {
+        set a [lindex $resolved $k]
+        set b [lindex $resolved [expr {$count - 1 - $k}]]
+        if {[string is double -strict $a] != [string is double -strict $b]} {return 0}
+        if {abs([item_width $a] - [item_width $b]) > 0.01} {return 0}
+    }
+    return [expr {$count > 1}]
+}
+
+proc mirror_row {resolved} {
+    set count [llength $resolved]
+    set half [expr {$count / 2}]
+    if {$count % 2} {
+        set middle [lindex $resolved $half]
+        set reach [expr {[item_width $middle] / 2}]
+        if {![string is double -strict $middle]} {
+            set before [lindex $resolved [expr {$half - 1}]]
+            set reach [expr {$reach + ([string is double -strict $before] ? $before / 2.0 : 0)}]
+        }
+    } else {
+        set reach 0.0
+    }
+    set edge -1e9
+    for {set k 0} {$k < $half} {incr k} {
+        set item [lindex $resolved $k]
+        if {[string is double -strict $item]} continue
+        set edge [expr {max($edge, [lindex [dict get $::instances $item slot] 1])}]
+    }
+    set move [expr {$edge > -$reach + 1e-6 ? ceil(($edge + $reach) / $::stub_grid - 1e-9) * $::stub_grid : 0.0}]
+    for {set k 0} {$k < $half} {incr k} {
+        set item [lindex $resolved $k]
+        if {[string is double -strict $item]} continue
+        set x [ongrid [expr {[dict get $::instances $item x] - $move}]]
+        lassign [dict get $::instances $item slot] s0 s1
+        dict set ::instances $item x $x
+        dict set ::instances $item slot [list [expr {$s0 - $move}] [expr {$s1 - $move}]]
+        set twin [lindex $resolved [expr {$count - 1 - $k}]]
+        set width [dict get $::instances $twin width]
+        dict set ::instances $twin x [ongrid [expr {-$x - $width}]]
+        dict set ::instances $twin slot [list [expr {$move - $s1}] [expr {$move - $s0}]]
+    }
+    if {$count % 2 && ![string is double -strict $middle]} {
+        set width [dict get $::instances $middle width]
+        dict set ::instances $middle x [ongrid [expr {-$width / 2}]]
+        dict set ::instances $middle slot [list [expr {-$reach}] $reach]
+    }
+}
+
 # PLACEMENT ACROSS
 # Each placed instance gets its row, x of its lower left and its slot
 set placed {}
@@ -514,6 +598,11 @@ foreach row $rows {
             lappend resolved $item
         } elseif {[string match DUMMY.* $item]} {
             lappend resolved [dummy [string range $item 6 end]]
+        } elseif {[string match */m $item]} {
+            set item [string range $item 0 end-2]
+            if {![dict exists $instances $item]} {error "row $row_name: no device $item"}
+            flip $item
+            lappend resolved $item
         } elseif {[string match */r $item]} {
             set item [string range $item 0 end-2]
             if {![dict exists $instances $item]} {error "row $row_name: no device $item"}
@@ -574,6 +663,7 @@ foreach row $rows {
         lassign [dict get $instances $item slot] s0 s1
         dict set instances $item slot [list [expr {$s0 + $centre}] [expr {$s1 + $centre}]]
     }
+    if {[symmetric $resolved]} {mirror_row $resolved}
     incr row_index
 }
 set row_count [llength $rows]
@@ -772,7 +862,7 @@ dict for {net span} $spans {
                 if {[lindex $entry 0] eq $net} {lappend xs [lindex $entry 1]}
             }
         }
-        set target [expr {[llength $xs] ? [tcl::mathop::+ {*}$xs] / [llength $xs] : 0.0}]
+        set target [expr {[llength $xs] && [twin $net] ne "" ? [tcl::mathop::+ {*}$xs] / [llength $xs] : 0.0}]
         set x ""
         set candidates [grid_points $row [expr {$ring_left + 1}] [expr {$ring_right - 1}]]
         foreach try [lsort -command [list closer $target] $candidates] {
@@ -789,6 +879,7 @@ dict for {net span} $spans {
 }
 
 # TRACKS
+
 # Left-edge packing, top track first; a stub entering from the top must end
 # above any other net's stub that enters from the bottom at the same x.
 proc assign_tracks {channel} {
@@ -827,13 +918,27 @@ proc assign_tracks {channel} {
             if {$ok} {lappend ready [list $net {*}[dict get $intervals $net]]}
         }
         if {![llength $ready]} {error "channel $channel: cyclic constraints among $left"}
-        set end -1e9
+        set taken {}
         foreach item [lsort -real -index 1 $ready] {
-            lassign $item net a b
-            if {$a > $end + 1.0} {
-                dict set tracks $net $track
-                set end $b
-                set left [lsearch -all -inline -not -exact $left $net]
+            lassign $item net
+            if {[dict exists $tracks $net]} continue
+            set twin [twin $net]
+            set group [list $net]
+            if {$twin ne "" && [lsearch -exact -index 0 $ready $twin] >= 0 && ![dict exists $tracks $twin]} {
+                lappend group $twin
+            }
+            foreach candidate $group {
+                lassign [dict get $intervals $candidate] a b
+                set free 1
+                foreach span $taken {
+                    lassign $span c d
+                    if {$a < $d + 1.0 && $c < $b + 1.0} {set free 0}
+                }
+                if {$free} {
+                    dict set tracks $candidate $track
+                    lappend taken [list $a $b]
+                    set left [lsearch -all -inline -not -exact $left $candidate]
+                }
             }
         }
         incr track
@@ -958,12 +1063,18 @@ foreach pin $pins {
     if {[dict get $pin kind] eq "bottom"} {
             record metal3 [expr {[dict get $cell x] + $m1}] [expr {$y0 + $m2}] \
                 [expr {[dict get $cell x] + $m3}] [expr {$y0 + $m4}] $net
+            lassign [dict get $::cells([dict get $cell def]) bbox] ox oy
+            lassign [lindex [rects $::cells([dict get $cell def]) mimcapcontact] 0] - - contact_right
             foreach r [rects $::cells([dict get $cell def]) metal4] {
                 lassign $r a b c d
-                lassign [dict get $::cells([dict get $cell def]) bbox] ox oy
-                if {$a - $ox > [lindex [dict get $cell plates] 6] + 0.1} {
-                    record metal4 [expr {[dict get $cell x] + $a - $ox}] [expr {$y0 + $b - $oy}] \
-                        [expr {[dict get $cell x] + $c - $ox}] [expr {$y0 + $d - $oy}] $net
+                if {$a > $contact_right + 0.1} {
+                    set a [expr {$a - $ox}]
+                    set c [expr {$c - $ox}]
+                    if {[dict exists $cell flipped]} {
+                        lassign [list [expr {[dict get $cell width] - $c}] [expr {[dict get $cell width] - $a}]] a c
+                    }
+                    record metal4 [expr {[dict get $cell x] + $a}] [expr {$y0 + $b - $oy}] \
+                        [expr {[dict get $cell x] + $c}] [expr {$y0 + $d - $oy}] $net
                 }
             }
     }
@@ -1048,6 +1159,12 @@ foreach inst $placed {
     set cell [dict get $instances $inst]
     puts $file [format "%-12s %-8s %8.3f %8.3f %7.3f %7.3f" $inst [dict get $cell kind] \
         [dict get $cell x] [dict get $cell y] [dict get $cell width] [dict get $cell height]]
+}
+for {set c 0} {$c < $row_count - 1} {incr c} {
+    dict for {net t} $track($c) {
+        lassign [dict get $interval($c) $net] a b
+        puts $file [format "channel %d track %2d %-16s %8.2f %8.2f" $c $t $net $a $b]
+    }
 }
 close $file
 
