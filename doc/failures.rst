@@ -2321,10 +2321,12 @@ The first extraction of the drawn core (commit c59274c) gave 82 and 80 fF, of
 which 34 fF was MLOADPA's drain stripes beside its source stripes in local
 interconnect and metal 1. Every drain stripe is now bare local interconnect
 with one contact under its bar, and only the source stripes carry metal 1;
-that brought n3pa to 65 fF and outp from 79 to 59 fF (commit 3212d0a). What is
-left is about 10 % of frequency on a 250 to 300 fF gyrator node, most of the
-14 % margin of the top band at ss, so the bands bench at ss must run on the
-extracted core before the band table is trusted.
+that brought n3pa to 65 fF and outp from 79 to 59 fF (commit 3212d0a), and
+the negative-resistance pairs moved beside the tank-side cascode took n3pa to
+60 fF (commit 315abc3). What is left is about 9 % of frequency on a 250 to
+300 fF gyrator node, most of the 14 % margin of the top band at ss, so the
+bands bench at ss must run on the extracted core before the band table is
+trusted.
 
 Core layout: snaked resistors extract short
 -------------------------------------------

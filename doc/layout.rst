@@ -45,6 +45,12 @@ the left and the N-side half mirrors it about the vertical axis.
    * - flat
      - RCAS, drawn straight and turned flat
 
+The table gives the schematic's total W and finger count, and the kit's
+generator takes the width of one finger, so each finger is drawn at W/nf. MBA
+is the one device drawn with other fingers: two of 1.8 µm where the schematic
+has four of 0.9 µm, because a 0.9 µm finger is too short for a source bar and
+a drain bar. LVS compares the merged width, 3.6 µm in both.
+
 Between two rows runs a channel of horizontal metal 2 tracks. Each device
 carries metal 2 bars across its fingers (via 1 onto the source stripes, the
 drain stripes and the gate contacts), and a metal 3 stub drops from each of
@@ -58,7 +64,8 @@ top plates leave on metal 4. The script checks that no two nets on metal 2 to
 Only the source stripes of a transistor carry metal 1. A drain stripe is bare
 local interconnect with one contact under its bar, which takes metal 1 beside
 metal 1 off every drain node (n3pa fell from 82 to 65 fF) at the cost of a few
-ohms in series with each drain.
+ohms in series with each drain. The negative-resistance pairs stand beside the
+tank-side cascode and follower, which shortened n3pa to 60 fF.
 
 Matching
 --------
@@ -70,7 +77,10 @@ Matching
   drawn as two halves on either side of MNRPB, with a dummy at each end. The
   tails MTAILPA and MTAILPB are drawn the same way.
 - The two floating active inductors are mirror images about the centre line,
-  device for device, so n3pa and n3na, n3pb and n3nb see the same routes.
+  device for device. The N-side MIM capacitors are flipped, each P-side net
+  and its N-side image share a track in every channel, and the risers of
+  shared nets start from the centre, so n3pa and n3na (60.1 and 59.2 fF) and
+  outp and outn (59.1 and 56.7 fF) carry nearly equal loads.
 - MTMIR is drawn as two halves beside MTREF.
 
 The dummies have gate, source and drain on vss (vdd for a PMOS) and drop out
@@ -93,7 +103,7 @@ Wire loads
 
 The schematic has no wire load inside the core. ``blocks/vco.spice`` adds
 6 fF on outp and outn for the routes to the detector and buffer outside it.
-The figures below are from the extraction of commit 3212d0a (Magic,
+The figures below are from the extraction of commit 315abc3 (Magic,
 capacitance only, every wire capacitor kept). Each is the sum of every
 parasitic capacitor on the node, to ground and to other nets, and includes the
 stripes inside the multi-finger devices. The drawn length is metal 2 to 4.
@@ -106,43 +116,43 @@ stripes inside the multi-finger devices. The drawn length is metal 2 to 4.
      - Extracted
      - Schematic
    * - n3pa, n3na
-     - 212, 210 µm
-     - 65.2, 61.6 fF
+     - 188, 187 µm
+     - 60.1, 59.2 fF
      - 0
    * - n3pb, n3nb
-     - 132, 128 µm
-     - 31.4, 29.1 fF
+     - 146, 145 µm
+     - 32.0, 31.0 fF
      - 0
    * - n2pa, n2na
-     - 43, 44 µm
-     - 17.6, 16.5 fF
+     - 41, 37 µm
+     - 16.2, 15.6 fF
      - 0
    * - n2pb, n2nb
-     - 48, 48 µm
-     - 13.3, 13.5 fF
+     - 37, 36 µm
+     - 10.6, 10.6 fF
      - 0
    * - outp, outn
-     - 175, 154 µm
-     - 58.7, 55.4 fF
+     - 168, 176 µm
+     - 59.1, 56.7 fF
      - 0 (6 fF outside the core)
    * - vcenp, vcenn
-     - 85, 90 µm
-     - 27.9, 28.5 fF
+     - 74, 72 µm
+     - 25.7, 24.7 fF
      - 0
    * - vctrl
-     - 267 µm
-     - 69.0 fF
+     - 260 µm
+     - 67.0 fF
      - 0
    * - tap0 to tap3
-     - 121, 132, 159, 250 µm
-     - 61.0, 63.7, 66.8, 102.5 fF
+     - 148, 147, 165, 256 µm
+     - 68.3, 67.3, 68.9, 103.4 fF
      - 0
 
 The gyrator nodes carry far more than the 16 fF we estimated from the
 floorplan before drawing. About 20 fF of n3pa is MLOADPA's twenty drain
-stripes beside its source stripes, 14 fF is the routes over the substrate, and
-the rest couples to pb and n3pb. On a gyrator node of 250 to 300 fF, 62 to
-65 fF lowers the frequency by roughly 10 %, most of the 14 % of margin that
+stripes beside its source stripes, 15 fF is the routes over the substrate, and
+the rest couples to pb, outp and n3pb. On a gyrator node of 250 to 300 fF,
+60 fF lowers the frequency by roughly 9 %, most of the 14 % of margin that
 the top band has at ss, so the bands bench at ss on the extracted core decides
 whether the band table must be mended first. The tap lines are held by the
 1 pF decoupling capacitors and vctrl by the loop filter, so their loads move
@@ -151,9 +161,10 @@ nothing.
 Area
 ----
 
-The signoff LVS run gives ``vco_core.area_um2`` = 26,476 µm², the bounding
+The signoff LVS run gives ``vco_core.area_um2`` = 26,890 µm², the bounding
 box of the cell with its outer ring. The stretch row core_area asks for at most
-3,786 µm², and the row is missed by a factor of seven. The rows of generator
+3,786 µm², and the row is missed by a factor of seven. The review's estimate
+for this schematic was 5,800 to 7,700 µm². The rows of generator
 cells, each in its own ring, the channels between them and the MIM capacitors
 in rows of their own (2,776 µm² of capacitor) cost most of it. A denser cut
 would put the MIM capacitors over the transistor rows, share rings between
@@ -176,19 +187,19 @@ as ``w=10 M=20``). It writes ``build/layout/vco_core.merged.spice`` as
      - Parasitic capacitance
    * - Merged (layout/extract.tcl)
      - 83 (the 81 schematic devices and two merged groups of dummies)
-     - 1,339.7 fF in 250 capacitors
+     - 1,352.8 fF in 238 capacitors
    * - Magic's flat extraction in signoff's LVS
      - 280
-     - 1,339.7 fF in 250 capacitors
+     - 1,352.8 fF in 238 capacitors
 
 The merged netlist keeps all of Magic's capacitance (signoff's pex check:
-``vco_core.wiring_fF`` = 1339.7).
+``vco_core.wiring_fF`` = 1352.8).
 
 Checks
 ------
 
-``signoff run signoff/vco_core.toml`` on commit 3212d0a (2 cores, 30 s of wall
-time) gave:
+``signoff run signoff/vco_core.toml -j 2`` on commit 315abc3 (30 s of wall
+time, 36 CPU-seconds) gave:
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +215,7 @@ time) gave:
    * - faults
      - pass: the planted fault fails lvs
    * - spec
-     - fails until the core bench exists; core_area missed at 26,476 µm²
+     - fails until the core bench exists; core_area missed at 26,890 µm²
 
 Planted fault
 -------------
