@@ -250,21 +250,22 @@ proc rects {cell layers} {
 proc segment_length {kind width length segments} {
     if {$segments == 1} {return $length}
     set cmd [dict get {res0p35 sky130_fd_pr__res_high_po_0p35 res1p41 sky130_fd_pr__res_high_po_1p41} $kind]
-    set first [expr {double($length) / $segments}]
-    load calibrate_$kind -silent
-    box values 0 0 0 0
-    magic::gencell sky130::$cmd trial w $width l $first nx $segments snake 1 guard 1
-    extract all
-    ext2spice lvs
-    ext2spice -o calibrate.spice
-    set file [open calibrate.spice]
-    set text [read $file]
-    close $file
-    select top cell
-    select cell trial
-    delete
-    if {![regexp {\sl=([0-9.]+)} $text -> drawn]} {error "calibration of $kind found no length"}
-    return [expr {$first + ($length - $drawn) / $segments}]
+    set segment [expr {double($length) / $segments}]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        load calibrate_${kind}_$pass -silent
+        box values 0 0 0 0
+        magic::gencell sky130::$cmd trial w $width l $segment nx $segments snake 1 guard 1
+        extract all
+        ext2spice lvs
+        ext2spice -o calibrate.spice
+        set file [open calibrate.spice]
+        set text [read $file]
+        close $file
+        if {![regexp {\sl=([0-9.]+)} $text -> drawn]} {error "calibration of $kind found no length"}
+        if {abs($drawn - $length) < 0.0005 * $length} break
+        set segment [ongrid [expr {$segment + ($length - $drawn) / $segments}]]
+    }
+    return $segment
 }
 
 # DEVICES
