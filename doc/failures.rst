@@ -2351,3 +2351,23 @@ Core layout: Magic returns 0 after a script error
 a broken layout script would have left the last good GDS in place. Each
 ``make layout`` step now removes its output before it runs and fails when the
 output is missing.
+
+Core layout: Magic's merge misstates shared junctions
+-----------------------------------------------------
+
+``ext2spice merge`` writes a merged device with one finger's drain and source
+area and perimeter times M. On nodes that several devices share this put 8 %
+less junction area on outp and outn and 15 % less on vcenp and pb than the
+unmerged extraction. The extraction script now sums each merged device's
+junctions from its own fingers and writes it with total width and nf as the
+schematic does; the operating points of the merged netlist and the schematic
+then agree within 2 mV, where the w and M form sat up to 28 mV off.
+
+Core: MBA's fingers fall on a model bin with a negative Pclm
+-----------------------------------------------------------
+
+MBA is W 3.6 µm in four fingers of 0.9 µm at L 0.3 µm. At that finger width
+the tt model bin (nshort_model.22) has Pclm = −0.116, which ngspice's model
+check rejects as fatal; the benches run with ``ng_nomodcheck`` and so
+simulate it silently. The layout draws MBA as two fingers of 1.8 µm, which
+LVS accepts at the same width. The schematic should take nf = 2 as well.

@@ -173,10 +173,14 @@ neighbours and abut the diffusions of matched halves.
 Merged extraction
 -----------------
 
-``layout/extract.tcl`` flattens the GDS, extracts capacitance only with no
-threshold, and lets ``ext2spice merge aggressive`` join parallel fingers of one
-model, length and four nets into one instance with ``M`` (for example MLOADPA
-as ``w=10 M=20``). It writes ``build/layout/vco_core.merged.spice`` as
+``layout/extract.tcl`` flattens the GDS and extracts capacitance only, with no
+threshold. ``ext2spice merge aggressive`` joins the parallel fingers of one
+model, length and four nets, and the script then writes each merged device as
+the schematic does, with its total width and ``nf`` (MLOADPA as ``w=200
+nf=20``), and with the drain and source areas and perimeters summed from its
+own fingers in an unmerged extraction of the same cell. Magic's merge alone
+gives one finger's junctions times M, which put 8 % less drain and source area
+on outp and outn and 15 % less on vcenp and pb. The netlist is
 ``.subckt vco_core`` with the schematic's port order.
 
 .. list-table::
@@ -193,12 +197,15 @@ as ``w=10 M=20``). It writes ``build/layout/vco_core.merged.spice`` as
      - 1,352.8 fF in 238 capacitors
 
 The merged netlist keeps all of Magic's capacitance (signoff's pex check:
-``vco_core.wiring_fF`` = 1352.8).
+``vco_core.wiring_fF`` = 1352.8). In a scratch operating point at tt (vctrl
+0.9 V, vband and vamp at 0.65 V, the project's ngspice settings) the merged
+netlist and the schematic agree within 2 mV on outp, n3pa, pb, vcas, vcenp,
+tap0 and tap3.
 
 Checks
 ------
 
-``signoff run signoff/vco_core.toml -j 2`` on commit 315abc3 (30 s of wall
+``signoff run signoff/vco_core.toml -j 2`` on commit 0b69f29 (30 s of wall
 time, 36 CPU-seconds) gave:
 
 .. list-table::
