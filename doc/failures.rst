@@ -2358,10 +2358,9 @@ Core layout: Magic's merge misstates shared junctions
 ``ext2spice merge`` writes a merged device with one finger's drain and source
 area and perimeter times M. On nodes that several devices share this put 8 %
 less junction area on outp and outn and 15 % less on vcenp and pb than the
-unmerged extraction. The extraction script now sums each merged device's
-junctions from its own fingers and writes it with total width and nf as the
-schematic does; the operating points of the merged netlist and the schematic
-then agree within 2 mV, where the w and M form sat up to 28 mV off.
+unmerged extraction, and so too little junction capacitance on the tank. The
+extraction script now sums each merged device's junctions from its own
+fingers and writes it with total width and nf as the schematic does.
 
 Core: MBA's fingers fall on a model bin with a negative Pclm
 -----------------------------------------------------------

@@ -36,8 +36,7 @@ ext2spice -o merged.spice
 # times M, which misstates the junctions of a node shared by several devices
 # (outp by 8 % in the first cut). Each merged device gets the sums of its own
 # fingers instead, and is written as the schematic writes it, total width with
-# nf fingers: with w and M the operating points sat 14 to 28 mV off the
-# schematic's, with nf within 6 mV.
+# nf fingers.
 proc devices {path} {
     set file [open $path]
     set text [string map {"\n+" " "} [read $file]]
