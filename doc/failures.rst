@@ -2349,3 +2349,61 @@ below what the core bench's kit diode gives. The amplitude DAC at code 15
 gives 74.6 µA at tt and 75.4 µA at ff against 75 µA, but 63.6 µA at ss. The
 core bench holds the design currents, and the bands bench judges the trimmed
 range with the real DACs.
+
+Core layout: gyrator nodes loaded four times the floorplan estimate
+-------------------------------------------------------------------
+
+Before drawing we estimated 16 fF of wire on n3pa and n3na from the floorplan.
+The first extraction of the drawn core (commit c59274c) gave 82 and 80 fF, of
+which 34 fF was MLOADPA's drain stripes beside its source stripes in local
+interconnect and metal 1. Every drain stripe is now bare local interconnect
+with one contact under its bar, and only the source stripes carry metal 1;
+that brought n3pa to 65 fF and outp from 79 to 59 fF (commit 3212d0a), and
+the negative-resistance pairs moved beside the tank-side cascode took n3pa to
+60 fF (commit 315abc3). What is left is about 9 % of frequency on a 250 to
+300 fF gyrator node, most of the 14 % margin of the top band at ss, so the
+bands bench at ss must run on the extracted core before the band table is
+trusted.
+
+Core layout: snaked resistors extract short
+-------------------------------------------
+
+Magic extracts a snaked res_high_po shorter than the sum of its segments, by
+a fixed amount at each bend: RTREF came out 82.73 µm for 84.32 µm and LVS
+failed by more than 1 %. The layout script now extracts a trial of each
+snaked resistor first and lengthens its segments by the shortfall (RTREF and
+RS0 now match).
+
+Core layout: the kit's 0.35 µm snake fails DRC at its bends
+-----------------------------------------------------------
+
+RCAS drawn as a four-segment snake of the 0.35 µm res_high_po broke poly.9
+and P+poly.1a at every bend in Magic's rules. RCAS is now one straight body,
+turned flat in a row of its own.
+
+Core layout: Magic returns 0 after a script error
+-------------------------------------------------
+
+``magic -dnull -noconsole`` prints an error in its script and exits with 0, so
+a broken layout script would have left the last good GDS in place. Each
+``make layout`` step now removes its output before it runs and fails when the
+output is missing.
+
+Core layout: Magic's merge misstates shared junctions
+-----------------------------------------------------
+
+``ext2spice merge`` writes a merged device with one finger's drain and source
+area and perimeter times M. On nodes that several devices share this put 8 %
+less junction area on outp and outn and 15 % less on vcenp and pb than the
+unmerged extraction, and so too little junction capacitance on the tank. The
+extraction script now sums each merged device's junctions from its own
+fingers and writes it with total width and nf as the schematic does.
+
+Core: MBA's fingers fall on a model bin with a negative Pclm
+-----------------------------------------------------------
+
+MBA is W 3.6 µm in four fingers of 0.9 µm at L 0.3 µm. At that finger width
+the tt model bin (nshort_model.22) has Pclm = −0.116, which ngspice's model
+check rejects as fatal; the benches run with ``ng_nomodcheck`` and so
+simulate it silently. The layout draws MBA as two fingers of 1.8 µm, which
+LVS accepts at the same width. The schematic should take nf = 2 as well.
