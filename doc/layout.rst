@@ -205,8 +205,8 @@ tap0 and tap3.
 Checks
 ------
 
-``signoff run signoff/vco_core.toml -j 2`` on commit 0b69f29 (30 s of wall
-time, 36 CPU-seconds) gave:
+``signoff run signoff/vco_core.toml -j 2`` on commit 9ed4676 (27 s of wall
+time, 35 CPU-seconds) gave:
 
 .. list-table::
    :header-rows: 1
