@@ -18,8 +18,9 @@ the machine has, and CI does not make it.
 Floorplan
 ---------
 
-The rows run from the top of the cell down. The P-side half of each row is on
-the left and the N-side half mirrors it about the vertical axis.
+The rows run from the top of the cell down. The P side is on the left, and in
+every row but the ladder and bias rows the N-side half is the mirror image of
+the P-side half about the vertical axis.
 
 .. list-table::
    :header-rows: 1
@@ -29,11 +30,11 @@ the left and the N-side half mirrors it about the vertical axis.
    * - caps
      - CD0 to CD3, the tap decoupling MIM capacitors
    * - ladder
-     - RS0 to RS3 and RTREF (snaked res_high_po 1.41), MTREF and the two halves of MTMIR
+     - RS0 to RS3 and RTREF (res_high_po 1.41, RS0 and RTREF snaked), MTREF and the two halves of MTMIR
    * - slices
      - MV0 to MV3 and RB0 to RB3 of each side, one column per slice
    * - couple
-     - CC0 to CC3 of each side, each under its own slice column
+     - CC0 to CC3 of each side, packed under their slices
    * - loads
      - MLOADPB, MLOADPA, MPB, MLOADNA, MLOADNB
    * - gyro
@@ -163,8 +164,8 @@ Area
 
 The signoff LVS run gives ``vco_core.area_um2`` = 26,890 µm², the bounding
 box of the cell with its outer ring. The stretch row core_area asks for at most
-3,786 µm², and the row is missed by a factor of seven. The review's estimate
-for this schematic was 5,800 to 7,700 µm². The rows of generator
+3,786 µm², and the row is missed by a factor of seven. The design review
+(fifth round, R42) put this schematic near 5,800 to 7,700 µm². The rows of generator
 cells, each in its own ring, the channels between them and the MIM capacitors
 in rows of their own (2,776 µm² of capacitor) cost most of it. A denser cut
 would put the MIM capacitors over the transistor rows, share rings between
