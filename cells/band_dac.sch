@@ -72,12 +72,17 @@ C {lab_pin.sym} 1620 570 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 1580 600 0 0 {name=l38 lab=a2}
 C {lab_pin.sym} 1620 630 0 0 {name=l39 lab=a3}
 C {lab_pin.sym} 1620 600 0 0 {name=l40 lab=vdd}
-T {four more fingers, gain 26/22 when band1 is high} 40 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MW1 L=1 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four more fingers in two devices of two, gain 26/22 when band1 is high. The four-finger device fails the kit model check at ss} 40 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MW1 L=1 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l42 lab=a2}
 C {lab_pin.sym} 20 1230 0 0 {name=l43 lab=s1}
 C {lab_pin.sym} 20 1200 0 0 {name=l44 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 21400 0 0 {name=MW1_1 L=1 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 21370 0 0 {name=l41_MW11 lab=vdd}
+C {lab_pin.sym} -20 21400 0 0 {name=l42_MW11 lab=a2}
+C {lab_pin.sym} 20 21430 0 0 {name=l43_MW11 lab=s1}
+C {lab_pin.sym} 20 21400 0 0 {name=l44_MW11 lab=vdd}
 T {band1 inverter for the PMOS switch} 440 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MI1P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l45 lab=vdd}

@@ -104,24 +104,44 @@ C {lab_pin.sym} 2420 270 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 2380 300 0 0 {name=l58 lab=vbp}
 C {lab_pin.sym} 2420 330 0 0 {name=l59 lab=sp}
 C {lab_pin.sym} 2420 300 0 0 {name=l60 lab=vdd}
-T {W 3.12 L 1 in four fingers of the 3.5 uA unit: code bit 0, 14 uA} 2040 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MNM00 L=1 W=3.12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 1.56 L 1, two of two fingers of the 3.5 uA unit: code bit 0, 14 uA. Split because the kit model of a 3.12 um device at L 1 fails its parameter check} 2040 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MNM00 L=1 W=1.56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 0 {name=l85 lab=sn}
 C {lab_pin.sym} 1980 600 0 0 {name=l86 lab=gn0}
 C {lab_pin.sym} 2020 630 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 2020 600 0 0 {name=l88 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 20800 0 0 {name=MNM00_1 L=1 W=1.56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 20770 0 0 {name=l85_MNM001 lab=sn}
+C {lab_pin.sym} 1980 20800 0 0 {name=l86_MNM001 lab=gn0}
+C {lab_pin.sym} 2020 20830 0 0 {name=l87_MNM001 lab=vss}
+C {lab_pin.sym} 2020 20800 0 0 {name=l88_MNM001 lab=vss}
 T {W 6.84 in four fingers of the 3.5 uA unit: code bit 0, 14 uA} 2440 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MPM00 L=0.5 W=6.84 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 2380 600 0 0 {name=l90 lab=gp0}
 C {lab_pin.sym} 2420 630 0 0 {name=l91 lab=sp}
 C {lab_pin.sym} 2420 600 0 0 {name=l92 lab=vdd}
-T {W 6.24 L 1 in eight fingers of the 3.5 uA unit: code bit 1, 28 uA} 2040 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MNM10 L=1 W=6.24 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 1.56 L 1, four of two fingers of the 3.5 uA unit: code bit 1, 28 uA. Split like bit 0, for the same model check} 2040 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MNM10 L=1 W=1.56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 0 {name=l117 lab=sn}
 C {lab_pin.sym} 1980 900 0 0 {name=l118 lab=gn1}
 C {lab_pin.sym} 2020 930 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 2020 900 0 0 {name=l120 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 21100 0 0 {name=MNM10_1 L=1 W=1.56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 21070 0 0 {name=l117_MNM101 lab=sn}
+C {lab_pin.sym} 1980 21100 0 0 {name=l118_MNM101 lab=gn1}
+C {lab_pin.sym} 2020 21130 0 0 {name=l119_MNM101 lab=vss}
+C {lab_pin.sym} 2020 21100 0 0 {name=l120_MNM101 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 21300 0 0 {name=MNM10_2 L=1 W=1.56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 21270 0 0 {name=l117_MNM102 lab=sn}
+C {lab_pin.sym} 1980 21300 0 0 {name=l118_MNM102 lab=gn1}
+C {lab_pin.sym} 2020 21330 0 0 {name=l119_MNM102 lab=vss}
+C {lab_pin.sym} 2020 21300 0 0 {name=l120_MNM102 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 21500 0 0 {name=MNM10_3 L=1 W=1.56 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 21470 0 0 {name=l117_MNM103 lab=sn}
+C {lab_pin.sym} 1980 21500 0 0 {name=l118_MNM103 lab=gn1}
+C {lab_pin.sym} 2020 21530 0 0 {name=l119_MNM103 lab=vss}
+C {lab_pin.sym} 2020 21500 0 0 {name=l120_MNM103 lab=vss}
 T {W 13.68 in eight fingers of the 3.5 uA unit: code bit 1, 28 uA} 2440 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 900 0 0 {name=MPM10 L=0.5 W=13.68 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 870 0 0 {name=l121 lab=vdd}

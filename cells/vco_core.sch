@@ -394,8 +394,8 @@ C {lab_pin.sym} 20 6570 0 0 {name=l193 lab=pb}
 C {lab_pin.sym} -20 6600 0 0 {name=l194 lab=vband}
 C {lab_pin.sym} 20 6630 0 0 {name=l195 lab=vss}
 C {lab_pin.sym} 20 6600 0 0 {name=l196 lab=vss}
-T {W 3.6 L 0.3: amplitude share, about 3.6 times the pair's DC draw, holds the frequency within 4 % from amp code 2 to 15} 440 6520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 6600 0 0 {name=MBA L=0.3 W=3.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 3.6 L 0.3 in two fingers: amplitude share, holds the frequency within 4 % from amp code 2 to 15. Four fingers of 0.9 um land on a kit bin that fails its parameter check} 440 6520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 6600 0 0 {name=MBA L=0.3 W=3.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 6570 0 0 {name=l197 lab=pb}
 C {lab_pin.sym} 380 6600 0 0 {name=l198 lab=vamp}
 C {lab_pin.sym} 420 6630 0 0 {name=l199 lab=vss}
