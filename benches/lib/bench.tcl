@@ -35,10 +35,11 @@ proc bench::setup {} {
         }
     }
 
-    # One thread a run, as signoff itself sets it.
+    # One thread a run, as signoff itself sets it. Unlike signoff's own
+    # set-up, the model parameter check stays on, because a device on a kit
+    # bin that fails it simulates with nonsense parameters.
     set handle [open [file join $dir .spiceinit] w]
     puts $handle "set num_threads=1"
-    puts $handle "set ng_nomodcheck"
     puts $handle "set norefvalue"
     puts $handle "set numdgt=15"
     puts $handle "set ngbehavior=hsa"
