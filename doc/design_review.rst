@@ -394,3 +394,42 @@ still said four windows and now says six.
        before the step stays and the loop bench keeps its 60-minute limit
        (pending row loop_prestep_error). The settling run ends ten cycles
        after the error has held below 50 ps (R23).
+
+Fifth round
+-----------
+
+The fifth round read the two-run loop bench, its lock rows and its
+waveforms, and then the plan for drawing the oscillator core. R34 to R37 come
+from the first reading and R38 to R42 from a reviewer of the layout plan who
+also read the sign-off command's rules for drawn blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Bench and status
+   * - R34
+     - The lock rows said "every block as transistors" while their figure
+       came from the settling run, whose oscillator and dividers are
+       behavioural, and the ten-cycle transistor run's count and correction
+       stopped the bench without a figure.
+     - serious
+     - The lock rows name the settling run, and two rows judge the ten-cycle
+       run at every corner (lock_count_transistors and
+       lock_correction_transistors), printed before the bench stops.
+     - loop bench at tt, ss and ff: both figures 1 (commit 37502a0,
+       schematic). Met.
+   * - R35
+     - No run showed the loop settling with every analog block as
+       transistors since the two-run form landed.
+     - serious
+     - ``make loop-transistors`` runs the old single settling run on today's
+       blocks at tt, ss and ff, outside CI.
+     - loop_transistors bench (commit 486f0ff, schematic): 13.36, 6.25 and
+       17.52 ps after the step, 6.21, 5.18 and 5.17 % agreement, 632 to
+       723 s of CPU a corner. The error before the step misses 10 ps at ss
+       and ff (pending row loop_prestep_error).

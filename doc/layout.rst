@@ -47,10 +47,10 @@ the P-side half about the vertical axis.
      - RCAS, drawn straight and turned flat
 
 The table gives the schematic's total W and finger count, and the kit's
-generator takes the width of one finger, so each finger is drawn at W/nf. MBA
-is the one device drawn with other fingers: two of 1.8 µm where the schematic
-has four of 0.9 µm, because a 0.9 µm finger is too short for a source bar and
-a drain bar. LVS compares the merged width, 3.6 µm in both.
+generator takes the width of one finger, so each finger is drawn at W/nf. The
+A B A arrangements draw MNRPA, MNRNA and the tails MTAILPA and MTAILNA as two
+halves, so the extracted netlist carries them as two fingers where the
+schematic has one of the same total width; LVS compares the merged width.
 
 Between two rows runs a channel of horizontal metal 2 tracks. Each device
 carries metal 2 bars across its fingers (via 1 onto the source stripes, the
