@@ -406,7 +406,7 @@ C {lab_pin.sym} 820 6570 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 780 6600 0 0 {name=l202 lab=tref}
 C {lab_pin.sym} 820 6630 0 0 {name=l203 lab=tref}
 C {lab_pin.sym} 820 6600 0 0 {name=l204 lab=vdd}
-T {19.7 k, one body: about 40 uA through the replica, vdd minus its Vsg. W 1.41 so the ladder bodies share one width and keep the tap ratios against the replica} 1240 6520 0 0 0.2 0.2 {}
+T {19.7 k, one body: about 40 uA through the replica, vdd minus its Vsg. W 1.41 for every ladder body keeps the tap ratios over the corners, and its mismatch stays well below the mirror's} 1240 6520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 6600 0 0 {name=RTREF W=1.41 L=84.32 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 6570 0 0 {name=l205 lab=tref}
 C {lab_pin.sym} 1200 6630 0 0 {name=l206 lab=vss}
@@ -417,7 +417,7 @@ C {lab_pin.sym} 1620 6570 0 0 {name=l208 lab=vdd}
 C {lab_pin.sym} 1580 6600 0 0 {name=l209 lab=tref}
 C {lab_pin.sym} 1620 6630 0 0 {name=l210 lab=tap3}
 C {lab_pin.sym} 1620 6600 0 0 {name=l211 lab=vdd}
-T {2.56 k, W 1.41 like the string: tap3 at 1.30 V, 0.2 V above tap2 (tt)} 40 7120 0 0 0.2 0.2 {}
+T {2.56 k, W 1.41 like RTREF: tap3 at 1.30 V, 0.2 V above tap2 (tt)} 40 7120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 7200 0 0 {name=RS3 W=1.41 L=9.93 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 7170 0 0 {name=l212 lab=tap3}
 C {lab_pin.sym} 0 7230 0 0 {name=l213 lab=tap2}
@@ -427,7 +427,7 @@ C {sky130_fd_pr/res_high_po.sym} 400 7200 0 0 {name=RS2 W=1.41 L=9.93 model=res_
 C {lab_pin.sym} 400 7170 0 0 {name=l215 lab=tap2}
 C {lab_pin.sym} 400 7230 0 0 {name=l216 lab=tap1}
 C {lab_pin.sym} 380 7200 0 0 {name=l217 lab=vss}
-T {1.33 k: tap1 at 0.90 V} 840 7120 0 0 0.2 0.2 {}
+T {1.33 k: tap1 at 0.89 V} 840 7120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 7200 0 0 {name=RS1 W=1.41 L=4.57 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 7170 0 0 {name=l218 lab=tap1}
 C {lab_pin.sym} 800 7230 0 0 {name=l219 lab=tap0}
