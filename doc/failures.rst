@@ -2321,13 +2321,14 @@ The schematic of vco_core carries no wire load inside the cell, only the
 wire capacitance of the drawn core on its nodes as plain capacitors to ground
 in a scratch copy of the netlist and ran the bands bench on it (schematic of
 commit 678cd15 with the capacitors added, not an extracted netlist). The
-figures come from a Magic extraction of the drawn core (commit 3212d0a,
-capacitance only), with every capacitor that touches a node counted to
-ground: 62 and 65 fF on n3na and n3pa, 29 and 31 fF on n3nb and n3pb, 13 to
-18 fF on the n2 nodes, 28 fF on vcenp and vcenn, 55 and 59 fF on outn and
-outp, 69 fF on vctrl and 61 to 103 fF on the taps. The first floorplan
-estimate of the same wiring (3 to 16 fF on the gyrator nodes, 12 fF on each
-tank node, 3 to 8 fF elsewhere) was run the same way.
+figures come from Magic extractions of the drawn core (capacitance only),
+with every capacitor that touches a node counted to ground. In the layout of
+commit 315abc3 that is 59 and 60 fF on n3na and n3pa, 31 and 32 fF on n3nb
+and n3pb, 11 to 16 fF on the n2 nodes, 25 and 26 fF on vcenn and vcenp, 57
+and 59 fF on outn and outp, 67 fF on vctrl and 67 to 103 fF on the taps. The
+earlier layout of commit 3212d0a had up to 65 fF on the n3 nodes, and the
+first floorplan estimate 3 to 16 fF on the gyrator nodes, 12 fF on each tank
+node and 3 to 8 fF elsewhere.
 
 .. list-table::
    :header-rows: 1
@@ -2350,36 +2351,45 @@ tank node, 3 to 8 fF elsewhere) was run the same way.
      - 70.5 %
      - 12, 13, 13
      - 2, 2, 1, 1 (bands 11 to 14)
-   * - extraction
+   * - layout of 3212d0a
      - 0.844 GHz
      - 1.040 GHz
      - 73.4 %
-     - 15, 15, 15 (52.5 MHz five counts short)
+     - 15, 15, 15 (52.5 MHz six counts short)
      - 0, 0 (bands 14 and 15)
+   * - layout of 315abc3
+     - 0.819 GHz
+     - 1.056 GHz
+     - 73.2 %
+     - 14, 15, 15 (52.5 MHz five counts short)
+     - 0, 0, 0 (bands 13 to 15)
 
-With the extracted capacitance every band's frequency at vmid falls by 20 to
-21 % at ss, 22 % at tt and 22 to 23 % at ff. At ss all three references
-calibrate onto band 15, whose top at 1.35 V is 1.04 GHz, so 52.5 MHz misses
-(cal_err_52p5 = 1) and range_high fails. At tt (0.852 to 1.221 GHz) and ff
-(0.872 to 1.278 GHz) the range is still met, but every trim at ff and the two
-top bands' trims at tt end at amplitude code 0, the bottom of the DAC. The
-floorplan estimate cost 5.9 to 7.1 % at every corner and met every row. The
-tt and ff shifts are read against the committed band tables, whose ss table
-the unloaded run repeats within 0.01 %.
+With the capacitance of 315abc3 every band's frequency at vmid falls by 18.7
+to 20.0 % at ss, 20.6 to 20.8 % at tt and 20.6 to 21.6 % at ff. At ss the three rows are met, but
+only just: band 15 reaches 1.056 GHz at 1.35 V, so 52.5 MHz locks at
+vctrl 1.27 V where Kvco is 92 MHz/V (a 2.17:1 spread against the 2:1 that the
+loop is designed for), and calibration, which judges band 15 at vmid, counts
+59 for 64 and flags 52.5 MHz (cal_err_52p5 = 1). Every trim at ss ends at
+amplitude code 0, the bottom of the DAC. At tt (0.865 to 1.239 GHz) and ff
+(0.849 to 1.261 GHz) the range is met, with the two top bands at tt and all
+but band 8 at ff trimmed to code 0. The floorplan estimate cost 5.9 to 7.1 %
+at every corner and met every row. The tt and ff shifts are read against the
+committed band tables, whose ss table the unloaded run repeats within
+0.01 %.
 
-The node groups do not add. At ss the gyrator nodes alone (n2 and n3) lower
-every frequency by 24 to 25 % and raise the swing of band 15 at code 12 from
-337 to 421 mV. Both 50 and 52.5 MHz then miss on band 15, and the bench
-stops before its range figures. The tank and centre nodes alone (outp, outn,
-vcenp, vcenn) raise every frequency by 2.7 to 4.7 % and lower that swing to
-298 mV. The taps and vctrl alone
-move no frequency by more than 0.1 % (range 0.802 to 1.197 GHz).
+The node groups do not add. With the loads of 3212d0a at ss, the gyrator
+nodes alone (n2 and n3) lower every frequency by 24 to 25 % and raise the
+swing of band 15 at code 12 from 337 to 421 mV, and both 50 and 52.5 MHz then
+miss on band 15, so the bench stops before its range figures. The tank and
+centre nodes alone (outp, outn, vcenp, vcenn) raise every frequency by 2.7 to
+4.7 % and lower that swing to 298 mV. The taps and vctrl alone move no
+frequency by more than 0.1 % (range 0.802 to 1.197 GHz).
 
 The gyrator's internal nodes carry the loss (R36), at four times the
-floorplan's figure. About 20 fF of n3pa's 65 fF lies between MLOADPA's drain
-and source stripes. The fix is open. The n3 and n2 wiring
-must come down (stripes and routes kept short and symmetric), or the band DAC
-and gyrator must put the top band at ss well above 1.05 GHz with that
-capacitance. The band tables of all three corners are then set again from
-bands runs on the extracted core, since a table cannot cover a frequency
-that the core does not reach.
+floorplan's figure. About 20 fF of n3pa's 60 fF lies between MLOADPA's drain
+and source stripes. The fix is open. The n3 and n2 wiring must come down
+(stripes and routes kept short and symmetric), or the band DAC and gyrator
+must put the top band at ss well above 1.05 GHz with that capacitance. The
+band tables of all three corners are then set again from bands runs on the
+extracted core, since a table cannot cover a frequency that the core does
+not reach.
