@@ -2365,17 +2365,17 @@ node and 3 to 8 fF elsewhere.
      - 0, 0, 0 (bands 13 to 15)
 
 With the capacitance of 315abc3 every band's frequency at vmid falls by 18.7
-to 20.0 % at ss, 20.6 to 20.8 % at tt and 20.6 to 21.6 % at ff. At ss the three rows are met, but
-only just: band 15 reaches 1.056 GHz at 1.35 V, so 52.5 MHz locks at
-vctrl 1.27 V where Kvco is 92 MHz/V (a 2.17:1 spread against the 2:1 that the
-loop is designed for), and calibration, which judges band 15 at vmid, counts
-59 for 64 and flags 52.5 MHz (cal_err_52p5 = 1). Every trim at ss ends at
-amplitude code 0, the bottom of the DAC. At tt (0.865 to 1.239 GHz) and ff
-(0.849 to 1.261 GHz) the range is met, with the two top bands at tt and all
-but band 8 at ff trimmed to code 0. The floorplan estimate cost 5.9 to 7.1 %
-at every corner and met every row. The tt and ff shifts are read against the
-committed band tables, whose ss table the unloaded run repeats within
-0.01 %.
+to 20.0 % at ss, 20.6 to 20.8 % at tt and 20.6 to 21.6 % at ff. At ss the
+three rows are met, but only just. Band 15 reaches 1.056 GHz at 1.35 V, so
+52.5 MHz locks at vctrl 1.27 V, where Kvco is 92 MHz/V (a 2.17:1 spread
+against the 2:1 that the loop is designed for), and calibration, which judges
+band 15 at vmid, counts 59 for 64 and flags 52.5 MHz (cal_err_52p5 = 1). Every
+trim at ss ends at amplitude code 0, the bottom of the DAC. At tt (0.865 to
+1.239 GHz) and ff (0.849 to 1.261 GHz) the range is met, with the two top
+bands at tt and all but band 8 at ff trimmed to code 0. The floorplan estimate
+cost 5.9 to 7.1 % at every corner and met every row. The tt and ff shifts are
+read against the committed band tables, whose ss table the unloaded run
+repeats within 0.01 %.
 
 The node groups do not add. With the loads of 3212d0a at ss, the gyrator
 nodes alone (n2 and n3) lower every frequency by 24 to 25 % and raise the
