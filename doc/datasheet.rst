@@ -208,9 +208,59 @@ when cold to 320 mV when hot.
 Area
 ----
 
-No block is drawn yet, so no area is given. The oscillator core is drawn
-first, against the 3786 µm² of the reference paper's floating-active-inductor
-oscillator.
+The oscillator core is the one block drawn so far (``layout/vco_core.tcl``,
+``doc/layout.rst``). Its area is the bounding box that signoff's LVS reports
+(``vco_core.area_um2``), measured on the drawn layout. Every other block is
+still a schematic, so its area is not known and none is estimated here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - vco_core
+     - AREA_CORE µm²
+     - drawn, ``signoff run signoff/vco_core.toml`` on commit AREA_COMMIT
+   * - every other block
+     - not drawn
+     - none
+
+The stretch row core_area asks for at most 3,786 µm², the oscillator of the
+reference paper, which holds neither a slice ladder nor a cascode replica.
+Our core misses it by about AREA_RATIO times.
+
+The drawn core alone (bench core, extracted) covers every band at both ends
+of the pump's range at amplitude code 15, with its DAC inputs from kit diodes
+at the design currents:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest
+     - Highest
+     - Smallest overlap
+   * - tt
+     - CORE_TT_LOW GHz
+     - CORE_TT_HIGH GHz
+     - CORE_TT_OVL %
+   * - ss
+     - CORE_SS_LOW GHz
+     - CORE_SS_HIGH GHz
+     - CORE_SS_OVL %
+   * - ff
+     - CORE_FF_LOW GHz
+     - CORE_FF_HIGH GHz
+     - CORE_FF_OVL %
+
+These come from the CI run that the README names, on the merged extraction.
+The extracted core runs about 20 % below its schematic at the same currents,
+because the drawn gyrator nodes carry far more wire than the schematic's
+estimates. The loop's own configuration still simulates the schematic core,
+so the trimmed range in the results above is the schematic's; with the drawn
+core's loads the top band at ss no longer reaches 52.5 MHz (pending rows
+core_wire_loads and extracted_core_in_loop).
 
 Plots
 -----
@@ -229,3 +279,8 @@ The phase noise by source is an estimate from device noise and the measured
 sensitivities, at the worst case of the noise bench at tt (the hand-off
 between bands 6 and 7, one count low) on commit 1d37f43, schematic. It is
 drawn by ``scripts/plots.tcl`` from that run's folder.
+
+.. image:: vco_core_layout.png
+
+The drawn oscillator core, drawn by ``layout/plot.tcl`` from the GDS that
+``make layout`` writes.

@@ -433,3 +433,75 @@ also read the sign-off command's rules for drawn blocks.
        17.52 ps after the step, 6.21, 5.18 and 5.17 % agreement, 632 to
        723 s of CPU a corner. The error before the step misses 10 ps at ss
        and ff (pending row loop_prestep_error).
+   * - R36
+     - The gyrator's internal node sets the inductance, so its wire adds to L
+       directly, and the top band at ss had 14 % over 1.05 GHz on the
+       schematic.
+     - serious
+     - Floorplan wire loads checked against the estimates before drawing,
+       and the bands bench at ss run with the larger loads.
+     - The floorplan estimate (3 to 16 fF on the gyrator nodes) met every row
+       at ss, but the drawn core carries about four times that. With the
+       extracted loads on the schematic the bands bench at ss reaches
+       1.056 GHz and 52.5 MHz no longer calibrates (scratch runs on commit
+       678cd15, schematic with plain capacitors). Not mended: pending rows
+       core_wire_loads and extracted_core_in_loop.
+   * - R37
+     - A core bench that repeated the bands bench's trims would add about
+       75 CPU-minutes with its fault.
+     - serious
+     - Bench core sweeps every band at both ends of the pump's range at
+       amplitude code 15, without trims, within 4 CPU-minutes a corner.
+     - core bench at tt, ss and ff (see R38).
+   * - R38
+     - A core bench holding undrawn cells could never pass in a
+       configuration of kind analog.
+     - serious
+     - Bench core holds the extracted core and kit devices only: kit diodes
+       for vband and vamp at each code's design current, and copies of the
+       detector's and buffer's inputs on the tank.
+     - core bench, extracted core (commit e17a48a): 0.575 to 1.212 GHz at
+       tt, 0.480 to 1.250 GHz at ss, 0.737 to 1.282 GHz at ff, overlap at
+       least 42.1 %, 111 to 169 s of CPU a corner. Met.
+   * - R39
+     - Magic extracts one transistor a gate stripe, so the core's fingers
+       come back as about 300 instances and every bench holding the core
+       slows down.
+     - serious
+     - The project's own extraction merges parallel fingers
+       (``ext2spice merge``) and keeps every wire capacitor, named by
+       ``extracted``.
+     - 83 instances against 280 in Magic's flat extraction, with all of its
+       1,352.8 fF (commit e17a48a). One bands point at tt (band 0, 342 ns)
+       took 30.5 s of CPU on the schematic and 38.4 s on the merged netlist,
+       1.26 times as long (scratch decks from the bands bench, commit
+       5736320, run side by side).
+   * - R40
+     - With the drawn core's configuration run after the loop's, CI would
+       take about 45 minutes and over 200 CPU-minutes.
+     - serious
+     - The two configurations run side by side, the loop's on all cores but
+       one and the core's on one; the layout fault reruns no bench.
+     - README CI table.
+   * - R41
+     - A gyrator node routed the long way moves no core row, so it cannot be
+       an honest fault.
+     - moderate
+     - The layout fault is a wiring slip caught by LVS: one slice coupler
+       landed on outp in place of n3pa. An honest detour on a gyrator node
+       adds 2 to 4 fF, under 1 % of frequency against 14 % of margin, so no
+       drawn slip moves a core row.
+     - vco_core_coupler_on_outp fails lvs in ``signoff run
+       signoff/vco_core.toml``.
+   * - R42
+     - The ladder's resistors were ten parallel copies of W 0.35 units
+       (59 bodies, 3,795 µm of res_high_po), a hundred times the area of one
+       body of the same value.
+     - moderate
+     - Each ladder resistor is one body of W 1.41 at its value (RTREF
+       84.32 µm, RS3 and RS2 9.93, RS1 4.57, RS0 41.98 µm), the shared
+       width keeping the tap ratios.
+     - Taps within 0.12 mV of the old string at tt, 1.7 mV at ss and 1.2 mV
+       at ff. The vco bench settles within 165, 246 and 121 ns of a start and
+       125, 145 and 246 ns of a four-code band change at tt, ss and ff
+       (commit 09f2e47, schematic), against 300 ns. Met.
