@@ -87,17 +87,17 @@ set devices {
 }
 
 # FLOORPLAN
-# Rows from the top. A name with .k is part k of a split device, /r turns a
+# Rows from the top; an empty row only opens a channel below it. A name with .k is part k of a split device, /r turns a
 # resistor flat, /m flips a capacitor left to right; DUMMY.n draws a shorted dummy of that device's finger; a
 # number is a gap in um.
 # The two halves mirror about x = 0, the P side on the left.
 set rows {
-    {caps   {CD0 2 CD1 2 CD2 2 CD3}}
-    {ladder {RS0 1 RS1 1 RS2 1 RS3 1 RTREF 2 MTREF 0 MTMIR.1 0 MTMIR.2}}
-    {slices {MV3P 1 RB3P 3.89 MV2P 1 RB2P 3.89 MV1P 1 RB1P 3.89 MV0P 1 RB0P 3.89
-             RB0N 1 MV0N 3.89 RB1N 1 MV1N 3.89 RB2N 1 MV2N 3.89 RB3N 1 MV3N}}
-    {couple {CC3P 1.5 CC2P 1.5 CC1P 1.5 CC0P 3 CC0N/m 1.5 CC1N/m 1.5 CC2N/m 1.5 CC3N/m}}
-    {loads  {MLOADPB 0 MLOADPA 2 MPB 2 MLOADNA 0 MLOADNB}}
+    {top    {}}
+    {ladder {CD0 2 RS0 1 RS1 1 RS2 1 RS3 1 RTREF 2 MTREF 0 MTMIR.1 0 MTMIR.2 2 CD3}}
+    {slices {CD1 2 MV3P 1 RB3P 3.89 MV2P 1 RB2P 3.89 MV1P 1 RB1P 3.89 MV0P 1 RB0P 3.89
+             RB0N 1 MV0N 3.89 RB1N 1 MV1N 3.89 RB2N 1 MV2N 3.89 RB3N 1 MV3N 2 CD2/m}}
+    {loads  {MLOADPB 3.2 CC3P 1.5 CC2P 1.5 CC1P 1.5 CC0P 1.5 MLOADPA 4 MPB 4
+             MLOADNA 1.5 CC0N/m 1.5 CC1N/m 1.5 CC2N/m 1.5 CC3N/m 3.2 MLOADNB}}
     {gyro   {MCASPB 2 MFBPB 2 DUMMY.MNRPB 1 MNRPA.1 2 MNRPB 2 MNRPA.2 1 DUMMY.MNRPB 2
              MCASPA 1 MFBPA 1 MGMPA 2
              DUMMY.MXP 1 MXP.1 1 MXN.1 1 MXN.2 1 MXP.2 1 DUMMY.MXP 2
@@ -107,8 +107,7 @@ set rows {
              MBB 2 MBA 2 MRBAND 2 MRCAS 2 MRGM 2 MRFB 2 MRPAIR 2 MRSENSE 2 MREXCESS 2 MRPULL 2
              MRDIODE 1.4 MRLOAD 1.4 MRGMCOPY 2
              DUMMY.MTAILNB 1 MTAILNA.2 2 MTAILNB 2 MTAILNA.1 1 DUMMY.MTAILNB 1 MSINKN 1 MGMNB}}
-    {bottom {CDEGP 2 CCAS 2 CDEGN/m}}
-    {flat   {RCAS/r}}
+    {bottom {CDEGP 2 CCAS 2 RCAS/r 2 CDEGN/m}}
 }
 
 # Nets of the P side and their N-side images, given the same tracks
@@ -613,6 +612,10 @@ foreach row $rows {
             if {![dict exists $instances $item]} {error "row $row_name: no device $item"}
             lappend resolved $item
         }
+    }
+    if {![llength $resolved]} {
+        incr row_index
+        continue
     }
     set total 0.0
     foreach item $resolved {
