@@ -121,13 +121,13 @@ set ports {vdd vss vctrl outp outn vband vamp}
 set grid 0.005
 set bar_h 0.42        ;# m2 bar over a device
 set track_h 0.48      ;# m2 track in a channel
-set track_pitch 0.80
+set track_pitch 0.68
 set stub_w 0.39       ;# m3 stub and riser, as wide as a via2 pad
 set stub_pitch 0.7
 set stub_grid 1.4     ;# stubs of a row sit on its grid, the next row's
                       ;# grid halfway between, so no two stubs meet
-set channel_margin 0.9
-set ring_margin 2.0
+set channel_margin 0.45
+set ring_margin 1.5
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build layout]
