@@ -1,13 +1,14 @@
 # DEVICE TABLE
-# MOS: name model W(total) L nf parts {d g s b}; each part draws nf/parts
-# fingers of W/nf. Resistors: name model W L segments {a b}, body on the
+# MOS: name model W(total) L nf parts {d g s b} [cover]; each part draws
+# nf/parts fingers of W/nf, with diffusion contacts over cover % of each
+# finger (100 unless given). Resistors: name model W L segments {a b}, body on the
 # substrate, a the lower end. MIM: name model W L {top bottom}.
 set devices {
-    {MLOADPA  pfet 200   0.3  20 1 {n3pa pb vdd vdd}}
-    {MCASPA   nfet 20    0.15 2  1 {n3pa vcas n2pa vss}}
+    {MLOADPA  pfet 200   0.3  20 1 {n3pa pb vdd vdd} 50}
+    {MCASPA   nfet 20    0.15 2  1 {n3pa vcas n2pa vss} 50}
     {MGMPA    nfet 64    0.15 8  1 {n2pa outp vss vss}}
-    {MFBPA    nfet 80    0.15 8  1 {vdd n3pa outp vss}}
-    {MLOADPB  pfet 100   0.3  10 1 {n3pb pb vdd vdd}}
+    {MFBPA    nfet 80    0.15 8  1 {vdd n3pa outp vss} 50}
+    {MLOADPB  pfet 100   0.3  10 1 {n3pb pb vdd vdd} 50}
     {MCASPB   nfet 10    0.15 1  1 {n3pb vcas n2pb vss}}
     {MGMPB    nfet 32    0.15 4  1 {n2pb vcenp vss vss}}
     {MFBPB    nfet 40    0.15 4  1 {vdd n3pb vcenp vss}}
@@ -16,11 +17,11 @@ set devices {
     {MNRPB    nfet 8     0.15 1  1 {n3pb n3pa tpb vss}}
     {MTAILPA  nfet 4     0.3  2  2 {tpa vamp vss vss}}
     {MTAILPB  nfet 2     0.3  1  1 {tpb vamp vss vss}}
-    {MLOADNA  pfet 200   0.3  20 1 {n3na pb vdd vdd}}
-    {MCASNA   nfet 20    0.15 2  1 {n3na vcas n2na vss}}
+    {MLOADNA  pfet 200   0.3  20 1 {n3na pb vdd vdd} 50}
+    {MCASNA   nfet 20    0.15 2  1 {n3na vcas n2na vss} 50}
     {MGMNA    nfet 64    0.15 8  1 {n2na outn vss vss}}
-    {MFBNA    nfet 80    0.15 8  1 {vdd n3na outn vss}}
-    {MLOADNB  pfet 100   0.3  10 1 {n3nb pb vdd vdd}}
+    {MFBNA    nfet 80    0.15 8  1 {vdd n3na outn vss} 50}
+    {MLOADNB  pfet 100   0.3  10 1 {n3nb pb vdd vdd} 50}
     {MCASNB   nfet 10    0.15 1  1 {n3nb vcas n2nb vss}}
     {MGMNB    nfet 32    0.15 4  1 {n2nb vcenn vss vss}}
     {MFBNB    nfet 40    0.15 4  1 {vdd n3nb vcenn vss}}
@@ -311,7 +312,8 @@ foreach device $devices {
     set model [lindex $device 1]
     switch $model {
         nfet - pfet {
-            lassign $device name model width length fingers parts nets
+            lassign $device name model width length fingers parts nets cover
+            if {$cover eq ""} {set cover 100}
             set finger [expr {double($width) / $fingers}]
             set per_part [expr {$fingers / $parts}]
             if {$per_part * $parts != $fingers} {
@@ -320,7 +322,7 @@ foreach device $devices {
             for {set k 1} {$k <= $parts} {incr k} {
                 set inst [expr {$parts > 1 ? "$name.$k" : $name}]
                 set cell [generate [string map {. _} $inst] $model \
-                    w $finger l $length nf $per_part topc 1 botc 0 guard 1 viadrn 100 viasrc 0]
+                    w $finger l $length nf $per_part topc 1 botc 0 guard 1 viadrn 100 viasrc 0 diffcov $cover]
                 dict set cell nets $nets
                 dict set instances $inst $cell
             }
