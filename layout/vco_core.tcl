@@ -9,12 +9,12 @@ set devices {
     {MGMPA    nfet 64    0.15 8  1 {n2pa outp vss vss}}
     {MFBPA    nfet 80    0.15 8  1 {outp n3pa vdd vss} 50}
     {MLOADPB  pfet 100   0.3  10 1 {n3pb pb vdd vdd} 50}
-    {MCASPB   nfet 10    0.15 1  1 {n3pb vcas n2pb vss}}
+    {MCASPB   nfet 10    0.15 1  1 {n3pb vcas n2pb vss} 50}
     {MGMPB    nfet 32    0.15 4  1 {n2pb vcenp vss vss}}
     {MFBPB    nfet 40    0.15 4  1 {vcenp n3pb vdd vss}}
     {MSINKP   nfet 65    0.3  4  1 {vcenp vcenp vss vss}}
-    {MNRPA    nfet 16    0.15 2  2 {n3pa n3pb tpa vss}}
-    {MNRPB    nfet 8     0.15 1  1 {n3pb n3pa tpb vss}}
+    {MNRPA    nfet 16    0.15 2  2 {n3pa n3pb tpa vss} 50}
+    {MNRPB    nfet 8     0.15 1  1 {n3pb n3pa tpb vss} 50}
     {MTAILPA  nfet 4     0.3  2  2 {tpa vamp vss vss}}
     {MTAILPB  nfet 2     0.3  1  1 {tpb vamp vss vss}}
     {MLOADNA  pfet 200   0.3  20 1 {n3na pb vdd vdd} 50}
@@ -22,12 +22,12 @@ set devices {
     {MGMNA    nfet 64    0.15 8  1 {n2na outn vss vss}}
     {MFBNA    nfet 80    0.15 8  1 {outn n3na vdd vss} 50}
     {MLOADNB  pfet 100   0.3  10 1 {n3nb pb vdd vdd} 50}
-    {MCASNB   nfet 10    0.15 1  1 {n3nb vcas n2nb vss}}
+    {MCASNB   nfet 10    0.15 1  1 {n3nb vcas n2nb vss} 50}
     {MGMNB    nfet 32    0.15 4  1 {n2nb vcenn vss vss}}
     {MFBNB    nfet 40    0.15 4  1 {vcenn n3nb vdd vss}}
     {MSINKN   nfet 65    0.3  4  1 {vcenn vcenn vss vss}}
-    {MNRNA    nfet 16    0.15 2  2 {n3na n3nb tna vss}}
-    {MNRNB    nfet 8     0.15 1  1 {n3nb n3na tnb vss}}
+    {MNRNA    nfet 16    0.15 2  2 {n3na n3nb tna vss} 50}
+    {MNRNB    nfet 8     0.15 1  1 {n3nb n3na tnb vss} 50}
     {MTAILNA  nfet 4     0.3  2  2 {tna vamp vss vss}}
     {MTAILNB  nfet 2     0.3  1  1 {tnb vamp vss vss}}
     {MXP      nfet 130   0.3  8  2 {outp outn vss vss}}
@@ -326,7 +326,7 @@ foreach device $devices {
                 dict set cell nets $nets
                 dict set instances $inst $cell
             }
-            dict set mos $name [list $model $finger $length $nets]
+            dict set mos $name [list $model $finger $length $nets $cover]
         }
         res0p35 - res1p41 {
             lassign $device name model width length segments nets
@@ -347,9 +347,9 @@ foreach device $devices {
 
 # Shorted dummy of a device's finger, all terminals on its body net
 proc dummy {device} {
-    lassign [dict get $::mos $device] model finger length nets
+    lassign [dict get $::mos $device] model finger length nets cover
     set name ${device}_dummy[incr ::dummy_count]
-    set cell [generate $name $model w $finger l $length nf 1 topc 1 botc 0 guard 1 viadrn 100 viasrc 0]
+    set cell [generate $name $model w $finger l $length nf 1 topc 1 botc 0 guard 1 viadrn 100 viasrc 0 diffcov $cover]
     dict set cell nets [lrepeat 4 [lindex $nets 3]]
     dict set ::instances $name $cell
     return $name
