@@ -7,11 +7,11 @@ set devices {
     {MLOADPA  pfet 200   0.3  20 1 {n3pa pb vdd vdd} 50}
     {MCASPA   nfet 20    0.15 2  1 {n3pa vcas n2pa vss} 50}
     {MGMPA    nfet 64    0.15 8  1 {n2pa outp vss vss}}
-    {MFBPA    nfet 80    0.15 8  1 {outp n3pa vdd vss} 50}
+    {MFBPA    nfet 80    0.15 8  1 {vdd n3pa outp vss} 50}
     {MLOADPB  pfet 100   0.3  10 1 {n3pb pb vdd vdd} 50}
     {MCASPB   nfet 10    0.15 1  1 {n3pb vcas n2pb vss} 50}
     {MGMPB    nfet 32    0.15 4  1 {n2pb vcenp vss vss}}
-    {MFBPB    nfet 40    0.15 4  1 {vcenp n3pb vdd vss}}
+    {MFBPB    nfet 40    0.15 4  1 {vdd n3pb vcenp vss}}
     {MSINKP   nfet 65    0.3  4  1 {vcenp vcenp vss vss}}
     {MNRPA    nfet 16    0.15 2  2 {n3pa n3pb tpa vss} 50}
     {MNRPB    nfet 8     0.15 1  1 {n3pb n3pa tpb vss} 50}
@@ -20,11 +20,11 @@ set devices {
     {MLOADNA  pfet 200   0.3  20 1 {n3na pb vdd vdd} 50}
     {MCASNA   nfet 20    0.15 2  1 {n3na vcas n2na vss} 50}
     {MGMNA    nfet 64    0.15 8  1 {n2na outn vss vss}}
-    {MFBNA    nfet 80    0.15 8  1 {outn n3na vdd vss} 50}
+    {MFBNA    nfet 80    0.15 8  1 {vdd n3na outn vss} 50}
     {MLOADNB  pfet 100   0.3  10 1 {n3nb pb vdd vdd} 50}
     {MCASNB   nfet 10    0.15 1  1 {n3nb vcas n2nb vss} 50}
     {MGMNB    nfet 32    0.15 4  1 {n2nb vcenn vss vss}}
-    {MFBNB    nfet 40    0.15 4  1 {vcenn n3nb vdd vss}}
+    {MFBNB    nfet 40    0.15 4  1 {vdd n3nb vcenn vss}}
     {MSINKN   nfet 65    0.3  4  1 {vcenn vcenn vss vss}}
     {MNRNA    nfet 16    0.15 2  2 {n3na n3nb tna vss} 50}
     {MNRNB    nfet 8     0.15 1  1 {n3nb n3na tnb vss} 50}
