@@ -2363,7 +2363,13 @@ the negative-resistance pairs moved beside the tank-side cascode took n3pa to
 60 fF (commit 315abc3). What is left is about 9 % of frequency on a 250 to
 300 fF gyrator node, most of the 14 % margin of the top band at ss, so the
 bands bench at ss must run on the extracted core before the band table is
-trusted.
+trusted. The second cut (commit 767f483) brought n3pa to 48.7 fF with
+half-covered diffusion contacts on the gyrator devices. The wire on these
+nodes is not the whole story: deleting every parasitic capacitor on n3pa,
+n3na, n3pb, n3nb, outp and outn from the extraction of commit 5ebc25e raised
+the top band at tt only from 1.218 to 1.374 GHz, against 1.524 GHz on the
+schematic, and deleting those on the eight varactor gate nodes alone (91 fF)
+raised it to 1.323 GHz.
 
 Core layout: snaked resistors extract short
 -------------------------------------------
@@ -2379,7 +2385,7 @@ Core layout: the kit's 0.35 µm snake fails DRC at its bends
 
 RCAS drawn as a four-segment snake of the 0.35 µm res_high_po broke poly.9
 and P+poly.1a at every bend in Magic's rules. RCAS is now one straight body,
-turned flat in a row of its own.
+turned flat between CDEGP and CDEGN in the bottom row.
 
 Core layout: Magic returns 0 after a script error
 -------------------------------------------------
@@ -2407,3 +2413,48 @@ the tt model bin (nshort_model.22) has Pclm = −0.116, which ngspice's model
 check rejects as fatal; the benches run with ``ng_nomodcheck`` and so
 simulate it silently. The layout draws MBA as two fingers of 1.8 µm, which
 LVS accepts at the same width. The schematic should take nf = 2 as well.
+
+Core layout: the ladder row cannot be the top row
+-------------------------------------------------
+
+With the decoupling capacitors moved out of the top row, the ladder became
+the top row and the script stopped with "tap1: leaves the rows". RS1 to RS3
+are single straight segments whose upper ends must enter the channel above
+them. The floorplan now starts with an empty row, which opens only that
+channel (three tracks).
+
+Core layout: a MIM capacitor 1 µm from a transistor's stubs
+-----------------------------------------------------------
+
+With the gap between MTMIR.2 and CD3 cut from 2 to 1 µm, DRC failed in both
+decks (capm.11 in Magic's rules, MIM capacitor to unrelated metal 3 under
+1.34 µm, six times, and capm.2b_a in the kit's KLayout deck), because the
+stubs of MTMIR.2 run up its slot within 0.7 µm of its edge. The script's own
+check compares like layers only and did not see it. CD3 keeps 2 µm from
+MTMIR.2. The other capacitors stand 1 µm from their neighbours, which passes
+where no stub runs along the neighbour's edge (RS0, MV3P, MV3N), so each
+such gap is judged by DRC and not by the script.
+
+Core layout: the followers entered drain first lowered the top band
+-------------------------------------------------------------------
+
+Entering MFBPA, MFBNA, MFBPB and MFBNB with drain and source swapped put
+outp, outn, vcenp and vcenn on the bare drain stripes and took 3.5 fF off outp
+and 3.7 fF off vcenp in the extraction, with less junction area on outp as
+well. The core bench at tt still put the top band at 1.218 GHz with the swap
+and 1.232 GHz without it (commit 5ebc25e and the same cut unswapped). We have
+not found the cause. The followers are back in the schematic's order
+(commit c2422b6), and a change that only lowers an extracted load is judged
+by the core bench, not by the load.
+
+Core layout: the couplers beside their slice columns loaded the gate nodes
+--------------------------------------------------------------------------
+
+With the couplers packed beside MLOADPA and the slice columns drawn closer
+round CCAS, each varactor gate node ran sideways for 10 to 15 µm and carried
+11 to 12 fF instead of 9 to 10 fF. The varactor is small at the top of the
+tuning range, so that wire loaded the gyrator node almost in full and the top
+band at tt stayed at 1.232 GHz although n3pa had lost 11 fF. Each coupler now
+stands directly under its slice column, CCAS is back in the bottom row, and
+the top band at tt is 1.249 GHz (commit 767f483).
+
