@@ -281,8 +281,10 @@ Checks
    * - pex
      - pass: the merged netlist matches the schematic and holds all of Magic's capacitance
 
-The planted fault applied to a scratch copy of the same commit fails lvs (see
-below). The faults and spec checks were not part of that run.
+``signoff run signoff/vco_core.toml --only faults -j 2`` on the same layout
+(29 s) passed: the planted fault fails lvs. The spec check was not run; its
+core rows are measured by the core bench below, and core_area is missed at
+21,227 µm².
 
 Core bench
 ----------
