@@ -94,7 +94,7 @@ set devices {
 # The two halves mirror about x = 0, the P side on the left.
 set rows {
     {top    {}}
-    {ladder {CD0 1 RS0 1 RS1 1 RS2 1 RS3 1 RTREF 1 MTREF 0 MTMIR.1 0 MTMIR.2 2 CD3}}
+    {ladder {CD0 1 RS0 0 RS1 0 RS2 0 RS3 0 RTREF 0 MTREF 0 MTMIR.1 0 MTMIR.2 2 CD3}}
     {slices {CD1 1 MV3P 1 RB3P 2.38 MV2P 1 RB2P 2.38 MV1P 1 RB1P 2.38 MV0P 1 RB0P 7.3
              RB0N 1 MV0N 2.38 RB1N 1 MV1N 2.38 RB2N 1 MV2N 2.38 RB3N 1 MV3N 1 CD2/m}}
     {loads  {MLOADPB 1.5 MLOADPA 1.5 CC3P 1.5 CC2P 1.5 CC1P 1.5 CC0P 3 MPB 3
