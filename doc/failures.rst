@@ -2435,16 +2435,16 @@ MTMIR.2. The other capacitors stand 1 µm from their neighbours, which passes
 where no stub runs along the neighbour's edge (RS0, MV3P, MV3N), so each
 such gap is judged by DRC and not by the script.
 
-Core layout: the followers entered drain first lowered the top band
--------------------------------------------------------------------
+Core layout: followers with drain and source swapped lowered the top band
+--------------------------------------------------------------------------
 
-Entering MFBPA, MFBNA, MFBPB and MFBNB with drain and source swapped put
-outp, outn, vcenp and vcenn on the bare drain stripes and took 3.5 fF off outp
-and 3.7 fF off vcenp in the extraction, with less junction area on outp as
-well. The core bench at tt still put the top band at 1.218 GHz with the swap
-and 1.232 GHz without it (commit 5ebc25e and the same cut unswapped). We have
-not found the cause. The followers are back in the schematic's order
-(commit c2422b6), and a change that only lowers an extracted load is judged
+Swapping drain and source of MFBPA, MFBNA, MFBPB and MFBNB in the device
+table put outp, outn, vcenp and vcenn on the bare drain stripes and took
+3.5 fF off outp and 3.7 fF off vcenp in the extraction, with less junction
+area on outp as well. The core bench at tt still put the top band at
+1.218 GHz with the swap and 1.232 GHz without it (commits 5ebc25e and
+c2422b6). We have not found the cause. The followers are back in the
+schematic's order, and a change that only lowers an extracted load is judged
 by the core bench, not by the load.
 
 Core layout: the couplers beside their slice columns loaded the gate nodes
@@ -2453,8 +2453,7 @@ Core layout: the couplers beside their slice columns loaded the gate nodes
 With the couplers packed beside MLOADPA and the slice columns drawn closer
 round CCAS, each varactor gate node ran sideways for 10 to 15 µm and carried
 11 to 12 fF instead of 9 to 10 fF. The varactor is small at the top of the
-tuning range, so that wire loaded the gyrator node almost in full and the top
-band at tt stayed at 1.232 GHz although n3pa had lost 11 fF. Each coupler now
-stands directly under its slice column, CCAS is back in the bottom row, and
-the top band at tt is 1.249 GHz (commit 767f483).
-
+tuning range, so that wire loaded the gyrator node almost in full, and the
+top band at tt stayed at 1.232 GHz (commit c2422b6) although n3pa had lost
+11 fF. Each coupler now stands directly under its slice column, CCAS is back
+in the bottom row, and the top band at tt is 1.249 GHz (commit 767f483).

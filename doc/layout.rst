@@ -119,7 +119,7 @@ Wire loads
 
 The schematic has no wire load inside the core. ``blocks/vco.spice`` adds
 6 fF on outp and outn for the routes to the detector and buffer outside it.
-The figures below are from the extraction of commit 767f483 (Magic,
+The figures below are from the extraction of commit 52f62d2 (Magic,
 capacitance only, every wire capacitor kept), beside those of the first cut
 (commit e17a48a). Each is the sum of every parasitic capacitor on the node, to
 ground and to other nets, and includes the stripes inside the multi-finger
@@ -170,8 +170,8 @@ devices.
      - 73.6 fF
      - 67.0 fF
    * - tap0 to tap3
-     - 98, 168, 173, 286 µm
-     - 62.6, 71.3, 74.7, 110.4 fF
+     - 95, 167, 169, 279 µm
+     - 62.1, 71.5, 73.9, 109.7 fF
      - 68.3, 67.3, 68.9, 103.4 fF
 
 Of what is left on n3pa, 15 fF goes to vss, 13 fF to vdd (mostly MLOADPA's
@@ -201,20 +201,20 @@ with every capacitor):
 
 In that cut the couplers stood beside their slice columns and each gate node
 carried 11 to 12 fF. Putting each coupler under its column took 2 fF off each
-gate node and raised the top band from 1.232 to 1.249 GHz, more than the
-11 fF taken off n3pa had given.
+gate node and raised the top band at tt from 1.232 GHz (commit c2422b6) to
+1.249 GHz (commit 767f483), more than the 11 fF taken off n3pa had given.
 
 Area
 ----
 
-The signoff LVS run on commit 767f483 gives ``vco_core.area_um2`` =
-21,227 µm², the bounding box of the cell with its outer ring, for 26,890 µm²
+The signoff LVS run on commit 52f62d2 gives ``vco_core.area_um2`` =
+20,444 µm², the bounding box of the cell with its outer ring, for 26,890 µm²
 in the first cut. The stretch row core_area asks for at most 3,786 µm², and
-the row is missed by a factor of 5.6. The review's estimate for this
+the row is missed by a factor of 5.4. The review's estimate for this
 schematic was 5,800 to 7,700 µm².
 
-The rows of the drawing are now of nearly one width (the ladder 129 µm, the
-gyrator row 123 µm), and what is left is the drawing style itself:
+The rows of the drawing are now of nearly one width (121 to 124 µm, the bias
+row 116 µm), and what is left is the drawing style itself:
 
 - every transistor in its own generator ring, with a gap between rings that
   gives each net of the device its own metal 3 stub place on the 1.4 µm grid,
@@ -252,13 +252,13 @@ on outp and outn and 15 % less on vcenp and pb. The netlist is
      - Parasitic capacitance
    * - Merged (layout/extract.tcl)
      - 83 (the 81 schematic devices and two merged groups of dummies)
-     - 1,344.0 fF in 246 capacitors
+     - 1,342.8 fF in 246 capacitors
    * - Unmerged extraction of the same cell
      - 280
-     - 1,344.0 fF in 246 capacitors
+     - 1,342.8 fF in 246 capacitors
 
 The merged netlist keeps all of Magic's capacitance (signoff's pex check on
-commit 767f483: ``vco_core.wiring_fF`` = 1344.0). The scratch operating point
+commit 52f62d2: ``vco_core.wiring_fF`` = 1342.8). The scratch operating point
 that compared the merged netlist with the schematic (within 2 mV on outp,
 n3pa, pb, vcas, vcenp, tap0 and tap3 at tt) was run on the first cut and has
 not been repeated on this one.
@@ -267,7 +267,7 @@ Checks
 ------
 
 ``signoff run signoff/vco_core.toml --only drc,lvs,pex -j 1`` on commit
-767f483 (about 20 s of wall time) gave:
+52f62d2 (about 20 s of wall time) gave:
 
 .. list-table::
    :header-rows: 1
@@ -284,13 +284,14 @@ Checks
 ``signoff run signoff/vco_core.toml --only faults -j 2`` on the same layout
 (29 s) passed: the planted fault fails lvs. The spec check was not run; its
 core rows are measured by the core bench below, and core_area is missed at
-21,227 µm².
+20,444 µm².
 
 Core bench
 ----------
 
 ``signoff sim signoff/vco_core.toml core`` on the merged extraction gave the
-following for the first cut (commit e17a48a) and this one (commit 767f483).
+following for the first cut (commit e17a48a) and this one (commit 52f62d2,
+whose figures commit 767f483 gave too, before the ladder row was closed up).
 The schematic's top band at tt is 1.524 GHz.
 
 .. list-table::
@@ -319,13 +320,13 @@ The schematic's top band at tt is 1.524 GHz.
      - 0.5935 GHz
      - 1.249 GHz
      - 68.7 %
-     - 165 s
+     - 144 s
    * - this
      - ss
      - 0.4949 GHz
      - 1.279 GHz
      - 42.8 %
-     - 125 s
+     - 112 s
 
 All three core rows are met at both corners. The top band gained 3.1 % at tt
 and 2.3 % at ss, and the extracted core still runs 18 % below the schematic
