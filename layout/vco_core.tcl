@@ -1,32 +1,33 @@
 # DEVICE TABLE
-# MOS: name model W(total) L nf parts {d g s b}; each part draws nf/parts
-# fingers of W/nf. Resistors: name model W L segments {a b}, body on the
+# MOS: name model W(total) L nf parts {d g s b} [cover]; each part draws
+# nf/parts fingers of W/nf, with diffusion contacts over cover % of each
+# finger (100 unless given). Resistors: name model W L segments {a b}, body on the
 # substrate, a the lower end. MIM: name model W L {top bottom}.
 set devices {
-    {MLOADPA  pfet 200   0.3  20 1 {n3pa pb vdd vdd}}
-    {MCASPA   nfet 20    0.15 2  1 {n3pa vcas n2pa vss}}
+    {MLOADPA  pfet 200   0.3  20 1 {n3pa pb vdd vdd} 50}
+    {MCASPA   nfet 20    0.15 2  1 {n3pa vcas n2pa vss} 50}
     {MGMPA    nfet 64    0.15 8  1 {n2pa outp vss vss}}
-    {MFBPA    nfet 80    0.15 8  1 {vdd n3pa outp vss}}
-    {MLOADPB  pfet 100   0.3  10 1 {n3pb pb vdd vdd}}
-    {MCASPB   nfet 10    0.15 1  1 {n3pb vcas n2pb vss}}
+    {MFBPA    nfet 80    0.15 8  1 {vdd n3pa outp vss} 50}
+    {MLOADPB  pfet 100   0.3  10 1 {n3pb pb vdd vdd} 50}
+    {MCASPB   nfet 10    0.15 1  1 {n3pb vcas n2pb vss} 50}
     {MGMPB    nfet 32    0.15 4  1 {n2pb vcenp vss vss}}
     {MFBPB    nfet 40    0.15 4  1 {vdd n3pb vcenp vss}}
     {MSINKP   nfet 65    0.3  4  1 {vcenp vcenp vss vss}}
-    {MNRPA    nfet 16    0.15 2  2 {n3pa n3pb tpa vss}}
-    {MNRPB    nfet 8     0.15 1  1 {n3pb n3pa tpb vss}}
+    {MNRPA    nfet 16    0.15 2  2 {n3pa n3pb tpa vss} 50}
+    {MNRPB    nfet 8     0.15 1  1 {n3pb n3pa tpb vss} 50}
     {MTAILPA  nfet 4     0.3  2  2 {tpa vamp vss vss}}
     {MTAILPB  nfet 2     0.3  1  1 {tpb vamp vss vss}}
-    {MLOADNA  pfet 200   0.3  20 1 {n3na pb vdd vdd}}
-    {MCASNA   nfet 20    0.15 2  1 {n3na vcas n2na vss}}
+    {MLOADNA  pfet 200   0.3  20 1 {n3na pb vdd vdd} 50}
+    {MCASNA   nfet 20    0.15 2  1 {n3na vcas n2na vss} 50}
     {MGMNA    nfet 64    0.15 8  1 {n2na outn vss vss}}
-    {MFBNA    nfet 80    0.15 8  1 {vdd n3na outn vss}}
-    {MLOADNB  pfet 100   0.3  10 1 {n3nb pb vdd vdd}}
-    {MCASNB   nfet 10    0.15 1  1 {n3nb vcas n2nb vss}}
+    {MFBNA    nfet 80    0.15 8  1 {vdd n3na outn vss} 50}
+    {MLOADNB  pfet 100   0.3  10 1 {n3nb pb vdd vdd} 50}
+    {MCASNB   nfet 10    0.15 1  1 {n3nb vcas n2nb vss} 50}
     {MGMNB    nfet 32    0.15 4  1 {n2nb vcenn vss vss}}
     {MFBNB    nfet 40    0.15 4  1 {vdd n3nb vcenn vss}}
     {MSINKN   nfet 65    0.3  4  1 {vcenn vcenn vss vss}}
-    {MNRNA    nfet 16    0.15 2  2 {n3na n3nb tna vss}}
-    {MNRNB    nfet 8     0.15 1  1 {n3nb n3na tnb vss}}
+    {MNRNA    nfet 16    0.15 2  2 {n3na n3nb tna vss} 50}
+    {MNRNB    nfet 8     0.15 1  1 {n3nb n3na tnb vss} 50}
     {MTAILNA  nfet 4     0.3  2  2 {tna vamp vss vss}}
     {MTAILNB  nfet 2     0.3  1  1 {tnb vamp vss vss}}
     {MXP      nfet 130   0.3  8  2 {outp outn vss vss}}
@@ -87,17 +88,17 @@ set devices {
 }
 
 # FLOORPLAN
-# Rows from the top. A name with .k is part k of a split device, /r turns a
+# Rows from the top; an empty row only opens a channel below it. A name with .k is part k of a split device, /r turns a
 # resistor flat, /m flips a capacitor left to right; DUMMY.n draws a shorted dummy of that device's finger; a
 # number is a gap in um.
 # The two halves mirror about x = 0, the P side on the left.
 set rows {
-    {caps   {CD0 2 CD1 2 CD2 2 CD3}}
-    {ladder {RS0 1 RS1 1 RS2 1 RS3 1 RTREF 2 MTREF 0 MTMIR.1 0 MTMIR.2}}
-    {slices {MV3P 1 RB3P 3.89 MV2P 1 RB2P 3.89 MV1P 1 RB1P 3.89 MV0P 1 RB0P 3.89
-             RB0N 1 MV0N 3.89 RB1N 1 MV1N 3.89 RB2N 1 MV2N 3.89 RB3N 1 MV3N}}
-    {couple {CC3P 1.5 CC2P 1.5 CC1P 1.5 CC0P 3 CC0N/m 1.5 CC1N/m 1.5 CC2N/m 1.5 CC3N/m}}
-    {loads  {MLOADPB 0 MLOADPA 2 MPB 2 MLOADNA 0 MLOADNB}}
+    {top    {}}
+    {ladder {CD0 1 RS0 0 RS1 0 RS2 0 RS3 0 RTREF 0 MTREF 0 MTMIR.1 0 MTMIR.2 2 CD3}}
+    {slices {CD1 1 MV3P 1 RB3P 2.38 MV2P 1 RB2P 2.38 MV1P 1 RB1P 2.38 MV0P 1 RB0P 7.3
+             RB0N 1 MV0N 2.38 RB1N 1 MV1N 2.38 RB2N 1 MV2N 2.38 RB3N 1 MV3N 1 CD2/m}}
+    {loads  {MLOADPB 1.5 MLOADPA 1.5 CC3P 1.5 CC2P 1.5 CC1P 1.5 CC0P 3 MPB 3
+             CC0N/m 1.5 CC1N/m 1.5 CC2N/m 1.5 CC3N/m 1.5 MLOADNA 1.5 MLOADNB}}
     {gyro   {MCASPB 2 MFBPB 2 DUMMY.MNRPB 1 MNRPA.1 2 MNRPB 2 MNRPA.2 1 DUMMY.MNRPB 2
              MCASPA 1 MFBPA 1 MGMPA 2
              DUMMY.MXP 1 MXP.1 1 MXN.1 1 MXN.2 1 MXP.2 1 DUMMY.MXP 2
@@ -107,8 +108,7 @@ set rows {
              MBB 2 MBA 2 MRBAND 2 MRCAS 2 MRGM 2 MRFB 2 MRPAIR 2 MRSENSE 2 MREXCESS 2 MRPULL 2
              MRDIODE 1.4 MRLOAD 1.4 MRGMCOPY 2
              DUMMY.MTAILNB 1 MTAILNA.2 2 MTAILNB 2 MTAILNA.1 1 DUMMY.MTAILNB 1 MSINKN 1 MGMNB}}
-    {bottom {CDEGP 2 CCAS 2 CDEGN/m}}
-    {flat   {RCAS/r}}
+    {bottom {CDEGP 2 CCAS 2 RCAS/r 2 CDEGN/m}}
 }
 
 # Nets of the P side and their N-side images, given the same tracks
@@ -122,13 +122,13 @@ set ports {vdd vss vctrl outp outn vband vamp}
 set grid 0.005
 set bar_h 0.42        ;# m2 bar over a device
 set track_h 0.48      ;# m2 track in a channel
-set track_pitch 0.80
+set track_pitch 0.68
 set stub_w 0.39       ;# m3 stub and riser, as wide as a via2 pad
 set stub_pitch 0.7
 set stub_grid 1.4     ;# stubs of a row sit on its grid, the next row's
                       ;# grid halfway between, so no two stubs meet
-set channel_margin 0.9
-set ring_margin 2.0
+set channel_margin 0.45
+set ring_margin 1.5
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build layout]
@@ -312,7 +312,8 @@ foreach device $devices {
     set model [lindex $device 1]
     switch $model {
         nfet - pfet {
-            lassign $device name model width length fingers parts nets
+            lassign $device name model width length fingers parts nets cover
+            if {$cover eq ""} {set cover 100}
             set finger [expr {double($width) / $fingers}]
             set per_part [expr {$fingers / $parts}]
             if {$per_part * $parts != $fingers} {
@@ -321,11 +322,11 @@ foreach device $devices {
             for {set k 1} {$k <= $parts} {incr k} {
                 set inst [expr {$parts > 1 ? "$name.$k" : $name}]
                 set cell [generate [string map {. _} $inst] $model \
-                    w $finger l $length nf $per_part topc 1 botc 0 guard 1 viadrn 100 viasrc 0]
+                    w $finger l $length nf $per_part topc 1 botc 0 guard 1 viadrn 100 viasrc 0 diffcov $cover]
                 dict set cell nets $nets
                 dict set instances $inst $cell
             }
-            dict set mos $name [list $model $finger $length $nets]
+            dict set mos $name [list $model $finger $length $nets $cover]
         }
         res0p35 - res1p41 {
             lassign $device name model width length segments nets
@@ -346,9 +347,9 @@ foreach device $devices {
 
 # Shorted dummy of a device's finger, all terminals on its body net
 proc dummy {device} {
-    lassign [dict get $::mos $device] model finger length nets
+    lassign [dict get $::mos $device] model finger length nets cover
     set name ${device}_dummy[incr ::dummy_count]
-    set cell [generate $name $model w $finger l $length nf 1 topc 1 botc 0 guard 1 viadrn 100 viasrc 0]
+    set cell [generate $name $model w $finger l $length nf 1 topc 1 botc 0 guard 1 viadrn 100 viasrc 0 diffcov $cover]
     dict set cell nets [lrepeat 4 [lindex $nets 3]]
     dict set ::instances $name $cell
     return $name
@@ -613,6 +614,10 @@ foreach row $rows {
             if {![dict exists $instances $item]} {error "row $row_name: no device $item"}
             lappend resolved $item
         }
+    }
+    if {![llength $resolved]} {
+        incr row_index
+        continue
     }
     set total 0.0
     foreach item $resolved {
