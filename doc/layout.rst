@@ -263,6 +263,12 @@ that compared the merged netlist with the schematic (within 2 mV on outp,
 n3pa, pb, vcas, vcenp, tap0 and tap3 at tt) was run on the first cut and has
 not been repeated on this one.
 
+Merging keeps the benches' time close to the schematic's. One point of the
+bands bench at tt (band 0, amplitude code 0, 342 ns from the operating point,
+the bench's own deck) took 30.5 s of CPU on the schematic and 38.4 s on the
+merged netlist of the first cut, 1.26 times as long, the two run side by side
+on commit 5736320. The unmerged extraction was not timed.
+
 Checks
 ------
 
@@ -282,9 +288,11 @@ Checks
      - pass: the merged netlist matches the schematic and holds all of Magic's capacitance
 
 ``signoff run signoff/vco_core.toml --only faults -j 2`` on the same layout
-(29 s) passed: the planted fault fails lvs. The spec check was not run; its
-core rows are measured by the core bench below, and core_area is missed at
-20,444 µm².
+(29 s) passed: the planted fault fails lvs. The whole configuration,
+``signoff run -j 1 signoff/vco_core.toml`` on the same layout (commit
+0a4bf1e, 8 min 53 s on one core), ended in SIGNOFF PASS: drc, lvs, pex, the
+three core rows at tt, ss and ff, and the fault. core_area, a stretch row, is
+missed at 20,444 µm².
 
 Core bench
 ----------
