@@ -294,14 +294,15 @@ proc pump_run {name skew} {
 
 # Skew search: the first guess takes the design current as the pump's gain,
 # and a secant follows. A pump whose mean current does not answer the skew,
-# or that needs more than a quarter period of it, has no lock point.
+# needs more than a quarter period of it, or is still off after three skews
+# has no lock point.
 set skews [list 0.0]
 set runs [list [pump_run lock0 0.0]]
 set gain $icp_design
 set locked [expr {abs([lindex $runs end 0]) <= $mean_limit}]
 while {!$locked} {
     if {[llength $runs] == 3} {
-        error "spur: three skews left the pump's mean current at [lindex $runs end 0] A"
+        break
     }
     set skew [expr {[lindex $skews end] - [lindex $runs end 0] * $period / $gain}]
     if {abs($skew) > $period / 4} {

@@ -2538,3 +2538,28 @@ tuning range, so that wire loaded the gyrator node almost in full, and the
 top band at tt stayed at 1.232 GHz (commit c2422b6) although n3pa had lost
 11 fF. Each coupler now stands directly under its slice column, CCAS is back
 in the bottom row, and the top band at tt is 1.249 GHz (commit 767f483).
+
+Detector threshold run ends on a strobe edge at ss
+--------------------------------------------------
+
+In the clean-clone CI run of commit 243bb14 the model and noise benches
+stopped at ss in their detector threshold search: one of the bisection's
+runs failed with a time step too small at 70 ns. Each run stopped at exactly
+70 ns, where the 50 MHz strobe rises, so the last step fell on the edge's
+breakpoint. The sine's frequency comes from the corner's band table, and the
+cells of that commit moved it enough to expose the edge. Each run now stops
+at 69 ns, and amp_ok is still read at 68 ns; the same deck then gives the
+same threshold (274.2 mV at ss) with no error.
+
+Spur bench: the replica fault stopped the bench at ss
+-----------------------------------------------------
+
+With the pump's replica amplifier swapped (the planted fault cp_replica_swap)
+the spur bench at ss ran three skews, left the pump's mean current at 87 nA,
+and stopped with an error, so the fault's run gave no figure and signoff
+could not count it as caught (faults check of the CI run of commit 243bb14).
+A pump that three secant steps cannot null has no lock point, as one that
+needs more than a quarter period of skew has none, so the bench now reports
+it as unlocked with 0 dBc, a figure that fails the row, in place of the
+error. In the same CI run the clean pump met the mean current limit at its
+first skew at tt, ss and ff.

@@ -165,7 +165,9 @@ proc blocks::pfd {name fref} {
 # DETECTOR THRESHOLD
 # A differential sine at the tank's frequency and common mode, 1 kOhm a
 # side, strobed at 50 MHz; a binary search on the amplitude for amp_ok read
-# after the third strobe. Returns the differential peak in V.
+# after the third strobe. Returns the differential peak in V. Each run stops
+# at 69 ns, short of the strobe edge at 70 ns, because a run that ends on the
+# edge's breakpoint failed with a time step too small at ss.
 proc blocks::threshold {name frequency cm} {
     set vdd [bench::vdd]
     set half [expr {$vdd / 2}]
@@ -180,12 +182,12 @@ proc blocks::threshold {name frequency cm} {
         "xsync amp_ok 0 0 vdrv vdrv sync sky130_fd_sc_hd__inv_1" \
         ".options method=trap" ".control" \
         "let lo = 0.005" "let hi = 0.3" "let mid = 0" "let step = 0" \
-        "alterparam amp=0.005" "reset" "tran 20p 70n" "meas tran low_ok find v(amp_ok) at=68n" \
+        "alterparam amp=0.005" "reset" "tran 20p 69n" "meas tran low_ok find v(amp_ok) at=68n" \
         {echo "@fig low_ok $&low_ok"} \
-        "alterparam amp=0.3" "reset" "tran 20p 70n" "meas tran high_ok find v(amp_ok) at=68n" \
+        "alterparam amp=0.3" "reset" "tran 20p 69n" "meas tran high_ok find v(amp_ok) at=68n" \
         {echo "@fig high_ok $&high_ok"} \
         "while step < 10" "  let mid = (lo + hi) / 2" "  alterparam amp=\$&mid" "  reset" \
-        "  tran 20p 70n" "  meas tran ok find v(amp_ok) at=68n" \
+        "  tran 20p 69n" "  meas tran ok find v(amp_ok) at=68n" \
         "  if ok > $half" "    let hi = mid" "  else" "    let lo = mid" "  end" \
         "  let step = step + 1" "end" \
         "let threshold = lo + hi" {echo "@fig threshold $&threshold"} ".endc" ".end"]
