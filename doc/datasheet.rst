@@ -211,7 +211,12 @@ Area
 The oscillator core is the one block drawn so far (``layout/vco_core.tcl``,
 ``doc/layout.rst``). Its area is the bounding box that signoff's LVS reports
 (``vco_core.area_um2``), measured on the drawn layout. Every other block is
-still a schematic, so its area is not known and none is estimated here.
+still a schematic, and its area is an estimate by
+``scripts/area_estimate.tcl``: the sum of its device areas (each MOS finger
+with its diffusions, MIM plates, resistor bodies with their heads) times the
+packing of the drawn core, 3.75. The drawn core is loosely packed, so these
+estimates err high for the analog cells, and the small digital cells will be
+drawn from far denser rows.
 
 .. list-table::
    :header-rows: 1
@@ -220,15 +225,39 @@ still a schematic, so its area is not known and none is estimated here.
      - Area
      - Source
    * - vco_core
-     - AREA_CORE µm²
-     - drawn, ``signoff run signoff/vco_core.toml`` on commit AREA_COMMIT
-   * - every other block
-     - not drawn
-     - none
+     - 20,444 µm²
+     - drawn, ``signoff run signoff/vco_core.toml`` on commit 3f5f0c2
+   * - lpf
+     - 26,989 µm²
+     - estimate (C1 and C2 are most of it)
+   * - peakdet
+     - 12,125 µm²
+     - estimate
+   * - bias
+     - 7,547 µm²
+     - estimate
+   * - cp
+     - 3,026 µm²
+     - estimate
+   * - band_dac
+     - 2,183 µm²
+     - estimate
+   * - outbuf
+     - 1,247 µm²
+     - estimate
+   * - amp_dac
+     - 298 µm²
+     - estimate
+   * - pfd, div2_tspc, div2, div5
+     - 273, 59, 41, 137 µm²
+     - estimate
+   * - the loop without pll_ctrl
+     - about 74,000 µm²
+     - drawn core and estimates
 
 The stretch row core_area asks for at most 3,786 µm², the oscillator of the
 reference paper, which holds neither a slice ladder nor a cascode replica.
-Our core misses it by about AREA_RATIO times.
+Our core misses it by about 5.4 times.
 
 The drawn core alone (bench core, extracted) covers every band at both ends
 of the pump's range at amplitude code 15, with its DAC inputs from kit diodes

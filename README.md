@@ -16,11 +16,12 @@ arbgyr is a 1.0 GHz integer-N charge-pump PLL for SKY130 at 1.8 V ± 5 %, from �
 
 ## Results
 
-All figures are from the schematic (xschem netlists with junction areas and estimated wire loads), or from the behavioural model fitted on it where the row says model. Nothing comes from an extracted layout yet. Every figure below comes from the clean-clone CI run of commit 6f0bfd2 on this machine (`.ci/run`, `signoff run -j 8`), unless the row names another run.
+The loop's figures are from the schematic (xschem netlists with junction areas and estimated wire loads), or from the behavioural model fitted on it where the row says model. The oscillator core is drawn, and its own configuration (`signoff/vco_core.toml`) judges the core alone on its merged extracted netlist; the loop's configuration still simulates the schematic core. Every figure below comes from the clean-clone CI run of commit 3f5f0c2 on this machine (`.ci/run`), unless the row names another run.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
 | lock_typical, lock: phase error over the last ten reference cycles after a 2 ns step | ≤ 100 ps | 47.9 ps | 48.6 ps | 48.2 ps | loop bench, settling run (oscillator and dividers behavioural, bias, PFD, pump and filter on transistors), which ends ten cycles after the error has held below 50 ps; a ten-cycle run on transistors shows the count and the correction |
+| lock_count_transistors, lock_correction_transistors | ≥ 1 | LCT_TT | LCT_SS | LCT_FF | loop bench, ten reference cycles with every analog block on transistors, started in lock |
 | model_agreement | ≤ 20 % | 5.5 % | 5.9 % | 4.6 % | loop bench, the model against the settling run |
 | power, power_stretch | ≤ 14 mW (10 mW) | 6.51 mW | 7.03 mW | 6.16 mW | loop bench, ten-cycle run on transistors |
 | range_low, range_high | ≤ 0.95 GHz, ≥ 1.05 GHz | 0.827, 1.219 GHz | 0.802, 1.197 GHz | 0.816, 1.248 GHz | bands bench, amp_ok read at the logic's read time |
@@ -33,6 +34,9 @@ All figures are from the schematic (xschem netlists with junction areas and esti
 | duty_cycle, 30 mismatch samples | 47 to 53 % | 49.52 to 51.45 % | | | buffer bench |
 | logic_bench, logic_cases | 0 failures, ≥ 5 cases | 0 failures in 21 cases, no listed miss | | | logic bench (model on the bands bench tables of commit 468e804) |
 | reset_test | 0 unknown outputs | 0 | | | reset test in Icarus |
+| core_range_low, core_range_high | ≤ 0.95 GHz, ≥ 1.05 GHz | CRL_TT, CRH_TT GHz | CRL_SS, CRH_SS GHz | CRL_FF, CRH_FF GHz | core bench, extracted core alone at amplitude code 15 (`signoff/vco_core.toml`) |
+| core_band_overlap | ≥ 10 % | CBO_TT % | CBO_SS % | CBO_FF % | core bench, extracted core alone |
+| core_area (stretch) | ≤ 3,786 µm² | 20,444 µm² | | | drawn core, signoff's LVS |
 
 The figures that are not met stand in `signoff/pending` with their reasons and attempts. Jitter is the main one: the oscillator's noise estimate is about 18 dB above what the budget needs. The three planted faults are each caught in that run: the band search stepping the wrong way fails the logic bench with 49 checks, the pump's replica amplifier with its inputs swapped puts the reference spur at 0 dBc at tt and ss, and the filter resistor at a tenth of its length leaves 9.0 to 13.1° of phase margin.
 
