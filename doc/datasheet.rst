@@ -87,22 +87,24 @@ it (model bench, named in that table):
 
 * The loop locks at tt, ss and ff. In the loop bench's settling run
   (oscillator and dividers behavioural, bias, PFD, pump and filter on
-  transistors) the phase error over the last ten reference cycles reads 47.9,
-  48.6 and 48.2 ps, because the run ends ten cycles after the error has held
+  transistors) the phase error over the last ten reference cycles reads 48.6,
+  48.9 and 47.7 ps, because the run ends ten cycles after the error has held
   below 50 ps. Ten reference cycles with every block on transistors show the
-  count and the correction, and the loop draws 6.5, 7.0 and 6.2 mW there.
-* The band chain covers 0.80 to 1.25 GHz at the three corners, at least
-  0.827 to 1.197 GHz at every one, with amp_ok read at the logic's own read
-  time, and the trim ends at code 9 or below.
-* The model gives 2.27 to 2.96 MHz of bandwidth and at least 53.8° of margin
+  right count and a correction of the right sign at every corner, and the loop
+  draws 6.46 mW at tt there.
+* The band chain covers 0.80 to 1.23 GHz at the three corners, at least
+  0.838 to 1.193 GHz at every one, with amp_ok read at the logic's own read
+  time.
+* The model gives 2.26 to 2.89 MHz of bandwidth and at least 53.8° of margin
   over the references and band hand-offs, and locks from a cold start in
-  18.3, 21.3 and 21.3 µs at tt, ss and ff.
-* The jitter estimate is 41.7, 42.3 and 52.5 ps at tt, ss and ff, against
+  21.3, 17.9 and 23.1 µs at tt, ss and ff.
+* The jitter estimate is 43.1, 42.7 and 56.9 ps at tt, ss and ff, against
   12 ps. The oscillator's inductors and their load mirror carry most of it.
-* The reference spur is −90.9, −72.9 and −66.5 dBc at tt, ss and ff, and the
-  output's duty cycle stays within 49.5 to 51.5 % over 30 mismatch samples.
+* The reference spur is −85.0, −72.8 and −67.3 dBc at tt, ss and ff, and the
+  output's duty cycle stays within 48.98 to 51.55 % over 30 mismatch samples.
 
-These figures come from the clean-clone CI run of commit 6f0bfd2.
+These figures come from the clean-clone CI run of commit 3f5f0c2, on the
+schematic (the model where the row says so).
 
 Model agreement is defined as follows. The loop bench's settling run (the
 oscillator and dividers behavioural and fitted at the corner, the bias, phase
@@ -271,20 +273,20 @@ at the design currents:
      - Highest
      - Smallest overlap
    * - tt
-     - CORE_TT_LOW GHz
-     - CORE_TT_HIGH GHz
-     - CORE_TT_OVL %
+     - 0.594 GHz
+     - 1.249 GHz
+     - 68.7 %
    * - ss
-     - CORE_SS_LOW GHz
-     - CORE_SS_HIGH GHz
-     - CORE_SS_OVL %
+     - 0.495 GHz
+     - 1.279 GHz
+     - 42.8 %
    * - ff
-     - CORE_FF_LOW GHz
-     - CORE_FF_HIGH GHz
-     - CORE_FF_OVL %
+     - 0.764 GHz
+     - 1.332 GHz
+     - 85.2 %
 
-These come from the CI run that the README names, on the merged extraction.
-The extracted core runs about 20 % below its schematic at the same currents,
+These come from the clean-clone CI run of commit 3f5f0c2, on the merged
+extraction. The extracted core runs about 18 % below its schematic at the same currents,
 because the drawn gyrator nodes carry far more wire than the schematic's
 estimates. The loop's own configuration still simulates the schematic core,
 so the trimmed range in the results above is the schematic's; with the drawn

@@ -421,8 +421,8 @@ also read the sign-off command's rules for drawn blocks.
      - The lock rows name the settling run, and two rows judge the ten-cycle
        run at every corner (lock_count_transistors and
        lock_correction_transistors), printed before the bench stops.
-     - loop bench at tt, ss and ff: both figures 1 (commit 37502a0,
-       schematic). Met.
+     - loop bench at tt, ss and ff: both figures 1 (clean-clone CI run of
+       commit 3f5f0c2, schematic). Met.
    * - R35
      - No run showed the loop settling with every analog block as
        transistors since the two-run form landed.
@@ -460,9 +460,10 @@ also read the sign-off command's rules for drawn blocks.
      - Bench core holds the extracted core and kit devices only: kit diodes
        for vband and vamp at each code's design current, and copies of the
        detector's and buffer's inputs on the tank.
-     - core bench, extracted core (commit e17a48a): 0.575 to 1.212 GHz at
-       tt, 0.480 to 1.250 GHz at ss, 0.737 to 1.282 GHz at ff, overlap at
-       least 42.1 %, 111 to 169 s of CPU a corner. Met.
+     - core bench, extracted core (clean-clone CI run of commit 3f5f0c2):
+       0.594 to 1.249 GHz at tt, 0.495 to 1.279 GHz at ss, 0.764 to
+       1.332 GHz at ff, overlap at least 42.8 %, 107 to 186 s of CPU a
+       corner. Met.
    * - R39
      - Magic extracts one transistor a gate stripe, so the core's fingers
        come back as about 300 instances and every bench holding the core
@@ -480,9 +481,13 @@ also read the sign-off command's rules for drawn blocks.
      - With the drawn core's configuration run after the loop's, CI would
        take about 45 minutes and over 200 CPU-minutes.
      - serious
-     - The two configurations run side by side, the loop's on all cores but
-       one and the core's on one; the layout fault reruns no bench.
-     - README CI table.
+     - The two configurations run side by side and the layout fault reruns
+       no bench. The loop's run keeps every core, because the core's benches
+       take about 9 CPU-minutes at the start and a core left to them idled
+       for the rest of CI (40 min 49 s on commit 243bb14).
+     - Clean-clone CI run of commit 3f5f0c2: 39 min 7 s on 8 cores and
+       215.7 CPU-minutes, over the 200-minute budget (pending row
+       ci_cpu_budget).
    * - R41
      - A gyrator node routed the long way moves no core row, so it cannot be
        an honest fault.
@@ -491,8 +496,8 @@ also read the sign-off command's rules for drawn blocks.
        landed on outp in place of n3pa. An honest detour on a gyrator node
        adds 2 to 4 fF, under 1 % of frequency against 14 % of margin, so no
        drawn slip moves a core row.
-     - vco_core_coupler_on_outp fails lvs in ``signoff run
-       signoff/vco_core.toml``.
+     - vco_core_coupler_on_outp fails lvs in the clean-clone CI run of
+       commit 3f5f0c2. Met.
    * - R42
      - The ladder's resistors were ten parallel copies of W 0.35 units
        (59 bodies, 3,795 µm of res_high_po), a hundred times the area of one

@@ -20,25 +20,27 @@ The loop's figures are from the schematic (xschem netlists with junction areas a
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| lock_typical, lock: phase error over the last ten reference cycles after a 2 ns step | ≤ 100 ps | 47.9 ps | 48.6 ps | 48.2 ps | loop bench, settling run (oscillator and dividers behavioural, bias, PFD, pump and filter on transistors), which ends ten cycles after the error has held below 50 ps; a ten-cycle run on transistors shows the count and the correction |
-| lock_count_transistors, lock_correction_transistors | ≥ 1 | LCT_TT | LCT_SS | LCT_FF | loop bench, ten reference cycles with every analog block on transistors, started in lock |
-| model_agreement | ≤ 20 % | 5.5 % | 5.9 % | 4.6 % | loop bench, the model against the settling run |
-| power, power_stretch | ≤ 14 mW (10 mW) | 6.51 mW | 7.03 mW | 6.16 mW | loop bench, ten-cycle run on transistors |
-| range_low, range_high | ≤ 0.95 GHz, ≥ 1.05 GHz | 0.827, 1.219 GHz | 0.802, 1.197 GHz | 0.816, 1.248 GHz | bands bench, amp_ok read at the logic's read time |
-| band_overlap | ≥ 10 % | 74.4 % | 69.8 % | 83.2 % | bands bench |
-| bandwidth | 1.0 to 3.0 MHz | 2.51 MHz | 2.27 MHz | 2.96 MHz | model bench, worst of the references and band hand-offs |
-| phase_margin | ≥ 50° | 54.9° | 53.8° | 54.4° | model bench, worst of the references and band hand-offs |
-| lock_time | ≤ 25 µs | 18.3 µs | 21.3 µs | 21.3 µs | model bench with the logic |
-| jitter (estimate) | ≤ 12 ps | 41.7 ps | 42.3 ps | 52.5 ps | noise bench, estimate from device noise at the calibrated 50 MHz lock point, worst over every reached reference and hand-off |
-| reference_spur | ≤ −33 dBc | −90.9 dBc | −72.9 dBc | −66.5 dBc | spur bench at 47.5 MHz |
-| duty_cycle, 30 mismatch samples | 47 to 53 % | 49.52 to 51.45 % | | | buffer bench |
+| lock_typical, lock: phase error over the last ten reference cycles after a 2 ns step | ≤ 100 ps | 48.6 ps | 48.9 ps | 47.7 ps | loop bench, settling run (oscillator and dividers behavioural, bias, PFD, pump and filter on transistors), which ends ten cycles after the error has held below 50 ps; a ten-cycle run on transistors shows the count and the correction |
+| lock_count_transistors, lock_correction_transistors | ≥ 1 | 1, 1 | 1, 1 | 1, 1 | loop bench, ten reference cycles with every analog block on transistors, started in lock |
+| model_agreement | ≤ 20 % | 4.9 % | 5.8 % | 4.7 % | loop bench, the model against the settling run |
+| power, power_stretch | ≤ 14 mW (10 mW) | 6.46 mW | | | loop bench, ten-cycle run on transistors (the row is at tt) |
+| range_low, range_high | ≤ 0.95 GHz, ≥ 1.05 GHz | 0.838, 1.226 GHz | 0.799, 1.193 GHz | 0.824, 1.227 GHz | bands bench, amp_ok read at the logic's read time |
+| band_overlap | ≥ 10 % | 75.9 % | 72.9 % | 86.2 % | bands bench |
+| bandwidth | 1.0 to 3.0 MHz | 2.51 MHz | 2.26 MHz | 2.89 MHz | model bench, worst of the references and band hand-offs |
+| phase_margin | ≥ 50° | 55.0° | 53.8° | 54.7° | model bench, worst of the references and band hand-offs |
+| lock_time | ≤ 25 µs | 21.3 µs | 17.9 µs | 23.1 µs | model bench with the logic |
+| jitter (estimate) | ≤ 12 ps | 43.1 ps | 42.7 ps | 56.9 ps | noise bench, estimate from device noise at the calibrated 50 MHz lock point, worst over every reached reference and hand-off |
+| reference_spur | ≤ −33 dBc | −85.0 dBc | −72.8 dBc | −67.3 dBc | spur bench at 47.5 MHz |
+| duty_cycle, 30 mismatch samples | 47 to 53 % | 48.98 to 51.55 % | | | buffer bench |
 | logic_bench, logic_cases | 0 failures, ≥ 5 cases | 0 failures in 21 cases, no listed miss | | | logic bench (model on the bands bench tables of commit 468e804) |
 | reset_test | 0 unknown outputs | 0 | | | reset test in Icarus |
-| core_range_low, core_range_high | ≤ 0.95 GHz, ≥ 1.05 GHz | CRL_TT, CRH_TT GHz | CRL_SS, CRH_SS GHz | CRL_FF, CRH_FF GHz | core bench, extracted core alone at amplitude code 15 (`signoff/vco_core.toml`) |
-| core_band_overlap | ≥ 10 % | CBO_TT % | CBO_SS % | CBO_FF % | core bench, extracted core alone |
-| core_area (stretch) | ≤ 3,786 µm² | 20,444 µm² | | | drawn core, signoff's LVS |
+| core_range_low, core_range_high | ≤ 0.95 GHz, ≥ 1.05 GHz | 0.594, 1.249 GHz | 0.495, 1.279 GHz | 0.764, 1.332 GHz | core bench, extracted core alone at amplitude code 15 (`signoff/vco_core.toml`) |
+| core_band_overlap | ≥ 10 % | 68.7 % | 42.8 % | 85.2 % | core bench, extracted core alone |
+| core_area (stretch) | ≤ 3,786 µm² | 20,444 µm² | | | drawn core, signoff's LVS (missed) |
 
-The figures that are not met stand in `signoff/pending` with their reasons and attempts. Jitter is the main one: the oscillator's noise estimate is about 18 dB above what the budget needs. The three planted faults are each caught in that run: the band search stepping the wrong way fails the logic bench with 49 checks, the pump's replica amplifier with its inputs swapped puts the reference spur at 0 dBc at tt and ss, and the filter resistor at a tenth of its length leaves 9.0 to 13.1° of phase margin.
+The figures that are not met stand in `signoff/pending` with their reasons and attempts. Jitter is the main one: the oscillator's noise estimate is about 18 dB above what the budget needs. The four planted faults are each caught in that run: the band search stepping the wrong way fails the logic bench with 49 checks, the pump's replica amplifier with its inputs swapped leaves no lock point at ss (0 dBc), the filter resistor at a tenth of its length leaves 8.8 to 13.0° of phase margin, and a slice coupler of the drawn core landed on outp fails LVS.
+
+The drawn core's own configuration ends in SIGNOFF PASS in that run: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, and its three range rows met on the merged extraction. The extracted core alone runs about 18 % below its schematic at the same currents, because its gyrator and varactor gate nodes carry far more wire than the schematic's estimates, and with those loads the trimmed top band at ss no longer reaches 52.5 MHz. That is not yet mended, and the loop's configuration still simulates the schematic core (pending rows core_wire_loads and extracted_core_in_loop).
 
 Every other row of the specification stands in `signoff/pending` with its reason, and CI prints that list at the end of each run. The datasheet (`doc/datasheet.rst`) has the ports and the block figures, `doc/logic.rst` the logic, its registers and the behavioural loop, `doc/design_review.rst` the review findings and the runs that cover them, and `doc/failures.rst` every design failure met so far.
 
@@ -64,23 +66,24 @@ The project needs ngspice 45, xschem, Magic 8.3 with netgen and KLayout (the cor
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages it uses (make, tcl8.6, time, gnuplot-nox, g++) and the two Python packages, checks that ngspice, xschem, signoff, Icarus, Verilator, Yosys, OpenVAF, Magic, netgen, KLayout and the PDK are present, runs `make test`, runs `signoff run` on each configuration in `signoff/` with one run a core, and prints `signoff/pending` last. It works with an empty HOME.
+`.ci/run` installs the Debian packages it uses (make, tcl8.6, time, gnuplot-nox, g++) and the two Python packages, checks that ngspice, xschem, signoff, Icarus, Verilator, Yosys, OpenVAF, Magic, netgen, KLayout and the PDK are present, runs `make test` (which draws and extracts the core), runs `signoff run` on the two configurations side by side, and prints `signoff/pending` last. It works with an empty HOME.
 
-CI is sized to land within 40 minutes on 8 cores and within 200 CPU-minutes in all, fault reruns included, so that a machine with 4 cores, the smallest that CI is sized for, still ends well inside CI's two hours. `signoff run` starts the benches in the order of the rows, longest bench first, and runs the planted faults last, each rerunning its row at every corner. Each bench's limit (`minutes`) is at least twice the CPU it took in the last full run.
+The loop's configuration (`signoff/arbgyr.toml`) runs with one job a core. The drawn core's configuration (`signoff/vco_core.toml`) runs beside it with one job and its log is printed at the end. The plan gave the loop all cores but one, but the core's benches take about 9 CPU-minutes, all in the first minutes of CI, so that split left a core idle for the rest of the run and took 40 min 49 s (clean-clone run of commit 243bb14, which also failed for the two bench faults now fixed). `signoff run` starts the benches in the order of the rows, longest bench first, and runs the planted faults last, each rerunning its row at every corner. Each bench's limit (`minutes`) is at least twice the CPU it took in the last full run.
 
-The clean-clone run of commit 6f0bfd2 on this machine (8 cores, empty HOME, `.ci/run` under `/usr/bin/time`) passed with SIGNOFF OPEN in 33 min 8 s of wall time against the specification's aim of 30 minutes, and took 11 204 s of CPU (186.7 CPU-minutes, user and system). Its spec check took 1435 s and its faults check 534 s. On 4 cores the same work would take roughly 50 to 60 minutes; that machine was not tried.
+The clean-clone run of commit 3f5f0c2 on this machine (8 cores, empty HOME, `.ci/run` under `/usr/bin/time`) passed with SIGNOFF OPEN for the loop and SIGNOFF PASS for the core in 39 min 7 s of wall time (2347 s), against the 40-minute budget and the specification's aim of 30 minutes. It took 12 944 s of CPU (215.7 CPU-minutes, user and system), over the 200-minute budget (pending row ci_cpu_budget). The loop's spec check took 1586 s and its faults check 731 s. On 2 cores the same work would take about 99 minutes, at the 0.46 minutes a CPU-minute that a 2-core run of an earlier commit took; no 2- or 4-core machine was tried. The commits after 3f5f0c2 raise three bench limits to twice this run's CPU, add the area estimate script and its tests, and change the documents and the pending list; CI was not run again on them.
 
 | Bench | CPU at tt | CPU at ss | CPU at ff | Budget a corner | `minutes` |
 |---|---|---|---|---|---|
-| loop | 423 s | 437 s | 474 s | 15 min | 60 |
-| noise | 830 s | 767 s | 841 s | 16 min | 29 |
-| bands | 648 s | 738 s | 757 s | 8 min | 29 |
-| model | 280 s | 255 s | 300 s | 5 min | 11 |
-| spur | 178 s | 157 s | 140 s | 4 min | 20 |
-| buffer, 30 samples at tt | 38.5 to 70.3 s a sample, 1544 s in all | | | 30 s a sample | 4 a sample |
-| logic (no corner) | 327 s | | | 5 min | 13 |
+| loop | 478 s | 448 s | 438 s | 15 min | 60 |
+| noise | 819 s | 812 s | 931 s | 16 min | 32 |
+| bands | 680 s | 788 s | 884 s | 8 min | 30 |
+| model | 268 s | 267 s | 409 s | 5 min | 14 |
+| spur | 209 s | 152 s | 153 s | 4 min | 20 |
+| buffer, 30 samples at tt | 44.6 to 79.3 s a sample, 1707 s in all | | | 30 s a sample | 4 a sample |
+| logic (no corner) | 339 s | | | 5 min | 13 |
+| core (`vco_core.toml`, extracted) | 140 s | 107 s | 186 s | 4 min | 9 |
 
-The bands bench and the buffer bench are over their budgets (pending rows bands_bench_time and buffer_bench_time), which the other benches' margins cover. The loop bench keeps a 60-minute limit until the phase error before its step reads below 10 ps at every corner (pending row loop_prestep_error).
+The bands bench and the buffer bench are over their budgets (pending rows bands_bench_time and buffer_bench_time), and so are the noise and model benches at ff in this run. The loop bench keeps a 60-minute limit until the phase error before its step reads below 10 ps at every corner (pending row loop_prestep_error).
 
 ## Layout of the repository
 
