@@ -141,7 +141,7 @@ retargeted to a 95 mV differential-peak threshold.
 Peak detector: PMOS followers out of headroom
 ---------------------------------------------
 
-With a 0.7 V gate, a pfet_01v8 follower (|Vth| about 0.95 V) put its source at
+With a 0.7 V gate, a pfet_01v8 follower (threshold magnitude about 0.95 V) put its source at
 1.67 V, past the supply at the slow end. The tank is now AC-coupled to a gate
 level of about 1.0 V, and the followers stay NMOS.
 
@@ -2405,14 +2405,50 @@ unmerged extraction, and so too little junction capacitance on the tank. The
 extraction script now sums each merged device's junctions from its own
 fingers and writes it with total width and nf as the schematic does.
 
-Core: MBA's fingers fall on a model bin with a negative Pclm
------------------------------------------------------------
+Devices on kit model bins that fail ngspice's parameter check
+-------------------------------------------------------------
 
-MBA is W 3.6 µm in four fingers of 0.9 µm at L 0.3 µm. At that finger width
-the tt model bin (nshort_model.22) has Pclm = −0.116, which ngspice's model
-check rejects as fatal; the benches run with ``ng_nomodcheck`` and so
-simulate it silently. The layout draws MBA as two fingers of 1.8 µm, which
-LVS accepts at the same width. The schematic should take nf = 2 as well.
+The benches wrote ``set ng_nomodcheck`` into each run folder's
+``.spiceinit``, as signoff does for its own runs, and so simulated four
+devices whose kit model bin ngspice's parameter check rejects as fatal. We
+found them by running every MOS geometry of every cell alone with the check
+on, at tt (27, 125 and −40 °C), ss (125 and −40 °C) and ff (−40 and 125 °C),
+in scratch decks on the corner headers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Geometry
+     - Fatal check
+   * - vco_core MBA
+     - nfet W 3.6 L 0.3, four fingers of 0.9 µm
+     - Pclm = −0.116 (every corner)
+   * - cp MNM00
+     - nfet W 3.12 L 1, four fingers
+     - Dsub negative (every corner)
+   * - cp MNM10
+     - nfet W 6.24 L 1, eight fingers
+     - Vsat negative (every corner)
+   * - band_dac MW1
+     - pfet W 4 L 1, four fingers
+     - u0 negative at temperature (ss)
+
+With nomodcheck these devices run on parameters outside the model's range.
+MBA against a two-finger device of the same width carried 0.45 to 1.5 times
+its current over the corners and gate voltages, so no sizing of the old
+geometry stands for it. The layout had already drawn MBA as two fingers of
+1.8 µm, which LVS accepted at the same total width, so the extracted core
+held a different MBA from the schematic.
+
+The fix keeps each device's size and its unit fingers and moves it onto a
+geometry whose bin passes the check at every corner and temperature above.
+MBA is two fingers of 1.8 µm, as drawn. MNM00 is two devices of W 1.56 in
+two fingers and MNM10 four such devices, so the pump's code bits keep their
+0.78 µm unit. MW1 is two devices of W 2 in two fingers, keeping the band
+DAC's 1 µm unit. The benches now leave the model check on, so a device on a
+failing bin stops its bench. Every row was measured again on these cells in
+the clean-clone CI run of commit 3f5f0c2.
 
 Oscillator: the drawn core's wire capacitance takes the ss range short (open)
 -----------------------------------------------------------------------------
