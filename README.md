@@ -42,7 +42,7 @@ The figures that are not met stand in `signoff/pending` with their reasons and a
 
 The drawn core's own configuration ends in SIGNOFF PASS in that run: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, and its three range rows met on the merged extraction. The extracted core alone runs about 18 % below its schematic at the same currents, because its gyrator and varactor gate nodes carry far more wire than the schematic's estimates, and with those loads the trimmed top band at ss no longer reaches 52.5 MHz. That is not yet mended, and the loop's configuration still simulates the schematic core (pending rows core_wire_loads and extracted_core_in_loop).
 
-Every other row of the specification stands in `signoff/pending` with its reason, and CI prints that list at the end of each run. The datasheet (`doc/datasheet.rst`) has the ports and the block figures, `doc/logic.rst` the logic, its registers and the behavioural loop, `doc/design_review.rst` the review findings and the runs that cover them, and `doc/failures.rst` every design failure met so far.
+Every other row of the specification stands in `signoff/pending` with its reason, and CI prints that list at the end of each run. The datasheet (`doc/datasheet.rst`) has the ports and the block figures, `doc/logic.rst` the logic, its registers and the behavioural loop, `doc/layout.rst` the drawn oscillator core, `doc/design_review.rst` the review findings and the runs that cover them, and `doc/failures.rst` every design failure met so far.
 
 ## Use
 
