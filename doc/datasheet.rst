@@ -146,8 +146,8 @@ Agreement is that of the model on this run, as defined above, and power is
 the mean over the last ten reference cycles. The divider gave 20 tank cycles
 in each of the 119 divider periods at every corner.
 
-The runs were made on commit 486f0ff (schematic), one corner a core, and none
-failed.
+The runs were made on commit c768c7b (schematic, the cells of the CI run of
+commit 3f5f0c2), one corner a core, and none failed.
 
 .. list-table::
    :header-rows: 1
@@ -161,34 +161,35 @@ failed.
      - Power
      - CPU
    * - tt
-     - 13.36 ps
-     - 9.43 ps
-     - 2.001 ns
+     - 14.34 ps
+     - 13.64 ps
+     - 2.00 ns
      - 532 ns
-     - 6.21 %
-     - 6.52 mW
-     - 660 s
+     - 5.63 %
+     - 6.47 mW
+     - 719 s
    * - ss
-     - 6.25 ps
-     - 11.34 ps
-     - 2.000 ns
-     - 532 ns
-     - 5.18 %
-     - 7.03 mW
-     - 632 s
+     - 6.28 ps
+     - 10.97 ps
+     - 2.00 ns
+     - 552 ns
+     - 5.08 %
+     - 7.01 mW
+     - 702 s
    * - ff
-     - 17.52 ps
-     - 19.30 ps
-     - 1.999 ns
+     - 17.66 ps
+     - 21.26 ps
+     - 2.00 ns
      - 434 ns
-     - 5.17 %
-     - 6.17 mW
-     - 723 s
+     - 5.47 %
+     - 6.10 mW
+     - 743 s
 
-CPU is the bench's own, of which the 2.4 µs transient took 429 to 489 s.
-Before the step the error sits at −11 ps at ss and −19 ps at ff and drifts by
-about −0.8 ps a cycle at tt, so the pre-step error misses 10 ps at ss and ff
-here too.
+CPU is the bench's own. Before the step the error misses 10 ps at every
+corner here (pending row loop_prestep_error). The same runs on commit 486f0ff,
+before four devices were moved off failing kit model bins, gave 13.36, 6.25
+and 17.52 ps after the step, 9.43, 11.34 and 19.30 ps before it, and 6.21,
+5.18 and 5.17 % agreement, in 632 to 723 s of CPU a corner.
 
 Blocks
 ------

@@ -429,10 +429,10 @@ also read the sign-off command's rules for drawn blocks.
      - serious
      - ``make loop-transistors`` runs the old single settling run on today's
        blocks at tt, ss and ff, outside CI.
-     - loop_transistors bench (commit 486f0ff, schematic): 13.36, 6.25 and
-       17.52 ps after the step, 6.21, 5.18 and 5.17 % agreement, 632 to
-       723 s of CPU a corner. The error before the step misses 10 ps at ss
-       and ff (pending row loop_prestep_error).
+     - loop_transistors bench (commit c768c7b, schematic): 14.34, 6.28 and
+       17.66 ps after the step, 5.63, 5.08 and 5.47 % agreement, 702 to
+       743 s of CPU a corner. The error before the step misses 10 ps at every
+       corner (pending row loop_prestep_error).
    * - R36
      - The gyrator's internal node sets the inductance, so its wire adds to L
        directly, and the top band at ss had 14 % over 1.05 GHz on the

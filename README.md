@@ -51,7 +51,7 @@ Every other row of the specification stands in `signoff/pending` with its reason
 | `make test` | netlists the cells, draws the oscillator core, checks the logic in Icarus, Verilator and Yosys, runs the tests of the measurement code, the model and the budget, and reads the sign-off configuration |
 | `make layout` | draws the oscillator core in Magic and writes its GDS and merged extraction under `build/layout` (`doc/layout.rst`) |
 | `make loop` | runs the closed loop on transistors at the typical corner |
-| `make loop-transistors` | runs the settling run with every analog block on transistors at tt, ss and ff, three at a time (not part of CI, 11 to 12 CPU-minutes a corner); figures in `build/loop-transistors/summary.txt` |
+| `make loop-transistors` | runs the settling run with every analog block on transistors at tt, ss and ff, three at a time (not part of CI, about 12 CPU-minutes a corner); figures in `build/loop-transistors/summary.txt` |
 | `make model` | fits the model at the typical corner and runs its cold starts and jitter budget |
 | `make logic`, `make reset` | the logic bench around the behavioural loop, and the reset test in Icarus |
 | `make benches` | each block's own bench at the typical corner |
