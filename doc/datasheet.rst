@@ -97,7 +97,9 @@ it (model bench, named in that table):
   time.
 * The model gives 2.26 to 2.89 MHz of bandwidth and at least 53.8° of margin
   over the references and band hand-offs, and locks from a cold start in
-  21.3, 17.9 and 23.1 µs at tt, ss and ff.
+  21.3, 17.9 and 23.1 µs at tt, ss and ff. Bandwidth is the open-loop
+  unity-gain frequency, and the phase margin is taken there with the pump's
+  half-period sampling lag.
 * The jitter estimate is 43.1, 42.7 and 56.9 ps at tt, ss and ff, against
   12 ps. The oscillator's inductors and their load mirror carry most of it.
 * The reference spur is −85.0, −72.8 and −67.3 dBc at tt, ss and ff, and the
@@ -290,9 +292,11 @@ These come from the clean-clone CI run of commit 3f5f0c2, on the merged
 extraction. The extracted core runs about 18 % below its schematic at the same currents,
 because the drawn gyrator nodes carry far more wire than the schematic's
 estimates. The loop's own configuration still simulates the schematic core,
-so the trimmed range in the results above is the schematic's; with the drawn
-core's loads the top band at ss no longer reaches 52.5 MHz (pending rows
-core_wire_loads and extracted_core_in_loop).
+so the trimmed range in the results above is the schematic's. With the drawn
+core's loads the top band no longer reaches 52.5 MHz at ss, nor at −40 °C and
+1.71 V with typical transistors, and with slow transistors at −40 °C no band
+reaches 47.5 MHz. These cases fail (pending rows core_wire_loads,
+extracted_core_in_loop and range_crossings).
 
 Plots
 -----

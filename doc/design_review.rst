@@ -510,3 +510,10 @@ also read the sign-off command's rules for drawn blocks.
        at ff. The vco bench settles within 165, 246 and 121 ns of a start and
        125, 145 and 246 ns of a four-code band change at tt, ss and ff
        (commit 09f2e47, schematic), against 300 ns. Met.
+   * - R43
+     - The documents placed the drawn core's range failure at ss alone,
+       omitted drift after calibration and left the bandwidth undefined.
+     - moderate
+     - Cold, low-supply failures, the drift limit and the unity-gain
+       definition added.
+     - Documents only. Met.

@@ -77,6 +77,11 @@ target of 64 divider edges.
    with \|D\| ≤ 1, and lol when \|D\| reaches 2. lol clears lock and is held until
    the next calibration.
 
+Lock holds only near the temperature and supply at which the band was
+calibrated. A later drift of either, within its specified range, can carry
+the target out of the calibrated band and raise lol, and only a new
+calibration (CTRL.START) restores lock, with clk_out not valid meanwhile.
+
 The longest path (every search count high, band 0 and its neighbour counted, a
 move with its second trim) takes 1093 cycles from the end of reset to lock,
 23.0 µs at 47.5 MHz.

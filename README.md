@@ -26,7 +26,7 @@ The loop's figures are from the schematic (xschem netlists with junction areas a
 | power, power_stretch | ≤ 14 mW (10 mW) | 6.46 mW | | | loop bench, ten-cycle run on transistors (the row is at tt) |
 | range_low, range_high | ≤ 0.95 GHz, ≥ 1.05 GHz | 0.838, 1.226 GHz | 0.799, 1.193 GHz | 0.824, 1.227 GHz | bands bench, amp_ok read at the logic's read time |
 | band_overlap | ≥ 10 % | 75.9 % | 72.9 % | 86.2 % | bands bench |
-| bandwidth | 1.0 to 3.0 MHz | 2.51 MHz | 2.26 MHz | 2.89 MHz | model bench, worst of the references and band hand-offs |
+| bandwidth | 1.0 to 3.0 MHz | 2.51 MHz | 2.26 MHz | 2.89 MHz | model bench, worst of the references and band hand-offs. Bandwidth is the open-loop unity-gain frequency, and the phase margin is taken there with the pump's half-period sampling lag. |
 | phase_margin | ≥ 50° | 55.0° | 53.8° | 54.7° | model bench, worst of the references and band hand-offs |
 | lock_time | ≤ 25 µs | 21.3 µs | 17.9 µs | 23.1 µs | model bench with the logic |
 | jitter (estimate) | ≤ 12 ps | 43.1 ps | 42.7 ps | 56.9 ps | noise bench, estimate from device noise at the calibrated 50 MHz lock point, worst over every reached reference and hand-off |
@@ -40,7 +40,7 @@ The loop's figures are from the schematic (xschem netlists with junction areas a
 
 The figures that are not met stand in `signoff/pending` with their reasons and attempts. Jitter is the main one: the oscillator's noise estimate is about 18 dB above what the budget needs. The four planted faults are each caught in that run: the band search stepping the wrong way fails the logic bench with 49 checks, the pump's replica amplifier with its inputs swapped leaves no lock point at ss (0 dBc), the filter resistor at a tenth of its length leaves 8.8 to 13.0° of phase margin, and a slice coupler of the drawn core landed on outp fails LVS.
 
-The drawn core's own configuration ends in SIGNOFF PASS in that run: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, and its three range rows met on the merged extraction. The extracted core alone runs about 18 % below its schematic at the same currents, because its gyrator and varactor gate nodes carry far more wire than the schematic's estimates, and with those loads the trimmed top band at ss no longer reaches 52.5 MHz. That is not yet mended, and the loop's configuration still simulates the schematic core (pending rows core_wire_loads and extracted_core_in_loop).
+The drawn core's own configuration ends in SIGNOFF PASS in that run: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, and its three range rows met on the merged extraction. The extracted core alone runs about 18 % below its schematic at the same currents, because its gyrator and varactor gate nodes carry far more wire than the schematic's estimates. With the drawn core's loads the top band no longer reaches 52.5 MHz at ss, nor at −40 °C and 1.71 V with typical transistors, and with slow transistors at −40 °C no band reaches 47.5 MHz. These cases fail. They are not yet mended, and the loop's configuration still simulates the schematic core (pending rows core_wire_loads, extracted_core_in_loop and range_crossings).
 
 Every other row of the specification stands in `signoff/pending` with its reason, and CI prints that list at the end of each run. The datasheet (`doc/datasheet.rst`) has the ports and the block figures, `doc/logic.rst` the logic, its registers and the behavioural loop, `doc/layout.rst` the drawn oscillator core, `doc/design_review.rst` the review findings and the runs that cover them, and `doc/failures.rst` every design failure met so far.
 
