@@ -70,20 +70,20 @@ The project needs ngspice 45, xschem, Magic 8.3 with netgen and KLayout (the cor
 
 The loop's configuration (`signoff/arbgyr.toml`) runs with one job a core. The drawn core's configuration (`signoff/vco_core.toml`) runs beside it with one job and its log is printed at the end. The plan gave the loop all cores but one, but the core's benches take about 9 CPU-minutes, all in the first minutes of CI, so that split left a core idle for the rest of the run and took 40 min 49 s (clean-clone run of commit 243bb14, which also failed for the two bench faults now fixed). `signoff run` starts the benches in the order of the rows, longest bench first, and runs the planted faults last, each rerunning its row at every corner. Each bench's limit (`minutes`) is at least twice the CPU it took in the last full run.
 
-The clean-clone run of commit 3f5f0c2 on this machine (8 cores, empty HOME, `.ci/run` under `/usr/bin/time`) passed with SIGNOFF OPEN for the loop and SIGNOFF PASS for the core in 39 min 7 s of wall time (2347 s), against the 40-minute budget and the specification's aim of 30 minutes. It took 12 944 s of CPU (215.7 CPU-minutes, user and system), over the 200-minute budget (pending row ci_cpu_budget). The loop's spec check took 1586 s and its faults check 731 s. On 2 cores the same work would take about 99 minutes, at the 0.46 minutes a CPU-minute that a 2-core run of an earlier commit took; no 2- or 4-core machine was tried. The commits after 3f5f0c2 raise three bench limits to twice this run's CPU, add the area estimate script and its tests, and change the documents and the pending list; CI was not run again on them.
+The clean-clone run of commit 7aab662 on this machine (8 cores, empty HOME, `.ci/run` under `/usr/bin/time`) passed with SIGNOFF OPEN for the loop and SIGNOFF PASS for the core in 36 min 55 s of wall time (2215 s), against the 40-minute budget and the specification's aim of 30 minutes. It took 12 194 s of CPU (203.2 CPU-minutes, user and system), over the 200-minute budget (pending row ci_cpu_budget). The loop's spec check took 1519 s and its faults check 664 s. That commit has the cells and benches of commit 3f5f0c2, and its run gave every figure of the results table again. On 2 cores the same work would take about 94 minutes, at the 0.46 minutes a CPU-minute that a 2-core run of an earlier commit took; no 2- or 4-core machine was tried.
 
 | Bench | CPU at tt | CPU at ss | CPU at ff | Budget a corner | `minutes` |
 |---|---|---|---|---|---|
-| loop | 478 s | 448 s | 438 s | 15 min | 60 |
-| noise | 819 s | 812 s | 931 s | 16 min | 32 |
-| bands | 680 s | 788 s | 884 s | 8 min | 30 |
-| model | 268 s | 267 s | 409 s | 5 min | 14 |
-| spur | 209 s | 152 s | 153 s | 4 min | 20 |
-| buffer, 30 samples at tt | 44.6 to 79.3 s a sample, 1707 s in all | | | 30 s a sample | 4 a sample |
-| logic (no corner) | 339 s | | | 5 min | 13 |
-| core (`vco_core.toml`, extracted) | 140 s | 107 s | 186 s | 4 min | 9 |
+| loop | 478 s | 455 s | 444 s | 15 min | 60 |
+| noise | 816 s | 817 s | 916 s | 16 min | 32 |
+| bands | 681 s | 762 s | 830 s | 8 min | 30 |
+| model | 253 s | 248 s | 369 s | 5 min | 14 |
+| spur | 182 s | 146 s | 130 s | 4 min | 20 |
+| buffer, 30 samples at tt | 37.8 to 63.6 s a sample, 1367 s in all | | | 30 s a sample | 4 a sample |
+| logic (no corner) | 355 s | | | 5 min | 13 |
+| core (`vco_core.toml`, extracted) | 142 s | 120 s | 182 s | 4 min | 9 |
 
-The bands bench and the buffer bench are over their budgets (pending rows bands_bench_time and buffer_bench_time), and so are the noise and model benches at ff in this run. The loop bench keeps a 60-minute limit until the phase error before its step reads below 10 ps at every corner (pending row loop_prestep_error).
+The bands bench and the buffer bench are over their budgets (pending rows bands_bench_time and buffer_bench_time), and so are the model bench at ff and the logic bench in this run. The loop bench keeps a 60-minute limit until the phase error before its step reads below 10 ps at every corner (pending row loop_prestep_error).
 
 ## Layout of the repository
 
