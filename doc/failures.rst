@@ -2450,8 +2450,8 @@ DAC's 1 µm unit. The benches now leave the model check on, so a device on a
 failing bin stops its bench. Every row was measured again on these cells in
 the clean-clone CI run of commit 3f5f0c2.
 
-Oscillator: the drawn core's wire capacitance takes the ss range short (open)
------------------------------------------------------------------------------
+Oscillator: the drawn core's wire capacitance takes the range short at ss and when cold (open)
+----------------------------------------------------------------------------------------------
 
 The schematic of vco_core carries no wire load inside the cell, only the
 6 fF on each tank node that the oscillator block adds outside it. We put the
@@ -2530,6 +2530,14 @@ must put the top band at ss well above 1.05 GHz with that capacitance. The
 band tables of all three corners are then set again from bands runs on the
 extracted core, since a table cannot cover a frequency that the core does
 not reach.
+
+The same loss fails the cold, low-supply crossings. In scratch runs of the
+merged extraction in the whole loop cell (loop open, each band at the code of
+the logic's own trim) the top band falls short of 52.5 MHz at tt, −40 °C,
+1.71 V, and with slow transistors at −40 °C no band reaches 47.5 MHz at
+either supply end. The oscillator's frequency falls with cold and low supply
+on top of the wire loss, so the repaired core and its band tables must be
+judged at these crossings as well as at ss.
 
 Core layout: the ladder row cannot be the top row
 -------------------------------------------------

@@ -40,7 +40,7 @@ The loop's figures are from the schematic (xschem netlists with junction areas a
 
 The figures that are not met stand in `signoff/pending` with their reasons and attempts. Jitter is the main one: the oscillator's noise estimate is about 18 dB above what the budget needs. The four planted faults are each caught in that run: the band search stepping the wrong way fails the logic bench with 49 checks, the pump's replica amplifier with its inputs swapped leaves no lock point at ss (0 dBc), the filter resistor at a tenth of its length leaves 8.8 to 13.0° of phase margin, and a slice coupler of the drawn core landed on outp fails LVS.
 
-The drawn core's own configuration ends in SIGNOFF PASS in that run: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, and its three range rows met on the merged extraction. The extracted core alone runs about 18 % below its schematic at the same currents, because its gyrator and varactor gate nodes carry far more wire than the schematic's estimates. With the drawn core's loads the top band no longer reaches 52.5 MHz at ss, nor at −40 °C and 1.71 V with typical transistors, and with slow transistors at −40 °C no band reaches 47.5 MHz. These cases fail. They are not yet mended, and the loop's configuration still simulates the schematic core (pending rows core_wire_loads, extracted_core_in_loop and range_crossings).
+The drawn core's own configuration ends in SIGNOFF PASS in that run: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, and its three range rows met on the merged extraction. The extracted core alone runs about 18 % below its schematic at the same currents, because its gyrator and varactor gate nodes carry far more wire than the schematic's estimates. With the drawn core's loads the top band no longer reaches 52.5 MHz at ss, nor at −40 °C and 1.71 V with typical transistors, and with slow transistors at −40 °C no band reaches 47.5 MHz. These cases fail and are not yet mended. The loop's configuration still simulates the schematic core (pending rows core_wire_loads, extracted_core_in_loop and range_crossings).
 
 Every other row of the specification stands in `signoff/pending` with its reason, and CI prints that list at the end of each run. The datasheet (`doc/datasheet.rst`) has the ports and the block figures, `doc/logic.rst` the logic, its registers and the behavioural loop, `doc/layout.rst` the drawn oscillator core, `doc/design_review.rst` the review findings and the runs that cover them, and `doc/failures.rst` every design failure met so far.
 
