@@ -70,7 +70,7 @@ The project needs ngspice 45, xschem, Magic 8.3 with netgen and KLayout (the cor
 
 The loop's configuration (`signoff/arbgyr.toml`) runs with one job a core. The drawn core's configuration (`signoff/vco_core.toml`) runs beside it with one job and its log is printed at the end. The plan gave the loop all cores but one, but the core's benches take about 9 CPU-minutes, all in the first minutes of CI, so that split left a core idle for the rest of the run and took 40 min 49 s (clean-clone run of commit 243bb14, which also failed for the two bench faults now fixed). `signoff run` starts the benches in the order of the rows, longest bench first, and runs the planted faults last, each rerunning its row at every corner. Each bench's limit (`minutes`) is at least twice the CPU it took in the last full run.
 
-The clean-clone run of commit 7aab662 on this machine (8 cores, empty HOME, `.ci/run` under `/usr/bin/time`) passed with SIGNOFF OPEN for the loop and SIGNOFF PASS for the core in 36 min 55 s of wall time (2215 s), against the 40-minute budget and the specification's aim of 30 minutes. It took 12 194 s of CPU (203.2 CPU-minutes, user and system), over the 200-minute budget (pending row ci_cpu_budget). The loop's spec check took 1519 s and its faults check 664 s. That commit has the cells and benches of commit 3f5f0c2, and its run gave every figure of the results table again. On 2 cores the same work would take about 94 minutes, at the 0.46 minutes a CPU-minute that a 2-core run of an earlier commit took; no 2- or 4-core machine was tried.
+The clean-clone run of commit 7aab662 on this machine (8 cores, empty HOME, `.ci/run` under `/usr/bin/time`) passed with SIGNOFF OPEN for the loop and SIGNOFF PASS for the core in 36 min 55 s of wall time (2215 s), against the 40-minute budget and the specification's aim of 30 minutes. It took 12 194 s of CPU (203.2 CPU-minutes, user and system), over the 200-minute budget (pending row ci_cpu_budget). The loop's spec check took 1519 s and its faults check 664 s. That commit has the cells and benches of commit 3f5f0c2, and its run gave every figure of the results table again. A second clean-clone run, of commit a8f9a0d, gave the same figures in 35 min 55 s and 194.6 CPU-minutes, so the CPU total of identical runs varies by about 4 %. On 2 cores the same work would take about 94 minutes, at the 0.46 minutes a CPU-minute that a 2-core run of an earlier commit took; no 2- or 4-core machine was tried.
 
 | Bench | CPU at tt | CPU at ss | CPU at ff | Budget a corner | `minutes` |
 |---|---|---|---|---|---|
